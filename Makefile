@@ -8,8 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: cosim
 
 # LOGIC FOR D_COSIM
+# ngspice takes options before "--" as its own. vlnggen exits with 0 even when
+# the build fails, so the rule looks for the library.
 cosim:
-	@echo "cosim: not built yet" && false
+	rm -rf build/cosim/work && mkdir -p build/cosim/work
+	cd build/cosim/work && ngspice -- vlnggen --top-module pufloc_cosim $(abspath $(wildcard rtl/*.sv)) > vlnggen.log 2>&1 \
+	  && test -f .so || { tail -30 vlnggen.log; echo "cosim: no library built"; false; }
+	cp build/cosim/work/_obj_dir/inputs.h build/cosim/work/_obj_dir/outputs.h build/cosim/
+	mv -f build/cosim/work/.so build/cosim/pufloc_cosim.so
 
 # OWN TESTS
 test: test-python test-rtl
@@ -17,8 +23,20 @@ test: test-python test-rtl
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Each bench prints PASS or FAIL; one that prints neither or hangs fails too.
 test-rtl:
-	@echo "test-rtl: no RTL tests yet" && false
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pufloc_cosim rtl/*.sv
+	@status=0; for bench in tests/rtl/tb_*.sv; do \
+	  name=$$(basename $$bench .sv); \
+	  if iverilog -g2012 -s $$name -o build/rtl/$$name.vvp rtl/*.sv $$bench \
+	     && timeout 300 vvp -n build/rtl/$$name.vvp > build/rtl/$$name.log 2>&1 \
+	     && grep -q '^PASS' build/rtl/$$name.log && ! grep -q 'FAIL' build/rtl/$$name.log; then \
+	    echo "$$name: PASS"; \
+	  else \
+	    echo "$$name: FAIL"; tail -20 build/rtl/$$name.log; status=1; \
+	  fi; \
+	done; exit $$status
 
 # SIGN-OFF
 signoff: cosim
