@@ -4,16 +4,31 @@ PUFLOC DCO band and fine sweep
 .option num_threads=1
 .option method=trap
 .option reltol=1e-4
+* Relax the step control so that every step is the 5 ps maximum. Steps cut at the
+* buffer edges made the tank period scatter from cycle to cycle.
+.option trtol=50
 
 * SUPPLIES
-* The buffers and the divider have their own sources so that the DCO current reads alone.
+* The bias block, the buffers and the divider have their own sources so that the
+* DCO current reads alone.
 VDD vdd 0 {vdd}
+VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vdd}
 
 * BIAS
-* A resistor to VSS stands in for the bias block's 100 uA sink.
-RBIAS ibias 0 9k
+RREXT rext 0 10k                                        $ off-chip, 0.1 %
+CREXT rext 0 2p                                         $ pad, ESD and board
+XBIAS rext iref vref ibiasout vdda 0 bias
+VIBIAS ibias ibiasout 0                                 $ reads the DCO's bias current
+
+* RAT REPLICA LOAD
+* A plain resistor stands in for tdc_rat, because the search tunes the replica
+* to 10 kohm and the DCO only sees IREF through the bias mirror.
+XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=30      $ 10 kohm at tt
+XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ the replica's 1 pF
+CIREF iref 0 10f                                        $ route to the replica
+CVREF vref 0 12f                                        $ route and comparator gate
 
 * TANK, BUFFERS AND LOADS
 XCOIL lp ln 0 inductor_pi
@@ -174,7 +189,7 @@ set tdelta = $&tshift
 
 * START-UP
 * The first stop also fixes the tran plot that holds every vector below.
-save v(vdd) v(lp) v(ln) v(clkout) v(q) i(vdd) i(vddb)
+save v(vdd) v(lp) v(ln) v(clkout) v(q) i(vdd) i(vddb) i(vibias) l.xcoil.l1#branch
 stop when time > 10p
 tran 5p 2u 0 5p
 let hi = v(vdd)[0]
@@ -182,7 +197,9 @@ let tnow = time[length(time)-1]
 
 * PHASE A EVENTS
 * Every band at both fine ends, bands in Gray order so that one bit moves at a
-* time, each band's settling set by the bit that moved (ns).
+* time, each band's settling set by the bit that moved (ns). After the first,
+* each window is 2.3 periods of the event before, which still holds two periods
+* when bit 4 closes (7 % lower).
 compose gray values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16 48 49 51 50 54 55 53 52 60 61 63 62 58 59 57 56 40 41 43 42 46 47 45 44 36 37 39 38 34 35 33 32
 compose bandsettle values 0 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 4 1 1.5 1.2 2 1 1.5 1.2 2.5 1 1.5 1.2 2 1 1.5 1.2 6 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 2.5 1 1.5 1.2 2 1 1.5 1.2
 let events = 128
@@ -213,7 +230,10 @@ let phase = 1
 while phase le 4
 
 * EVENT LOOP
-* Set every line, wait, then time a whole number of tank periods.
+* Set every line, wait, then time a whole number of periods of the coil current.
+* Each rising zero crossing is placed by inverse cubic interpolation through the
+* four points around it, because a straight line between two points of the
+* 5 ps grid misplaced crossings of the tank voltage by up to 20 fs.
   let n = length(evband)
   let fmeas = vector(n)
   let j = 0
@@ -239,17 +259,38 @@ while phase le 4
       alter vfb$&k dc = $&level
       let k = k + 1
     end
+    let window = evwindow[j]
+    if phase eq 1 and j gt 0
+      let window = 2.3/fmeas[j-1]
+    end
     let tnow = tnow + evsettle[j]
     let tstart = tnow
-    let tnow = tnow + evwindow[j]
+    let tnow = tnow + window
     delete all
     stop when time > $&tnow
     resume
-    let diff = v(lp) - v(ln)
-    let rises = evperiods[j] + 1
-    let period = 0
-    meas tran period trig diff val=0 rise=1 td=$&tstart targ diff val=0 rise=$&rises td=$&tstart
-    let fmeas[j] = evperiods[j]/period
+    let coil = l.xcoil.l1#branch
+    let last = length(time) - 1
+    let edges = vector(2)
+    let e = 0
+    while e lt 2
+      let rise = 1 + e*evperiods[j]
+      meas tran crossing when coil=0 rise=$&rise td=$&tstart
+      let i = floor(mean(time le crossing)*length(time) + 0.5) - 1
+      if i lt 1 or i gt last - 2
+        echo "Error: crossing $&rise of event $&j has no points on both sides"
+        quit 1
+      end
+      let x = coil[i-1, i+2]
+      let t = time[i-1, i+2]
+      let w0 = x[1]*x[2]*x[3]/((x[1]-x[0])*(x[2]-x[0])*(x[3]-x[0]))
+      let w1 = x[0]*x[2]*x[3]/((x[0]-x[1])*(x[2]-x[1])*(x[3]-x[1]))
+      let w2 = x[0]*x[1]*x[3]/((x[0]-x[2])*(x[1]-x[2])*(x[3]-x[2]))
+      let w3 = x[0]*x[1]*x[2]/((x[0]-x[3])*(x[1]-x[3])*(x[2]-x[3]))
+      let edges[e] = t[0]*w0 + t[1]*w1 + t[2]*w2 + t[3]*w3
+      let e = e + 1
+    end
+    let fmeas[j] = evperiods[j]/(edges[1] - edges[0])
     let j = j + 1
   end
 
@@ -329,15 +370,16 @@ while phase le 4
     echo "band_top = $&bandtop"
 
 * PHASE B EVENTS
-* Every thermometer boundary and the binary carries, in the highest band. The
-* band change before them opens several bits, which creep for about 15 ns at ss.
-    compose codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255 256 271 272 287 288 303 304 319 320 335 336 351 352 367 368 383 384 399 400 415 416 431 432 447 448 463 464 479 480 495 496
+* Every thermometer boundary and the binary carries, in the highest band, with
+* the step from 15 to 16 taken four times for the noise floor. The band change
+* before them opens several bits, which creep for about 15 ns at ss.
+    compose codes values 0 1 2 3 4 7 8 15 16 15 16 15 16 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255 256 271 272 287 288 303 304 319 320 335 336 351 352 367 368 383 384 399 400 415 416 431 432 447 448 463 464 479 480 495 496
     let n = length(codes)
     let evband = vector(n)*0 + bandtop
     let evfine = codes
-    let evsettle = vector(n)*0 + 1.2e-9
+    let evsettle = vector(n)*0 + 1.5e-9
     let evsettle[0] = 20e-9
-    let evwindow = vector(n)*0 + 1.6e-9
+    let evwindow = vector(n)*0 + 6.3/flow[bandtop]
     let evperiods = vector(n)*0 + 5
   end
 
@@ -363,6 +405,25 @@ while phase le 4
     let stepmin = stepmin/1e3
     echo "fine_step_max_khz = $&stepmax"
     echo "fine_step_min_khz = $&stepmin"
+
+* NOISE FLOOR
+* Sample deviation of the four readings of the step from 15 to 16.
+    let repeats = vector(4)
+    let count = 0
+    let j = 1
+    while j lt n
+      if evfine[j] eq 16 and evfine[j-1] eq 15
+        let repeats[count] = fmeas[j] - fmeas[j-1]
+        let count = count + 1
+      end
+      let j = j + 1
+    end
+    if count ne 4
+      echo "Error: the step from 15 to 16 was read $&count times, not 4"
+      quit 1
+    end
+    let noise = sqrt(mean((repeats - mean(repeats))^2)*4/3)/1e3
+    echo "step_noise_khz = $&noise"
 
 * PHASE C EVENTS
 * Two codes 64 apart around the linear estimate of 4.000 GHz in the lock band.
@@ -414,6 +475,8 @@ while phase le 4
     echo "f_4g_ghz = $&f4g"
     meas tran current avg i(vdd) from=$&tstart to=$&tnow
     meas tran buffers avg i(vddb) from=$&tstart to=$&tnow
+    meas tran bias avg i(vibias) from=$&tstart to=$&tnow
+    let diff = v(lp) - v(ln)
     meas tran swing max diff from=$&tstart to=$&tnow
     let common = (v(lp) + v(ln))/2
     meas tran level avg common from=$&tstart to=$&tnow
@@ -421,9 +484,11 @@ while phase le 4
     meas tran clockhigh max v(clkout) from=$&tstart to=$&tnow
     let currentma = -current*1e3
     let buffersma = -buffers*1e3
+    let biasua = bias*1e6
     let clockswing = clockhigh - clocklow
     echo "current_ma = $&currentma"
     echo "buffer_current_ma = $&buffersma"
+    echo "bias_ua = $&biasua"
     echo "swing_v = $&swing"
     echo "common_mode_v = $&level"
     echo "clock_swing_v = $&clockswing"

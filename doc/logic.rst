@@ -221,3 +221,18 @@ are: presets during reset, BAND, FT and FB against the FINE probes at every DIV 
 FINE over its whole range, FINE against an exact model of the filter from its first
 update, a RAT search against a B-source replica and comparator that ends within half
 a step, and CALFAIL with the resistor 20 % low.
+
+Band control, when built
+------------------------
+
+Band control is not built in this step. Two rules from the review bind it:
+
+- The binary band search must lengthen each window until its count of divider edges
+  differs from the expected count by two, or until the window reaches 250 reference
+  cycles. A fixed short early window (8 cycles) cannot tell BAND = 32 at 3.96 GHz from
+  4.000 GHz and can keep the wrong half for good. The search then takes about 9 us and
+  lock about 17 us.
+- BAND must be retimed in flip-flops placed beside the coarse bank, with the skew
+  between bits bounded (switch turn-on and turn-off included), because a 200 ps skew of
+  the MSB at the 31 to 32 carry moves the phase by about 25 ps. The 31 to 32 hop is to
+  be simulated on the transistor DCO and its phase jump added to the model.

@@ -15,5 +15,5 @@ The pull-up is now l=0.5, which settles an opened MSB to 1 MHz in about 7 ns and
 to 0.1 MHz in 10 ns. A stronger pull-up loads the tank whenever the band is open,
 so this is a trade of settling against Q at the top of the range. The bench
 visits the bands in Gray order and gives each band a settling time set by the
-bit that moved (0.6 to 5 ns), and the logic must allow for the same settling
+bit that moved (1 to 6 ns), and the logic must allow for the same settling
 after a band hop.

@@ -16,5 +16,5 @@ A second effect looked like solver noise. The first bench measured each fine
 code 0.6 ns after the change, and its steps scattered from 104 to 261 kHz around
 a mean of 153 kHz. The tank amplitude settles in about 2Q/omega (0.8 ns), and a
 code change kicks it, so the first nanosecond after a change reads up to a few
-hundred kilohertz off. The bench now runs at reltol=1e-4 and waits 1.2 ns before
+hundred kilohertz off. The bench now runs at reltol=1e-4 and waits 1.5 ns before
 each fine window.
