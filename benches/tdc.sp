@@ -1,0 +1,112 @@
+PUFLOC TDC core, code density from a REF to DIV vernier
+.option num_threads=1
+.option method=trap
+* Tight truncation-error control. With the default trtol the flip-flop
+* decisions moved by several picoseconds from one cycle to the next, and
+* equal taps gave code bins of 3 to 14 samples.
+.option trtol=1
+.include $ROOT/circuits/tdc_interp.sp
+
+* VERNIER
+* DIV runs slower than REF by step_ps a cycle, so its edge slides across every
+* tap. The control block first finds the taps and then sets early_ps, the lead
+* of the first DIV edge over REF, so the sweep starts just before tap 0.
+* REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
+* to reset at ss. With a 4 ns period the next edge found the last cells still
+* high and the codes below 3 vanished.
+.param period=8n step_ps=1.25 early_ps=0 tstart=1n
+.param tdiv={period+step_ps*1e-12}
+
+* SUPPLY
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* REF AND DIV DRIVERS
+VREF REFS 0 pulse(0 {vdd} {tstart} 50p 50p {period/2-50p} {period})
+RREF REFS REFR 200
+XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
+XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
+XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_8
+VDIV DIVS 0 pulse(0 {vdd} {tstart-early_ps*1e-12} 50p 50p {period/2-50p} {tdiv})
+RDIV DIVS DIVR 200
+XDIV1 DIVR VSS VSS VDD VDD DIVB sky130_fd_sc_hd__inv_2
+XDIV2 DIVB VSS VSS VDD VDD DIV sky130_fd_sc_hd__inv_4
+CWREF REF VSS 10f       $ REF route to the TDC
+CWSTART START VSS 5f    $ buffer to the line
+CWDIVR DIV VSS 20f      $ divider output route
+
+* TDC CORE
+* RAT is held at 1000. The strings do not use it, and the RAT search has its own bench.
+VRAT0 RAT0 0 0
+VRAT1 RAT1 0 0
+VRAT2 RAT2 0 0
+VRAT3 RAT3 0 {vdd}
+XLINE START D0 D1 D2 D3 D4 VDD VSS tdc_line
+XINTERP D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
++ P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 RAT0 RAT1 RAT2 RAT3 VDD VSS tdc_interp
+XSAMPLER P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23
++ P24 P25 P26 P27 P28 P29 P30 P31 DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
+
+.control
+* Keep these equal to the .param line.
+let period = 8e-9
+let step = 1.25e-12
+let tstart = 1e-9
+let lead = 5e-12
+let trail = 90e-12
+
+* FIND THE TAPS
+* One edge gives the delay from the REF source to the D input of the first and
+* last flip-flop and from the DIV source to the flip-flop clock. The sweep ends
+* well past the last tap because a flip-flop reads 1 only 20 ps (tt) to 50 ps
+* (ss) after its D input crosses.
+tran 1p 3n 0 5p
+let half = v(VDD)[0] / 2
+meas tran tfirst when v(xsampler.s0)=$&half rise=1
+meas tran tlast when v(xsampler.s31)=$&half rise=1
+meas tran tclock when v(xsampler.ck0)=$&half rise=1
+meas tran tcell0 when v(D0)=$&half rise=1
+meas tran tcell4 when v(D4)=$&half rise=1
+let cell = (tcell4 - tcell0) / 4 * 1e12
+echo "cell_ps = $&cell"
+let early = (tclock - tstart) - (tfirst - tstart) + lead
+let span = tlast - tfirst + lead + trail
+let samples = floor(span / step) + 1
+let early_ps = early * 1e12
+set early = $&early
+set samples = $&samples
+set half = $&half
+alterparam early_ps = $&early_ps
+reset
+
+* SWEEP
+* Vectors made after the first run stay with its plot, so the sweep takes them
+* back from shell variables.
+let tstop = tstart + ($samples + 1) * (period + step)
+tran 20p $&tstop 0 200p
+let early = $early
+let samples = $samples
+let half = $half
+let ones = (v(Q0) gt half) + (v(Q1) gt half) + (v(Q2) gt half) + (v(Q3) gt half)
+let ones = ones + (v(Q4) gt half) + (v(Q5) gt half) + (v(Q6) gt half) + (v(Q7) gt half)
+let ones = ones + (v(Q8) gt half) + (v(Q9) gt half) + (v(Q10) gt half) + (v(Q11) gt half)
+let ones = ones + (v(Q12) gt half) + (v(Q13) gt half) + (v(Q14) gt half) + (v(Q15) gt half)
+let ones = ones + (v(Q16) gt half) + (v(Q17) gt half) + (v(Q18) gt half) + (v(Q19) gt half)
+let ones = ones + (v(Q20) gt half) + (v(Q21) gt half) + (v(Q22) gt half) + (v(Q23) gt half)
+let ones = ones + (v(Q24) gt half) + (v(Q25) gt half) + (v(Q26) gt half) + (v(Q27) gt half)
+let ones = ones + (v(Q28) gt half) + (v(Q29) gt half) + (v(Q30) gt half) + (v(Q31) gt half)
+
+* SAMPLES
+* Each count is read 2 ns after its DIV edge, once the flip-flops have settled.
+echo "# delay_ps ones" > tdc_samples.txt
+let n = 0
+while n < samples
+  let at = tstart - early + n * (period + step) + 2e-9
+  meas tran count find ones at=$&at
+  let delay = (n * step - early) * 1e12
+  echo "$&delay $&count" >> tdc_samples.txt
+  let n = n + 1
+end
+.endc
+.end

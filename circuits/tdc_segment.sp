@@ -1,0 +1,45 @@
+.subckt tdc_segment A B R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS
+
+* Nominal 10 kohm. RAT code r gives (0.85 + 0.02 r) x 10 kohm, so 8.5 kohm at 0000
+* and 11.5 kohm at 1111. R[i] high puts leg i in series and RB[i] is its complement.
+* Each leg is drawn about 9 % above its step because the bypass switch keeps
+* about a tenth of the leg when on; the main resistor gives that back, so the
+* code law holds at typical with the switches included.
+
+* MAIN RESISTOR
+XRMH A NMAIN VSS sky130_fd_pr__res_high_po w=1 l=19.2       $ 6.62 kohm
+XRMX NMAIN L3 VSS sky130_fd_pr__res_xhigh_po w=2 l=1.55     $ 1.65 kohm, a fifth of main against the body drift
+
+* LEG 3, 16 %
+XR3H L3 N3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.85      $ 1.40 kohm
+XR3X N3 L2 VSS sky130_fd_pr__res_xhigh_po w=8 l=1.29        $ 0.35 kohm
+XN3 L3 RB3 L2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2   $ 160 ohm near VSS, a tenth of the leg
+XP3 L3 R3 L2 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2        $ matches the nfet, conducts near VDD
+
+* LEG 2, 8 %
+XR2H L2 N2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.87      $ 0.70 kohm
+XR2X N2 L1 VSS sky130_fd_pr__res_xhigh_po w=11.5 l=0.89     $ 0.17 kohm
+XN2 L2 RB2 L1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4   $ 80 ohm, a tenth of the leg
+XP2 L2 R2 L1 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4        $ matches the nfet
+
+* LEG 1, 4 %
+XR1H L1 N1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.87      $ 0.35 kohm
+XR1X N1 L0 VSS sky130_fd_pr__res_xhigh_po w=16 l=0.58       $ 87 ohm
+XN1 L1 RB1 L0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8   $ 40 ohm, a tenth of the leg
+XP1 L1 R1 L0 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8        $ matches the nfet
+
+* LEG 0, 2 %
+XR0H L0 N0 VSS sky130_fd_pr__res_high_po w=11.5 l=4.88      $ 175 ohm
+XR0X N0 B VSS sky130_fd_pr__res_xhigh_po w=28 l=0.5         $ 44 ohm, shortest drawn length
+XN0 L0 RB0 B VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16   $ 20 ohm, a tenth of the leg
+XP0 L0 R0 B VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16        $ matches the nfet
+
+* WIRING
+CWL3 L3 VSS 1f      $ joint to leg 3
+CWL2 L2 VSS 1f      $ joint to leg 2
+CWL1 L1 VSS 1.5f    $ across the 8-finger switch
+CWL0 L0 VSS 2f      $ across the 16-finger switch
+CWA A VSS 1f        $ end strap
+CWB B VSS 2f        $ end strap over the leg 0 switch
+
+.ends tdc_segment

@@ -1,0 +1,108 @@
+TDC core
+========
+
+Design
+------
+
+REF starts a line of skewed inverter pairs, and a resistor string between each
+pair of adjacent line nodes interpolates eight taps. Each tap has a two-stage
+buffer and a kit flip-flop clocked by DIV, so Q[k] is 1 when tap k had risen at
+the DIV edge and a late DIV edge gives more ones.
+
+- Line (tdc_line). A launch stage three cells wide, a lead cell, the four
+  measured cells (D0 to D4) and two trailing cells. The first inverter of a
+  cell (nfet 12 um, pfet 2.6 um) trips at about 0.7 V and the second (nfet
+  7 um, pfet 21 um) sets a rising ramp that lasts about two cell delays. The
+  lead and trailing cells carry copies of the string and of the tap loads, so
+  D0 and D4 are loaded like D1 to D3.
+- Interpolator (tdc_interp). Eight res_high_po resistors (l=0.5 um) between
+  D[j] and D[j+1], 197 ohm in all, from 16 ohm next to D[j] to 35 ohm
+  next to D[j+1]. The widths equalise the tap times at tt, because the line's
+  ramps bend. P[8j] is D[j] through a short metal route. RAT0 to RAT3 are
+  ports only (see the note on switched segments).
+- Samplers (tdc_sampler). Tap buffer nfet 1 um, pfet 0.42 um (trip point about
+  0.77 V at tt), a kit inv_1 and a dfxtp_1. DIV enters through one inv_4 that
+  drives four branch inv_4 of eight flip-flops each, with equal wire loads.
+- Segment (tdc_segment). The tuned segment of 10 kohm (code r gives
+  (0.85 + 0.02 r) x 10 kohm) is used by tdc_rat as the replica. Its legs have
+  CMOS bypass switches of lvt nfet and regular pfet, 2.83 um fingers, 16, 8, 4
+  and 2 fingers for the 2, 4, 8 and 16 % legs.
+
+Ports and loads
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - tdc_line
+     - START D0 D1 D2 D3 D4 VDD VSS
+     - START is 67 fF (launch gates and route); drive it from a kit buf_8.
+       The line resets within 4 ns of REF low at ss but not within 2 ns
+   * - tdc_interp
+     - D0 to D4, P0 to P31, RAT0 to RAT3, VDD VSS
+     - RAT0 to RAT3 not connected inside
+   * - tdc_sampler
+     - P0 to P31, DIV, Q0 to Q31, VDD VSS
+     - DIV is 13 fF (inv_4 input and route); Q has 5 fF of route each
+   * - tdc_segment
+     - A B R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS
+     - R[i] high puts leg i in series, RB[i] is its complement
+
+Results
+-------
+
+Schematic with estimated wire loads and no mismatch. The bench rows come from
+``signoff sim signoff/pufloc.toml tdc --corner C --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cell_ps (tdc bench)
+     - 52.5
+     - 67.0
+     - 36.9
+   * - step_ps (tdc bench)
+     - 6.73
+     - 8.55
+     - 4.64
+   * - dnl_max_lsb (tdc bench)
+     - 0.30
+     - 0.17
+     - 0.46
+   * - Samples in a code (tdc bench)
+     - 5.4
+     - 6.8
+     - 3.7
+   * - Run time, minutes
+     - 34
+     - 41
+     - 26
+
+With 1.25 ps a cycle a code holds only four to seven samples, so one sample
+more or less moves the DNL by 0.15 to 0.27 LSB, and the DNL figures above are
+mostly that quantisation. The tap spacing itself, from a single edge with 1 ps
+steps at tt (plain ngspice, kit models), is 6.66 ps on average and within
+0.10 LSB of it, and the four flip-flop clock branches arrive within 0.01 ps.
+
+The line, strings and samplers draw about 2.2 mW at 125 MHz at tt (one REF
+and one DIV cycle in a plain ngspice run, START buffer not included).
+
+Bench
+-----
+
+benches/tdc.sp first runs one edge to find the taps and the flip-flop clock,
+then sweeps DIV past REF by 1.25 ps a cycle with REF at 125 MHz. It writes one
+line per cycle (delay and ones) to tdc_samples.txt, and benches/dnl.py turns
+the code density into step_ps (mean width of codes 1 to 31) and dnl_max_lsb
+(largest |DNL| over those codes).
+
+The RAT inputs are held at 1000 in the bench, because the strings do not use
+them. The tdc_dnl row asks for eight mismatch samples, which have not been
+run.
