@@ -1,0 +1,330 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_tools as tools  # noqa: E402
+
+
+def clock(frequency, stop, step=1e-12, phase=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+class Edges(unittest.TestCase):
+
+    def test_rising_and_falling_edges_of_a_sine(self):
+        time, value = clock(1e9, 10.2e-9)
+        rising = tools.crossings(time, value, 0.0, rising=True)
+        falling = tools.crossings(time, value, 0.0, rising=False)
+        np.testing.assert_allclose(rising[:3], [1e-9, 2e-9, 3e-9], atol=1e-15)
+        np.testing.assert_allclose(falling[:3], [0.5e-9, 1.5e-9, 2.5e-9], atol=1e-15)
+
+    def test_frequency_of_a_4_ghz_clock(self):
+        time, value = clock(4.0e9, 5e-9, step=1e-12, phase=0.3)
+        edges = tools.crossings(time, value, 0.0)
+        self.assertAlmostEqual(tools.mean_frequency(edges) / 4.0e9, 1.0, places=6)
+
+    def test_frequency_needs_edges(self):
+        with self.assertRaises(tools.BenchError):
+            tools.mean_frequency([1e-9, 2e-9])
+
+    def test_divider_counts(self):
+        fast = np.arange(0, 400) * 0.25e-9 + 0.1e-9
+        slow = np.array([0.0, 8e-9, 16e-9, 24e-9])
+        np.testing.assert_array_equal(tools.edges_between(fast, slow), [32, 32, 32])
+
+    def test_worst_count_in_both_orders(self):
+        self.assertEqual(tools.worst_count([32, 31, 34, 32]), 34)
+        self.assertEqual(tools.worst_count([32, 34, 31, 32]), 34)
+        self.assertEqual(tools.worst_count([33, 32, 30]), 30)
+        self.assertEqual(tools.worst_count([30, 32, 33]), 30)
+        self.assertEqual(tools.worst_count([32, 32]), 32)
+
+    def test_no_count_without_edges(self):
+        with self.assertRaises(tools.BenchError):
+            tools.edges_between([1e-9], [0.0])
+        with self.assertRaises(tools.BenchError):
+            tools.worst_count([])
+
+
+class LoopFigures(unittest.TestCase):
+
+    def test_half_code_error_is_odd_and_signed(self):
+        np.testing.assert_array_equal(tools.half_code_error([16, 17, 0, 32]), [-1, 1, -33, 31])
+        with self.assertRaises(tools.BenchError):
+            tools.half_code_error([33])
+
+    def test_lock_run(self):
+        errors = [15, 9, 5, 3] + [1, -1] * 40
+        self.assertEqual(tools.lock_run(errors), (4, True))
+        self.assertEqual(tools.lock_run(errors[:60]), (4, False))
+        late = [1] * 70 + [-3] + [1] * 10
+        self.assertEqual(tools.lock_run(late), (71, False))
+        self.assertEqual(tools.lock_run([1, -1] * 40), (0, True))
+
+    def test_correction_sign(self):
+        self.assertEqual(tools.correction_sign(7, 256, [256, 256, 262, 260]), 1)
+        self.assertEqual(tools.correction_sign(7, 256, [256, 250, 262]), -1)
+        self.assertEqual(tools.correction_sign(-7, 256, [256, 250, 249]), 1)
+        self.assertEqual(tools.correction_sign(-7, 256, [256, 262]), -1)
+        self.assertEqual(tools.correction_sign(7, 256, [256, 256]), 0)
+
+    def test_lock_code(self):
+        codes = [128, 256, 384]
+        slope_true = 150e3
+        frequencies = [4.0e9 + (c - 270.5) * slope_true for c in codes]
+        code, slope = tools.lock_code(codes, frequencies)
+        self.assertAlmostEqual(code, 270.5, places=6)
+        self.assertAlmostEqual(slope / slope_true, 1.0, places=9)
+
+    def test_lock_code_rejects_a_falling_law(self):
+        with self.assertRaises(tools.BenchError):
+            tools.lock_code([128, 384], [4.02e9, 3.98e9])
+        with self.assertRaises(tools.BenchError):
+            tools.lock_code([256, 256], [4.0e9, 4.0e9])
+
+    def test_gain_setting(self):
+        self.assertEqual(tools.gain_setting(150e3, 7e-12), 64)
+        self.assertEqual(tools.gain_setting(75e3, 7e-12), 128)
+        self.assertEqual(tools.gain_setting(150e3, 3.5e-12), 32)
+        self.assertEqual(tools.gain_setting(150e3, 11e-12), 101)
+
+
+class Spur(unittest.TestCase):
+
+    def signal(self, sideband):
+        time = np.arange(0.0, 90e-9, 2e-12)
+        carrier = 4.0e9
+        offset = 125e6
+        value = np.cos(2 * np.pi * carrier * time)
+        value += sideband * np.cos(2 * np.pi * (carrier + offset) * time)
+        return time, value
+
+    def test_known_sideband(self):
+        time, value = self.signal(0.01)
+        self.assertAlmostEqual(tools.spur_dbc(time, value, 4.0e9, 125e6, 64e-9), -40.0, delta=0.5)
+        time, value = self.signal(0.1)
+        self.assertAlmostEqual(tools.spur_dbc(time, value, 4.0e9, 125e6, 64e-9), -20.0, delta=0.5)
+
+    def test_clean_carrier(self):
+        time, value = self.signal(0.0)
+        self.assertLess(tools.spur_dbc(time, value, 4.0e9, 125e6, 64e-9), -80.0)
+
+    def test_window_longer_than_run(self):
+        time, value = self.signal(0.01)
+        with self.assertRaises(tools.BenchError):
+            tools.spur_dbc(time, value, 4.0e9, 125e6, 100e-9)
+
+
+class Files(unittest.TestCase):
+
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = Path(self.scratch.name)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def test_table(self):
+        path = self.folder / "a.txt"
+        path.write_text(" time v(div) v(ref)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n 2e-12 0.5 0.6\n")
+        table = tools.read_table(path, ["div", "ref"])
+        np.testing.assert_allclose(table["ref"], [0.2, 0.4, 0.6])
+        np.testing.assert_allclose(table["time"], [0, 1e-12, 2e-12])
+
+    def test_missing_and_garbled_tables(self):
+        with self.assertRaises(tools.BenchError):
+            tools.read_table(self.folder / "none.txt", ["div"])
+        path = self.folder / "b.txt"
+        path.write_text(" time v(div)\n 0 0.1\n 1e-12 x\n 2e-12 0.3\n")
+        with self.assertRaises(tools.BenchError):
+            tools.read_table(path, ["div"])
+        path.write_text(" time v(div)\n 0 0.1\n 1e-12\n 2e-12 0.3\n")
+        with self.assertRaises(tools.BenchError):
+            tools.read_table(path, ["div"])
+        with self.assertRaises(tools.BenchError):
+            tools.read_table(path, ["div", "ref"])
+
+    def test_values(self):
+        log = "x\nfine_lock = 271.5\nstep = 7.1e-12\nstep = 7.2e-12\n"
+        self.assertEqual(tools.read_values(log, ["fine_lock", "step"]), {"fine_lock": 271.5, "step": 7.2e-12})
+        with self.assertRaises(tools.BenchError):
+            tools.read_values(log, ["band"])
+        with self.assertRaises(tools.BenchError):
+            tools.read_values("band = nan1\n", ["band"])
+        with self.assertRaises(tools.BenchError):
+            tools.read_values("band = nan\n", ["band"])
+
+    def test_deck_fields(self):
+        template = self.folder / "t.sp"
+        template.write_text("title\n.include $HEADER\nr1 a 0 1k $ comment\n.param x=$CODE\n")
+        deck = tools.write_deck(template, self.folder / "d.sp", {"HEADER": "h.spice", "CODE": 7})
+        self.assertIn(".param x=7", deck.read_text())
+        self.assertIn("$ comment", deck.read_text())
+        with self.assertRaises(tools.BenchError):
+            tools.write_deck(template, self.folder / "e.sp", {"HEADER": "h.spice"})
+
+    def test_kit_cells(self):
+        library = self.folder / "cells.spice"
+        library.write_text(".subckt cell_a A Y\nr1 A Y 1\n.ends\n.subckt cell_b A Y\nr1 A Y 2\n.ends\n")
+        text = tools.kit_cells(["cell_a", "cell_b"], ".subckt cell_a A Y\n.ends\n", library)
+        self.assertIn("cell_b", text)
+        self.assertNotIn("cell_a", text)
+        with self.assertRaises(tools.BenchError):
+            tools.kit_cells(["cell_c"], "", library)
+
+    def test_ngspice_failure_is_caught(self):
+        good = self.folder / "good.sp"
+        good.write_text("good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"value = 1\"\n.endc\n.end\n")
+        log = tools.run_ngspice(good)
+        self.assertEqual(tools.read_values(log, ["value"])["value"], 1.0)
+        bad = self.folder / "bad.sp"
+        bad.write_text("bad\nv1 a 0 1\nr1 a b 1k\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n")
+        with self.assertRaises(tools.BenchError):
+            tools.run_ngspice(bad)
+
+
+def square(time, period, first_edge, high=1.8):
+    return high * (((time - first_edge) % period) < period / 2) * (time >= first_edge)
+
+
+def per_cycle(time, edges, values, before):
+    """Piecewise constant trace that takes values[k] just after edges[k] and before ahead of them."""
+    trace = np.full(len(time), float(before))
+    for edge, value in zip(edges, values):
+        trace[time >= edge + 50e-12] = value
+    return trace
+
+
+class RunFigures(unittest.TestCase):
+
+    def settling_table(self, ones_sequence, release=100e-9, cycles=120):
+        time = np.arange(0.0, cycles * 8e-9, 5e-12)
+        edges = 0.3e-9 + 8e-9 * np.arange(cycles)
+        return {
+            "time": time,
+            "div": square(time, 8e-9, 0.3e-9),
+            "ones": per_cycle(time, edges, ones_sequence, 16),
+            "fine": per_cycle(time, edges, [256 + (v - 16) for v in ones_sequence], 256),
+            "ratdone": 1.8 * (time >= release),
+        }, edges
+
+    def test_settling_from_a_known_sequence(self):
+        ones = [16] * 13 + [26, 24, 22, 20, 18, 17] + [16, 17] * 60
+        table, edges = self.settling_table(ones)
+        figures = tools.settling_figures(table, 1.8)
+        self.assertEqual(figures["locked"], 1)
+        self.assertEqual(figures["start_error"], 19)
+        # the first cycle after release reads 26 ones; 17 ones at index 18 is the first good one
+        self.assertAlmostEqual(figures["settling_us"], (edges[18] - 100e-9) * 1e6, places=5)
+
+    def test_late_slip_is_not_lock(self):
+        ones = [16] * 13 + [26, 20] + [16, 17] * 40 + [15] + [16, 17] * 10
+        table, edges = self.settling_table(ones)
+        figures = tools.settling_figures(table, 1.8)
+        self.assertEqual(figures["locked"], 0)
+        # 107 cycles after release, the slip is the 83rd of them
+        self.assertEqual(figures["locked_cycles"], 107 - 83)
+
+    def test_settling_needs_a_release(self):
+        table, _ = self.settling_table([16] * 120, release=2e-6)
+        with self.assertRaises(tools.BenchError):
+            tools.settling_figures(table, 1.8)
+
+    def inlock_table(self, skip=None, sideband=0.0, cycles=12):
+        time = np.arange(0.0, cycles * 8e-9, 2e-12)
+        carrier = 4.0e9
+        clk = np.sin(2 * np.pi * carrier * time) + sideband * np.sin(2 * np.pi * (carrier + 125e6) * time)
+        clk = 0.9 + 0.9 * clk
+        if skip is not None:
+            clk[(time > skip) & (time < skip + 0.25e-9)] = 0.0
+        edges = 8e-9 * np.arange(cycles) + 0.1e-9
+        ones = [20, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17, 16]
+        fines = [256, 256, 259, 262, 262, 263, 263, 262, 262, 261, 262, 261]
+        return {
+            "time": time,
+            "clk_out": clk,
+            "div": square(time, 8e-9, 0.1e-9),
+            "ones": per_cycle(time, edges, ones, 20),
+            "fine": per_cycle(time, edges, fines, 256),
+            "supply": np.full(len(time), -10e-3),
+        }
+
+    def test_inlock_figures(self):
+        figures = tools.inlock_figures(self.inlock_table(sideband=0.02), 1.8, 8e-9, 256)
+        self.assertEqual(figures["divide_ratio"], 32)
+        self.assertEqual(figures["correction_sign"], 1)
+        self.assertAlmostEqual(figures["power_mw"], 18.0, places=6)
+        self.assertAlmostEqual(figures["ref_spur_dbc"], -34.0, delta=0.7)
+        self.assertEqual(figures["start_error"], 7)
+
+    def test_missing_output_edge_shows_in_the_count(self):
+        figures = tools.inlock_figures(self.inlock_table(skip=39.9e-9), 1.8, 8e-9, 256)
+        self.assertEqual(figures["divide_ratio"], 31)
+
+
+class Stimulus(unittest.TestCase):
+
+    def test_code_levels_follow_the_segmented_decode(self):
+        levels = tools.code_levels(39, 296)
+        self.assertEqual([levels[f"band{k}"] for k in range(6)], [1, 1, 1, 0, 0, 1])
+        self.assertEqual(sum(levels[f"ft{k}"] for k in range(31)), 18)
+        self.assertEqual([levels[f"ft{k}"] for k in (17, 18)], [1, 0])
+        self.assertEqual([levels[f"fb{k}"] for k in range(4)], [0, 0, 0, 1])
+        top = tools.code_levels(63, 511)
+        self.assertEqual(sum(top.values()), 6 + 31 + 4)
+
+    def test_code_sources_step_only_the_bits_that_change(self):
+        text = tools.code_sources([(0.0, {"fb0": 0, "fb1": 1}), (15e-9, {"fb0": 1, "fb1": 1})])
+        self.assertIn("VFB0 fb0source 0 pwl(0.000000e+00 {0*vdd} 1.500000e-08 {0*vdd} 1.503000e-08 {1*vdd})", text)
+        self.assertIn("VFB1 fb1source 0 pwl(0.000000e+00 {1*vdd})", text)
+        self.assertIn("RFB0 fb0source fb0 1k", text)
+
+    def test_reference_rises_at_the_source_fall(self):
+        text = tools.reference(1.5e-9)
+        self.assertIn("pulse({vdd} 0 1.500000e-09 50p 50p", text)
+        self.assertIn("8.000000e-09)", text)
+        self.assertIn("sky130_fd_sc_hd__inv_2", text)
+
+
+class Windows(unittest.TestCase):
+
+    def test_frequency_in_a_window(self):
+        time = np.arange(0.0, 20e-9, 1e-12)
+        frequency = np.where(time < 12e-9, 3.99e9, 4.02e9)
+        phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+        table = {"time": time, "clk_out": 0.9 + 0.9 * np.sin(phase)}
+        self.assertAlmostEqual(tools.window_frequency(table, 1.8, 12.1e-9) / 4.02e9, 1.0, delta=2e-5)
+        self.assertAlmostEqual(tools.window_frequency(table, 1.8, 1e-9, 11.9e-9) / 3.99e9, 1.0, delta=2e-5)
+        with self.assertRaises(tools.BenchError):
+            tools.window_frequency(table, 1.8, 19.9e-9)
+
+    def test_divider_rise_time(self):
+        time = np.arange(0.0, 40e-9, 1e-12)
+        ramp = np.clip(((time % 8e-9) - 1e-9) / 100e-12, 0.0, 1.0) * ((time % 8e-9) < 4e-9)
+        table = {"time": time, "div": 1.8 * ramp}
+        self.assertAlmostEqual(tools.divider_edge(table, 1.8, 5e-9), 60e-12, delta=2e-12)
+        with self.assertRaises(tools.BenchError):
+            tools.divider_edge(table, 1.8, 50e-9)
+
+
+class CommandBenches(unittest.TestCase):
+
+    def test_benches_fail_outside_signoff(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+        for script in ("loop.py", "inlock.py"):
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                                    capture_output=True, text=True, cwd=ROOT)
+            self.assertNotEqual(result.returncode, 0, script)
+
+
+if __name__ == "__main__":
+    unittest.main()
