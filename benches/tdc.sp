@@ -9,7 +9,7 @@ PUFLOC TDC core, code density from a REF to DIV vernier
 
 * VERNIER
 * DIV runs slower than REF by step_ps a cycle, so its edge slides across every
-* tap. The control block first finds the taps and then sets early_ps, the lead
+* tap. The control block first finds the taps and then sets early_ps, the advance
 * of the first DIV edge over REF, so the sweep starts just before tap 0.
 * REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
 * to reset at ss. With a 4 ns period the next edge found the last cells still

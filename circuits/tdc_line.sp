@@ -3,7 +3,7 @@
 * Every cell is a skewed inverter pair. The first inverter trips at about 0.7 V
 * and the second charges its node slowly, so each D edge lasts about two cells
 * and the interpolator sees overlapping ramps.
-* A launch stage and a lead cell come before D0, and two trailing cells follow
+* A launch stage and a leading cell come before D0, and two trailing cells follow
 * D4, each with a copy of the interpolator string, so D0 and D4 are loaded and
 * driven like the inner nodes. Keep the dummy strings equal to tdc_interp.
 

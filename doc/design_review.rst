@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and read only the
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second
-reading of the plan added four cases (R1 to R4 below). Each serious finding has a test or a run
-that covers it, or names the step that will.
+reading of the plan added four cases (R1 to R4 below), and R5 was found in the first TDC runs.
+Each serious finding has a test or a run that covers it, or names the step that will.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,9 @@ that covers it, or names the step that will.
      - serious
      - About a fifth of every leg is res_xhigh_po, whose negative body tc1 cancels most of the
        drift.
-     - rat bench at every corner and at -40 and 125 C (rows rat_corners, rat_in_range)
+     - rat bench at every corner and at -40 and 125 C (rows rat_corners, rat_in_range). The
+       rows are missed at ss 125 C and ff -40 C, because ngspice applies no temperature
+       coefficient to the body of res_xhigh_po; on the pending list with the attempts made
    * - 2
      - Four cells of 112 ps give exactly 14 ps a step at slow before extraction, and the
        extracted line runs slower.
@@ -86,7 +88,7 @@ that covers it, or names the step that will.
      - serious
      - Band control must lengthen every window until its count differs from the expected count
        by two, or 250 reference cycles are reached (search near 9 us, lock near 17 us).
-     - Band control is not built yet; the rule stands in doc/logic.rst and the case is on the
+     - Band control is not built yet; the rule stands in the logic document (Band control) and the case is on the
        pending list (logic_band_ctrl)
    * - R2
      - With the 1 % leg in, a legal +17 % spread reads 1.006 of target at code 0000, so the
@@ -113,3 +115,14 @@ that covers it, or names the step that will.
        bench steps FINE through every thermometer boundary and binary carry and reports the
        largest step.
      - dco bench (row dco_fine_step), with its measurement noise printed beside it
+   * - R5
+     - A string of eight tuned segments (85 % main plus switched 16, 8, 4 and 2 % legs) between
+       two line nodes delays its middle taps by nanoseconds. The lag of one segment is set by
+       its legs' poly and the switches that bypass them, and that product is the same at any
+       nominal resistance, so no sizing of the planned segment brings it near the 55 ps cell.
+     - serious
+     - The strings are plain res_high_po for now, whose tap positions depend only on resistor
+       ratios, and tdc_segment serves only as the replica. A string that the tuning can hold
+       (for example a conductance switched in parallel with each segment) is still open.
+     - Plain run of the string with ideal ramps, recorded in the TDC's design notes; tdc bench
+       at every corner for the plain strings; on the pending list (rat_interpolator)

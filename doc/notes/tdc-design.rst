@@ -9,7 +9,7 @@ pair of adjacent line nodes interpolates eight taps. Each tap has a two-stage
 buffer and a kit flip-flop clocked by DIV, so Q[k] is 1 when tap k had risen at
 the DIV edge and a late DIV edge gives more ones.
 
-- Line (tdc_line). A launch stage three cells wide, a lead cell, the four
+- Line (tdc_line). A launch stage three cells wide, a leading cell, the four
   measured cells (D0 to D4) and two trailing cells. The first inverter of a
   cell (nfet 12 um, pfet 2.6 um) trips at about 0.7 V and the second (nfet
   7 um, pfet 21 um) sets a rising ramp that lasts about two cell delays. The
