@@ -6,9 +6,11 @@ PUFLOC resistor tuning search on the replica
 
 * CONDITIONS
 .param rspread=0
-.param r_target=10k              $ segment design value, 10 kohm at code 0111.5
+.param r_target=10k              $ segment design value, 10 kohm near code 0111
+.param r_start=1.023             $ design value at the reset code 1000, over r_target
 .csparam rspread={rspread}
 .csparam r_target={r_target}
+.csparam r_start={r_start}
 
 * WHOLE RESISTOR SPREAD
 * ngspice copies every kit parameter that calls GAUSS into each subcircuit, so
@@ -103,7 +105,7 @@ if done_level lt half or search_level gt half
 end
 
 let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half)
-let leg_spread = 100*((start_top - start_bottom)/start_amps/(1.01*r_target) - 1)
+let leg_spread = 100*((start_top - start_bottom)/start_amps/(r_start*r_target) - 1)
 let replica_ohm = (tuned_top - tuned_bottom)/tuned_amps
 let error = 100*abs(replica_ohm/r_target - 1)
 let sign_change = fail_level lt half

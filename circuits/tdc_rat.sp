@@ -17,9 +17,9 @@ XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, sm
 * The main resistor is at the top, so the legs and their switches sit near
 * VSS, where the segment's switch sizing keeps the code law.
 XSEG IREF BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XRLH BOTTOM NLEG VSS sky130_fd_pr__res_high_po w=11.5 l=4.88 m=2    $ half of leg 0, 88 ohm
-XRLX NLEG VSS VSS sky130_fd_pr__res_xhigh_po w=28 l=0.5 m=2          $ half of leg 0, 22 ohm
-XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=32  $ 8 ohm at full drive, under a tenth of the 1 % leg
+XRLH BOTTOM NLEG VSS sky130_fd_pr__res_high_po w=11.5 l=6.32 m=2    $ half of leg 0, 108 ohm
+XRLX NLEG VSS VSS sky130_fd_pr__res_xhigh_po w=28 l=0.637 m=2        $ half of leg 0, 27 ohm
+XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=32  $ 8 ohm at full drive, 6 % of the half-step leg
 XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22    $ 1 pF against kickback, 10 ns with the replica
 
 * COMPARATOR
@@ -29,7 +29,7 @@ XCMP IREF VREF CK CMP VDD VSS comparator
 * WIRING
 CWIREF IREF VSS 10f       $ IREF route from the bias block
 CWVREF VREF VSS 10f       $ VREF route from the bias block
-CWBOT BOTTOM VSS 2f       $ strap to the 1 % leg
+CWBOT BOTTOM VSS 2f       $ strap to the search leg
 CWCODE0 R0 VSS 2f         $ local gate wire
 CWCODE1 R1 VSS 2f         $ local gate wire
 CWCODE2 R2 VSS 2f         $ local gate wire

@@ -21,10 +21,10 @@ Each serious finding has a test or a run that covers it, or names the step that 
        and flags a calibration failure at a legal corner.
      - serious
      - About a fifth of every leg is res_xhigh_po, whose negative body tc1 cancels most of the
-       drift.
-     - rat bench at every corner and at -40 and 125 C (rows rat_corners, rat_in_range). The
-       rows are missed at ss 125 C and ff -40 C, because ngspice applies no temperature
-       coefficient to the body of res_xhigh_po; on the pending list with the attempts made
+       drift in the kit's equations. ngspice applies no temperature coefficient to that body,
+       so the simulated spread stayed at +18 % (ss, 125 C) and -16 % (ff, -40 C). The code now
+       steps 2.5 % from 0.823 of nominal, which covers +21.5 % and -17.6 %.
+     - rat bench at every corner and at -40 and 125 C (rows rat_corners, rat_in_range)
    * - 2
      - Four cells of 112 ps give exactly 14 ps a step at slow before extraction, and the
        extracted line runs slower.
@@ -73,7 +73,7 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - The RAT residual was a whole code step, since the search stopped on the first sign
        change.
      - minor
-     - A 1 % leg in the replica is switched in during the search.
+     - A search leg of half a code step in the replica is switched in during the search.
      - rat bench (row rat_range); tb_rat_ctrl
    * - 10
      - Trapezoidal integration lowers the tank frequency by 0.13 % at 50 steps a cycle, so

@@ -81,9 +81,9 @@ means the replica is high, so the code steps down).
   CALFAIL is raised only if CMP is still high.
 - At 1111 with CMP still low, CALFAIL is raised.
 
-SEARCH falls and RATDONE rises when the search ends, CALFAIL or not. With the 1 % leg
-in, the kept code is within half a step of the target, which is 1 % of nominal times
-the resistor's own spread (1.15 % at +15 %).
+SEARCH falls and RATDONE rises when the search ends, CALFAIL or not. With the search
+leg in (1.27 % of nominal, half a code step), the kept code is within that leg of the
+target, times the resistor's own spread (1.46 % at +15 %).
 
 CMP passes two flops, and each comparison is made 6 REF cycles after the RAT or SEARCH
 change. The first flop samples CMP on the fourth REF rising edge after the change, so
@@ -207,7 +207,7 @@ The Icarus benches each print PASS or FAIL.
   hold and load, clamps at both ends without wind-up, and a gain of 4 whose
   integration needs the fraction bits.
 - ``tb_rat_ctrl``: spreads from -22 % to +25 % against a comparator that decides on
-  the third REF edge after a change, the resistor 20 % low and 20 % high, the last
+  the third REF edge after a change, the resistor 20 % low and 25 % high, the last
   comparison at 0000, and a restart.
 - ``tb_pufloc_logic``: presets during reset and after an asynchronous reset in a run,
   no unknown output at any REF cycle, the search result, the filter against the model

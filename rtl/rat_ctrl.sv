@@ -7,7 +7,7 @@ module rat_ctrl #(
   input  logic       start,
   input  logic       cmp,       // 1 when the replica is above VREF
   output logic [3:0] rat,
-  output logic       search,    // the 1 % leg is in while high
+  output logic       search,    // the half-step search leg is in while high
   output logic       done,
   output logic       cal_fail
 );
@@ -27,7 +27,7 @@ module rat_ctrl #(
 
   // SEARCH
   // Downward, the code before the sign change is kept. Upward, the first code
-  // that reads high is kept. With the 1 % leg in, either choice lands within
+  // that reads high is kept. With the search leg in, either choice lands within
   // half a step of VREF. At 0000 and still high, one more comparison without
   // the leg decides the failure.
   always_ff @(posedge clk or negedge rst_n) begin

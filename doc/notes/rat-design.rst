@@ -7,8 +7,8 @@ Design
 The bias block forces VREF across the off-chip REXT with an OTA and a PMOS
 stage, and copies the REXT current to IREF and to the DCO. VREF is half the
 supply from a divider of two equal res_xhigh_po halves. The replica is one
-tdc_segment with a 1 % leg below it, fed by IREF and compared with VREF by a
-clocked comparator. Because IREF is VREF/REXT, the comparator balances when
+tdc_segment with a search leg of half a code step below it, fed by IREF and
+compared with VREF by a clocked comparator. Because IREF is VREF/REXT, the comparator balances when
 the replica equals REXT (10 kohm), whatever VREF is, and the segment's design
 value is also 10 kohm.
 
@@ -19,9 +19,13 @@ value is also 10 kohm.
   The OTA tail is set by a res_xhigh_po, so the block needs no start-up
   circuit.
 - Replica. The segment's main resistor is at the top (IREF) and its legs near
-  VSS, where its pass gates have full drive. The 1 % leg is two copies in
-  parallel of the segment's leg 0 resistors (109 ohm), bypassed by an
-  nfet_01v8_lvt of 8 ohm when SEARCH is low, so the step is 1.02 % of 10 kohm.
+  VSS, where its pass gates have full drive. RAT code r gives
+  (0.823 + 0.025 r) x 10 kohm, so 10 kohm lies near code 0111 and the reset
+  code 1000 gives 10.23 kohm. The range sits below nominal because the kit's
+  spread is wider upward than downward (see the note on the RAT range). The
+  search leg is two copies in parallel of the segment's leg 0 resistors
+  (134 ohm), bypassed by an nfet_01v8_lvt of 8 ohm when SEARCH is low, so its
+  step is 1.27 % of 10 kohm, half a code step.
   Each RAT bit passes through one kit inverter (RB, for the nfet gates) and a
   second one (R, for the pfet gates). The replica node carries 1 pF of MIM
   against the comparator's kickback.
@@ -72,7 +76,7 @@ Bench
 
 The rat bench (benches/rat.sp) runs rat_ctrl through logic_cosim. It reads the
 segment at the reset code 1000 before RSTN rises, lets the search run, and
-reads the tuned replica (segment alone, 1 % leg off) over the REF cycle that
+reads the tuned replica (segment alone, search leg off) over the REF cycle that
 ends at 690 ns. The figures are:
 
 .. list-table::
@@ -88,7 +92,7 @@ ends at 690 ns. The figures are:
    * - tuned_code
      - RAT code at the end of the search
    * - leg_spread_pct
-     - segment at code 1000 against 1.01 x 10 kohm, in %
+     - segment at code 1000 against its design value of 1.023 x 10 kohm, in %
 
 The whole spread (rspread) scales the kit's three poly parameters, and the
 bench raises an error when the resistor corner is not one that it knows. At
@@ -97,9 +101,10 @@ rspread = 0 the kit's values are left as they are.
 Results
 -------
 
-Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt`` and
-``--corner ss,ff`` with tdc_segment.sp as it stood during this work. The code
-1000 spread is the segment alone against 1.01 x 10 kohm.
+Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt -j 2``,
+``--corner ss -j 2`` and ``--corner ff -j 2``, and ``--corner tt --at temp=27
+-j 2`` for the 27 C row, with the segment and replica as they stand now. The
+code 1000 spread is the segment alone against 1.023 x 10 kohm.
 
 .. list-table::
    :header-rows: 1
@@ -109,55 +114,58 @@ Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt`` and
      - Error (%)
      - No flag
      - Code 1000 spread (%)
+   * - tt, 27 C
+     - 0111
+     - 0.08
+     - 1
+     - -0.02
    * - tt, rspread -13
-     - 1111
-     - 0.34
+     - 1101
+     - 0.05
      - 1
-     - -12.8
+     - -12.9
    * - tt, rspread +17
-     - 0000
-     - 1.03
+     - 0001
+     - 1.07
      - 1
-     - +16.9
+     - +16.7
    * - tt, -40 C
-     - 1001
-     - 0.78
+     - 1000
+     - 0.07
      - 1
-     - -2.3
+     - -2.4
    * - tt, 125 C
      - 0101
-     - 0.36
+     - 0.46
      - 1
-     - +4.7
+     - +4.6
    * - ss, -40 C
      - 0011
-     - 0.34
+     - 0.87
      - 1
-     - +10.4
+     - +10.2
    * - ss, 125 C
-     - 0000
-     - 0.97
-     - 0
-     - +18.2
+     - 0001
+     - 0.88
+     - 1
+     - +18.0
    * - ff, -40 C
      - 1111
-     - 2.93
-     - 0
-     - -15.8
-   * - ff, 125 C
-     - 1101
-     - 0.13
+     - 0.97
      - 1
-     - -9.9
+     - -15.9
+   * - ff, 125 C
+     - 1011
+     - 1.24
+     - 1
+     - -10.0
 
-In a plain operating point with 90 uA at tt and 27 C the segment read 10.11
-kohm at code 1000, 0.1 % above its design value. The two misses come from its
-spread, not from the search. At ss and 125 C it is 18 % high, beyond the 17.6 %
-that code 0000 can take back, so 0000 reads 10.10 kohm and the flag is raised
-although the error is under 1 %. At ff and -40 C it is 16 % low, beyond the
-13.8 % that code 1111 with the 1 % leg reaches, so the search rails at 1111. In
-ngspice the kit's own spread there is about -15 % for any mix of the two poly
-resistors (see the note on res_xhigh_po).
+Every row of rat_corners, rat_in_range, rat_range and rat_spread_no_flag is
+met. The error is set by where 10 kohm falls between two codes, and it stays
+under half a code step (1.26 % at tt, 1.45 % at ss and 125 C). The two ends of
+the range keep about 2 % in hand. In plain operating points with an ideal
+current source and ideal gate levels, code 0000 reads 9.79 kohm at ss and
+125 C, and code 1111 with the search leg in reads 10.21 kohm at ff and -40 C.
 
 Not covered
 -----------

@@ -38,7 +38,7 @@ module tb_pufloc_logic;
   logic       search_seen [2];
 
   always @(posedge ref_clk) begin
-    cmp <= #1 (0.85 + 0.02 * rat_seen[1] + 0.01 * search_seen[1]) * (1.0 + spread) > 1.0;
+    cmp <= #1 (0.823 + 0.025 * rat_seen[1] + 0.0127 * search_seen[1]) * (1.0 + spread) > 1.0;
     rat_seen[1]    <= rat_seen[0];
     search_seen[1] <= search_seen[0];
     rat_seen[0]    <= rat;

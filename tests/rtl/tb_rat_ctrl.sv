@@ -23,7 +23,7 @@ module tb_rat_ctrl;
   logic       search_seen [3];
 
   function automatic real replica(int code, int leg);
-    return (0.85 + 0.02 * code + 0.01 * leg) * (1.0 + spread);
+    return (0.823 + 0.025 * code + 0.0127 * leg) * (1.0 + spread);
   endfunction
 
   always @(posedge clk) begin
@@ -71,8 +71,8 @@ module tb_rat_ctrl;
       $display("FAIL spread %f: done=%b rat=%0d cal_fail=%b search=%b, expected rat=%0d cal_fail=%b",
                value, done, rat, cal_fail, search, code, fail);
       errors++;
-    end else if (!fail && (replica(code, 0) - 1.0) ** 2 > (0.01 * (1.0 + value)) ** 2 + 1e-9) begin
-      // Half a step of the resistor as it is, 1.15 % at +15 %
+    end else if (!fail && (replica(code, 0) - 1.0) ** 2 > (0.0127 * (1.0 + value)) ** 2 + 1e-9) begin
+      // The search leg of the resistor as it is, 1.46 % at +15 %
       $display("FAIL spread %f: residual %f beyond half a step", value, replica(code, 0) - 1.0);
       errors++;
     end
@@ -103,14 +103,14 @@ module tb_rat_ctrl;
       $display("FAIL resistor 20 %% low not flagged");
       errors++;
     end
-    run_search(0.20);
+    run_search(0.25);
     if (cal_fail !== 1 || rat !== 4'd0) begin
-      $display("FAIL resistor 20 %% high not flagged");
+      $display("FAIL resistor 25 %% high not flagged");
       errors++;
     end
 
     // LAST COMPARISON AT 0000 WITHOUT THE LEG
-    run_search(0.1710);
+    run_search(0.2050);
     if (cal_fail !== 0 || rat !== 4'd0) begin
       $display("FAIL code 0000 within half a step flagged or moved");
       errors++;

@@ -1,0 +1,163 @@
+RAT code range against the kit's spread
+=======================================
+
+The RAT replica is a tdc_segment whose four legs of 20, 10, 5 and 2.5 % of
+nominal are bypassed by pass gates, below a main resistor that sets code 0000
+to 0.823 of nominal. The search leg in tdc_rat adds 1.27 %, half a step. Code
+0000 therefore takes back a spread of +21.5 %, and code 1111 with the search
+leg in reaches -17.6 %. Every row of the rat bench is met at tt, ss and ff and
+at both temperature ends.
+
+Why the range had to grow
+-------------------------
+
+In ngspice the kit's own spread of the segment is +18 % at ss and 125 C and
+-16 % at ff and -40 C. The first segment stepped 2 % a code from 0.85 of
+nominal with a 1 % search leg, so code 0000 took back 17.6 % and code 1111
+with the leg reached -13.8 %. The search railed at both ends and raised the
+calibration failure at ss and 125 C and at ff and -40 C, where the error was
+also 2.93 %.
+
+The spread is not symmetric, so the range is centred below nominal. With
+0.823 at code 0000, the plain operating points below leave about 2 % in hand at
+both ends. They use an ideal source of 90, 85 or 95 uA (tt, ss, ff) and ideal
+gate levels, in scratch decks, with the kit models of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Code 0000 (kohm)
+     - Code 1000 (kohm)
+     - Code 1111 with leg (kohm)
+   * - tt, 27 C
+     - 8.23
+     - 10.23
+     - 12.14
+   * - ss, 125 C
+     - 9.79
+     - 12.11
+     - 14.31
+   * - ff, -40 C
+     - 6.90
+     - 8.60
+     - 10.21
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Outcome
+   * - 1
+     - Mix of res_high_po and res_xhigh_po in the legs, with the 2 % step from
+       0.85 of nominal (see the note on res_xhigh_po)
+     - Every mix measured -14.4 to -15.9 % at ff and -40 C, so no mix
+       covered it. A fifth of res_xhigh_po was kept. rat_corners and
+       rat_in_range missed at ss 125 C and ff -40 C.
+   * - 2
+     - Legs of 20, 10, 5 and 2.5 % (2.5 % a code), main resistor re-centred to
+       0.823 of nominal at code 0000, search leg of two leg 0 copies (1.27 %)
+     - Every row met at every corner and temperature
+
+Attempt 2 met every row, so no third attempt was made. Each leg is drawn about
+7 % above its step, and its unchanged switch is 7.5 % of the leg.
+
+Figures
+-------
+
+Schematic figures of the rat bench. Attempt 1 is the design as it stood
+before this work, as recorded in the bias and replica note (``signoff sim
+signoff/pufloc.toml rat --corner tt``, ``--corner ss``, ``--corner ff``). It
+was not run again here. Attempt 2 comes from ``signoff sim
+signoff/pufloc.toml rat --corner tt -j 2``, ``--corner ss -j 2`` and
+``--corner ff -j 2``, run one after another. The tt 27 C row comes from
+``--corner tt --at temp=27 -j 2``. The error is kit_error_pct, or
+tuned_error_pct for the rspread rows, and the flag column is kit_sign_change
+or spread_sign_change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code, attempt 1
+     - Error, attempt 1 (%)
+     - No flag, attempt 1
+     - Code, attempt 2
+     - Error, attempt 2 (%)
+     - No flag, attempt 2
+   * - tt, rspread -13
+     - 1111
+     - 0.34
+     - 1
+     - 1101
+     - 0.05
+     - 1
+   * - tt, rspread +17
+     - 0000
+     - 1.03
+     - 1
+     - 0001
+     - 1.07
+     - 1
+   * - tt, 27 C
+     - not run
+     - 
+     - 
+     - 0111
+     - 0.08
+     - 1
+   * - tt, -40 C
+     - 1001
+     - 0.78
+     - 1
+     - 1000
+     - 0.07
+     - 1
+   * - tt, 125 C
+     - 0101
+     - 0.36
+     - 1
+     - 0101
+     - 0.46
+     - 1
+   * - ss, -40 C
+     - 0011
+     - 0.34
+     - 1
+     - 0011
+     - 0.87
+     - 1
+   * - ss, 125 C
+     - 0000
+     - 0.97
+     - 0
+     - 0001
+     - 0.88
+     - 1
+   * - ff, -40 C
+     - 1111
+     - 2.93
+     - 0
+     - 1111
+     - 0.97
+     - 1
+   * - ff, 125 C
+     - 1101
+     - 0.13
+     - 1
+     - 1011
+     - 1.24
+     - 1
+
+The error now stays under half a code step, which is 1.26 % at tt and 1.45 %
+at ss and 125 C, where the whole segment is 18 % high. The wider step makes
+the error larger than before at some points, but each remains under 1.3 %.
+
+The rspread rows are judged at tt only. With ``--corner ss`` or ``--corner
+ff`` signoff also runs them at that corner, where the whole spread adds to the
+corner's own. There rspread +17 at ss and rspread -13 at ff lie outside the
+range and raise the calibration failure, as intended.
