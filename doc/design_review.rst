@@ -122,7 +122,10 @@ Each serious finding has a test or a run that covers it, or names the step that 
        nominal resistance, so no sizing of the planned segment brings it near the 55 ps cell.
      - serious
      - The strings are plain res_high_po for now, whose tap positions depend only on resistor
-       ratios, and tdc_segment serves only as the replica. A string that the tuning can hold
-       (for example a conductance switched in parallel with each segment) is still open.
-     - Plain run of the string with ideal ramps, recorded in the TDC's design notes; tdc bench
-       at every corner for the plain strings; on the pending list (rat_interpolator)
+       ratios, and tdc_segment serves only as the replica. Untapped binary strings switched in
+       parallel between the line nodes keep the taps within 0.2 ps of the plain string, but
+       their poly slows the line cell by 5 to 20 ps; the change to the interpolator, replica
+       and bias is still open.
+     - Plain runs of the candidate strings with ideal ramps and in the line, recorded in the
+       TDC's design notes; tdc bench at every corner for the plain strings; on the pending
+       list (rat_interpolator)
