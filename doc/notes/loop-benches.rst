@@ -57,8 +57,10 @@ with 50 ps edges, 100 ohm and a kit inverter.
   filter is held.
 - Until RATDONE rises the DCO model runs at exactly 32 times the reference,
   so the loop meets the start phase that the deck sets, whatever the length
-  of the search. REF is placed so that the DIV edge falls 5 TDC steps after
-  P16.
+  of the search. REF is placed so that the DIV edge falls 7 TDC steps after
+  P16. The first word after RATDONE reads 1 to 2 steps less than that
+  (``start_error``, in half codes), so the loop meets an error of at least
+  4.5 steps at every corner. The cause of the difference was not traced.
 - The run lasts the search time of the separate search run, plus 0.5 us,
   plus 64.5 reference cycles.
 - ``locked`` is 1 when the error stays within 2 half codes (16 or 17 ones)
@@ -106,23 +108,35 @@ The figures of the ``loop`` bench come from the settling run (behavioural
 DCO and dividers, the rest transistors), and those of ``inlock`` from the
 whole transistor deck.
 
-======================  =======
-Figure                  tt
-======================  =======
-band_preset             39
-fine_preset             294
-preset_ghz              3.99998
-fine_step_khz           113.3
-tdc_step_ps             6.69
-gain                    81
-loop.start_error        7
-loop.rat_code           7
-loop.settling_us        0.112
-loop.locked_cycles      113
-loop.locked             1
-inlock.start_error      7
-inlock.divide_ratio     32
-inlock.correction_sign  1
-inlock.power_mw         19.5
-inlock.ref_spur_dbc     -74.0
-======================  =======
+======================  =======  =======  =======
+Figure                  tt       ss       ff
+======================  =======  =======  =======
+band_preset             39       54       22
+fine_preset             294      287      93
+fine_step_khz           113.3    126.9    95.0
+tdc_step_ps             6.69     8.54     4.69
+gain                    81       92       68
+loop.start_error        11       9        11
+loop.rat_code           7        1        15
+loop.calfail            0        0        0
+loop.settling_us        0.440    0.480    0.552
+loop.locked_cycles      72       67       58
+loop.locked             1        1        0
+inlock.start_error      7        5        7
+inlock.divide_ratio     32       32       32
+inlock.correction_sign  1        1        1
+inlock.power_mw         19.5     17.1     21.6
+inlock.ref_spur_dbc     -74.2    -78.2    -70.7
+======================  =======  =======  =======
+
+The inlock run at ff was made before the RAT replica's range was widened, so
+its search railed at 1111 with the calibration failure raised. The code is
+1111 with the present replica too, and the TDC does not depend on it.
+
+At every corner the error reaches the two middle codes 17 to 19 cycles after
+RATDONE. Between cycles 41 and 69 it undershoots to -3 half codes for about 11
+cycles, as the integral path gives back what it gathered during the start
+error, and then returns to the middle codes. ``locked`` needs 64 cycles after
+that undershoot, and the run leaves 72 at tt, 67 at ss and 58 at ff, so
+``lock_corners`` is not met at ff yet. A longer run, or the plan's fourfold
+gains during acquisition, would leave more.
