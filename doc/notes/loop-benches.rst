@@ -134,7 +134,7 @@ its search railed at 1111 with the calibration failure raised. The code is
 1111 with the present replica too, and the TDC does not depend on it.
 
 At every corner the error reaches the two middle codes 17 to 19 cycles after
-RATDONE. Between cycles 41 and 69 it undershoots to -3 half codes for about 11
+RATDONE. Between cycles 41 and 68 it undershoots to -3 half codes for about 11
 cycles, as the integral path gives back what it gathered during the start
 error, and then returns to the middle codes. ``locked`` needs 64 cycles after
 that undershoot, and the run leaves 72 at tt, 67 at ss and 58 at ff, so
