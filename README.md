@@ -1,6 +1,6 @@
 # PUFLOC
 
-PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a binary MIM coarse bank and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by a resistor string that a replica loop holds against an off-chip resistor. A proportional-integral filter in SystemVerilog closes the loop near 1.5 MHz. A duty-cycle corrector after the output buffer is later work.
+PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a binary MIM coarse bank and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. The resistor tuning (RAT) holds a replica segment against an off-chip resistor; the strings themselves are not tuned yet. A proportional-integral filter in SystemVerilog closes the loop near 1.5 MHz. A duty-cycle corrector after the output buffer is later work.
 
 ```
  REF ──► TDC: line, RAT interpolator, 32 samplers ──Q[31:0]──► LOGIC ──BAND, FINE──► DCO ──► BUF ──► CLK_OUT
@@ -51,9 +51,8 @@ not built yet. They stand in signoff/pending with every row that is missed.
 
 The interpolating strings of the TDC are plain res_high_po for now. A string of switched
 segments lags by nanoseconds (design note "Switched segments cannot form the interpolator
-string"), so the resistor
-tuning holds only its replica, and a string that the tuning can hold is an open item of the
-pending list.
+string"), so the resistor tuning holds only its replica, and a string that the tuning can
+hold is an open item of the pending list.
 
 The whole transistor deck holds 1219 transistor instances (about 1870 transistors counting
 each parallel device). 20 ns of it at tt took 176 s of transient and 56 s of parse and
