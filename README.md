@@ -27,7 +27,7 @@ ff (1.89 V, -40 °C, res and cap low).
 | dco_fine_step, kHz | ≤ 250 | 129.8 / 128.7 | 152.1 / 136.7 | 107.9 / 102.9 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
 | tdc_step, ps | ≤ 14 | 6.73 | 8.55 | 4.64 | tdc |
-| tdc_dnl, LSB (stretch) | ≤ 0.5 | 0.30 | 0.17 | 0.46 | tdc, schematic without mismatch |
+| tdc_dnl, LSB (stretch) | ≤ 0.5 | 0.30; 1.23 to 2.15 with mismatch | 0.17 | 0.46 | tdc; the mismatch figures are eight samples of `signoff run` |
 | rat_range, % (-13 / +17 % spread) | ≤ 2 | 0.05 / 1.07 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
 | rat_corners, % | ≤ 2 | 0.07 / 0.46 | 0.87 / 0.88 | 0.97 / 1.24 | rat at -40 / 125 °C |
