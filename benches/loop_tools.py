@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "loop_decks"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 F_REF = 125e6
 RATIO = 32
@@ -53,7 +53,11 @@ def environment():
 
 def kit_cells(names, netlist_text, library=None):
     """Kit standard cells that the netlist does not define yet, as SPICE text."""
-    library_text = Path(library or KIT_CELLS).read_text()
+    if library is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set, so the kit's cell library cannot be found")
+        library = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    library_text = Path(library).read_text()
     found = []
     for name in names:
         if re.search(rf"^\.subckt\s+{re.escape(name)}\s", netlist_text, re.M | re.I):

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tempfile
@@ -17,6 +18,10 @@ def ramp(widths, vernier=0.1, lead=20.0, tail=20.0):
     delays = np.arange(-lead, taps[-1] + tail, vernier)
     codes = np.searchsorted(taps, delays, side="right")
     return delays, codes
+
+
+def plain_environment():
+    return {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 
 
 def write(folder, delays, codes, name="tdc_samples.txt"):
@@ -55,7 +60,7 @@ class KnownRamp(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, *ramp([5.0] * 31))
             result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True,
-                                    text=True, env={"SIGNOFF_DIR": folder, "PATH": "/usr/bin:/bin"})
+                                    text=True, env=dict(plain_environment(), SIGNOFF_DIR=folder))
         self.assertEqual(result.returncode, 0)
         self.assertIn("step_ps = 5.0", result.stdout)
 
@@ -136,7 +141,7 @@ class BadInput(unittest.TestCase):
 
     def test_no_argument_and_no_signoff_dir(self):
         result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True,
-                                text=True, env={"PATH": "/usr/bin:/bin"})
+                                text=True, env=plain_environment())
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
