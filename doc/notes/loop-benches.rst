@@ -129,9 +129,12 @@ inlock.power_mw         19.5     17.1     21.6
 inlock.ref_spur_dbc     -74.2    -78.2    -70.7
 ======================  =======  =======  =======
 
-The inlock run at ff was made before the RAT replica's range was widened, so
-its search railed at 1111 with the calibration failure raised. The code is
-1111 with the present replica too, and the TDC does not depend on it.
+The ss and ff loop runs and the tt and ss inlock runs were made with the
+present RAT replica. The inlock column at ff comes from the ``signoff run`` of
+CI on the same files, whose search ended at 1111 with no calibration failure
+(rat_failed 0). Its figures equal those of an earlier ``signoff sim`` run with
+the narrower replica, which railed at 1111, because the TDC does not depend on
+the RAT code.
 
 At every corner the error reaches the two middle codes 17 to 19 cycles after
 RATDONE. Between cycles 41 and 68 it undershoots to -3 half codes for about 11
