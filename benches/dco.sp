@@ -3,6 +3,7 @@ PUFLOC DCO band and fine sweep
 .include ../circuits/dco.sp
 .option num_threads=1
 .option method=trap
+.option klu
 .option reltol=1e-4
 * Relax the step control so that every step is the 5 ps maximum. Steps cut at the
 * buffer edges made the tank period scatter from cycle to cycle.

@@ -1,6 +1,7 @@
 PUFLOC divider bench: buffer, div2 and ripple16 at 4 GHz, then a toggle-rate search
 .option num_threads=1
 .option method=trap
+.option klu
 .param fck=4e9
 
 * SUPPLIES

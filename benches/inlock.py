@@ -36,14 +36,14 @@ def main():
         tools.print_figure(name, value)
 
     # DIVIDER PHASE WITH THE LOOP HELD
-    # The oscillator and divider run alone with the logic in reset and the samplers' clock load.
-    # REF does not reach them, so their DIV edges are those of the whole deck until FINE first moves.
-    held = tools.held_run(env, fields, "held", fit["band"], fit["fine"], STOP)
-    tools.print_figure("held_ghz", tools.window_frequency(held, vdd, STARTUP) * 1e-9)
+    # The fit's run at the preset codes has the oscillator and divider alone, with the logic in
+    # reset and the samplers' clock load. REF does not reach them, so their DIV edges are those of
+    # the whole deck until FINE first moves.
+    held = fit["table"]
     edges = tools.crossings(held["time"], held["div"], vdd / 2)
     edges = edges[edges >= STARTUP]
-    if len(edges) < CYCLES:
-        raise tools.BenchError(f"{len(edges)} divider edges after start-up in the held run")
+    if len(edges) == 0:
+        raise tools.BenchError("no divider edge after start-up in the run at the preset codes")
     target = edges[0] - taps["lock_delay"] - START_STEPS * taps["step"]
     first_ref = target % (1 / tools.F_REF)
     if first_ref < 0.5e-9:

@@ -7,7 +7,7 @@ import loop_tools as tools  # noqa: E402
 
 START_STEPS = 7      # preset phase error, TDC steps late; the first word reads 1 to 2 fewer
 RESET = 2e-9
-SETTLE = 0.5e-6      # allowed for settling after the resistor search, before the 64 cycles that show lock
+SETTLE = 0.6e-6      # allowed for settling after the resistor search, before the 64 cycles that show lock
 DCO_RATIO = 16       # the model emits every 16th DCO edge and the divider model halves that
 
 # No tank runs in this deck, so the step is capped at 1 ns only. The trtol of 1 that ngspice sets

@@ -3,6 +3,7 @@ PUFLOC loop on behavioural DCO, divider and TDC with the RTL logic
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 .include $ROOT/benches/behavioural/dco_model.sp
 .include $ROOT/benches/behavioural/div_model.sp

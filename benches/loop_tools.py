@@ -259,7 +259,7 @@ def print_figure(name, value):
 # BENCH PIECES
 
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_4")
-POINT = 20e-9        # length of each oscillator run at fixed codes
+POINT = 21e-9        # length of each oscillator run at fixed codes
 MEASURE = 8e-9       # frequency window at the end of it
 
 
@@ -353,14 +353,14 @@ class OscillatorPoints:
         self.env = env
         self.fields = fields
         self.found = {}
-        self.last = None
+        self.tables = {}
 
     def __call__(self, band, fine):
         if (band, fine) not in self.found:
             name = f"oscillator_{band}_{fine}"
             table = held_run(self.env, self.fields, name, band, fine, POINT)
             self.found[(band, fine)] = window_frequency(table, self.env["vdd"], POINT - MEASURE)
-            self.last = table
+            self.tables[(band, fine)] = table
         return self.found[(band, fine)]
 
 
@@ -391,10 +391,11 @@ def oscillator_fit(env, fields, band=32, tries=3):
             break
         code = int(np.clip(round(code + error), 0, 511))
 
+    table = frequency.tables[(band, code)]
     return {
         "band": band, "fine": code, "frequency": frequency(band, code), "fine_step": slope,
         "unit_step": 16.0 * slope, "bit_step": slope, "band_step": band_step,
-        "divider_edge": divider_edge(frequency.last, env["vdd"], POINT - MEASURE),
+        "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table,
     }
 
 

@@ -3,6 +3,7 @@ PUFLOC resistor tuning search on the replica
 .include logic_cosim.sp
 .option num_threads=1
 .option method=trap
+.option klu
 
 * CONDITIONS
 .param rspread=0

@@ -1,6 +1,7 @@
 PUFLOC TDC core, code density from a REF to DIV vernier
 .option num_threads=1
 .option method=trap
+.option klu
 * Tight truncation-error control. With the default trtol the flip-flop
 * decisions moved by several picoseconds from one cycle to the next, and
 * equal taps gave code bins of 3 to 14 samples.
@@ -48,19 +49,27 @@ XSAMPLER P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P
 + P24 P25 P26 P27 P28 P29 P30 P31 DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
 
+* ALL-ONES OBSERVER
+* Sums the flip-flop outputs for the stop condition only; it loads no net.
+BQSUM qsum 0 v = (v(Q0) + v(Q1) + v(Q2) + v(Q3) + v(Q4) + v(Q5) + v(Q6) + v(Q7) + v(Q8) + v(Q9)
++ + v(Q10) + v(Q11) + v(Q12) + v(Q13) + v(Q14) + v(Q15) + v(Q16) + v(Q17) + v(Q18) + v(Q19)
++ + v(Q20) + v(Q21) + v(Q22) + v(Q23) + v(Q24) + v(Q25) + v(Q26) + v(Q27) + v(Q28) + v(Q29)
++ + v(Q30) + v(Q31)) / {vdd}
+
 .control
 * Keep these equal to the .param line.
 let period = 8e-9
 let step = 1.25e-12
 let tstart = 1e-9
-let lead = 5e-12
 let trail = 90e-12
 
 * FIND THE TAPS
 * One edge gives the delay from the REF source to the D input of the first and
-* last flip-flop and from the DIV source to the flip-flop clock. The sweep ends
-* well past the last tap because a flip-flop reads 1 only 20 ps (tt) to 50 ps
-* (ss) after its D input crosses.
+* last flip-flop and from the DIV source to the flip-flop clock. A flip-flop
+* reads 1 only 20 ps (ff) to 45 ps (ss) after its D input crosses, about half a
+* line cell, and mismatch moved that by up to 10 ps at tt. The sweep starts a
+* tenth of a cell after the first input crosses. The bound on its length lies
+* well past the last tap.
 tran 1p 3n 0 5p
 let half = v(VDD)[0] / 2
 meas tran tfirst when v(xsampler.s0)=$&half rise=1
@@ -70,8 +79,9 @@ meas tran tcell0 when v(D0)=$&half rise=1
 meas tran tcell4 when v(D4)=$&half rise=1
 let cell = (tcell4 - tcell0) / 4 * 1e12
 echo "cell_ps = $&cell"
+let lead = -cell * 1e-12 / 10
 let early = (tclock - tstart) - (tfirst - tstart) + lead
-let span = tlast - tfirst + lead + trail
+let span = tlast - tfirst + trail
 let samples = floor(span / step) + 1
 let early_ps = early * 1e12
 set early = $&early
@@ -81,13 +91,18 @@ alterparam early_ps = $&early_ps
 reset
 
 * SWEEP
-* Vectors made after the first run stay with its plot, so the sweep takes them
-* back from shell variables.
+* The run stops as soon as every flip-flop holds a one, so no time is spent past
+* the last tap. samples is only the upper bound. Vectors made after the first
+* run stay with its plot, so the sweep takes them back from shell variables.
 let tstop = tstart + ($samples + 1) * (period + step)
+set tstop = $&tstop
+stop when v(qsum) > 31.5
 tran 20p $&tstop 0 200p
 let early = $early
-let samples = $samples
 let half = $half
+let tstop = $tstop
+let tend = time[length(time) - 1]
+let samples = floor((tend - tstart + early) / (period + step))
 let ones = (v(Q0) gt half) + (v(Q1) gt half) + (v(Q2) gt half) + (v(Q3) gt half)
 let ones = ones + (v(Q4) gt half) + (v(Q5) gt half) + (v(Q6) gt half) + (v(Q7) gt half)
 let ones = ones + (v(Q8) gt half) + (v(Q9) gt half) + (v(Q10) gt half) + (v(Q11) gt half)
@@ -99,6 +114,7 @@ let ones = ones + (v(Q28) gt half) + (v(Q29) gt half) + (v(Q30) gt half) + (v(Q3
 
 * SAMPLES
 * Each count is read 2 ns after its DIV edge, once the flip-flops have settled.
+* The edge that stopped the run gave all ones.
 echo "# delay_ps ones" > tdc_samples.txt
 let n = 0
 while n < samples
@@ -107,6 +123,10 @@ while n < samples
   let delay = (n * step - early) * 1e12
   echo "$&delay $&count" >> tdc_samples.txt
   let n = n + 1
+end
+if tend < tstop - period
+  let delay = (samples * step - early) * 1e12
+  echo "$&delay 32" >> tdc_samples.txt
 end
 .endc
 .end

@@ -10,6 +10,7 @@ PUFLOC oscillator and divider held at the preset codes
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

@@ -12,6 +12,7 @@ PUFLOC in lock on transistors
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 * SUPPLIES
 * The IP runs from VDD alone, so its current is the supply power; the reference driver has its own.

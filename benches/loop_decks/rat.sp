@@ -8,6 +8,7 @@ PUFLOC resistor tuning search through the logic
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}

@@ -13,6 +13,7 @@ PUFLOC loop settling on a behavioural oscillator and divider
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}

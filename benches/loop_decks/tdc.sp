@@ -9,6 +9,7 @@ PUFLOC TDC taps after a reference edge
 
 .option num_threads=1
 .option method=trap
+.option klu
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}

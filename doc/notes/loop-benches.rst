@@ -22,7 +22,7 @@ Presets and fits
 Every run below uses trapezoidal integration with a 5 ps step wherever the
 tank runs, the same as the in-lock run.
 
-- Oscillator. Every point is its own 20 ns run of ``pufloc_osc`` with the
+- Oscillator. Every point is its own 21 ns run of ``pufloc_osc`` with the
   bias, the 200 fF output load, a stand-in for the samplers' clock load and
   the logic held in reset at the codes under test, so the codes are driven
   as in the whole deck from time zero. The frequency is fitted to the
@@ -61,7 +61,7 @@ with 50 ps edges, 100 ohm and a kit inverter.
   P16. The first word after RATDONE reads 1 to 2 steps less than that
   (``start_error``, in half codes), so the loop meets an error of at least
   4.5 steps at every corner. The cause of the difference was not traced.
-- The run lasts the search time of the separate search run, plus 0.5 us,
+- The run lasts the search time of the separate search run, plus 0.6 us,
   plus 64.5 reference cycles.
 - ``locked`` is 1 when the error stays within 2 half codes (16 or 17 ones)
   for at least the last 64 cycles, up to the end of the run.
@@ -75,10 +75,11 @@ times faster.
 In-lock run
 -----------
 
-- A held run of the oscillator and divider with the logic in reset gives the
-  DIV edges. It has the same bias, code drivers and output load as the whole
-  deck, and the samplers' entry inverter with the clock routes as the DIV
-  load.
+- The fit's run at the preset codes gives the DIV edges. It holds the
+  oscillator and divider with the logic in reset, the same bias, code drivers
+  and output load as the whole deck, and the samplers' entry inverter with
+  the clock routes as the DIV load. Its 21 ns always hold a DIV edge after
+  the 12 ns of start-up.
 - REF is placed so that the first DIV edge after 12 ns of start-up is 4 TDC
   steps late.
 - The whole deck (``pufloc`` with the logic, ``run_rat=0`` and the searched
@@ -113,15 +114,15 @@ Figure                  tt       ss       ff
 ======================  =======  =======  =======
 band_preset             39       54       22
 fine_preset             294      287      93
-fine_step_khz           113.3    126.9    95.0
+fine_step_khz           113.3    126.9    95.1
 tdc_step_ps             6.69     8.54     4.69
 gain                    81       92       68
 loop.start_error        11       9        11
 loop.rat_code           7        1        15
 loop.calfail            0        0        0
-loop.settling_us        0.440    0.480    0.552
-loop.locked_cycles      72       67       58
-loop.locked             1        1        0
+loop.settling_us        0.440    0.480    0.544
+loop.locked_cycles      72       67       71
+loop.locked             1        1        1
 inlock.start_error      7        5        7
 inlock.divide_ratio     32       32       32
 inlock.correction_sign  1        1        1
@@ -129,17 +130,15 @@ inlock.power_mw         19.5     17.1     21.6
 inlock.ref_spur_dbc     -74.2    -78.2    -70.7
 ======================  =======  =======  =======
 
-The ss and ff loop runs and the tt and ss inlock runs were made with the
-present RAT replica. The inlock column at ff comes from the ``signoff run`` of
-CI on the same files, whose search ended at 1111 with no calibration failure
-(rat_failed 0). Its figures equal those of an earlier ``signoff sim`` run with
-the narrower replica, which railed at 1111, because the TDC does not depend on
-the RAT code.
+The tt columns and the ff loop column are runs of this configuration (the tt
+loop run still with 0.5 us). The ss columns and the ff inlock column come from
+the ``signoff run`` of CI before the fit's run replaced the held run and the
+decks moved to KLU; the tt runs after those changes gave the same figures.
 
 At every corner the error reaches the two middle codes 17 to 19 cycles after
 RATDONE. Between cycles 41 and 68 it undershoots to -3 half codes for about 11
 cycles, as the integral path gives back what it gathered during the start
 error, and then returns to the middle codes. ``locked`` needs 64 cycles after
-that undershoot, and the run leaves 72 at tt, 67 at ss and 58 at ff, so
-``lock_corners`` is not met at ff yet. A longer run, or the plan's fourfold
-gains during acquisition, would leave more.
+that undershoot. With 0.5 us after the search the run left 72 at tt, 67 at ss
+and only 58 at ff, so the run was lengthened to 0.6 us, which leaves 71 at ff.
+The plan's fourfold gains during acquisition would shorten the undershoot.

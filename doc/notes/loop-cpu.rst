@@ -33,17 +33,17 @@ Bench times
 -----------
 
 Wall times of the pieces of the benches at tt through ``signoff sim``, with
-four to six single-threaded simulations sharing the eight cores:
+five to seven single-threaded simulations sharing the eight cores, every
+deck on KLU:
 
 ==================  ===========  =========================================
 Run                 Wall time    Note
 ==================  ===========  =========================================
-oscillator point    1 min        each, 20 ns of ``pufloc_osc`` at 5 ps
+oscillator point    1 min        each, 21 ns of ``pufloc_osc`` at 5 ps
 resistor search     1 min        1.2 us, 50 ps cap, replica and logic only
 TDC taps            under 1 min  3 ns of ``pufloc_tdc``
-held oscillator     5 min        92 ns of ``pufloc_osc`` at 5 ps
-whole deck in lock  29 min       92 ns at 5 ps
-settling run        36 min       1.18 us of ``pufloc_tdc`` with the models
+whole deck in lock  20 min       97 ns at 5 ps
+settling run        29 min       1.18 us of ``pufloc_tdc`` with the models
 ==================  ===========  =========================================
 
 The settling run costs about 1.4 s a nanosecond at a 1 ns step cap and
@@ -53,5 +53,6 @@ larger cap gains little. A run with ``set xtrtol=7`` was 1.7 times faster
 but moved the TDC word by one or two codes against a 5 ps run, so the
 benches keep the trtol of 1 that ngspice sets for XSPICE devices.
 
-At tt the ``loop`` bench took 44 minutes and the ``inlock`` bench 40, more
-than the 30 minutes that CI aims at. Their ``minutes`` are set to 60.
+At tt the ``loop`` bench took 36 minutes and the ``inlock`` bench 27, more
+than the 30 minutes that CI aims at for the whole run (design note "CI
+time"). Their ``minutes`` are set to 60.

@@ -26,14 +26,14 @@ ff (1.89 V, -40 °C, res and cap low).
 | dco_band_overlap, % | ≥ 25 | 69.0 / 69.4 | 71.0 / 69.1 | 64.4 / 68.2 | dco at -40 / 125 °C |
 | dco_fine_step, kHz | ≤ 250 | 129.8 / 128.7 | 152.1 / 136.7 | 107.9 / 102.9 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
-| tdc_step, ps | ≤ 14 | 6.73 | 8.55 | 4.64 | tdc |
-| tdc_dnl, LSB (stretch) | ≤ 0.5 | 0.30; 1.23 to 2.15 with mismatch | 0.17 | 0.46 | tdc; the mismatch figures are eight samples of `signoff run` |
+| tdc_step, ps | ≤ 14 | 6.69 | 8.55 | 4.64 | tdc |
+| tdc_dnl, LSB (stretch) | ≤ 0.5 | 0.31; 1.23 to 2.15 with mismatch | 0.17 | 0.35 | tdc; the mismatch figures are eight samples of an earlier `signoff run` with a longer sweep |
 | rat_range, % (-13 / +17 % spread) | ≤ 2 | 0.05 / 1.07 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
 | rat_corners, % | ≤ 2 | 0.07 / 0.46 | 0.87 / 0.88 | 0.97 / 1.24 | rat at -40 / 125 °C |
 | rat_in_range | 1 | 1 / 1 | 1 / 1 | 1 / 1 | rat at -40 / 125 °C |
 | lock_typical | 1 | 1 (settled in 0.44 us) | | | loop |
-| lock_corners | 1 | 1 | 1 | 0 | loop |
+| lock_corners | 1 | 1 | 1 (0.48 us) | 1 (0.54 us) | loop |
 | inlock_count | 32 | 32 | 32 | 32 | inlock |
 | inlock_sign | 1 | 1 | 1 | 1 | inlock |
 | power, mW | ≤ 90 | 19.5 | 17.1 | 21.6 | inlock |
@@ -58,6 +58,8 @@ The whole transistor deck holds 1219 transistor instances (about 1870 transistor
 each parallel device). 20 ns of it at tt took 176 s of transient and 56 s of parse and
 operating point on one thread, so a 2 us settling run would take about 5 hours. The loop is
 therefore shown in the two runs above (design note "CPU cost of the transistor loop").
+The sign-off of all benches at the three corners takes over an hour on eight cores, against
+the 30 minutes that CI aims at (design note "CI time").
 
 ## Commands
 
