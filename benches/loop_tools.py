@@ -391,9 +391,10 @@ def oscillator_fit(env, fields, band=32, tries=3):
             break
         code = int(np.clip(round(code + error), 0, 511))
 
+    preset = frequency(band, code)
     table = frequency.tables[(band, code)]
     return {
-        "band": band, "fine": code, "frequency": frequency(band, code), "fine_step": slope,
+        "band": band, "fine": code, "frequency": preset, "fine_step": slope,
         "unit_step": 16.0 * slope, "bit_step": slope, "band_step": band_step,
         "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table,
     }

@@ -316,6 +316,44 @@ class Windows(unittest.TestCase):
             tools.divider_edge(table, 1.8, 50e-9)
 
 
+class OscillatorFit(unittest.TestCase):
+    """The fit against a made-up oscillator law, with runs replaced by tables of that law."""
+
+    def fit(self, law):
+        runs = []
+
+        def held_run(env, fields, name, band, fine, stop):
+            runs.append((band, fine))
+            frequency = law(band, fine)
+            time = np.arange(0.0, stop, 2e-12)
+            clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+            div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time)
+            return {"time": time, "clk_out": clk, "div": div}
+
+        saved = tools.held_run
+        tools.held_run = held_run
+        try:
+            fit = tools.oscillator_fit({"vdd": 1.8}, {})
+        finally:
+            tools.held_run = saved
+        return fit, runs
+
+    def test_linear_law(self):
+        fit, runs = self.fit(lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine)
+        self.assertEqual((fit["band"], fit["fine"]), (29, 300))
+        self.assertAlmostEqual(fit["fine_step"] / 120e3, 1.0, places=3)
+        self.assertLess(abs(fit["frequency"] - 4e9), 60e3)
+
+    def test_table_is_that_of_the_final_code(self):
+        # A bent fine law leaves the second secant step unchecked by the loop itself.
+        law = lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine + 500 * (fine - 256) ** 2
+        fit, runs = self.fit(law)
+        self.assertEqual(runs[-3:], [(29, 285), (29, 292), (29, 294)])
+        self.assertEqual((fit["band"], fit["fine"]), (29, 294))
+        frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
+        self.assertAlmostEqual(frequency / law(fit["band"], fit["fine"]), 1.0, places=6)
+
+
 class CommandBenches(unittest.TestCase):
 
     def test_benches_fail_outside_signoff(self):
