@@ -17,9 +17,10 @@ div, rat                    3, 8        a few minutes
 ==========================  ==========  ===============================
 
 The tdc runs are the three corners and the eight mismatch samples of the
-tdc_dnl row. The loop benches were listed last in the configuration, so they
-started only after most tdc runs had ended, and the last inlock run finished
-more than an hour after the first ones.
+tdc_dnl row. Sign-off starts the runs in the order of the rows in the locked
+limits, so the loop and inlock benches start only after every dco, tdc and
+rat run has started, and their length adds to the end of the run. Listing
+them first in the configuration does not change that.
 
 Changes
 -------
@@ -41,8 +42,6 @@ Changes
 - The inlock bench takes the DIV edge that it places REF against from the
   fit's own run at the preset codes, which is the same deck as the former
   held run up to its 21 ns. That saves one 97 ns oscillator run a corner.
-- The loop and inlock benches are listed first, and tdc before dco, so that
-  the longest runs start at once.
 
 Tried and not kept
 ------------------
@@ -59,3 +58,18 @@ cores:
 - ``bypass=1``: under 5 % gained.
 - A largest step of 1 ns in place of 200 ps: 6 % fewer Newton iterations,
   not kept, because the sweep's accuracy with it was not checked.
+
+Result
+------
+
+``.ci/run`` on a clean clone of the changed project, with an empty HOME,
+took 92 minutes in all (61 Python tests and 5 RTL benches, then 5382 s of
+sign-off, SIGNOFF OPEN with 15 of 32 items passed). Under full load a tdc
+run took 32 to 37 minutes, a loop run 31 to 41 and an inlock run 20 to 28.
+The loop and inlock runs began 48 minutes into the sign-off, once the last
+tdc samples and the rat runs had started, and the last of them set the end.
+
+That is still three times the 30 minutes that CI aims at, so the item stays
+on the pending list (ci_time). The tdc runs are the largest share. Their cost
+is the 32 kit flip-flops and the line, evaluated at every time point of every
+vernier cycle with the tight truncation control that the DNL needs.

@@ -104,41 +104,38 @@ ref_spur_dbc        larger sideband at 125 MHz from 4 GHz against the carrier,
 Results
 -------
 
-Schematic runs through ``signoff sim signoff/pufloc.toml BENCH --corner C``.
-The figures of the ``loop`` bench come from the settling run (behavioural
-DCO and dividers, the rest transistors), and those of ``inlock`` from the
-whole transistor deck.
+Schematic runs of the sign-off run of ``.ci/run`` on a clean clone; ``signoff
+sim signoff/pufloc.toml BENCH --corner C`` runs the same benches. The figures
+of the ``loop`` bench come from the settling run (behavioural DCO and
+dividers, the rest transistors), and those of ``inlock`` from the whole
+transistor deck.
 
 ======================  =======  =======  =======
 Figure                  tt       ss       ff
 ======================  =======  =======  =======
 band_preset             39       54       22
-fine_preset             294      287      93
-fine_step_khz           113.3    126.9    95.1
+fine_preset             294      288      93
+fine_step_khz           113.3    127.0    95.1
 tdc_step_ps             6.69     8.54     4.69
 gain                    81       92       68
 loop.start_error        11       9        11
 loop.rat_code           7        1        15
 loop.calfail            0        0        0
-loop.settling_us        0.440    0.480    0.544
-loop.locked_cycles      72       67       71
+loop.settling_us        0.440    0.456    0.544
+loop.locked_cycles      84       82       71
 loop.locked             1        1        1
 inlock.start_error      7        5        7
 inlock.divide_ratio     32       32       32
 inlock.correction_sign  1        1        1
 inlock.power_mw         19.5     17.1     21.6
-inlock.ref_spur_dbc     -74.2    -78.2    -70.7
+inlock.ref_spur_dbc     -74.2    -76.4    -71.1
 ======================  =======  =======  =======
-
-The tt columns and the ff loop column are runs of this configuration (the tt
-loop run still with 0.5 us). The ss columns and the ff inlock column come from
-the ``signoff run`` of CI before the fit's run replaced the held run and the
-decks moved to KLU; the tt runs after those changes gave the same figures.
 
 At every corner the error reaches the two middle codes 17 to 19 cycles after
 RATDONE. Between cycles 41 and 68 it undershoots to -3 half codes for about 11
 cycles, as the integral path gives back what it gathered during the start
 error, and then returns to the middle codes. ``locked`` needs 64 cycles after
 that undershoot. With 0.5 us after the search the run left 72 at tt, 67 at ss
-and only 58 at ff, so the run was lengthened to 0.6 us, which leaves 71 at ff.
-The plan's fourfold gains during acquisition would shorten the undershoot.
+and only 58 at ff, so ``lock_corners`` was missed at ff. The run now allows
+0.6 us, which leaves 71 at ff. The plan's fourfold gains during acquisition
+would shorten the undershoot.

@@ -98,11 +98,13 @@ Bench
 -----
 
 benches/tdc.sp first runs one edge to find the taps and the flip-flop clock,
-then sweeps DIV past REF by 1.25 ps a cycle with REF at 125 MHz. It writes one
+then sweeps DIV past REF by 1.25 ps a cycle with REF at 125 MHz. The sweep
+starts a tenth of a line cell after the first tap input crosses and stops at
+the first cycle that reads all ones. It writes one
 line per cycle (delay and ones) to tdc_samples.txt, and benches/dnl.py turns
 the code density into step_ps (mean width of codes 1 to 31) and dnl_max_lsb
 (largest |DNL| over those codes).
 
 The RAT inputs are held at 1000 in the bench, because the strings do not use
-them. The tdc_dnl row asks for eight mismatch samples, which have not been
-run.
+them. The eight mismatch samples of the tdc_dnl row run in ``signoff run``
+(design note "TDC DNL with mismatch").

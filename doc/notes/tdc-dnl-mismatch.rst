@@ -1,9 +1,10 @@
 TDC DNL with mismatch
 =====================
 
-Without mismatch the tdc bench gives a DNL of 0.30 LSB at tt, limited by the
+Without mismatch the tdc bench gives a DNL of 0.31 LSB at tt, limited by the
 1.25 ps sweep step. The eight fixed-seed mismatch samples of the tdc_dnl row,
-run by ``signoff run`` at tt on the schematic, gave these figures:
+run by ``signoff run`` in ``.ci/run`` at tt on the schematic, gave these
+figures with the trimmed sweep (design note "CI time"):
 
 .. list-table::
    :header-rows: 1
@@ -13,24 +14,24 @@ run by ``signoff run`` at tt on the schematic, gave these figures:
      - dnl_max_lsb
      - Worst code
    * - 1
-     - 6.73
-     - 1.23
+     - 6.77
+     - 1.40
      - 28
    * - 2
      - 7.14
-     - 1.45
+     - 1.63
      - 1
    * - 3
-     - 6.65
-     - 1.44
+     - 6.69
+     - 1.43
      - 29
    * - 4
      - 6.69
      - 1.24
      - 28
    * - 5
-     - 6.82
-     - 2.12
+     - 6.77
+     - 1.95
      - 8
    * - 6
      - 7.14
@@ -44,6 +45,10 @@ run by ``signoff run`` at tt on the schematic, gave these figures:
      - 6.94
      - 1.34
      - 31
+
+The earlier sweep, which began 5 ps before the first tap and ran 90 ps past
+the last, gave 1.23 to 2.15 LSB with the same worst codes. The figures move by
+up to 0.2 LSB with the phase of the sweep against the taps.
 
 The stretch limit is 0.5 LSB on the extracted layout, so the schematic already
 misses it by a factor of 2.5 to 4. The worst code moves from sample to sample,
