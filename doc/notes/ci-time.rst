@@ -30,15 +30,18 @@ Changes
   of a line cell after the first tap input crosses, instead of 5 ps before
   it. Of the 242 samples at tt, 51 came after the last code and 24 before the
   first. The trimmed sweeps have 182 samples at tt, 242 at ss and 127 at ff
-  (242, 289 and 193 before). Mean step and DNL moved only with the phase of
-  the sweep against the taps: 6.694 ps and 0.31 LSB at tt (6.734 and 0.30
+  (242, 289 and 193 before). The first code above zero came 16 samples into
+  the sweep at tt and 8 to 16 in the mismatch samples, so the earlier start
+  still leaves at least 10 ps before the first tap. Mean step and DNL moved
+  only with the phase of the sweep against the taps: 6.694 ps and 0.31 LSB
+  at tt (6.734 and 0.30
   before), 8.548 and 0.17 at ss (8.548 and 0.17), 4.637 and 0.35 at ff (4.64
   and 0.46). A run at tt took 26 minutes, at ss 31 and at ff 20, with three to
   seven runs sharing the cores.
 - The loop's settling run is 0.1 us longer, for the ff corner (design note
   "Loop and in-lock benches"). That costs about 3 minutes a corner.
 - Every deck uses KLU. On 12 vernier cycles of the tdc deck it cut factor and
-  solve time from 34 s to 11 s and the run from 180 s to 151 s.
+  solve time from 27 s to 11 s and the run from 180 s to 151 s.
 - The inlock bench takes the DIV edge that it places REF against from the
   fit's own run at the preset codes, which is the same deck as the former
   held run up to its 21 ns. That saves one 97 ns oscillator run a corner.
@@ -49,9 +52,10 @@ Tried and not kept
 All on the tdc deck at tt with plain ``ngspice -b``, several runs sharing the
 cores:
 
-- ``trtol=3`` and ``trtol=7`` over the whole sweep: 23 and 18 minutes against
-  about 40, but the DNL rose from 0.30 to 0.82 LSB at both, with bins of 1 to
-  10 samples where the trtol of 1 gives 4 to 7. The tdc bench and the loop
+- ``trtol=3`` and ``trtol=7`` over the whole untrimmed sweep: 23 and 18
+  minutes, where the trtol of 1 took about 40 in the CI run under a heavier
+  load. The DNL rose from 0.30 to 0.82 LSB at both, with bins of 1 to 9 and 1
+  to 10 samples where the trtol of 1 gives 4 to 7. The tdc bench and the loop
   decks keep a trtol of 1 (the loop decks get it from ngspice for XSPICE
   devices).
 - ``method=gear``: 41 % more time points than trapezoidal integration.

@@ -43,7 +43,8 @@ oscillator point    1 min        each, 21 ns of ``pufloc_osc`` at 5 ps
 resistor search     1 min        1.2 us, 50 ps cap, replica and logic only
 TDC taps            under 1 min  3 ns of ``pufloc_tdc``
 whole deck in lock  20 min       97 ns at 5 ps
-settling run        29 min       1.18 us of ``pufloc_tdc`` with the models
+settling run        29 min       1.18 us of ``pufloc_tdc`` with the models,
+                                 before the run grew to 1.28 us
 ==================  ===========  =========================================
 
 The settling run costs about 1.4 s a nanosecond at a 1 ns step cap and
