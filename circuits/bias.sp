@@ -27,15 +27,15 @@ CWTAIL NTAIL VSS 2f                                       $ local wire
 * PMOS MIRROR
 * The regular pfet needs over 1.2 V of Vsg at these currents, so the mirror is lvt.
 * REXT and IREF both sit near VREF, so their Vds match.
-XMPR REXT NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ 8 units of 11 uA carry VREF/REXT
-XMPI IREF NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ IREF equals the REXT current
-XMPD NDCO NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ feeds the DCO sink mirror
+XMPR REXT NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8  $ 8 units of 11 uA carry VREF/REXT
+XMPI IREF NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8  $ IREF equals the REXT current
+XMPD NDCO NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8  $ feeds the DCO sink mirror
 CWGATE NGATE VSS 10f                                      $ gate line along the mirror row
 CWREXT REXT VSS 20f                                       $ route to the pad
 
 * DCO SINK MIRROR
-XMND NDCO NDCO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9   $ 9 units at 10 uA
-XMNO IBIAS NDCO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  $ 10 units give about 100 uA
+XMND NDCO NDCO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9   $ 9 units at 10 uA
+XMNO IBIAS NDCO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10  $ 10 units give about 100 uA
 CWDCO NDCO VSS 3f                                         $ local wire
 CWIBIAS IBIAS VSS 30f                                     $ long route to the DCO
 .ends bias

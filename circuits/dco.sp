@@ -5,7 +5,7 @@
 * TAIL MIRROR
 * The regular pfet needs over 1.2 V of Vsg at these densities, so the mirror is lvt.
 XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 100 uA diode, low Vsg
-XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=30  $ 30 copies give 3 mA
+XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=30 mult=30  $ 30 copies give 3 mA
 
 * CROSS-COUPLED PAIRS
 XMN1 LP LN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ starts at ss, keeps the tail in saturation

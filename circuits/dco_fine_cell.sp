@@ -11,7 +11,7 @@ XCSP LP XP VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m={copies}    $ sma
 XCSN LN XN VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m={copies}    $ matches XCSP
 XCDP XP VSS VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m={3*copies} $ divider, step near 55 aF differential
 XCDN XN VSS VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m={3*copies} $ matches XCDP
-XMS XP G XN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={copies}  $ Q near 50 when on
+XMS XP G XN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={copies} mult={copies}  $ Q near 50 when on
 XRBP XP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 m={copies}           $ 60 kohm, 0.2 ns with the divider
 XRBN XN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66 m={copies}           $ matches XRBP
 .ends dco_fine_cell

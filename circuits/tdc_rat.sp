@@ -19,7 +19,7 @@ XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, sm
 XSEG IREF BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XRLH BOTTOM NLEG VSS sky130_fd_pr__res_high_po w=11.5 l=6.32 m=2    $ half of leg 0, 108 ohm
 XRLX NLEG VSS VSS sky130_fd_pr__res_xhigh_po w=28 l=0.637 m=2        $ half of leg 0, 27 ohm
-XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=32  $ 8 ohm at full drive, 6 % of the half-step leg
+XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=32 mult=32  $ 8 ohm at full drive, 6 % of the half-step leg
 XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22    $ 1 pF against kickback, 10 ns with the replica
 
 * COMPARATOR

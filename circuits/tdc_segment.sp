@@ -15,26 +15,26 @@ XRMX NMAIN L3 VSS sky130_fd_pr__res_xhigh_po w=2 l=1.489    $ 1.58 kohm, a fifth
 * LEG 3, 20 %
 XR3H L3 N3 VSS sky130_fd_pr__res_high_po w=1.41 l=6.17      $ 1.70 kohm
 XR3X N3 L2 VSS sky130_fd_pr__res_xhigh_po w=8 l=1.605       $ 0.43 kohm
-XN3 L3 RB3 L2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2   $ 160 ohm near VSS, 7.5 % of the leg
-XP3 L3 R3 L2 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2        $ matches the nfet, conducts near VDD
+XN3 L3 RB3 L2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2 mult=2   $ 160 ohm near VSS, 7.5 % of the leg
+XP3 L3 R3 L2 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=2 mult=2        $ matches the nfet, conducts near VDD
 
 * LEG 2, 10 %
 XR2H L2 N2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.25      $ 0.86 kohm
 XR2X N2 L1 VSS sky130_fd_pr__res_xhigh_po w=11.5 l=1.121    $ 0.21 kohm
-XN2 L2 RB2 L1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4   $ 80 ohm, 7.5 % of the leg
-XP2 L2 R2 L1 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4        $ matches the nfet
+XN2 L2 RB2 L1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4 mult=4   $ 80 ohm, 7.5 % of the leg
+XP2 L2 R2 L1 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=4 mult=4        $ matches the nfet
 
 * LEG 1, 5 %
 XR1H L1 N1 VSS sky130_fd_pr__res_high_po w=5.73 l=6.29      $ 0.43 kohm
 XR1X N1 L0 VSS sky130_fd_pr__res_xhigh_po w=16 l=0.741      $ 107 ohm
-XN1 L1 RB1 L0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8   $ 40 ohm, 7.5 % of the leg
-XP1 L1 R1 L0 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8        $ matches the nfet
+XN1 L1 RB1 L0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8 mult=8   $ 40 ohm, 7.5 % of the leg
+XP1 L1 R1 L0 VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=8 mult=8        $ matches the nfet
 
 * LEG 0, 2.5 %
 XR0H L0 N0 VSS sky130_fd_pr__res_high_po w=11.5 l=6.32      $ 215 ohm
 XR0X N0 B VSS sky130_fd_pr__res_xhigh_po w=28 l=0.637       $ 54 ohm
-XN0 L0 RB0 B VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16   $ 20 ohm, 7.5 % of the leg
-XP0 L0 R0 B VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16        $ matches the nfet
+XN0 L0 RB0 B VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16 mult=16   $ 20 ohm, 7.5 % of the leg
+XP0 L0 R0 B VDD sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=16 mult=16        $ matches the nfet
 
 * WIRING
 CWL3 L3 VSS 1f      $ joint to leg 3
