@@ -1,5 +1,7 @@
 // Two-flop synchroniser with asynchronous clear.
-module bit_sync (
+module bit_sync #(
+  parameter logic RESET = 1'b0  // output level during reset
+) (
   input  logic clk,
   input  logic rst_n,
   input  logic d,
@@ -10,8 +12,8 @@ module bit_sync (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      meta <= 1'b0;
-      q    <= 1'b0;
+      meta <= RESET;
+      q    <= RESET;
     end else begin
       meta <= d;
       q    <= meta;

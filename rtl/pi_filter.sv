@@ -1,57 +1,63 @@
 // Proportional-integral loop filter at the DIV rate.
 module pi_filter #(
-  parameter int KP0 = 56,  // proportional gain at gain 64, in 1/64 fine code per half code
-  parameter int KI0 = 64   // integral gain at gain 64, in 1/4096 fine code per half code
+  parameter int KP0 = 43,  // Kp = KP0*gain/2^12 fine codes per half code
+  parameter int KI0 = 28   // Ki = KI0*gain/2^18 fine codes per half code
 ) (
   input  logic              clk,
   input  logic              rst_n,
-  input  logic signed [6:0] error,    // half codes
-  input  logic        [7:0] gain,     // 64 is unity
-  input  logic              acquire,  // gain scale times four
-  input  logic              hold,
+  input  logic signed [6:0] error,       // half codes
+  input  logic        [7:0] gain,        // 64 is unity
+  input  logic              acquire,     // Kp x4, Ki x16
+  input  logic              freeze,
   input  logic              load,
   input  logic        [8:0] preset,
-  output logic        [8:0] fine
+  input  logic              ramp,        // integrator held, FINE = integrator + offset
+  input  logic signed [5:0] offset,
+  input  logic              shift_en,    // add shift to the integrator on this edge
+  input  logic signed [8:0] shift,
+  output logic        [8:0] fine,
+  output logic        [8:0] integ_code   // integrator rounded to a code
 );
 
-  localparam int FRAC = 24;
-  localparam int WIDE = 40;
+  localparam int FRAC = 18;
+  localparam int WIDE = 32;
   localparam logic signed [WIDE-1:0] INTEG_MAX = (WIDE'(512) <<< FRAC) - 1;
+  localparam logic signed [WIDE-1:0] HALF = WIDE'(1) <<< (FRAC - 1);
 
-  // GAIN COEFFICIENTS
-  // Kp = KP0*scale/4096 and Ki = KI0*scale^2/2^24, so a scale change moves the
-  // bandwidth and keeps the damping.
-  logic [9:0]  scale;
-  logic [16:0] kp_coef;
-  logic [27:0] ki_coef;
-
-  assign scale = acquire ? {gain, 2'b00} : {2'b00, gain};
+  // COEFFICIENTS
+  // Registered to keep the multiplier out of the error path, so a new gain
+  // word takes effect one DIV edge later.
+  logic [15:0] kp_coef, ki_coef;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      kp_coef <= '0;
-      ki_coef <= '0;
+      kp_coef <= 16'(KP0 * 64);
+      ki_coef <= 16'(KI0 * 64);
     end else begin
-      kp_coef <= 17'(KP0 * scale);
-      ki_coef <= 28'(KI0 * scale * scale);
+      kp_coef <= 16'(KP0 * gain);
+      ki_coef <= 16'(KI0 * gain);
     end
   end
 
-  // PROPORTIONAL AND INTEGRAL TERMS
-  logic [FRAC+8:0]        integ;  // fine code with FRAC fraction bits
-  logic [8:0]             fine_reg;
-  logic signed [WIDE-1:0] kp_term, ki_term, integ_sum, fine_sum;
-  logic [8:0]             fine_next, fine_sum_code;
-  logic [FRAC+8:0]        integ_next, integ_sum_low;
+  // TERMS IN 2^-18 CODES
+  logic        [FRAC+8:0] integ;
+  logic signed [WIDE-1:0] kp_product, ki_product, kp_term, ki_term;
+  logic signed [WIDE-1:0] base, fine_sum, integ_sum;
 
-  assign kp_term = ($signed({1'b0, kp_coef}) * WIDE'(error)) <<< (FRAC - 12);
-  assign ki_term =  $signed({1'b0, ki_coef}) * WIDE'(error);
+  assign kp_product = $signed({1'b0, kp_coef}) * WIDE'(error);
+  assign ki_product = $signed({1'b0, ki_coef}) * WIDE'(error);
+  assign kp_term    = kp_product <<< (acquire ? 8 : 6);
+  assign ki_term    = ki_product <<< (acquire ? 4 : 0);
 
-  // Round to nearest, then clamp the code and the integrator to 0..511.
-  assign fine_sum      = WIDE'($signed({1'b0, integ})) + kp_term + (WIDE'(1) <<< (FRAC - 1));
-  assign integ_sum     = WIDE'($signed({1'b0, integ})) + ki_term;
-  assign fine_sum_code = fine_sum[FRAC+8:FRAC];
-  assign integ_sum_low = integ_sum[FRAC+8:0];
+  assign base      = WIDE'($signed({1'b0, integ})) + (shift_en ? WIDE'(shift) <<< FRAC : '0);
+  assign fine_sum  = base + kp_term + HALF;
+  assign integ_sum = base + ki_term;
+
+  // ROUND AND CLAMP
+  logic [8:0]      fine_next, ramp_code;
+  logic [FRAC+8:0] integ_next;
+  logic [9:0]      integ_round;
+  logic signed [10:0] ramp_sum;
 
   always_comb begin
     if (fine_sum < 0)
@@ -59,31 +65,43 @@ module pi_filter #(
     else if (fine_sum > INTEG_MAX)
       fine_next = 9'd511;
     else
-      fine_next = fine_sum_code;
+      fine_next = fine_sum[FRAC+8:FRAC];
 
     if (integ_sum < 0)
       integ_next = '0;
     else if (integ_sum > INTEG_MAX)
       integ_next = INTEG_MAX[FRAC+8:0];
     else
-      integ_next = integ_sum_low;
+      integ_next = integ_sum[FRAC+8:0];
+  end
+
+  assign integ_round = 10'(({1'b0, integ} + (FRAC+10)'(HALF)) >> FRAC);
+  assign integ_code  = integ_round[9] ? 9'd511 : integ_round[8:0];
+  assign ramp_sum    = $signed({2'b00, integ_code}) + 11'(offset);
+
+  always_comb begin
+    if (ramp_sum < 0)
+      ramp_code = '0;
+    else if (ramp_sum > 511)
+      ramp_code = 9'd511;
+    else
+      ramp_code = ramp_sum[8:0];
   end
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ    <= '0;
-      fine_reg <= '0;
+      integ <= (FRAC+9)'(256) << FRAC;
+      fine  <= 9'd256;
     end else if (load) begin
-      integ    <= {preset, FRAC'(0)};
-      fine_reg <= preset;
-    end else if (!hold) begin
-      integ    <= integ_next;
-      fine_reg <= fine_next;
+      integ <= {preset, FRAC'(0)};
+      fine  <= preset;
+    end else if (ramp && !freeze) begin
+      fine <= ramp_code;
+    end else if (!freeze) begin
+      integ <= integ_next;
+      fine  <= fine_next;
     end
   end
-
-  // The preset reaches the output at once, before the first DIV edge.
-  assign fine = load ? preset : fine_reg;
 
 endmodule

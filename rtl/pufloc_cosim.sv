@@ -1,4 +1,4 @@
-// Wrapper that packs pufloc_logic into 32-bit words for ngspice d_cosim.
+// Testbench wrapper that packs pufloc_logic into 32-bit words for ngspice d_cosim.
 module pufloc_cosim (
   input  logic [31:0] in_word0,
   input  logic [31:0] in_word1,
@@ -21,61 +21,108 @@ module pufloc_cosim (
   assign {out_word0, out_word1} = pin_out;
 
   // INPUTS
+  logic        ref_clk, rst_n, mode;
   logic [31:0] q;
   logic [5:0]  band_preset;
   logic [8:0]  fine_preset;
-  logic [7:0]  gain;
+  logic [7:0]  gain_preset;
   logic [3:0]  rat_preset;
+
+  assign ref_clk = pin_in[0];
+  assign rst_n   = pin_in[2];
+  assign mode    = pin_in[36];
 
   always_comb begin
     for (int k = 0; k < 32; k++) q[k]           = pin_in[4 + k];
-    for (int k = 0; k < 6; k++)  band_preset[k] = pin_in[36 + k];
-    for (int k = 0; k < 9; k++)  fine_preset[k] = pin_in[42 + k];
-    for (int k = 0; k < 8; k++)  gain[k]        = pin_in[51 + k];
-    for (int k = 0; k < 4; k++)  rat_preset[k]  = pin_in[59 + k];
+    for (int k = 0; k < 6; k++)  band_preset[k] = pin_in[37 + k];
+    for (int k = 0; k < 9; k++)  fine_preset[k] = pin_in[43 + k];
+    for (int k = 0; k < 8; k++)  gain_preset[k] = pin_in[52 + k];
+    for (int k = 0; k < 4; k++)  rat_preset[k]  = pin_in[60 + k];
+  end
+
+  // BUS MASTER
+  // In forced mode the presets are written on the third to eighth REF rising
+  // edges after RSTN rises, the first edges on which the register block is
+  // out of reset.
+  logic [3:0] step;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic       reg_we;
+
+  // Read data has no node in the deck.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] reg_rdata;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      step <= '0;
+    else if (step != 4'd8)
+      step <= step + 1'b1;
+  end
+
+  always_comb begin
+    reg_we    = mode && step >= 4'd2 && step <= 4'd7;
+    reg_addr  = 4'h0;
+    reg_wdata = 8'h00;
+    case (step)
+      4'd2: begin reg_addr = 4'h3; reg_wdata = {2'b00, band_preset}; end
+      4'd3: begin reg_addr = 4'h4; reg_wdata = fine_preset[7:0]; end
+      4'd4: begin reg_addr = 4'h5; reg_wdata = {7'b0000000, fine_preset[8]}; end
+      4'd5: begin reg_addr = 4'h1; reg_wdata = gain_preset; end
+      4'd6: begin reg_addr = 4'h6; reg_wdata = {4'b0000, rat_preset}; end
+      4'd7: begin reg_addr = 4'h0; reg_wdata = 8'h1d; end  // RUN, FORCE, RERUN, HOP
+      default: ;
+    endcase
   end
 
   // LOGIC
   logic [5:0]  band;
   logic [8:0]  fine;
   logic [30:0] ft;
-  logic [3:0]  fb;
-  logic [3:0]  rat;
-  logic        search, cal_fail, rat_done;
+  logic [3:0]  fb, rat, replica;
+  logic        search, cmp_en, lock, lol, cal_fail, running;
 
   pufloc_logic u_logic (
-    .ref_clk     (pin_in[0]),
-    .div_clk     (pin_in[1]),
-    .rst_n       (pin_in[2]),
-    .cmp         (pin_in[3]),
-    .q           (q),
-    .band_preset (band_preset),
-    .fine_preset (fine_preset),
-    .gain        (gain),
-    .rat_preset  (rat_preset),
-    .run_rat     (pin_in[63]),
-    .band        (band),
-    .fine        (fine),
-    .ft          (ft),
-    .fb          (fb),
-    .rat         (rat),
-    .search      (search),
-    .cal_fail    (cal_fail),
-    .rat_done    (rat_done)
+    .ref_clk   (ref_clk),
+    .div_clk   (pin_in[1]),
+    .rst_n     (rst_n),
+    .cmp       (pin_in[3]),
+    .q         (q),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_we    (reg_we),
+    .reg_rdata (reg_rdata),
+    .band      (band),
+    .fine      (fine),
+    .ft        (ft),
+    .fb        (fb),
+    .rat       (rat),
+    .replica   (replica),
+    .search    (search),
+    .cmp_en    (cmp_en),
+    .lock      (lock),
+    .lol       (lol),
+    .cal_fail  (cal_fail),
+    .running   (running)
   );
 
   // OUTPUTS
-  // Elements 48 to 56 carry the fine code in binary for probing. The rest are 0.
+  // Elements 54 to 63 are probes: FINE in binary and the DIV datapath's release.
   always_comb begin
     pin_out = '0;
     for (int k = 0; k < 6; k++)  pin_out[k]      = band[k];
     for (int k = 0; k < 31; k++) pin_out[6 + k]  = ft[k];
     for (int k = 0; k < 4; k++)  pin_out[37 + k] = fb[k];
     for (int k = 0; k < 4; k++)  pin_out[41 + k] = rat[k];
-    pin_out[45] = search;
-    pin_out[46] = cal_fail;
-    pin_out[47] = rat_done;
-    for (int k = 0; k < 9; k++)  pin_out[48 + k] = fine[k];
+    for (int k = 0; k < 4; k++)  pin_out[45 + k] = replica[k];
+    pin_out[49] = search;
+    pin_out[50] = cmp_en;
+    pin_out[51] = lock;
+    pin_out[52] = lol;
+    pin_out[53] = cal_fail;
+    for (int k = 0; k < 9; k++)  pin_out[54 + k] = fine[k];
+    pin_out[63] = running;
   end
 
 endmodule

@@ -1,10 +1,9 @@
-// TDC thermometer word to a signed phase error in half codes.
+// TDC thermometer word to a count of ones and a signed phase error in half codes.
 module tdc_decode (
   input  logic        [31:0] q,
-  output logic signed [6:0]  error  // 2*ones(q) - 33, range -33..31
+  output logic        [5:0]  ones,
+  output logic signed [6:0]  error  // 2*ones - 33, range -33..31
 );
-
-  logic [5:0] ones;
 
   always_comb begin
     ones = '0;
