@@ -69,21 +69,36 @@ class Dco:
             raise ModelError("the weights exceed the tank's own 1/f^2")
 
     @classmethod
-    def from_points(cls, points, temperatures=(27.0,), factors=(1.0,), reference_temperature=27.0, **hops):
-        """Least-squares weights from measured (band, fine, frequency) points at one temperature."""
+    def from_points(cls, points, temperatures=(27.0,), factors=(1.0,), reference_temperature=27.0, weights=None,
+                    **hops):
+        """Least-squares weights from measured (band, fine, frequency[, run]) points at one temperature.
+
+        Each run but run 0 gets its own offset of 1/f^2, so a run of a different start-up or
+        assembly adds its differences and not its level.
+        """
         points = list(points)
         if not points:
             raise ModelError("no DCO points")
+        runs = sorted({point[3] for point in points if len(point) > 3} - {0})
         rows, target = [], []
-        for band, fine, frequency in points:
+        for point in points:
+            band, fine, frequency = point[:3]
+            run = point[3] if len(point) > 3 else 0
             frequency = float(frequency)
             if not np.isfinite(frequency) or frequency <= 0:
                 raise ModelError(f"DCO point ({band}, {fine}) has frequency {frequency}")
             units, bits = fine_layout(fine)
-            rows.append(np.concatenate([[1.0], -band_layout(band), -units, -bits]).astype(float))
+            offsets = [float(run == label) for label in runs]
+            rows.append(np.concatenate([[1.0], -1.0 * band_layout(band), -1.0 * units, -1.0 * bits, offsets]))
             target.append(1.0 / frequency**2)
         rows = np.array(rows)
         target = np.array(target)
+        if weights is not None:
+            weights = np.asarray(weights, dtype=float)
+            if len(weights) != len(points) or np.any(weights <= 0):
+                raise ModelError("one positive weight is needed for each DCO point")
+            rows = rows * weights[:, None]
+            target = target * weights
         scale = target.mean()
         if np.linalg.matrix_rank(rows) < rows.shape[1]:
             raise ModelError("the DCO points do not fix every coarse bit, unit and fine bit")
@@ -91,7 +106,10 @@ class Dco:
         solution *= scale
         dco = cls(solution[0], solution[1:7], solution[7:38], solution[38:42], temperatures, factors,
                   reference_temperature, **hops)
-        dco.fit_residual = np.array([dco.frequency(b, c) - f for b, c, f in points])
+        offsets = dict(zip(runs, solution[42:]))
+        dco.fit_residual = np.array([1.0 / np.sqrt(1.0 / dco.frequency(p[0], p[1])**2 + offsets.get(p[3], 0.0)
+                                                   if len(p) > 3 else 1.0 / dco.frequency(p[0], p[1])**2) - p[2]
+                                     for p in points])
         return dco
 
     def factor(self, temperature):
@@ -200,6 +218,11 @@ class Replica:
 
     def compare(self, code, search):
         return int(self.ratio(code, search) > 1.0)
+
+    def kept_code(self):
+        """Lowest code that reads high with the search leg in, where the search stops."""
+        high = np.nonzero(self.ratio_in * (1.0 + self.spread) > 1.0)[0]
+        return int(high[0]) if len(high) else REPLICA_CODES - 1
 
 
 def plant_from_parameters(parameters):

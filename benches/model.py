@@ -1,0 +1,459 @@
+import json
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import loop_tools as tools  # noqa: E402
+from model import constants as c  # noqa: E402
+from model import cocotb_run, measure, noise, runs, spice  # noqa: E402
+from model.plant import Dco, ModelError, Replica, Tdc, parameters_of  # noqa: E402
+
+DECKS = HERE / "model_decks"
+ROOT = HERE.parent
+PUFLOC = ROOT / "circuits" / "pufloc.sp"
+
+STEP = 5e-12
+START = 5e-9           # oscillator start-up from the kick
+FINE_SETTLE = 0.5e-9   # a fine cell's nodes return to VSS through 60 kohm in about 0.2 ns
+FINE_PERIODS = 3
+BAND_SETTLE = 1.25e-9  # closing bits only, which the pull-downs empty within 1 ns at ss
+BAND_WINDOW = 0.75e-9
+HOP_HOLD = 9e-9        # an opened bit creeps for several ns
+HOP_SPAN = 1.5e-9
+HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
+KICKS = 20
+KICK_CHARGE = 2e-15
+KICK_SPACING = 1.0e-9
+KICK_SETTLE = 0.6e-9   # amplitude recovery after a kick, left out of the phase fit
+NOISE_POINTS = 16
+EDGE_LEVEL = 0.5
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+RAMP_START = -40.0
+START_PHASES = (0.1, 0.35, 0.6, 0.85)   # DIV's first edge, in reference cycles after REF's
+LOCK_LIMIT = 40e-6
+HOLD = 2e-6                             # held in lock before the registers are read
+FINE_CODES_MEASURED = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 32)] + [511]
+BAND_SEQUENCE = [63, 62, 60, 56, 48, 32, 0]
+
+
+def figure(name, value):
+    tools.print_figure(name, value)
+
+
+class Timer:
+    def __init__(self):
+        self.spent = {}
+
+    def run(self, name, deck):
+        start = time.time()
+        tools.run_ngspice(deck)
+        self.spent[name] = time.time() - start
+
+
+# NETS
+
+def code_nets():
+    nets = {"vdd": "vdd", "vss": "0", "ibias": "ibias", "clk_out": "clk_out", "div": "div"}
+    nets.update(spice.bus("band", 6))
+    nets.update(spice.bus("ft", 31))
+    nets.update(spice.bus("fb", 4))
+    return nets
+
+
+def oscillator_instance():
+    ports = spice.subckt_ports(PUFLOC, "pufloc_osc")
+    return spice.instance("XOSC", "pufloc_osc", ports, code_nets()), "xosc.lp", "xosc.ln"
+
+
+def direct_oscillator():
+    """The tank, buffers and divider as pufloc_osc places them, with the coarse bank driven directly,
+    so that a band change reaches the bank at once."""
+    nets = code_nets()
+    nets.update({"lp": "tankp", "ln": "tankn"})
+    lines = [
+        "XL tankp tankn 0 inductor_pi",
+        spice.instance("XDCO", "dco", spice.subckt_ports(ROOT / "circuits" / "dco.sp", "dco"), nets),
+        "XBUFOUT tankp clk_out vdd 0 buffer",
+        "XBUFDIV tankn ckdiv vdd 0 buffer",
+        "XDIV2 ckdiv ck2 ck2b vdd 0 div2",
+        "XDIV16 ck2 div dq0 dq1 dq2 dq3 vdd 0 ripple16",
+        "CWCKDIV ckdiv 0 5f              $ buffer to div2",
+        "CWCK2 ck2 0 3f                  $ div2 to the first ripple stage",
+    ]
+    lines += [f"CW{net.upper()} {net} 0 10f" for net in list(spice.bus("band", 6).values())
+              + list(spice.bus("ft", 31).values()) + list(spice.bus("fb", 4).values())]
+    return "\n".join(lines), "tankp", "tankn"
+
+
+def code_steps(schedule):
+    return [(moment, tools.code_levels(band, fine)) for moment, band, fine in schedule]
+
+
+def oscillator_deck(env, fields, name, oscillator, schedule, runs, kicks=""):
+    lines, plus, minus = oscillator
+    values = dict(fields, OSCILLATOR=lines, TANKP=plus, CODES=tools.code_sources(code_steps(schedule)),
+                  KICKS=kicks, RUNS=runs)
+    return tools.write_deck(DECKS / "oscillator.sp", env["folder"] / f"{name}.sp", values)
+
+
+def transient(name, stop, temperature, plus, minus):
+    return "\n".join([f"option temp = {temperature}", f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+                      f"wrdata {name}.txt v({plus},{minus}) v({plus}) v({minus}) v(div)"])
+
+
+def read_oscillator(folder, name):
+    time_axis, (tank, plus, minus, divider) = spice.read_columns(folder / f"{name}.txt", 4)
+    return time_axis, tank, plus, minus, divider
+
+
+# DCO RUNS
+
+def band_run(env, fields, timer, temperature):
+    """Bands from 63 down to 0 by closing one bit at a time, at FINE 256."""
+    schedule, windows = [], []
+    moment = 0.0
+    for k, band in enumerate(BAND_SEQUENCE):
+        schedule.append((moment, band, 256))
+        settle = START if k == 0 else BAND_SETTLE
+        windows.append((moment + settle, moment + settle + BAND_WINDOW))
+        moment += settle + BAND_WINDOW
+    oscillator = direct_oscillator()
+    deck = oscillator_deck(env, fields, "bands", oscillator, schedule,
+                           transient("bands", moment, temperature, "tankp", "tankn"))
+    timer.run("bands", deck)
+    time_axis, tank, *_ = read_oscillator(env["folder"], "bands")
+    frequencies, _ = measure.point_frequencies(time_axis, tank, windows)
+    return [(band, 256, f) for band, f in zip(BAND_SEQUENCE, frequencies)]
+
+
+def temperature_run(env, fields, timer, band, fine, corner_temperature):
+    temperatures = sorted(set([corner_temperature, *TEMPERATURE_ENDS]))
+    stop = START + BAND_WINDOW * 2
+    runs = "\n".join(transient(f"temperature_{k}", stop, t, "xosc.lp", "xosc.ln")
+                     for k, t in enumerate(temperatures))
+    deck = oscillator_deck(env, fields, "temperatures", oscillator_instance(), [(0.0, band, fine)], runs)
+    timer.run("temperatures", deck)
+    frequency = {}
+    for k, t in enumerate(temperatures):
+        time_axis, tank, *_ = read_oscillator(env["folder"], f"temperature_{k}")
+        frequency[t], _ = measure.point_frequencies(time_axis, tank, [(START, stop)])
+        frequency[t] = frequency[t][0]
+    factors = [frequency[t] / frequency[corner_temperature] for t in temperatures]
+    return temperatures, factors
+
+
+def hop_band(dco_guess, temperatures, factors, corner_temperature):
+    """Lower band of the boundary that opens the largest coarse bit within the ramp's bands."""
+    guess = Dco(dco_guess.base, dco_guess.band_weights, dco_guess.unit_weights, dco_guess.bit_weights,
+                temperatures, factors, corner_temperature)
+    ends = [int(np.argmin([abs(guess.frequency(b, 256, t) - c.F_TARGET) for b in range(c.BANDS)]))
+            for t in TEMPERATURE_ENDS]
+    low, high = min(ends) - 1, max(ends) + 1
+    low, high = max(low, 0), min(high, c.BANDS - 1)
+    opened = [((b + 1) & ~b).bit_length() for b in range(low, high)]
+    return low + int(np.argmax(opened)), ends
+
+
+def fine_run(env, fields, timer, band, temperature, with_kicks):
+    """Fine codes through every unit and bit, then a hop up and back, then kicks at FINE 256."""
+    period = 1.0 / c.F_TARGET
+    schedule, windows = [], []
+    moment = 0.0
+    for k, code in enumerate(FINE_CODES_MEASURED):
+        schedule.append((moment, band, code))
+        settle = START if k == 0 else FINE_SETTLE
+        windows.append((moment + settle, moment + settle + FINE_PERIODS * period * 1.02))
+        moment += settle + FINE_PERIODS * period * 1.05
+
+    schedule.append((moment, band, 256))
+    moment += HOP_SPAN + FINE_SETTLE
+    hop_up = moment
+    schedule.append((hop_up, band + 1, 256))
+    moment += HOP_HOLD
+    hop_down = moment
+    schedule.append((hop_down, band, 256))
+    moment += HOP_HOLD
+
+    kick_times = []
+    kicks = ""
+    if with_kicks:
+        points = []
+        for k in range(KICKS):
+            start = moment + k * (KICK_SPACING + period / KICKS)
+            kick_times.append(start + 10e-12)
+            points += [(start, 0.0), (start + 10e-12, 2 * KICK_CHARGE / 20e-12), (start + 20e-12, 0.0)]
+        moment += KICKS * (KICK_SPACING + period / KICKS) + KICK_SPACING
+        pwl = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
+        kicks = f"IKICKS xosc.ln xosc.lp pwl({pwl})"
+
+    deck = oscillator_deck(env, fields, "fine", oscillator_instance(), schedule,
+                           transient("fine", moment, temperature, "xosc.lp", "xosc.ln"), kicks)
+    timer.run("fine", deck)
+    time_axis, tank, plus, minus, divider = read_oscillator(env["folder"], "fine")
+    frequencies, edges = measure.point_frequencies(time_axis, tank, windows)
+    divider_edges = spice.rising_crossings(time_axis, divider, EDGE_LEVEL * env["vdd"])
+
+    delays = {}
+    for name, change, old, new in (("up", hop_up, band, band + 1), ("down", hop_down, band + 1, band)):
+        before = measure.window_frequency(edges, change - HOP_SPAN, change)
+        after = measure.window_frequency(edges, change + HOP_HOLD - HOP_SPAN, change + HOP_HOLD)
+        switch = measure.switch_instant(edges, change, divider_edges, before, after)
+        delays[name], _, _ = measure.hop_delay(edges, switch, HOP_HOLD - HOP_SPAN - (switch - change), HOP_SPAN)
+
+    hop_points = [(band, 256, measure.window_frequency(edges, hop_up - HOP_SPAN, hop_up)),
+                  (band + 1, 256, measure.window_frequency(edges, hop_down - HOP_SPAN, hop_down))]
+    result = {"points": [(band, code, f) for code, f in zip(FINE_CODES_MEASURED, frequencies)],
+              "hop_points": hop_points,
+              "hop_delay_up": delays["up"], "hop_delay_down": delays["down"]}
+    if with_kicks:
+        sensitivity, phases, measured_period = measure.impulse_sensitivity(edges, kick_times, KICK_CHARGE,
+                                                                         KICK_SETTLE, KICK_SPACING)
+        first = edges[edges > hop_down + HOP_HOLD - 2 * period]
+        cycle_phases, lp, ln = measure.cycle_points(time_axis, plus, minus, first[:2], NOISE_POINTS)
+        result.update(sensitivity=sensitivity, kick_phases=phases, cycle_phases=cycle_phases,
+                      cycle_lp=lp, cycle_ln=ln, period=measured_period)
+    return result
+
+
+def noise_run(env, fields, timer, band, fine, lp, ln, temperature):
+    """Differential noise current density into the tank held at each point of the cycle."""
+    lines, plus, minus = oscillator_instance()
+    runs = [f"option temp = {temperature}"]
+    for k, (vp, vn) in enumerate(zip(lp, ln)):
+        runs += [f"alter vlp dc = {vp:.6f}", f"alter vln dc = {vn:.6f}",
+                 f"noise v(sensep,sensen) vnoisein lin 1 {c.F_TARGET:.6e} {c.F_TARGET:.6e}",
+                 f"setplot noise{2 * k + 1}", "let density = onoise_spectrum[0]",
+                 f"echo \"sense_{k} = $&density\""]
+    values = dict(fields, OSCILLATOR=lines, TANKP=plus, TANKN=minus,
+                  CODES=tools.code_sources(code_steps([(0.0, band, fine)])), RUNS="\n".join(runs))
+    deck = tools.write_deck(DECKS / "noise.sp", env["folder"] / "noise.sp", values)
+    start = time.time()
+    log = tools.run_ngspice(deck)
+    timer.spent["noise"] = time.time() - start
+    sense = tools.read_values(log, [f"sense_{k}" for k in range(len(lp))])
+    # v(sensep, sensen) is i(VLP) - i(VLN), twice the differential current
+    return np.array([(sense[f"sense_{k}"] / 2.0) ** 2 for k in range(len(lp))])
+
+
+# TDC AND REPLICA
+
+def tdc_nets():
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "iref": "iref", "vref": "vref", "div": "div", "cmp": "cmp",
+            "search": "search", "cmpen": "cmpen"}
+    nets.update(spice.bus("q", 32))
+    nets.update(spice.bus("rat", 4))
+    nets.update(spice.bus("replica", 4))
+    return nets
+
+
+def sampler_branches():
+    text = (ROOT / "circuits" / "tdc_sampler.sp").read_text()
+    found = dict(re.findall(r"^XFF(\d+)\s+(\S+)", text, re.M))
+    if len(found) != c.TAPS:
+        raise ModelError(f"tdc_sampler has {len(found)} flip-flops, not {c.TAPS}")
+    return [found[str(k)].lower() for k in range(c.TAPS)]
+
+
+def replica_run(env, fields, timer):
+    ports = spice.subckt_ports(ROOT / "circuits" / "tdc_rat.sp", "tdc_rat")
+    nets = {"iref": "iref", "vref": "vref", "search": "search", "ck": "ck", "cmp": "cmp", "vdd": "vdd",
+            "vss": "0", "cmpen": "vdd"}
+    nets.update(spice.bus("rat", 4))
+    nets.update(spice.bus("replica", 4, "rat"))
+    codes = [f"VRAT{bit} rat{bit} 0 dc 0" for bit in range(4)] + ["VSEARCH search 0 dc 0"]
+    runs = []
+    for search in (0, 1):
+        leg = "in" if search else "out"
+        runs.append(f"alter vsearch dc = {search * env['vdd']}")
+        for code in range(16):
+            runs += [f"alter vrat{bit} dc = {((code >> bit) & 1) * env['vdd']}" for bit in range(4)]
+            runs += ["op", "let replica = v(iref)", "let reference = v(vref)",
+                     f"echo \"replica_{leg}_{code} = $&replica\"", f"echo \"vref_{leg}_{code} = $&reference\""]
+    values = dict(fields, REPLICA=spice.instance("XRAT", "tdc_rat", ports, nets), CODES="\n".join(codes),
+                  RUNS="\n".join(runs))
+    deck = tools.write_deck(DECKS / "replica.sp", env["folder"] / "replica.sp", values)
+    start = time.time()
+    log = tools.run_ngspice(deck)
+    timer.spent["replica"] = time.time() - start
+    names = [f"{kind}_{leg}_{code}" for kind in ("replica", "vref") for leg in ("out", "in") for code in range(16)]
+    ratio_out, ratio_in = measure.replica_ratios(tools.read_values(log, names))
+    return Replica(ratio_out, ratio_in)
+
+
+def tdc_run(env, fields, timer, rat_code, replica_code):
+    first_edge = 1e-9
+    branches = sampler_branches()
+    clocks = sorted(set(branches))
+    probes = ["v(ref)", "v(div)"] + [f"v(xtdc.xsampler.s{k})" for k in range(c.TAPS)] \
+        + [f"v(xtdc.xsampler.{name})" for name in clocks]
+    divider = "\n".join([
+        f"VDIVSOURCE divsource 0 pulse({{vdd}} 0 {first_edge + 1.2e-9:.6e} 50p 50p 2n 8n)",
+        "RDIVSOURCE divsource divdrive 100",
+        "XDIVDRIVE divdrive 0 0 bench bench div sky130_fd_sc_hd__inv_4",
+    ])
+    levels = dict(tools.bits("rat", 4, rat_code), **tools.bits("replica", 4, replica_code), search=0, cmpen=0)
+    ports = spice.subckt_ports(PUFLOC, "pufloc_tdc")
+    values = dict(fields, REFERENCE=tools.reference(first_edge), DIVIDER=divider,
+                  CODES=tools.code_sources([(0.0, {k: v for k, v in levels.items()
+                                                   if k in {p.lower() for p in ports}})]),
+                  TDC=spice.instance("XTDC", "pufloc_tdc", ports, tdc_nets()),
+                  STOP=f"{first_edge + 1.8e-9:.6e}", PROBES=" ".join(probes))
+    deck = tools.write_deck(DECKS / "tdc.sp", env["folder"] / "tdc.sp", values)
+    timer.run("tdc", deck)
+    time_axis, columns = spice.read_columns(env["folder"] / "tdc.txt", len(probes))
+    level = EDGE_LEVEL * env["vdd"]
+    traces = dict(zip(["ref", "div"] + [f"s{k}" for k in range(c.TAPS)] + clocks, columns))
+    thresholds = measure.tdc_thresholds(time_axis, traces["ref"], [traces[f"s{k}"] for k in range(c.TAPS)],
+                                        traces["div"], {name: traces[name] for name in clocks}, branches,
+                                        first_edge, level)
+    return Tdc(thresholds)
+
+
+# MEASUREMENT AT THE CORNER
+
+def prepare(env):
+    circuits = [ROOT / "circuits" / name for name in ("dco.sp", "dco_fine.sp", "pufloc.sp", "tdc_interp.sp",
+                                                      "tdc_rat.sp")]
+    names = sorted(set(spice.kit_cell_names(circuits)) | {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"})
+    kit = env["folder"] / "kitcells.spice"
+    kit.write_text(tools.kit_cells(names, env["netlist"].read_text()))
+    return {"HEADER": env["header"], "NETLIST": env["netlist"], "KITCELLS": kit, "ROOT": ROOT}
+
+
+def measure_blocks(env, with_noise):
+    fields = prepare(env)
+    timer = Timer()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+    replica = replica_run(env, fields, timer)
+    rat_code = replica.kept_code()
+    tdc = tdc_run(env, fields, timer, rat_code, rat_code)
+
+    band_points = band_run(env, fields, timer, temperature)
+    coarse = measure.band_frequencies(band_points)
+    lock_band = int(np.argmin(np.abs(coarse - c.F_TARGET)))
+    temperatures, factors = temperature_run(env, fields, timer, lock_band, 256, temperature)
+    ramp_bands = [int(np.argmin(np.abs(coarse * np.interp(t, temperatures, factors) - c.F_TARGET)))
+                  for t in TEMPERATURE_ENDS]
+    hop_band = measure.widest_opening(min(ramp_bands) - 1, max(ramp_bands) + 1)
+
+    fine = fine_run(env, fields, timer, hop_band, temperature, with_noise)
+    points = [(b, f, frequency, 1) for b, f, frequency in band_points] + \
+             [(b, f, frequency, 0) for b, f, frequency in fine["points"] + fine["hop_points"]]
+    weights = [1.0] * (len(points) - 2) + [HOP_WEIGHT] * 2
+    dco = Dco.from_points(points, temperatures, factors, temperature, weights=weights,
+                          hop_delay_up=fine["hop_delay_up"], hop_delay_down=fine["hop_delay_down"])
+    result = {"dco": dco, "tdc": tdc, "replica": replica, "rat_code": rat_code, "hop_band": hop_band,
+              "lock_band": lock_band, "timer": timer, "temperature": temperature}
+    if with_noise:
+        density = noise_run(env, fields, timer, hop_band, 256, fine["cycle_lp"], fine["cycle_ln"], temperature)
+        result["noise"] = {"sensitivity": fine["sensitivity"], "kick_phases": fine["kick_phases"],
+                           "cycle_phases": fine["cycle_phases"], "density": density, "period": fine["period"]}
+    return result
+
+
+def lock_runs(env, parameters, temperature):
+    """Reset to lock through the RTL at the corner over four start phases, and once at -40 C."""
+    cases = [{"temperature": temperature, "div_phase": phase, "limit": LOCK_LIMIT, "hold": HOLD}
+             for phase in START_PHASES]
+    if temperature != RAMP_START:
+        cases.append({"temperature": RAMP_START, "div_phase": START_PHASES[0], "limit": LOCK_LIMIT,
+                      "hold": HOLD})
+    results, seconds = cocotb_run.run_lock(parameters, cases, env["folder"] / "lock")
+    corner = results[:len(START_PHASES)]
+    cold = results[-1] if temperature != RAMP_START else results[0]
+    return corner, cold, seconds
+
+
+def locked_state(result):
+    return {key: int(result[key]) for key in ("band", "fine", "gain", "step_up", "step_down")}
+
+
+def main():
+    env = tools.environment()
+    with_noise = env["corner"] == "tt"
+    blocks = measure_blocks(env, with_noise)
+    dco, tdc, temperature = blocks["dco"], blocks["tdc"], blocks["temperature"]
+    parameters = dict(parameters_of(dco, tdc, blocks["replica"]), temperature=temperature)
+    (env["folder"] / "parameters.json").write_text(json.dumps(parameters, indent=1))
+
+    # BLOCK FIGURES
+    figure("tdc_step_ps", tdc.step * 1e12)
+    figure("tdc_lock_delay_ps", tdc.lock_delay * 1e12)
+    figure("rat_code", blocks["rat_code"])
+    figure("kfine_khz", dco.fine_step(blocks["lock_band"], 256, temperature) * 1e-3)
+    figure("band_step_mhz", dco.band_step(blocks["lock_band"], 1, 256, temperature) * 1e-6)
+    figure("drift_ppm_per_k", dco.drift_ppm_per_kelvin())
+    figure("hop_band", blocks["hop_band"])
+    figure("hop_delay_up_ps", dco.hop_delay_up * 1e12)
+    figure("hop_delay_down_ps", dco.hop_delay_down * 1e12)
+    figure("fine_fit_residual_khz", np.max(np.abs(dco.fit_residual)) * 1e-3)
+
+    # LOCK FROM RESET
+    corner, cold, lock_seconds = lock_runs(env, parameters, temperature)
+    failed = [k for k, result in enumerate(corner) if not result["locked"]]
+    if failed or not cold["locked"]:
+        figure("lock_time_us", LOCK_LIMIT * 1e6)
+        raise ModelError(f"no lock within {LOCK_LIMIT * 1e6:.0f} us in cases {failed or ['-40 C']}")
+    figure("lock_time_us", max(result["lock_time"] for result in corner) * 1e6)
+    state = locked_state(corner[0])
+    figure("gain_word", state["gain"])
+    figure("lock_band", state["band"])
+    figure("lock_fine", state["fine"])
+    figure("step_up_codes", state["step_up"])
+    figure("step_down_codes", state["step_down"])
+    figure("lock_lol", max(result["lol"] for result in corner))
+
+    # BANDWIDTH AND PEAKING
+    loop = runs.bandwidth_figures(dco, tdc, state["band"], state["fine"], state["gain"], temperature)
+    figure("loop_gain", loop["loop_gain"])
+    figure("bandwidth_mhz", loop["bandwidth_mhz"])
+    figure("peaking_db", loop["peaking_db"])
+
+    # JITTER
+    if with_noise:
+        walk = noise.walk_coefficient(blocks["noise"]["sensitivity"], blocks["noise"]["kick_phases"],
+                                      blocks["noise"]["density"], blocks["noise"]["cycle_phases"])
+        figure("dco_noise_1mhz_dbc", float(noise.dco_phase_noise(walk, 1e6)))
+        estimate = runs.jitter(parameters, walk, state=state, temperature=temperature)
+        figure("jitter_ps", estimate["jitter_ps"])
+        keep = (estimate["frequency"] >= 1e3) & (estimate["frequency"] <= 100e6)
+        (env["folder"] / "noise.json").write_text(json.dumps({
+            "walk": walk, "state": state, "loop_gain": loop["loop_gain"], "tdc_step": tdc.local_step(),
+            "fine_step": dco.fine_step(state["band"], state["fine"], temperature),
+            "frequency": list(estimate["frequency"][keep]), "density": list(estimate["density"][keep]),
+            "sensitivity": list(blocks["noise"]["sensitivity"]), "kick_phases": list(blocks["noise"]["kick_phases"]),
+            "cycle_density": list(blocks["noise"]["density"])}))
+
+    # TEMPERATURE RAMP
+    ramp = runs.ramp(parameters, state=locked_state(cold))
+    figure("ramp_lol_count", ramp["lol_count"])
+    figure("ramp_peak_error_ps", ramp["peak_error_ps"])
+    figure("ramp_band_hops", ramp["hops"])
+    figure("ramp_cycles", ramp["cycles"])
+
+    # CPU
+    for name, seconds in blocks["timer"].spent.items():
+        figure(f"cpu_{name}_s", seconds)
+    figure("cpu_lock_s", lock_seconds)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_total_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tools.BenchError, ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
