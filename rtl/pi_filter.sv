@@ -59,34 +59,14 @@ module pi_filter #(
   logic [9:0]      integ_round;
   logic signed [10:0] ramp_sum;
 
-  always_comb begin
-    if (fine_sum < 0)
-      fine_next = '0;
-    else if (fine_sum > INTEG_MAX)
-      fine_next = 9'd511;
-    else
-      fine_next = fine_sum[FRAC+8:FRAC];
-
-    if (integ_sum < 0)
-      integ_next = '0;
-    else if (integ_sum > INTEG_MAX)
-      integ_next = INTEG_MAX[FRAC+8:0];
-    else
-      integ_next = integ_sum[FRAC+8:0];
-  end
+  assign fine_next  = fine_sum < 0 ? '0 : (fine_sum > INTEG_MAX ? 9'd511 : fine_sum[FRAC+8:FRAC]);
+  assign integ_next = integ_sum < 0 ? '0 : (integ_sum > INTEG_MAX ? INTEG_MAX[FRAC+8:0] : integ_sum[FRAC+8:0]);
 
   assign integ_round = 10'(({1'b0, integ} + (FRAC+10)'(HALF)) >> FRAC);
   assign integ_code  = integ_round[9] ? 9'd511 : integ_round[8:0];
   assign ramp_sum    = $signed({2'b00, integ_code}) + 11'(offset);
 
-  always_comb begin
-    if (ramp_sum < 0)
-      ramp_code = '0;
-    else if (ramp_sum > 511)
-      ramp_code = 9'd511;
-    else
-      ramp_code = ramp_sum[8:0];
-  end
+  assign ramp_code = ramp_sum < 0 ? '0 : (ramp_sum > 511 ? 9'd511 : ramp_sum[8:0]);
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin

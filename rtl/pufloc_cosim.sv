@@ -48,6 +48,10 @@ module pufloc_cosim (
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic       reg_we;
+  logic [7:0] fine_low;
+  logic       fine_high;
+
+  assign {fine_high, fine_low} = fine_preset;
 
   // Read data has no node in the deck.
   /* verilator lint_off UNUSEDSIGNAL */
@@ -67,8 +71,8 @@ module pufloc_cosim (
     reg_wdata = 8'h00;
     case (step)
       4'd2: begin reg_addr = 4'h3; reg_wdata = {2'b00, band_preset}; end
-      4'd3: begin reg_addr = 4'h4; reg_wdata = fine_preset[7:0]; end
-      4'd4: begin reg_addr = 4'h5; reg_wdata = {7'b0000000, fine_preset[8]}; end
+      4'd3: begin reg_addr = 4'h4; reg_wdata = fine_low; end
+      4'd4: begin reg_addr = 4'h5; reg_wdata = {7'b0000000, fine_high}; end
       4'd5: begin reg_addr = 4'h1; reg_wdata = gain_preset; end
       4'd6: begin reg_addr = 4'h6; reg_wdata = {4'b0000, rat_preset}; end
       4'd7: begin reg_addr = 4'h0; reg_wdata = 8'h1d; end  // RUN, FORCE, RERUN, HOP

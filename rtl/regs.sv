@@ -96,14 +96,19 @@ module regs (
   assign lol_clear = we && addr == STATUS && wdata[1];
 
   // READS
+  logic [7:0] fine_low;
+  logic       fine_high;
+
+  assign {fine_high, fine_low} = fine;
+
   always_comb begin
     case (addr)
       CONTROL:   rdata = {3'b000, hop, rerun, forced, hold, run};
       GAIN:      rdata = gain;
       STATUS:    rdata = {state, no_div, cal_fail, lol, lock};
       BAND:      rdata = {2'b00, band};
-      FINE_LOW:  rdata = fine[7:0];
-      FINE_HIGH: rdata = {7'b0000000, fine[8]};
+      FINE_LOW:  rdata = fine_low;
+      FINE_HIGH: rdata = {7'b0000000, fine_high};
       RAT:       rdata = {replica, rat};
       STEP_UP:   rdata = step_up;
       STEP_DOWN: rdata = step_down;

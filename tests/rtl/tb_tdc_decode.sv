@@ -2,11 +2,12 @@
 module tb_tdc_decode;
 
   logic        [31:0] q;
+  logic        [5:0]  ones;
   logic signed [6:0]  error;
   int                 errors = 0;
   int                 seed = 7;
 
-  tdc_decode dut (.q(q), .error(error));
+  tdc_decode dut (.q(q), .ones(ones), .error(error));
 
   // Random words with exactly `ones` bits set
   function automatic logic [31:0] word_with(int ones);
@@ -23,12 +24,12 @@ module tb_tdc_decode;
   endfunction
 
   initial begin
-    for (int ones = 0; ones <= 32; ones++) begin
+    for (int count = 0; count <= 32; count++) begin
       for (int trial = 0; trial < 20; trial++) begin
-        q = word_with(ones);
+        q = word_with(count);
         #1;
-        if (error !== 7'(2 * ones - 33)) begin
-          $display("FAIL q=%h error=%0d expected %0d", q, error, 2 * ones - 33);
+        if (error !== 7'(2 * count - 33) || ones !== 6'(count)) begin
+          $display("FAIL q=%h ones=%0d error=%0d expected %0d", q, ones, error, 2 * count - 33);
           errors++;
         end
       end
