@@ -24,9 +24,12 @@ PUFLOC = ROOT / "circuits" / "pufloc.sp"
 STEP = 5e-12
 START = 5e-9           # oscillator start-up from the kick
 FINE_SETTLE = 0.5e-9   # a fine cell's nodes return to VSS through 60 kohm in about 0.2 ns
-FINE_PERIODS = 3
-BAND_SETTLE = 1.25e-9  # closing bits only, which the pull-downs empty within 1 ns at ss
-BAND_WINDOW = 0.75e-9
+FINE_PERIODS = 3       # the window holds this many periods, so three edges at least
+# A closing coarse bit still creeps for a few ns, longer the more units it holds. These waits
+# leave under 1 MHz for bits 0 to 4; bit 5 serves only the band search.
+BAND_SETTLE = (1.0e-9, 1.0e-9, 1.25e-9, 1.75e-9, 2.5e-9, 5.0e-9)
+BAND_WINDOW = 1.0e-9   # three periods or more down to 3.3 GHz
+TEMPERATURE_WINDOW = 1.0e-9
 HOP_HOLD = 9e-9        # an opened bit creeps for several ns
 HOP_SPAN = 1.5e-9
 HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
@@ -124,7 +127,7 @@ def band_run(env, fields, timer, temperature):
     moment = 0.0
     for k, band in enumerate(BAND_SEQUENCE):
         schedule.append((moment, band, 256))
-        settle = START if k == 0 else BAND_SETTLE
+        settle = START if k == 0 else BAND_SETTLE[k - 1]
         windows.append((moment + settle, moment + settle + BAND_WINDOW))
         moment += settle + BAND_WINDOW
     oscillator = direct_oscillator()
@@ -138,7 +141,7 @@ def band_run(env, fields, timer, temperature):
 
 def temperature_run(env, fields, timer, band, fine, corner_temperature):
     temperatures = sorted(set([corner_temperature, *TEMPERATURE_ENDS]))
-    stop = START + BAND_WINDOW * 2
+    stop = START + TEMPERATURE_WINDOW
     runs = "\n".join(transient(f"temperature_{k}", stop, t, "xosc.lp", "xosc.ln")
                      for k, t in enumerate(temperatures))
     deck = oscillator_deck(env, fields, "temperatures", oscillator_instance(), [(0.0, band, fine)], runs)
@@ -172,8 +175,8 @@ def fine_run(env, fields, timer, band, temperature, with_kicks):
     for k, code in enumerate(FINE_CODES_MEASURED):
         schedule.append((moment, band, code))
         settle = START if k == 0 else FINE_SETTLE
-        windows.append((moment + settle, moment + settle + FINE_PERIODS * period * 1.02))
-        moment += settle + FINE_PERIODS * period * 1.05
+        windows.append((moment + settle, moment + settle + (FINE_PERIODS + 0.05) * period))
+        moment += settle + (FINE_PERIODS + 0.1) * period
 
     schedule.append((moment, band, 256))
     moment += HOP_SPAN + FINE_SETTLE
@@ -345,6 +348,8 @@ def measure_blocks(env, with_noise):
     temperatures, factors = temperature_run(env, fields, timer, lock_band, 256, temperature)
     ramp_bands = [int(np.argmin(np.abs(coarse * np.interp(t, temperatures, factors) - c.F_TARGET)))
                   for t in TEMPERATURE_ENDS]
+    if not 0 < max(ramp_bands) - min(ramp_bands) <= 16:
+        raise ModelError(f"the ramp would run from band {ramp_bands[0]} to {ramp_bands[1]}")
     hop_band = measure.widest_opening(min(ramp_bands) - 1, max(ramp_bands) + 1)
 
     fine = fine_run(env, fields, timer, hop_band, temperature, with_noise)

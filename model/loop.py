@@ -3,10 +3,7 @@ from numba import njit
 
 from .constants import F_REF, F_TARGET, LOCK_TAP, RATIO, T_REF
 
-try:
-    from . import logic as twin
-except ImportError:
-    from . import logic_standin as twin
+from . import logic as twin
 
 
 # CLOSED FORM
