@@ -6,8 +6,8 @@ FINE, BAND, LOCK, LOL, ACQUIRE = 0, 1, 2, 3, 4
 INTEG, GAIN, STEP_UP, STEP_DOWN = 5, 6, 7, 8
 LOCK_COUNT, TDC_END_COUNT, FINE_END_COUNT, BOOST_COUNT = 9, 10, 11, 12
 PENDING, PENDING_UP, ARMED = 13, 14, 15
-TRACKING, ACQUIRING, HOP_ENABLE = 16, 17, 18
-SIZE = 19
+TRACKING, ACQUIRING, HOP_ENABLE, LOL_CLEAR = 16, 17, 18, 19
+SIZE = 20
 
 # FILTER
 FRACTION = 18                     # integrator fraction bits
@@ -57,8 +57,8 @@ def integ_code(state):
 
 @njit(cache=False)
 def clear_lol(state):
-    """A write of LOL to STATUS."""
-    state[LOL] = 0
+    """A write of LOL to STATUS, which clears LOL on the next edge."""
+    state[LOL_CLEAR] = 1
 
 
 @njit(cache=False)
@@ -117,6 +117,9 @@ def div_cycle(state, ones):
 
     # LOCK AND LOSS OF LOCK
     if state[TRACKING] == 0:
+        if state[LOL_CLEAR] != 0:
+            state[LOL] = 0
+            state[LOL_CLEAR] = 0
         state[LOCK_COUNT] = 0
         state[TDC_END_COUNT] = 0
         state[FINE_END_COUNT] = 0
@@ -130,8 +133,11 @@ def div_cycle(state, ones):
     state[TDC_END_COUNT] = min(state[TDC_END_COUNT] + 1, TDC_END_CYCLES) if at_end else 0
     state[FINE_END_COUNT] = min(state[FINE_END_COUNT] + 1, FINE_END_CYCLES) if railed else 0
     loss = state[TDC_END_COUNT] == TDC_END_CYCLES or state[FINE_END_COUNT] == FINE_END_CYCLES
-    if loss and (state[ARMED] != 0 or state[LOCK] != 0):
+    if state[LOL_CLEAR] != 0:
+        state[LOL] = 0
+    elif loss and (state[ARMED] != 0 or state[LOCK] != 0):
         state[LOL] = 1
+    state[LOL_CLEAR] = 0
     if state[LOCK] != 0:
         state[ARMED] = 1
     if loss:
