@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
@@ -13,8 +14,8 @@ class SampleError(Exception):
     pass
 
 
-def read_samples(path):
-    delays, codes = [], []
+def read_rows(path, width, what):
+    rows = []
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -24,17 +25,39 @@ def read_samples(path):
         if not text or text.startswith("#"):
             continue
         fields = text.split()
-        if len(fields) != 2:
-            raise SampleError(f"{path}:{number}: expected delay and count, got {text!r}")
+        if len(fields) != width:
+            raise SampleError(f"{path}:{number}: expected {what}, got {text!r}")
         try:
-            delay, count = float(fields[0]), float(fields[1])
+            values = [float(field) for field in fields]
         except ValueError:
             raise SampleError(f"{path}:{number}: not a number in {text!r}")
-        if not math.isfinite(delay) or count != round(count) or not 0 <= count <= TAPS:
+        if not all(map(math.isfinite, values)):
+            raise SampleError(f"{path}:{number}: not a finite number in {text!r}")
+        rows.append((number, fields, values))
+    return rows
+
+
+def read_samples(path):
+    delays, codes = [], []
+    for number, fields, (delay, count) in read_rows(path, 2, "delay and count"):
+        if count != round(count) or not 0 <= count <= TAPS:
             raise SampleError(f"{path}:{number}: count {fields[1]} is not a code of 0 to {TAPS}")
         delays.append(delay)
         codes.append(int(count))
     return delays, codes
+
+
+def read_taps(path):
+    """Returns the data and clock crossing times of each flip-flop, in tap order."""
+    data, clock = [], []
+    for number, fields, (tap, data_ps, clock_ps) in read_rows(path, 3, "tap, data and clock times"):
+        if tap != len(data):
+            raise SampleError(f"{path}:{number}: tap {fields[0]} where tap {len(data)} was due")
+        data.append(data_ps)
+        clock.append(clock_ps)
+    if len(data) != TAPS:
+        raise SampleError(f"{path}: {len(data)} taps, {TAPS} are needed")
+    return data, clock
 
 
 def sweep_step(delays):
@@ -64,23 +87,62 @@ def code_density(delays, codes):
     return step * mean_count, dnl
 
 
+def tap_step(data, clock):
+    """Mean step in ps and the DNL of each inner code in LSB, from one edge.
+
+    Flip-flop k reads one once DIV lags by more than its data time less its
+    clock time. The flip-flops' own setup times are taken as equal.
+    """
+    edges = [d - c for d, c in zip(data, clock)]
+    step = (edges[-1] - edges[0]) / (TAPS - 1)
+    if step <= 0:
+        raise SampleError("the last tap does not follow the first: taps reversed or sign swapped")
+    dnl = {code: (edges[code] - edges[code - 1]) / step - 1 for code in INNER}
+    return step, dnl
+
+
+def worst(dnl):
+    code = max(dnl, key=lambda code: abs(dnl[code]))
+    return code, abs(dnl[code])
+
+
+def figures(taps_path, samples_path=None):
+    """The printed figures. step_ps comes from the sweep where there is one."""
+    step, dnl = tap_step(*read_taps(taps_path))
+    code, largest = worst(dnl)
+    result = {"tap_step_ps": step, "tap_dnl_lsb": largest, "tap_worst_code": code}
+    if samples_path is None:
+        result["step_ps"] = step
+        return result
+    step, dnl = code_density(*read_samples(samples_path))
+    code, largest = worst(dnl)
+    result |= {"step_ps": step, "dnl_max_lsb": largest, "dnl_worst_code": code}
+    return result
+
+
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "tdc_samples.txt")
-    else:
-        print("dnl.py: no sample file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="TDC step and DNL from the tdc bench's files")
+    parser.add_argument("--taps", help="tap times of one edge (default: tdc_taps.txt in SIGNOFF_DIR)")
+    parser.add_argument("--samples", help="code-density sweep (default: tdc_samples.txt in SIGNOFF_DIR "
+                                          "for a mismatch sample, none for a plain run)")
+    args = parser.parse_args(argv[1:])
+    taps, samples = args.taps, args.samples
+    if taps is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("dnl.py: no tap file given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        taps = os.path.join(folder, "tdc_taps.txt")
+        # The deck sweeps only in a mismatch sample, so a sample must have left a sweep.
+        if samples is None and os.environ.get("SIGNOFF_SEED"):
+            samples = os.path.join(folder, "tdc_samples.txt")
     try:
-        step, dnl = code_density(*read_samples(path))
+        result = figures(taps, samples)
     except SampleError as error:
         print(f"dnl.py: {error}", file=sys.stderr)
         return 1
-    worst = max(dnl, key=lambda code: abs(dnl[code]))
-    print(f"step_ps = {step:.3f}")
-    print(f"dnl_max_lsb = {abs(dnl[worst]):.3f}")
-    print(f"dnl_worst_code = {worst}")
+    for name, value in result.items():
+        print(f"{name} = {value}" if name.endswith("code") else f"{name} = {value:.3f}")
     return 0
 
 

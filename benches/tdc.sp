@@ -1,4 +1,4 @@
-PUFLOC TDC core, code density from a REF to DIV vernier
+PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vernier
 .option num_threads=1
 .option method=trap
 .option klu
@@ -17,6 +17,10 @@ PUFLOC TDC core, code density from a REF to DIV vernier
 * high and the codes below 3 vanished.
 .param period=8n step_ps=1.25 early_ps=0 tstart=1n
 .param tdiv={period+step_ps*1e-12}
+
+* MISMATCH
+* The kit's mismatch sections set MC_MM_SWITCH, which the sweep waits for.
+.csparam mismatch={MC_MM_SWITCH}
 
 * SUPPLY
 VDD VDD 0 {vdd}
@@ -63,24 +67,46 @@ let step = 1.25e-12
 let tstart = 1e-9
 let trail = 90e-12
 
-* FIND THE TAPS
-* One edge gives the delay from the REF source to the D input of the first and
-* last flip-flop and from the DIV source to the flip-flop clock. A flip-flop
-* reads 1 only 20 ps (ff) to 45 ps (ss) after its D input crosses, about half a
-* line cell, and mismatch moved that by up to 10 ps at tt. The sweep starts a
-* tenth of a cell after the first input crosses. The bound on its length lies
-* well past the last tap.
+* ONE EDGE
+* One edge gives the delay from the REF source to the D input of every
+* flip-flop and from the DIV source to its clock, from which dnl.py takes the
+* mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
+* input crosses. Without mismatch that lag is the same at every tap, but
+* mismatch moved it by up to 10 ps at tt, so the code density needs the sweep.
 tran 1p 3n 0 5p
 let half = v(VDD)[0] / 2
-meas tran tfirst when v(xsampler.s0)=$&half rise=1
-meas tran tlast when v(xsampler.s31)=$&half rise=1
-meas tran tclock when v(xsampler.ck0)=$&half rise=1
 meas tran tcell0 when v(D0)=$&half rise=1
 meas tran tcell4 when v(D4)=$&half rise=1
 let cell = (tcell4 - tcell0) / 4 * 1e12
 echo "cell_ps = $&cell"
+echo "# tap data_ps clock_ps" > tdc_taps.txt
+let k = 0
+while k < 32
+  let branch = floor(k / 8)
+  meas tran tdata when v(xsampler.s$&k)=$&half rise=1
+  meas tran tclock when v(xsampler.ck$&branch)=$&half rise=1
+  let data = (tdata - tstart) * 1e12
+  let clock = (tclock - tstart) * 1e12
+  echo "$&k $&data $&clock" >> tdc_taps.txt
+  if k = 0
+    let tfirst = tdata
+    let tclockfirst = tclock
+  end
+  let k = k + 1
+end
+let tlast = tdata
+
+* PLAIN RUN
+* Only the mismatch samples need the code density, so a plain run ends here.
+if mismatch = 0
+  quit 0
+end
+
+* SWEEP START
+* The sweep starts a tenth of a cell after the first D input crosses. The
+* bound on its length lies well past the last tap.
 let lead = -cell * 1e-12 / 10
-let early = (tclock - tstart) - (tfirst - tstart) + lead
+let early = tclockfirst - tfirst + lead
 let span = tlast - tfirst + trail
 let samples = floor(span / step) + 1
 let early_ps = early * 1e12
