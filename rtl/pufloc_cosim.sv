@@ -75,7 +75,7 @@ module pufloc_cosim (
       4'd4: begin reg_addr = 4'h5; reg_wdata = {7'b0000000, fine_high}; end
       4'd5: begin reg_addr = 4'h1; reg_wdata = gain_preset; end
       4'd6: begin reg_addr = 4'h6; reg_wdata = {4'b0000, rat_preset}; end
-      4'd7: begin reg_addr = 4'h0; reg_wdata = 8'h1d; end  // RUN, FORCE, RERUN, HOP
+      4'd7: begin reg_addr = 4'h0; reg_wdata = 8'h05; end  // RUN and FORCE: no hops, no reruns
       default: ;
     endcase
   end

@@ -25,60 +25,62 @@ REF_EDGE = 0.5e-9
 DIV_EDGE = 2.5e-9
 Q_DELAY = 3e-9          # Q changes this long after a DIV edge, as the samplers' outputs do
 RESET_RELEASE = 40e-9
-STOP = 1.6e-6
-EDGES = int((STOP - DIV_EDGE) / PERIOD)
+PRESETS_SET = 120e-9    # the bus master's last write lands on the eighth REF edge after RSTN
+BIAS_CYCLES = 128
 
-# FILTER CONSTANTS
-KP0 = Fraction(56, 64)
-KI0 = Fraction(1, 64)
-INTEG_TOP = 512 - Fraction(1, 2**24)
+# FILTER
+KP0 = 43
+KI0 = 28
+INTEG_TOP = 512 - Fraction(1, 2**18)
+
+# REPLICA
+REPLICA_BASE, REPLICA_STEP, REPLICA_LEG = 0.823, 0.025, 0.0127
 
 # CASES
-# Every preset bit has its own pattern over the four cases (bit c of a pattern is
-# the bit's value in case c), so a stuck or swapped bit changes at least one case.
-PATTERNS = {
-    "band": [0b0001, 0b0010, 0b0100, 0b1000, 0b0011, 0b1100],
-    "fine": [0b0101, 0b0011, 0b0100, 0b0010, 0b0001, 0b1100, 0b1000, 0b1010, 0b1001],
-    "gain": [0b1110, 0b0001, 0b1001, 0b0110, 0b1010, 0b0101, 0b0011, 0b1100],
-    "ratp": [0b0101, 0b1010, 0b0110, 0b1001],
-    "runrat": [0b0011],
+# In forced mode every preset bit has its own pattern over the four cases (bit c
+# of a pattern is the bit's value in case c), so a stuck or swapped bit changes
+# at least one case. The sweeps start near the ends of FINE with gains of 192
+# or more, so that FINE crosses every thermometer unit between them. The cold
+# starts carry presets that mode 0 must ignore.
+FORCED = ["sweep_up", "sweep_down", "lock", "mixed"]
+COLD = ["cold_pass", "cold_fail"]
+CASES = FORCED + COLD
+PRESETS = {
+    "band": [0, 23, 57, 35, 5, 5],
+    "fine": [23, 482, 307, 105, 100, 100],
+    "gain": [194, 243, 47, 184, 30, 30],
+    "rat": [10, 11, 4, 7, 3, 3],
 }
-CASES = ["rat_pass", "rat_fail", "sweep_up", "sweep_down"]
-SPREAD = {"rat_pass": 0.046, "rat_fail": -0.20, "sweep_up": 0.0, "sweep_down": 0.0}
+STOP = {"sweep_up": 6.0e-6, "sweep_down": 4.0e-6, "lock": 1.8e-6, "mixed": 1.8e-6,
+        "cold_pass": 1.8e-6, "cold_fail": 1.8e-6}
+SPREAD = {"cold_pass": 0.046, "cold_fail": -0.20}
 
 
 def preset(name, case):
-    index = CASES.index(case)
-    return sum(((code >> index) & 1) << bit for bit, code in enumerate(PATTERNS[name]))
+    return PRESETS[name][CASES.index(case)]
 
 
-def q_word(case, cycle):
-    """Q during the cycle that follows DIV edge `cycle`."""
-    if case == "rat_pass":
-        if 50 <= cycle < 82:
-            return 1 << (cycle - 50)
-        if 82 <= cycle < 114:
-            return 0xFFFFFFFF ^ (1 << (cycle - 82))
-        return 0x0000FFFF
-    if case in ("rat_fail", "sweep_up"):
-        return 0xFFFFFFFF
-    return 0
-
-
-def replica(code, search, spread):
-    return (0.85 + 0.02 * code + 0.01 * search) * (1 + spread)
+def ones_of(case, cycle):
+    """Ones in the Q word during the cycle that follows DIV edge `cycle`."""
+    if case == "sweep_up":
+        return 32
+    if case == "sweep_down":
+        return 0
+    if case == "mixed":
+        return (7 * cycle + cycle // 11) % 33
+    return 16
 
 
 def case_file(case):
-    lines = [
-        ".param band={} fine={} gain={} ratp={} runrat={} spread={}".format(
-            preset("band", case), preset("fine", case), preset("gain", case),
-            preset("ratp", case), preset("runrat", case), SPREAD[case]),
-    ]
+    edges = int((STOP[case] - DIV_EDGE) / PERIOD)
+    lines = [".param preset_mode={} preset_band={} preset_fine={} preset_gain={} preset_rat={} spread={}".format(
+        int(case in FORCED), preset("band", case), preset("fine", case), preset("gain", case),
+        preset("rat", case), SPREAD.get(case, 0.0))]
+    words = [(1 << ones_of(case, cycle)) - 1 for cycle in range(edges + 1)]
     for bit in range(32):
-        points = ["0 {}".format(VDD * (q_word(case, 0) >> bit & 1))]
-        for cycle in range(1, EDGES + 1):
-            old, new = q_word(case, cycle - 1) >> bit & 1, q_word(case, cycle) >> bit & 1
+        points = ["0 {}".format(VDD * (words[0] >> bit & 1))]
+        for cycle in range(1, edges + 1):
+            old, new = words[cycle - 1] >> bit & 1, words[cycle] >> bit & 1
             if old != new:
                 start = DIV_EDGE + cycle * PERIOD + Q_DELAY
                 points.append("{:.4e} {} {:.4e} {}".format(start, VDD * old, start + 50e-12, VDD * new))
@@ -90,13 +92,16 @@ def run_case(case, folder):
     """Runs the check deck for one case and returns the sampled waveforms by name."""
     (folder / "logic_cosim.sp").write_text(WRAPPER.read_text().replace("$ROOT", str(ROOT)))
     (folder / "check_case.sp").write_text(case_file(case))
-    shutil.copy(DECK, folder / "check.sp")
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+    deck = DECK.read_text()
+    if "tran 0.25n 1.8u" not in deck:
+        raise AssertionError("the check deck has no 'tran 0.25n 1.8u' line to set the stop time")
+    (folder / "check.sp").write_text(deck.replace("tran 0.25n 1.8u", "tran 0.25n {:.4g}".format(STOP[case])))
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=900)
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?im)^\s*error|cannot open|mismatched", log):
         raise AssertionError(f"ngspice failed in case {case}:\n{log[-3000:]}")
-    names = re.search(r"(?ms)^wrdata check\.txt(.*?)^\.endc", DECK.read_text())[1]
+    names = re.search(r"(?ms)^wrdata check\.txt(.*?)^\.endc", deck)[1]
     names = [name.lower() for name in re.findall(r"v\(([\w.]+)\)", names)]
     data = np.loadtxt(folder / "check.txt", ndmin=2)
     if data.shape[1] != 2 * len(names):
@@ -123,17 +128,31 @@ class Waves:
         high = np.nonzero(self.volts[name] > VDD / 2)[0]
         return self.time[high[0]] if len(high) else None
 
+    def fall_after(self, name, start):
+        low = np.nonzero((self.time > start) & (self.volts[name] < VDD / 2))[0]
+        return self.time[low[0]] if len(low) else None
+
 
 def filter_model(gain, start_fine, errors):
-    """FINE after each update: round to nearest of integ + Kp*e, clamped, then integ += Ki*e."""
-    kp = KP0 * Fraction(gain, 64)
-    ki = KI0 * Fraction(gain, 64) ** 2
+    """FINE after each update: floor(integ + Kp*e + 1/2) clamped, then integ += Ki*e clamped."""
+    kp = Fraction(KP0 * gain, 2**12)
+    ki = Fraction(KI0 * gain, 2**18)
     integ, codes = Fraction(start_fine), []
     for error in errors:
         fine = int(np.floor(integ + kp * error + Fraction(1, 2)))
         codes.append(min(max(fine, 0), 511))
         integ = min(max(integ + ki * error, Fraction(0)), INTEG_TOP)
     return codes
+
+
+def replica(code, leg, spread):
+    return (REPLICA_BASE + REPLICA_STEP * code + REPLICA_LEG * leg) * (1 + spread)
+
+
+def header_lines(path):
+    if not path.exists():
+        raise AssertionError(f"{path} is missing: run make cosim")
+    return [line.strip() for line in path.read_text().splitlines() if line.startswith("VL_DATA")]
 
 
 class GeneratedOrder(unittest.TestCase):
@@ -146,31 +165,42 @@ class GeneratedOrder(unittest.TestCase):
         self.assertEqual(header_lines(BUILD / "outputs.h"), OUTPUT_HEADER)
 
 
-def header_lines(path):
-    if not path.exists():
-        raise AssertionError(f"{path} is missing: run make cosim")
-    return [line.strip() for line in path.read_text().splitlines() if line.startswith("VL_DATA")]
-
-
 class CasePatterns(unittest.TestCase):
 
     def test_patterns_tell_bits_apart(self):
-        for name, codes in PATTERNS.items():
-            self.assertEqual(len(set(codes)), len(codes), name)
-            for code in codes:
-                self.assertNotIn(code, (0, 0b1111), name)
+        widths = {"band": 6, "fine": 9, "gain": 8, "rat": 4}
+        for name, width in widths.items():
+            values = [preset(name, case) for case in FORCED]
+            patterns = [sum(((value >> bit) & 1) << c for c, value in enumerate(values)) for bit in range(width)]
+            self.assertEqual(len(set(patterns)), width, name)
+            for pattern in patterns:
+                self.assertNotIn(pattern, (0, 0b1111), name)
 
     def test_model_step(self):
-        # At gain 64 and e = 7 from 100, 100 + 6.125 rounds to 106, and the
-        # integrator moves 7/64 a cycle, so the fifth update reads 106.56 (107).
-        # Downward the fourth reads 93.55 (94) and the fifth 93.44 (93).
-        self.assertEqual(filter_model(64, 100, [7] * 5), [106, 106, 106, 106, 107])
-        self.assertEqual(filter_model(64, 100, [-7] * 5), [94, 94, 94, 94, 93])
+        # At gain 64, Kp is 0.671875, so e = 7 from 100 gives 104.70 and 105; the
+        # integrator moves 0.048 a cycle. Downward 95.30 gives 95.
+        self.assertEqual(filter_model(64, 100, [7] * 3), [105, 105, 105])
+        self.assertEqual(filter_model(64, 100, [-7] * 3), [95, 95, 95])
         self.assertEqual(filter_model(255, 500, [31] * 2), [511, 511])
+        # 40 cycles of e = 7 move the integrator 1.91 codes, so FINE reaches 107.
+        self.assertEqual(filter_model(64, 100, [7] * 40)[-1], 107)
+
+    def test_model_against_twin(self):
+        from model import logic as twin
+        generator = np.random.default_rng(4)
+        for gain in (1, 47, 64, 194, 255):
+            ones = generator.integers(0, 33, 400)
+            state = twin.new_state(32, 200, gain, 100, 100)
+            state[twin.HOP_ENABLE] = 0
+            fines = []
+            for value in ones:
+                twin.div_cycle(state, int(value))
+                fines.append(int(state[twin.FINE]))
+            self.assertEqual(fines, filter_model(gain, 200, [2 * int(value) - 33 for value in ones]), gain)
 
 
 class ThroughNgspice(unittest.TestCase):
-    """Every bit of both directions, a filter run and a RAT search through logic_cosim."""
+    """Presets by the bus master, the filter, the tuning search and LOCK through logic_cosim."""
 
     @classmethod
     def setUpClass(cls):
@@ -189,87 +219,140 @@ class ThroughNgspice(unittest.TestCase):
     def tearDownClass(cls):
         cls.folder.cleanup()
 
-    def samples(self):
-        """Times just after each DIV edge, when the outputs have settled."""
-        return [DIV_EDGE + n * PERIOD + 1.5e-9 for n in range(EDGES)]
+    def edges(self, case):
+        return range(int((STOP[case] - DIV_EDGE) / PERIOD))
+
+    def after(self, n):
+        """Just after DIV edge n, when the outputs have settled."""
+        return DIV_EDGE + n * PERIOD + 1.5e-9
+
+    def before(self, n):
+        return DIV_EDGE + n * PERIOD - 0.5e-9
+
+    def first_update(self, case):
+        """The first DIV edge after reset with the datapath released just before it."""
+        waves = self.waves[case]
+        for n in self.edges(case):
+            if self.before(n) > RESET_RELEASE and waves.bit("xlogic.running", self.before(n)):
+                return n
+        return None
 
     def test_reset_state(self):
+        # Verilator applies the asynchronous reset on the first clock edge of
+        # each domain, so the check starts after the first DIV edge.
         for case, waves in self.waves.items():
             with self.subTest(case=case):
-                for when in np.arange(2e-9, RESET_RELEASE, PERIOD):
+                for when in np.arange(DIV_EDGE + 1.5e-9, RESET_RELEASE, PERIOD):
+                    self.assertEqual(waves.word("band", 6, when), 32)
+                    self.assertEqual(waves.word("xlogic.fine", 9, when), 256)
+                    self.assertEqual(waves.word("rat", 4, when), 8)
+                    self.assertEqual(waves.word("replica", 4, when), 8)
+                    self.assertEqual([waves.bit(name, when) for name in
+                                      ("search", "cmpen", "lock", "lol", "calfail", "xlogic.running")],
+                                     [0] * 6)
+
+    def test_presets_by_bus_master(self):
+        for case in FORCED:
+            waves = self.waves[case]
+            with self.subTest(case=case):
+                self.assertEqual(waves.word("band", 6, PRESETS_SET), preset("band", case))
+                self.assertEqual(waves.word("xlogic.fine", 9, PRESETS_SET), preset("fine", case))
+                self.assertEqual(waves.bit("xlogic.running", PRESETS_SET), 0)
+                for when in np.arange(PRESETS_SET, STOP[case] - 1e-9, PERIOD):
                     self.assertEqual(waves.word("band", 6, when), preset("band", case))
-                    self.assertEqual(waves.word("xlogic.fine", 9, when), preset("fine", case))
-                    self.assertEqual(waves.word("rat", 4, when), preset("ratp", case))
-                    self.assertEqual([waves.bit(name, when) for name in ("search", "calfail", "ratdone")],
-                                     [0, 0, 0])
+                    self.assertEqual(waves.word("rat", 4, when), preset("rat", case))
+                    self.assertEqual(waves.word("replica", 4, when), preset("rat", case))
+                    self.assertEqual([waves.bit(name, when) for name in ("search", "cmpen", "calfail")], [0, 0, 0])
 
     def test_band_and_fine_decode(self):
         for case, waves in self.waves.items():
             with self.subTest(case=case):
-                for when in self.samples():
-                    fine = waves.word("xlogic.fine", 9, when)
-                    self.assertEqual(waves.word("band", 6, when), preset("band", case))
-                    self.assertEqual(waves.word("ft", 31, when), (1 << (fine >> 4)) - 1, f"{when}")
-                    self.assertEqual(waves.word("fb", 4, when), fine & 15)
+                for n in self.edges(case):
+                    fine = waves.word("xlogic.fine", 9, self.after(n))
+                    self.assertEqual(waves.word("ft", 31, self.after(n)), (1 << (fine >> 4)) - 1, f"edge {n}")
+                    self.assertEqual(waves.word("fb", 4, self.after(n)), fine & 15)
 
     def test_fine_sweeps_whole_range(self):
         seen = set()
         for case in ("sweep_up", "sweep_down"):
-            seen |= {self.waves[case].word("xlogic.fine", 9, when) >> 4 for when in self.samples()}
+            seen |= {self.waves[case].word("xlogic.fine", 9, self.after(n)) >> 4 for n in self.edges(case)}
         self.assertEqual(seen, set(range(32)))
 
     def test_filter_follows_model(self):
-        for case, waves in self.waves.items():
+        for case in FORCED:
+            waves = self.waves[case]
             with self.subTest(case=case):
-                done = waves.rise("ratdone")
-                self.assertIsNotNone(done)
-                # Two DIV flops carry RATDONE across, and the filter loads the
-                # preset on the edge that releases it.
-                first = int(np.ceil((done - DIV_EDGE) / PERIOD)) + 2
-                edges = range(first, EDGES)
-                errors = [2 * bin(waves.word("q", 32, DIV_EDGE + n * PERIOD - 0.5e-9)).count("1") - 33
-                          for n in edges]
+                first = self.first_update(case)
+                self.assertIsNotNone(first)
+                edges = range(first, self.edges(case)[-1] + 1)
+                errors = [2 * bin(waves.word("q", 32, self.before(n))).count("1") - 33 for n in edges]
                 expected = filter_model(preset("gain", case), preset("fine", case), errors)
-                measured = [waves.word("xlogic.fine", 9, DIV_EDGE + n * PERIOD + 1.5e-9) for n in edges]
+                measured = [waves.word("xlogic.fine", 9, self.after(n)) for n in edges]
                 self.assertEqual(measured, expected)
-                held = [waves.word("xlogic.fine", 9, DIV_EDGE + n * PERIOD + 1.5e-9) for n in range(first)]
-                self.assertEqual(set(held), {preset("fine", case)})
+                self.assertGreater(len(measured), 150)
 
-    def test_rat_preset_kept_without_search(self):
-        for case in ("sweep_up", "sweep_down"):
+    def test_lock_rises(self):
+        # LOCK is set on the 64th update in the window and crosses two REF flops.
+        waves = self.waves["lock"]
+        first = self.first_update("lock")
+        rise = waves.rise("lock")
+        self.assertIsNotNone(rise)
+        set_at = DIV_EDGE + (first + 63) * PERIOD
+        self.assertGreater(rise, set_at + PERIOD)
+        self.assertLess(rise, set_at + 3 * PERIOD + 1e-9)
+        for case in ("sweep_up", "sweep_down", "mixed"):
+            self.assertIsNone(self.waves[case].rise("lock"), case)
+
+    def test_cold_start_ignores_presets(self):
+        for case in COLD:
             waves = self.waves[case]
             with self.subTest(case=case):
-                self.assertLess(waves.rise("ratdone"), RESET_RELEASE + 4 * PERIOD)
-                for when in self.samples():
-                    self.assertEqual(waves.word("rat", 4, when), preset("ratp", case))
-                    self.assertEqual(waves.bit("search", when), 0)
-                    self.assertEqual(waves.bit("calfail", when), 0)
+                for when in np.arange(RESET_RELEASE, STOP[case] - 1e-9, PERIOD):
+                    self.assertEqual(waves.word("band", 6, when), 32)
+                    self.assertIn(waves.word("xlogic.fine", 9, when), (256, 208))
+                    self.assertEqual(waves.bit("xlogic.running", when), 0)
+                    self.assertEqual(waves.bit("lock", when), 0)
 
-    def test_rat_search(self):
-        for case in ("rat_pass", "rat_fail"):
+    def test_tuning_search(self):
+        for case in COLD:
             waves = self.waves[case]
+            spread = SPREAD[case]
             with self.subTest(case=case):
-                done = waves.rise("ratdone")
-                self.assertIsNotNone(done)
-                codes = []
-                for when in np.arange(RESET_RELEASE + 4 * PERIOD + 4e-9, done, PERIOD):
-                    self.assertEqual(waves.bit("search", when), 1)
-                    codes.append(waves.word("rat", 4, when))
+                start = waves.rise("cmpen")
+                self.assertIsNotNone(start)
+                # Bias settle: 128 REF cycles from the first REF edge out of reset
+                bias_end = REF_EDGE + 7 * PERIOD + BIAS_CYCLES * PERIOD
+                self.assertGreater(start, bias_end - 1e-9)
+                self.assertLess(start, bias_end + 2 * PERIOD)
+                end = waves.fall_after("cmpen", start)
+                self.assertIsNotNone(end)
+
+                codes, changes = [], []
+                for when in np.arange(start + 2e-9, end, PERIOD):
+                    self.assertEqual(waves.word("rat", 4, when), 8, "the interpolator moved during the search")
+                    code = waves.word("replica", 4, when)
+                    if codes and code != codes[-1]:
+                        changes.append(when)
+                    codes.append(code)
                 self.assertEqual(codes[0], 8)
-                steps = {b - a for a, b in zip(codes, codes[1:])}
-                self.assertLessEqual(steps, {-1, 0, 1})
-                after = done + 2e-9
+                self.assertLessEqual({b - a for a, b in zip(codes, codes[1:])}, {-1, 0, 1})
+                # CMPEN covers the last comparison, six REF cycles after the last change.
+                self.assertGreater(end, (changes[-1] if changes else start) + 5 * PERIOD)
+
+                after = end + 2e-9
                 final = waves.word("rat", 4, after)
+                self.assertEqual(waves.word("replica", 4, after), final)
                 self.assertEqual(waves.bit("search", after), 0)
-                spread = SPREAD[case]
-                if case == "rat_pass":
+                if case == "cold_pass":
                     self.assertEqual(waves.bit("calfail", after), 0)
-                    self.assertLessEqual(abs(replica(final, 0, spread) - 1), 0.01)
+                    self.assertLessEqual(abs(replica(final, 0, spread) - 1), REPLICA_LEG * (1 + spread))
                 else:
                     self.assertEqual(waves.bit("calfail", after), 1)
                     self.assertEqual(final, 15)
                     self.assertLess(replica(15, 1, spread), 1)
-                self.assertEqual(waves.word("rat", 4, STOP - 1e-9), final)
+                for when in np.arange(after, STOP[case] - 1e-9, PERIOD):
+                    self.assertEqual(waves.word("rat", 4, when), final)
+                    self.assertEqual(waves.bit("cmpen", when), 0)
 
 
 if __name__ == "__main__":
