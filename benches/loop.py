@@ -37,7 +37,6 @@ def settling_run(env, fields, fit, taps, gain, stop):
     table = tools.read_table(env["folder"] / "settling.txt", ["div", "ref", "ones", "fine", "rat", "ratdone", "calfail"])
     figures = tools.settling_figures(table, env["vdd"])
     figures["rat_code"] = int(round(table["rat"][-1]))
-    figures["calfail"] = int(table["calfail"][-1] > env["vdd"] / 2)
     return figures
 
 

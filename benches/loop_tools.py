@@ -183,6 +183,16 @@ def sample(time, value, instants):
     return np.interp(instants, time, value)
 
 
+def div_to_ref(div_edges, ref_edges):
+    """DIV edge time less that of the nearest REF edge, for every DIV edge."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) == 0:
+        raise BenchError("no REF edge")
+    nearest = np.abs(div_edges[:, None] - ref_edges[None, :]).argmin(axis=1)
+    return div_edges - ref_edges[nearest]
+
+
 # LOOP FIGURES
 
 def half_code_error(ones):
@@ -200,13 +210,23 @@ def lock_run(errors, limit=2, window=64):
     return first, (len(errors) - first) >= window
 
 
-def correction_sign(start_error, preset, fines):
-    """+1 when the first move of FINE away from the preset opposes the start error, -1 against, 0 none."""
+def correction_sign(lateness, preset, fines):
+    """+1 when FINE first moves to cancel the DIV lateness measured on the waveforms and the lateness
+    then falls, -1 when either goes the wrong way, 0 when FINE never moves.
+
+    A late DIV edge needs a higher FINE (a faster DCO). The decoded TDC error is not used, so an
+    inverted sampler output cannot pass."""
+    lateness = np.asarray(lateness, dtype=float)
     fines = np.asarray(fines)
+    if len(lateness) < 2:
+        raise BenchError("fewer than two DIV to REF intervals")
+    direction = np.sign(lateness[0])
     moved = fines[fines != preset]
-    if start_error == 0 or len(moved) == 0:
+    if direction == 0 or len(moved) == 0:
         return 0
-    return 1 if np.sign(moved[0] - preset) == np.sign(start_error) else -1
+    first_move = np.sign(moved[0] - preset)
+    shrinks = np.sign(lateness[-1] - lateness[0]) == -direction
+    return 1 if first_move == direction and shrinks else -1
 
 
 def lock_code(codes, frequencies, target=F_TARGET):
@@ -421,7 +441,12 @@ def tdc_taps(env, fields, rat_code, first_edge=1e-9):
     if np.any(np.diff(delays) <= 0):
         raise BenchError("the taps do not rise in order")
     step = np.polyfit(np.arange(32), delays, 1)[0]
-    return {"delays": delays, "step": step, "lock_delay": delays[16]}
+    pin = crossings(table["time"], table["ref"], half)
+    pin = pin[pin > first_edge]
+    if len(pin) == 0:
+        raise BenchError("REF never rose at the TDC")
+    return {"delays": delays, "step": step, "lock_delay": delays[16],
+            "lock_interval": first_edge + delays[16] - pin[0]}
 
 
 def rat_search(env, fields, stop=1.2e-6):
@@ -451,7 +476,9 @@ def cycle_samples(table, vdd, names, delay=0.5 / F_REF):
 
 
 def settling_figures(table, vdd, window=64):
-    """Lock and settling of a run whose loop is let go when RATDONE rises."""
+    """Lock and settling of a run whose loop is let go when RATDONE rises.
+
+    A run whose resistor search raised CALFAIL is never reported as locked, since its TDC was not tuned."""
     released = crossings(table["time"], table["ratdone"], vdd / 2)
     if len(released) == 0:
         raise BenchError("RATDONE never rose, so the loop never ran")
@@ -464,8 +491,10 @@ def settling_figures(table, vdd, window=64):
     codes = samples["fine"][after]
     first, locked = lock_run(errors, window=window)
     settled = edges[after][first] if first < len(errors) else table["time"][-1]
+    calfail = bool(table["calfail"][-1] > vdd / 2)
     return {
-        "locked": int(locked),
+        "locked": int(locked and not calfail),
+        "calfail": int(calfail),
         "settling_us": (settled - release) * 1e6,
         "start_error": int(errors[0]),
         "locked_cycles": len(errors) - first,
@@ -474,8 +503,8 @@ def settling_figures(table, vdd, window=64):
     }
 
 
-def inlock_figures(table, vdd, start, preset, spur_span=64e-9):
-    """Count, correction sign, power and spur from start to the end of a run started in lock."""
+def inlock_figures(table, vdd, start, preset, lock_interval):
+    """Count, correction sign and power from start to the end of a run started in lock."""
     time = table["time"]
     edges, samples = cycle_samples(table, vdd, ["ones", "fine"])
     inside = edges >= start
@@ -483,15 +512,36 @@ def inlock_figures(table, vdd, start, preset, spur_span=64e-9):
         raise BenchError("fewer than three divider edges in the window")
     errors = half_code_error(samples["ones"][inside])
     codes = np.rint(samples["fine"][inside]).astype(int)
+    lateness = div_to_ref(edges[inside], crossings(time, table["ref"], vdd / 2)) - lock_interval
     output_edges = crossings(time, table["clk_out"], vdd / 2)
     counts = edges_between(output_edges, edges[inside])
     keep = time >= edges[inside][0]
     power = -np.trapezoid(table["supply"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * vdd
     return {
         "divide_ratio": worst_count(counts),
-        "correction_sign": correction_sign(errors[0], preset, codes),
+        "correction_sign": correction_sign(lateness, preset, codes),
         "power_mw": power * 1e3,
-        "ref_spur_dbc": spur_dbc(time, table["clk_out"], F_TARGET, F_REF, spur_span),
         "start_error": int(errors[0]),
+        "lateness_start_ps": lateness[0] * 1e12,
+        "lateness_end_ps": lateness[-1] * 1e12,
         "fine_last": int(codes[-1]),
+    }
+
+
+def spur_figures(table, vdd, window_start, span=64e-9, limit=2):
+    """Reference spur over the last span of a run, which must be in lock over that span."""
+    time = table["time"]
+    if time[-1] - window_start < span - 1e-12:
+        raise BenchError("the spur window starts too late for its span")
+    edges, samples = cycle_samples(table, vdd, ["ones"])
+    inside = edges >= time[-1] - span
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("fewer than two divider edges in the spur window")
+    errors = half_code_error(samples["ones"][inside])
+    worst = int(errors[np.argmax(np.abs(errors))])
+    if abs(worst) > limit:
+        raise BenchError(f"the loop is out of lock in the spur window (error {worst} half codes)")
+    return {
+        "ref_spur_dbc": spur_dbc(time, table["clk_out"], F_TARGET, F_REF, span),
+        "spur_error_max": worst,
     }

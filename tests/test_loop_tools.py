@@ -70,12 +70,29 @@ class LoopFigures(unittest.TestCase):
         self.assertEqual(tools.lock_run(late), (71, False))
         self.assertEqual(tools.lock_run([1, -1] * 40), (0, True))
 
-    def test_correction_sign(self):
-        self.assertEqual(tools.correction_sign(7, 256, [256, 256, 262, 260]), 1)
-        self.assertEqual(tools.correction_sign(7, 256, [256, 250, 262]), -1)
-        self.assertEqual(tools.correction_sign(-7, 256, [256, 250, 249]), 1)
-        self.assertEqual(tools.correction_sign(-7, 256, [256, 262]), -1)
-        self.assertEqual(tools.correction_sign(7, 256, [256, 256]), 0)
+    def test_correction_sign_against_measured_lateness(self):
+        ps = 1e-12
+        falling = np.array([28, 28, 28, 27, 24, 20]) * ps
+        rising = np.array([28, 28, 28, 29, 32, 36]) * ps
+        self.assertEqual(tools.correction_sign(falling, 256, [256, 256, 262, 263, 263, 262]), 1)
+        self.assertEqual(tools.correction_sign(-falling, 256, [256, 256, 250, 249, 249, 250]), 1)
+        # inverted sampler output: FINE follows its own word down while DIV grows later
+        self.assertEqual(tools.correction_sign(rising, 256, [256, 256, 250, 249, 248, 248]), -1)
+        self.assertEqual(tools.correction_sign(-rising, 256, [256, 256, 262, 263, 264, 264]), -1)
+        # right first move, but the DIV edge drifts the wrong way
+        self.assertEqual(tools.correction_sign(rising, 256, [256, 256, 262, 263, 264, 264]), -1)
+        # wrong first move, although the lateness falls
+        self.assertEqual(tools.correction_sign(falling, 256, [256, 255, 262, 263, 263, 262]), -1)
+        self.assertEqual(tools.correction_sign(falling, 256, [256] * 6), 0)
+        with self.assertRaises(tools.BenchError):
+            tools.correction_sign(falling[:1], 256, [256])
+
+    def test_div_to_ref_takes_the_nearest_reference_edge(self):
+        ref = np.array([0.0, 8e-9, 16e-9, 24e-9])
+        div = np.array([0.15e-9, 7.9e-9, 16.2e-9])
+        np.testing.assert_allclose(tools.div_to_ref(div, ref), [0.15e-9, -0.1e-9, 0.2e-9], atol=1e-18)
+        with self.assertRaises(tools.BenchError):
+            tools.div_to_ref(div, [])
 
     def test_lock_code(self):
         codes = [128, 256, 384]
@@ -215,6 +232,7 @@ class RunFigures(unittest.TestCase):
             "ones": per_cycle(time, edges, ones_sequence, 16),
             "fine": per_cycle(time, edges, [256 + (v - 16) for v in ones_sequence], 256),
             "ratdone": 1.8 * (time >= release),
+            "calfail": np.zeros(len(time)),
         }, edges
 
     def test_settling_from_a_known_sequence(self):
@@ -234,41 +252,90 @@ class RunFigures(unittest.TestCase):
         # 107 cycles after release, the slip is the 83rd of them
         self.assertEqual(figures["locked_cycles"], 107 - 83)
 
+    def test_no_lock_after_a_failed_resistor_search(self):
+        ones = [16] * 13 + [26, 24, 22, 20, 18, 17] + [16, 17] * 60
+        table, edges = self.settling_table(ones)
+        table["calfail"] = 1.8 * (table["time"] >= 90e-9)
+        figures = tools.settling_figures(table, 1.8)
+        self.assertEqual((figures["locked"], figures["calfail"]), (0, 1))
+
     def test_settling_needs_a_release(self):
         table, _ = self.settling_table([16] * 120, release=2e-6)
         with self.assertRaises(tools.BenchError):
             tools.settling_figures(table, 1.8)
 
-    def inlock_table(self, skip=None, sideband=0.0, cycles=12):
+    LOCK_INTERVAL = 150e-12
+
+    def inlock_table(self, skip=None, sideband=0.0, cycles=12, lateness=None, ones=None, fines=None):
         time = np.arange(0.0, cycles * 8e-9, 2e-12)
         carrier = 4.0e9
         clk = np.sin(2 * np.pi * carrier * time) + sideband * np.sin(2 * np.pi * (carrier + 125e6) * time)
         clk = 0.9 + 0.9 * clk
         if skip is not None:
             clk[(time > skip) & (time < skip + 0.25e-9)] = 0.0
-        edges = 8e-9 * np.arange(cycles) + 0.1e-9
-        ones = [20, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17, 16]
-        fines = [256, 256, 259, 262, 262, 263, 263, 262, 262, 261, 262, 261]
+        if lateness is None:
+            lateness = [28e-12] * 3 + [27e-12, 24e-12, 20e-12, 16e-12, 12e-12, 9e-12, 7e-12, 5e-12, 4e-12]
+        if ones is None:
+            ones = [20, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17, 16]
+        if fines is None:
+            fines = [256, 256, 259, 262, 262, 263, 263, 262, 262, 261, 262, 261]
+        references = 8e-9 * np.arange(cycles) + 0.1e-9
+        edges = references + self.LOCK_INTERVAL + np.asarray(lateness[:cycles])
+        divider = np.zeros(len(time))
+        for edge in edges:
+            divider[(time >= edge) & (time < edge + 4e-9)] = 1.8
         return {
             "time": time,
             "clk_out": clk,
-            "div": square(time, 8e-9, 0.1e-9),
-            "ones": per_cycle(time, edges, ones, 20),
+            "div": divider,
+            "ref": square(time, 8e-9, 0.1e-9),
+            "ones": per_cycle(time, edges, ones, ones[0]),
             "fine": per_cycle(time, edges, fines, 256),
             "supply": np.full(len(time), -10e-3),
         }
 
     def test_inlock_figures(self):
-        figures = tools.inlock_figures(self.inlock_table(sideband=0.02), 1.8, 8e-9, 256)
+        figures = tools.inlock_figures(self.inlock_table(), 1.8, 8e-9, 256, self.LOCK_INTERVAL)
         self.assertEqual(figures["divide_ratio"], 32)
         self.assertEqual(figures["correction_sign"], 1)
         self.assertAlmostEqual(figures["power_mw"], 18.0, places=6)
-        self.assertAlmostEqual(figures["ref_spur_dbc"], -34.0, delta=0.7)
         self.assertEqual(figures["start_error"], 7)
+        self.assertAlmostEqual(figures["lateness_start_ps"], 28.0, delta=0.05)
+        self.assertAlmostEqual(figures["lateness_end_ps"], 4.0, delta=0.05)
+
+    def test_inverted_sampler_output_fails_the_sign(self):
+        # DIV starts late and grows later while the word and FINE fall, as with an inverted output
+        lateness = [28e-12] * 3 + [30e-12, 34e-12, 39e-12, 45e-12, 51e-12, 58e-12, 65e-12, 72e-12, 80e-12]
+        ones = [12, 12, 12, 12, 11, 11, 10, 9, 8, 8, 7, 6]
+        fines = [256, 256, 253, 250, 249, 248, 247, 246, 245, 244, 243, 242]
+        table = self.inlock_table(lateness=lateness, ones=ones, fines=fines)
+        figures = tools.inlock_figures(table, 1.8, 8e-9, 256, self.LOCK_INTERVAL)
+        self.assertEqual(figures["correction_sign"], -1)
+        self.assertEqual(figures["start_error"], -9)
 
     def test_missing_output_edge_shows_in_the_count(self):
-        figures = tools.inlock_figures(self.inlock_table(skip=39.9e-9), 1.8, 8e-9, 256)
+        figures = tools.inlock_figures(self.inlock_table(skip=39.9e-9), 1.8, 8e-9, 256, self.LOCK_INTERVAL)
         self.assertEqual(figures["divide_ratio"], 31)
+
+    def test_spur_in_lock(self):
+        lateness = [3e-12, -2e-12] * 6
+        ones = [17, 16] * 6
+        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=ones, cycles=12)
+        figures = tools.spur_figures(table, 1.8, 20e-9)
+        self.assertAlmostEqual(figures["ref_spur_dbc"], -34.0, delta=0.7)
+        self.assertEqual(figures["spur_error_max"], 1)
+        table = self.inlock_table(sideband=0.002, lateness=lateness, ones=ones, cycles=12)
+        self.assertAlmostEqual(tools.spur_figures(table, 1.8, 20e-9)["ref_spur_dbc"], -54.0, delta=0.7)
+
+    def test_spur_needs_lock_and_a_long_enough_run(self):
+        lateness = [3e-12, -2e-12] * 6
+        ones = [17, 16] * 4 + [18, 16, 17, 16]
+        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=ones, cycles=12)
+        with self.assertRaises(tools.BenchError):
+            tools.spur_figures(table, 1.8, 20e-9)
+        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=[17, 16] * 6, cycles=12)
+        with self.assertRaises(tools.BenchError):
+            tools.spur_figures(table, 1.8, 40e-9)
 
 
 class Stimulus(unittest.TestCase):
@@ -352,6 +419,43 @@ class OscillatorFit(unittest.TestCase):
         self.assertEqual((fit["band"], fit["fine"]), (29, 294))
         frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
         self.assertAlmostEqual(frequency / law(fit["band"], fit["fine"]), 1.0, places=6)
+
+
+class TdcTaps(unittest.TestCase):
+    """Tap delays from a made-up tap table in place of the pufloc_tdc run."""
+
+    def taps(self, order=1):
+        scratch = tempfile.TemporaryDirectory()
+        folder = Path(scratch.name)
+        first_edge, pin_delay, step = 1e-9, 40e-12, 7e-12
+        delays = 100e-12 + step * np.arange(32)[::order]
+
+        def run_ngspice(deck):
+            time = np.arange(0.0, 3e-9, 1e-12)
+            columns = [time, 1.8 * np.clip((time - first_edge - pin_delay) / 20e-12 + 0.5, 0, 1)]
+            columns += [1.8 * np.clip((time - first_edge - d) / 20e-12 + 0.5, 0, 1) for d in delays]
+            names = "time v(ref) " + " ".join(f"v(xtdc.p{k})" for k in range(32))
+            np.savetxt(folder / "tdc.txt", np.array(columns).T, header=names, comments="")
+            return ""
+
+        fields = {"HEADER": "h", "NETLIST": "n", "KITCELLS": "k", "ROOT": "r"}
+        saved = tools.run_ngspice
+        tools.run_ngspice = run_ngspice
+        try:
+            return tools.tdc_taps({"folder": folder, "vdd": 1.8}, fields, rat_code=8, first_edge=first_edge)
+        finally:
+            tools.run_ngspice = saved
+            scratch.cleanup()
+
+    def test_step_and_lock_point(self):
+        taps = self.taps()
+        self.assertAlmostEqual(taps["step"] * 1e12, 7.0, places=6)
+        self.assertAlmostEqual(taps["lock_delay"] * 1e12, 212.0, places=3)
+        self.assertAlmostEqual(taps["lock_interval"] * 1e12, 172.0, places=3)
+
+    def test_taps_out_of_order_fail(self):
+        with self.assertRaises(tools.BenchError):
+            self.taps(order=-1)
 
 
 class CommandBenches(unittest.TestCase):

@@ -60,7 +60,7 @@ IKICK 0 xpll.xosc.lp pulse(0 100u 0.1n 10p 10p 50p 1)
 set wr_singlescale
 set wr_vecnames
 run
-wrdata inlock.txt v(clk_out) v(div) v(ref) v(ones) v(fine) i(vdd)
+wrdata $TABLE v(clk_out) v(div) v(ref) v(ones) v(fine) i(vdd)
 .endc
 
 .end
