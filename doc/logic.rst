@@ -1,11 +1,11 @@
 Logic
 =====
 
-The logic of the first loop holds the resistor tuning search, the TDC decode, the
-proportional-integral filter and the segmented fine decode. It is synthesisable
-SystemVerilog in ``rtl/``, one module a file, with two clock domains. The REF domain
-runs ``rat_ctrl``. The DIV domain decodes the TDC word and runs the filter, so the loop
-path has no crossing. RATDONE crosses from REF to DIV through two flops, and RSTN is
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with every
+register reset. It runs in two clock domains. The REF domain holds the sequencer, the
+resistor tuning search, the band search windows and the registers. The DIV domain
+decodes the TDC word and runs the filter, the gain measurement, the band hop, the
+band-step learning and the lock detector, so the loop path has no crossing. RSTN is
 asserted asynchronously and released through two flops in each domain.
 
 .. list-table::
@@ -14,66 +14,300 @@ asserted asynchronously and released through two flops in each domain.
    * - Module
      - Function
    * - ``pufloc_logic``
-     - top of the logic for this step
+     - top, ports below
+   * - ``sequencer``
+     - start-up sequence and the periodic tuning rerun, REF domain
    * - ``rat_ctrl``
-     - RAT search against the replica comparator, REF domain
-   * - ``tdc_decode``
-     - error ``e = 2*ones(Q) - 33`` in half codes, -33 to 31
+     - tuning search on the replica code, copied to the interpolator code at the end
+   * - ``band_ctrl``
+     - band search by counting DIV edges in REF windows (REF), band register, hops and
+       band-step learning (DIV)
+   * - ``gain_cal``
+     - loop gain measurement and the gain word, DIV domain
    * - ``pi_filter``
-     - PI filter at the DIV rate, FINE[8:0]
+     - PI filter, FINE[8:0]
+   * - ``lock_detect``
+     - LOCK and sticky LOL, DIV domain
+   * - ``regs``
+     - 16 registers of 8 bits on the REF-domain bus
+   * - ``tdc_decode``
+     - ones in the Q word and the error ``e = 2*ones - 33`` in half codes
    * - ``fine_decode``
      - FT[30:0] thermometer of FINE[8:4], FB[3:0] = FINE[3:0]
-   * - ``bit_sync``
-     - two-flop synchroniser with asynchronous clear
+   * - ``bit_sync``, ``gray_sync``
+     - two-flop synchroniser, Gray-code crossing of a counting word
    * - ``pufloc_cosim``
-     - packs ``pufloc_logic`` into 32-bit words for d_cosim (not synthesised)
+     - d_cosim wrapper with a small bus master (testbench only, not synthesised)
 
-Filter
-------
-
-The samplers capture Q on a DIV edge, and the filter's own registers take the decoded
-error on the next DIV edge, so the error reaches FINE one reference cycle after the
-capture. At each DIV rising edge:
-
-- ``FINE <= clamp(round(integ + Kp*e), 0, 511)``
-- ``integ <= clamp(integ + Ki*e, 0, 512)``
-
-Both use the integrator's value before the edge. Rounding is to the nearest code, with
-halves rounded up. The integrator is clamped to the code range so that it cannot wind
-up while FINE is railed.
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - Constant
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``, ``div_clk``
+     - in
+     - reference and divider clocks
+   * - ``rst_n``
+     - in
+     - reset, asserted low asynchronously, released per domain
+   * - ``cmp``
+     - in
+     - replica comparator, 1 when the replica is above VREF
+   * - ``q[31:0]``
+     - in
+     - sampler outputs, captured on the previous DIV edge
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register bus, written on a REF rising edge with ``reg_we`` high
+   * - ``reg_rdata[7:0]``
+     - out
+     - read data, follows ``reg_addr`` within the cycle
+   * - ``band[5:0]``
+     - out
+     - coarse band, DIV flops
+   * - ``fine[8:0]``, ``ft[30:0]``, ``fb[3:0]``
+     - out
+     - fine code and its segmented decode, DIV flops
+   * - ``rat[3:0]``, ``replica[3:0]``
+     - out
+     - interpolator code and replica code
+   * - ``search``
+     - out
+     - half-step search leg of the replica
+   * - ``cmp_en``
+     - out
+     - comparator clock enable, high while a search runs, its last comparison included
+   * - ``lock``, ``lol``, ``cal_fail``
+     - out
+     - status, REF flops
+   * - ``running``
+     - out
+     - probe, the DIV datapath is released
+
+Crossings
+---------
+
+- REF to DIV, levels: the datapath hold, acquisition, gain measurement, tracking, the
+  HOLD and HOP bits. Each comes straight from a flop and passes two flops. Where two of
+  them change on the same REF edge, either order of arrival is harmless. Acquisition,
+  for one, is selected four cycles before the hold is released.
+- REF to DIV, learning: a two-bit phase in Gray code (00, 01, 11, 10), one flop pair a
+  bit, so a change is never read half done.
+- REF to DIV, words: BAND, FINE, GAIN, STEP_UP and STEP_DOWN are copied into REF load
+  registers only while the datapath is held, and the DIV domain loads them on every
+  edge while it is held. The sequencer keeps them still for four REF cycles before it
+  lets go.
+- LOL clear: a toggle that passes two flops.
+- DIV to REF: a free-running count of DIV edges and the band cross in Gray code
+  through two flops. LOCK, LOL and the two done flags of the gain measurement and the
+  learning pass two flops each.
+- DIV to REF, results: the gain word and the learnt steps are read by the REF domain
+  only after their done flag has crossed, when they no longer change.
+
+Note that a band search step can be loaded half written for one DIV cycle, because the
+search word changes while the datapath is held. The search waits 10 REF cycles after
+each change before it counts, which covers it.
+
+Sequence
+--------
+
+RUN resets to 1, so the sequence starts by itself on the third REF edge after RSTN
+rises. It also restarts when RUN is written from 0 to 1 or FORCE from 0 to 1. RUN low
+holds the datapath in IDLE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Length (REF cycles)
+     - Action
+   * - BIAS
+     - 1
+     - 128
+     - bias settle, datapath held
+   * - RAT
+     - 2
+     - 6 a comparison, at most 62
+     - tuning search, CMPEN high
+   * - BAND
+     - 3
+     - 6 windows of 10 + 2 to 250, about 1100
+     - band search at FINE 208
+   * - RELEASE
+     - 4
+     - 4
+     - the search band is loaded, acquisition gains selected
+   * - ACQUIRE
+     - 5
+     - 375
+     - filter at Kp x4, Ki x16 from FINE 208
+   * - MEASURE
+     - 6
+     - until done, 55 to 175
+     - gain measurement, the gain word is copied to GAIN
+   * - LEARN_AWAY, LEARN_BACK
+     - 7, 8
+     - 187 each
+     - a hop away from the nearer end of FINE, then back
+   * - LEARN_END
+     - 9
+     - until done, about 6
+     - the learnt steps are copied to STEP_UP and STEP_DOWN
+   * - TRACK, LOCKED
+     - 10, 11
+     - 64 to LOCK
+     - tracking gains, hops and lock detection, LOCKED while LOCK is high
+   * - LOAD
+     - 12
+     - 4
+     - FORCE: words from the registers, then TRACK
+   * - HALT
+     - 13
+     - until a restart
+     - no divider edges, datapath held, CMPEN low
+
+MEASURE gives up after 2000 cycles and LEARN_END after 64, which only happens without
+divider edges. In tracking a tuning rerun starts every 2^17 REF cycles unless FORCE is
+set or RERUN is clear.
+
+A divider that stops is flagged when the crossed edge count stays still for 16 REF
+cycles in any state from BAND on. The slowest legal divider gives about 0.9 edges a
+cycle. NO_DIV is set, LOCK falls, and the sequence halts with the datapath held until
+a restart.
+
+FORCE is for bring-up. BAND, FINE, GAIN, STEP_UP and STEP_DOWN come from their
+registers, RAT keeps its written code, and the sequence goes to TRACK through LOAD. The
+loop starts at tracking gains, so it must start near its phase. From a random phase
+it can slip cycles for several microseconds (see the design note on the forced start).
+
+In ``tb_pufloc_logic``, with BAND 32 at 3.96 GHz, 16 MHz bands, 150 kHz fine steps and
+a 7 ps TDC step, LOCK rose 16.75 us after RSTN. The longest band search over 60 DCO
+cases in ``tb_band_ctrl`` took 1198 cycles, which with the slowest gain measurement
+gives about 19.1 us. These are behavioural runs of the logic, not the model's
+``lock_time``.
+
+Band search
+-----------
+
+The search is a binary search of BAND from 32 with FINE held at 208, which puts
+4.000 GHz near the middle of FINE once the loop locks. Each trial bit sets the band and
+waits 10 REF cycles. The window then counts DIV edges, one a REF cycle at the target,
+and stops as soon as the count differs from the window length by two or the window
+reaches 250 cycles. A difference of two cannot come from the phases of the two clocks,
+so an early stop always has the right sign. A count above the window clears the trial
+bit, and a count equal to it or below keeps it.
+
+The last window resolves 16 MHz. The kept band can therefore be one off the nearest,
+which leaves the lock code between 101 and 445 at 130 fine codes a band. With BAND 32
+at 3.96 GHz the first window runs to 166 cycles and the search ends at BAND 35 after
+1091 cycles. A fixed window of 8 to 128 cycles cannot tell that band from the target
+(design review R1).
+
+Filter
+------
+
+The samplers capture Q on a DIV edge, and the filter takes the decoded error on the
+next DIV edge, so the error reaches FINE one reference cycle after the capture. At each
+DIV rising edge, with every right-hand side taken before the edge:
+
+- ``base = integ + shift``, where ``shift`` is the pre-correction of a band hop and 0 otherwise
+- ``FINE <= clamp(floor(base + Kp*e + 1/2), 0, 511)``
+- ``integ <= clamp(base + Ki*e, 0, 512 - 2^-18)``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
      - Value
    * - Kp
-     - ``Kp0*s/64`` with ``Kp0 = 56/64 = 0.875`` fine codes per half code
+     - ``KP0*g/2^12`` fine codes per half code, ``KP0 = 43``
    * - Ki
-     - ``Ki0*(s/64)^2`` with ``Ki0 = 64/4096 = 1/64`` fine codes per half code
-   * - s
-     - ``gain``, or ``4*gain`` when ``acquire`` is high (Kp four times, Ki sixteen times, same damping)
+     - ``KI0*g/2^18`` fine codes per half code, ``KI0 = 28``
+   * - g
+     - gain word, 8 bits, 64 is unity
+   * - acquisition
+     - Kp x4 and Ki x16, in ACQUIRE and for 256 updates after a hop
    * - integrator
-     - 9 integer and 24 fraction bits, so Ki down to ``2^-24`` per half code is exact
-   * - gain
-     - 8 bits, 64 is unity
+     - 9 integer and 18 fraction bits, so every Ki is exact
 
-The coefficients ``Kp0*s`` and ``Ki0*s^2`` are registered, so a change of ``gain`` or
-``acquire`` takes effect one DIV edge later. While ``load`` is high the integrator and
-FINE are loaded with the preset, and the preset is passed straight to the output, so
-FINE is right before the first DIV edge. ``hold`` freezes both. In this step
-``acquire`` and ``hold`` are tied low in ``pufloc_logic``.
+The gain word scales Kp and Ki alike, so normalising the loop gain moves the bandwidth
+and keeps the damping. Only the acquisition boost scales Ki by the square of its factor.
+At g = 64, Kp*G is 0.058 and Ki/Kp is 0.0102 at G = 0.0857 half codes a fine code
+and a cycle (150 kHz and 7 ps). The products ``KP0*g`` and ``KI0*g`` are registered, so
+a new gain word acts one DIV edge later. The acquisition boost acts on its own edge.
 
-At a TDC step of 7 ps and a fine step of 150 kHz the loop gain is about 0.086 fine
-codes of phase per half code and cycle, so gain 64 gives ``Kp*G = 0.075`` and a
-damping near 1.
+While the datapath is held the integrator and FINE load the preset. HOLD freezes both.
+During the gain measurement the integrator is held and ``FINE = clamp(round(integ) +
+offset, 0, 511)``, without the proportional term.
 
-RAT search
-----------
+Gain measurement
+----------------
 
-After RSTN is released and ``run_rat`` is high, ``rat_ctrl`` sets RAT to 1000 and
-SEARCH high, waits, and compares. The first comparison sets the direction (CMP high
-means the replica is high, so the code steps down).
+With the loop locked, ``gain_cal`` holds the integrator and offsets FINE by D = 8 codes,
+which ramps the phase at ``G*D`` half codes a cycle. The ramps run between the same
+two code boundaries, between 15 and 16 ones and between 3 and 4 ones, 12 TDC codes
+apart:
+
+#. FINE - D until the word has 17 ones or more, so that the count starts on a crossing.
+#. FINE + D. The count starts on the first edge with 15 ones or fewer and stops on the
+   first with 3 or fewer (N_up edges).
+#. FINE - D. The count starts on the first edge with 4 ones or more and stops on the
+   first with 16 or more (N_down edges).
+
+Then the filter resumes from the held integrator near its lock phase, and
+
+``g = clamp(round(64 * N / 70), 1, 255)`` with ``N = N_up + N_down``,
+
+since both ramps take ``2 * 24 / (G * D) = 70`` cycles at the nominal G. The logic
+computes it as ``floor((N * 59919 + 2^15) / 2^16)``, which equals the rounded quotient
+for every N below 512 (``tb_gain_cal`` checks all of them). A residual frequency error
+of the held integrator shortens one ramp and lengthens the other, which cancels to
+first order. Each step gives up after 255 cycles, and the gain word is then kept.
+
+The count quantises each ramp to a cycle, about 5 % at the fast end (N near 40) and
+under 2 % at the slow end. ``tb_gain_cal`` found 41 for 41.1 at 4.5 ps, 101 for 100.6
+at 11 ps and 133 for 131.2 at 11 ps with 115 kHz steps. The phase reaches 2 ones at the
+fast end and stays clear of the TDC ends.
+
+Band hop and learning
+---------------------
+
+In tracking with HOP set, ``band_ctrl`` hops when the rounded integrator reaches 448
+(BAND + 1) or 63 (BAND - 1), and not within 256 updates of the last hop. The
+integrator decides, not FINE, so that a phase transient does not hop. BAND changes on
+the decision edge. FINE is pre-corrected on the next edge, by minus STEP_UP for a hop up
+and plus STEP_DOWN for a hop down, because the band passes a DIV flop beside the coarse
+bank and both must reach the banks on the same edge. The filter runs at acquisition
+gains for the 256 updates from the pre-correction on. No hop goes past BAND 0 or 63.
+
+The learning hop goes away from the nearer end of FINE. With the rounded integrator at
+256 or above the band hops up, below 256 down, and at BAND 0 or 63 away from the rail.
+The integrator code is kept before the hop, after 187 cycles, and after the hop back
+and 187 more cycles. The hop away gives the step of its direction and the hop back the
+other, each clamped to 0 to 255. The pre-corrections use the steps held before
+learning (96 after reset).
+
+Lock detection
+--------------
+
+``lock_detect`` runs only in tracking and is cleared otherwise.
+
+- LOCK rises after 64 consecutive updates with ``|e| <= 2``.
+- A loss is 16 consecutive updates with 0 or 32 ones, or 64 with FINE at 0 or 511.
+- A loss clears LOCK and, once LOCK has been high since the last clear, sets LOL.
+- LOL is sticky through restarts and is cleared only by reset or by writing 1 to its
+  STATUS bit.
+
+Tuning search
+-------------
+
+``rat_ctrl`` walks the replica code from 1000 with SEARCH high. The first comparison
+sets the direction (CMP high means the replica is high, so the code steps down).
 
 - Downward, the search stops when CMP turns low and keeps the code before the change.
 - Upward, it stops on the first code at which CMP turns high and keeps that code.
@@ -81,26 +315,106 @@ means the replica is high, so the code steps down).
   CALFAIL is raised only if CMP is still high.
 - At 1111 with CMP still low, CALFAIL is raised.
 
-SEARCH falls and RATDONE rises when the search ends, CALFAIL or not. With the search
-leg in (1.27 % of nominal, half a code step), the kept code is within that leg of the
-target, times the resistor's own spread (1.46 % at +15 %).
+The interpolator code changes once, when the search ends, to the kept code. A rerun
+that fails leaves the interpolator code as it was and raises CAL_FAIL. The first search
+copies the railed code on a failure. CAL_FAIL follows the result of the last search.
+CMPEN is high from the start of a search through its last comparison.
 
-CMP passes two flops, and each comparison is made 6 REF cycles after the RAT or SEARCH
-change. The first flop samples CMP on the fourth REF rising edge after the change, so
-the comparator's decision on the third rising edge is the last one that counts, and
-the replica has about 23 ns to settle. A search takes 6 REF cycles a code, at most
-about 0.5 us. With ``run_rat`` low, RAT stays at its preset and RATDONE rises two REF
-edges after RSTN.
+CMP passes two flops, and each comparison is made 6 REF cycles after the code or SEARCH
+change. The comparator's decision on the third REF rising edge after the change is the
+last one that counts, so the replica has about 23 ns to settle.
+
+Registers
+---------
+
+Writes take effect on the REF rising edge with ``reg_we`` high. Unused bits and free
+addresses read 0. A result of the sequence written on the same edge as a bus write
+wins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0x0
+     - CONTROL
+     - 0 RUN, 1 HOLD, 2 FORCE, 3 RERUN, 4 HOP
+     - read, write
+     - 0x19
+   * - 0x1
+     - GAIN
+     - 7:0 gain word, written by the gain measurement
+     - read, write
+     - 64
+   * - 0x2
+     - STATUS
+     - 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 NO_DIV, 7:4 state code
+     - read, write 1 to bit 1 clears LOL
+     - 0
+   * - 0x3
+     - BAND
+     - 5:0 forced band, written by the band search
+     - read, write
+     - 32
+   * - 0x4
+     - FINE_LOW
+     - 7:0 forced FINE[7:0]
+     - read, write
+     - 0
+   * - 0x5
+     - FINE_HIGH
+     - 0 forced FINE[8]
+     - read, write
+     - 1
+   * - 0x6
+     - RAT
+     - 3:0 interpolator code, 7:4 replica code
+     - read, write 3:0 (sets both codes when no search runs)
+     - 0x88
+   * - 0x7
+     - STEP_UP
+     - 7:0 fine codes a hop up takes off FINE, learnt
+     - read, write
+     - 96
+   * - 0x8
+     - STEP_DOWN
+     - 7:0 fine codes a hop down adds to FINE, learnt
+     - read, write
+     - 96
+   * - 0x9
+     - BAND_LIVE
+     - 5:0 band in use
+     - read
+     - 32
+   * - 0xA to 0xF
+     - free
+     - kept for the duty-cycle trim
+     -
+     -
+
+GAIN, BAND, FINE and the steps reach the DIV domain only while its datapath is held,
+so a write in tracking takes effect at the next restart. A LOL clear shows in STATUS
+about six REF cycles after the write.
 
 logic_cosim
 -----------
 
-``benches/logic_cosim.sp`` wraps the d_cosim instance of the Verilated logic and its
+``benches/logic_cosim.sp`` wraps the d_cosim instance of ``pufloc_cosim`` and its
 bridges::
 
     .subckt logic_cosim REF DIV RSTN CMP Q0 ... Q31 BAND0 ... BAND5 FT0 ... FT30 FB0 ... FB3
-    + RAT0 ... RAT3 SEARCH CALFAIL RATDONE VDD VSS
-    + band_preset=32 fine_preset=256 gain=64 rat_preset=8 run_rat=1
+    + RAT0 ... RAT3 REPLICA0 ... REPLICA3 SEARCH CMPEN LOCK LOL CALFAIL VDD VSS
+    + mode=0 band=32 fine=256 gain=64 rat=8
+
+With ``mode=0`` the logic runs its own start-up sequence. With ``mode=1`` the bus master
+writes BAND, FINE_LOW, FINE_HIGH, GAIN, RAT and then CONTROL = RUN | FORCE (0x05) on
+the third to eighth REF rising edges after RSTN rises. Hops and reruns are therefore off
+in forced mode. The datapath is released on the thirteenth REF rising edge after RSTN,
+the release passes two DIV flops, and the filter takes its first update on the next DIV
+edge. The probe ``xNAME.running`` rises with that release.
 
 The library is built by ``make cosim`` into ``build/cosim/pufloc_cosim.so`` and named
 through ``$ROOT``. A deck must define ``.param vdd``.
@@ -112,7 +426,7 @@ through ``$ROOT``. A deck must define ``.param vdd``.
      - Setting
    * - input bridges
      - adc_bridge, threshold ``vdd/2``, 10 ps delay
-   * - preset levels
+   * - mode and presets
      - one 0 or 1 V source a bit, through adc_bridge at 0.5 V
    * - d_cosim
      - 100 ps output delay (register clock to output)
@@ -123,18 +437,15 @@ through ``$ROOT``. A deck must define ``.param vdd``.
    * - loads on RSTN, CMP and Q
      - 3 fF each (flop pin and wire)
    * - probes
-     - ``xNAME.fine0`` to ``xNAME.fine8``, FINE in binary, 0 to ``vdd``
-
-While RSTN is low, BAND, FINE and RAT show their presets, and SEARCH, CALFAIL and
-RATDONE are low. The filter starts on the third DIV rising edge after RATDONE rises.
-BAND follows ``band_preset`` throughout.
+     - ``xNAME.fine0`` to ``xNAME.fine8`` (FINE in binary) and ``xNAME.running``, 0 to ``vdd``
 
 Note the following when using the wrapper:
 
 - Only one ``logic_cosim`` may be placed in a deck. The Verilator shim keeps the
   previous outputs in static storage, which every instance of the library shares.
-- All outputs are 0 for the first 100 ps of a run, until the first step of the logic
-  reaches the bridges.
+- All outputs are 0 for the first 100 ps of a run. Verilator applies the asynchronous
+  reset on the first edge of each clock, so the reset values show from the first DIV
+  edge on.
 - The shim reads only 32 bits of a port, so the logic is packed into two input and
   two output words.
 
@@ -152,16 +463,16 @@ equal width in declaration order. The port names ``in_word0``, ``in_word1``,
      - REF, DIV, RSTN, CMP
    * - 4 to 35
      - Q0 to Q31
-   * - 36 to 41
-     - band_preset bits 0 to 5
-   * - 42 to 50
-     - fine_preset bits 0 to 8
-   * - 51 to 58
+   * - 36
+     - mode
+   * - 37 to 42
+     - band bits 0 to 5
+   * - 43 to 51
+     - fine bits 0 to 8
+   * - 52 to 59
      - gain bits 0 to 7
-   * - 59 to 62
-     - rat_preset bits 0 to 3
-   * - 63
-     - run_rat
+   * - 60 to 63
+     - rat bits 0 to 3
 
 .. list-table::
    :header-rows: 1
@@ -176,12 +487,39 @@ equal width in declaration order. The port names ``in_word0``, ``in_word1``,
      - FB0 to FB3
    * - 41 to 44
      - RAT0 to RAT3
-   * - 45 to 47
-     - SEARCH, CALFAIL, RATDONE
-   * - 48 to 56
+   * - 45 to 48
+     - REPLICA0 to REPLICA3
+   * - 49 to 53
+     - SEARCH, CMPEN, LOCK, LOL, CALFAIL
+   * - 54 to 62
      - FINE bits 0 to 8 (probes)
-   * - 57 to 63
-     - unused, always 0
+   * - 63
+     - running (probe)
+
+Integer twin
+------------
+
+``model/logic.py`` holds the DIV-domain logic in tracking as numba functions on an int64
+state array, with the same integers as ``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Use
+   * - ``new_state(band, fine, gain, step_up, step_down)``
+     - tracking state as the datapath leaves a hold
+   * - ``div_cycle(state, ones)``
+     - one DIV edge, ``ones`` counted in the Q word at the pins
+   * - ``clear_lol(state)``
+     - a LOL clear request, taken on the next edge
+   * - ``state[FINE]``, ``state[BAND]``, ``state[LOCK]``, ``state[LOL]``, ``state[ACQUIRE]``
+     - outputs after the edge; ``ACQUIRE`` is the boost for the next edge
+   * - ``state[HOP_ENABLE]``, ``state[TRACKING]``, ``state[ACQUIRING]``
+     - the HOP bit, tracking, and the sequencer's acquisition gains
+
+The twin's BAND is the logic's output. The bank takes it one DIV edge later, as the
+pre-correction of FINE does.
 
 Build and tests
 ---------------
@@ -197,42 +535,68 @@ Build and tests
    * - ``make test-rtl``
      - Verilator lint with ``-Wall``, then every ``tests/rtl/tb_*.sv`` in Icarus
    * - ``make test-python``
-     - includes ``tests/test_cosim.py``, which needs ``make cosim`` first
+     - includes ``tests/test_cosim.py``, which needs ``make cosim`` first, and
+       ``tests/logic/test_twin.py``
 
-The Icarus benches each print PASS or FAIL.
+Every Icarus bench prints PASS or FAIL.
 
-- ``tb_tdc_decode``: every count of ones with random words, and both ends.
-- ``tb_fine_decode``: every code.
-- ``tb_pi_filter``: a real-valued model over steps, random errors, gains, acquire,
-  hold and load, clamps at both ends without wind-up, and a gain of 4 whose
-  integration needs the fraction bits.
-- ``tb_rat_ctrl``: spreads from -22 % to +25 % against a comparator that decides on
-  the third REF edge after a change, the resistor 20 % low and 25 % high, the last
-  comparison at 0000, and a restart.
-- ``tb_pufloc_logic``: presets during reset and after an asynchronous reset in a run,
-  no unknown output at any REF cycle, the search result, the filter against the model
-  from its first update, ``run_rat`` low, and the resistor 20 % low.
+.. list-table::
+   :header-rows: 1
 
-``tests/test_cosim.py`` checks the generated port order against the expected
-``inputs.h`` and ``outputs.h``, then runs ``tests/cases/logic_cosim_check.sp`` through
-ngspice in four cases, each with its own presets. Every preset bit has a distinct
-pattern over the cases, so a stuck or swapped bit fails at least one case. The checks
-are: presets during reset, BAND, FT and FB against the FINE probes at every DIV cycle,
-FINE over its whole range, FINE against an exact model of the filter from its first
-update, a RAT search against a B-source replica and comparator that ends within half
-a step, and CALFAIL with the resistor 20 % low.
+   * - Bench
+     - What it checks
+   * - ``tb_pufloc_logic``
+     - the whole logic closed around a behavioural DCO, divider, TDC and replica: cold
+       start to LOCK within 20 us with the tuned code, band, gain word and steps; hops
+       through a DCO ramp with their phase error; a failed and a good rerun in lock;
+       LOL after a phase step, sticky, cleared by a write; NO_DIV and HALT; a forced
+       start; CALFAIL with the resistor 20 % low; the gain word at 4.5 and 11 ps; an
+       asynchronous reset in every state from BIAS to LOCKED; no unknown output at any
+       REF cycle
+   * - ``tb_sequencer``
+     - state lengths, every control level in every state, one copy of each result,
+       reruns every 2^RERUN_BITS cycles and none when disabled or forced, NO_DIV
+       only from BAND on, FORCE, both time-outs, a reset in every state
+   * - ``tb_band_ctrl``
+     - the search against a DCO model with BAND 32 at 3.96 and 4.05 GHz and over 60
+       cases from 3.62 to 4.40 GHz with 14 to 19 MHz bands, window lengths, NO_DIV,
+       hops at both thresholds with their pre-correction and 256-update boost, the band
+       rails, learning near either end of FINE and at BAND 0 and 63
+   * - ``tb_gain_cal``
+     - the gain word with the filter and a sampled phase model at TDC steps of 4.5, 7
+       and 11 ps and fine steps of 115 to 190 kHz, a held integrator half a code off,
+       a DCO without gain, and the arithmetic for every N
+   * - ``tb_pi_filter``
+     - a real-valued model over random errors, gains and modes; one cycle of error at
+       gain words 64 and 128 doubles the integrator step and the proportional term,
+       and acquisition multiplies them by 16 and 4; clamps without wind-up
+   * - ``tb_rat_ctrl``
+     - spreads from -22 % to +25 % with the interpolator code still until the end,
+       failures at both rails, the last comparison at 0000, reruns that fail and pass,
+       a restart, a disable and bus writes
+   * - ``tb_lock_detect``
+     - LOCK after 64 updates, losses at the TDC ends and at the FINE rails, arming,
+       LOL through a clear, and a model over random sequences
+   * - ``tb_regs``
+     - reset values, every field, free addresses, STATUS, the strobes and results that
+       win over a bus write
+   * - ``tb_tdc_decode``, ``tb_fine_decode``, ``tb_bit_sync``, ``tb_gray_sync``
+     - every count of ones, every code, reset levels and latency, the Gray crossing
+       between unrelated clocks
 
-Band control, when built
-------------------------
+``tests/test_cosim.py`` checks the generated port order, then runs
+``tests/cases/logic_cosim_check.sp`` through ngspice in six cases. Four are forced with
+their own presets, every preset bit having a distinct pattern over them, and two are
+cold starts with presets that must be ignored. The checks are: the reset state, the
+presets written by the bus master and kept, BAND, FT and FB against the FINE probes at
+every DIV cycle, FINE over its whole range, FINE against an exact rational model of the
+filter from its first update, LOCK rising within three REF cycles of the 64th update
+in the window, the 128-cycle bias settle, a tuning search against a B-source replica
+and comparator on the replica code with the interpolator code moving once at the end,
+CMPEN covering the last comparison, and CALFAIL with the resistor 20 % low.
 
-Band control is not built in this step. Two rules from the review bind it:
-
-- The binary band search must lengthen each window until its count of divider edges
-  differs from the expected count by two, or until the window reaches 250 reference
-  cycles. A fixed short early window (8 cycles) cannot tell BAND = 32 at 3.96 GHz from
-  4.000 GHz and can keep the wrong half for good. The search then takes about 9 us and
-  lock about 17 us.
-- BAND must be retimed in flip-flops placed beside the coarse bank, with the skew
-  between bits bounded (switch turn-on and turn-off included), because a 200 ps skew of
-  the MSB at the 31 to 32 carry moves the phase by about 25 ps. The 31 to 32 hop is to
-  be simulated on the transistor DCO and its phase jump added to the model.
+``tests/logic/test_twin.py`` runs ``tests/logic/twin_bench.py`` under cocotb in Icarus.
+It starts the logic in FORCE mode, closes it around a sampled DCO and TDC with ramps
+that hop the band up and down, a phase step, random words and FINE railed with hops
+off, and compares FINE, BAND, LOCK, LOL, the acquisition boost and the integrator with
+the twin at every DIV edge for 50,000 cycles.
