@@ -445,7 +445,7 @@ Note the following when using the wrapper:
   previous outputs in static storage, which every instance of the library shares.
 - All outputs are 0 for the first 100 ps of a run. Verilator applies the asynchronous
   reset on the first edge of each clock, so the reset values show from the first DIV
-  edge on.
+  edge on, and ``running`` can read 1 before that edge.
 - The shim reads only 32 bits of a port, so the logic is packed into two input and
   two output words.
 
