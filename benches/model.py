@@ -3,7 +3,7 @@ import os
 import re
 import resource
 import sys
-import time
+import time  # noqa: F401
 from pathlib import Path
 
 import numpy as np
@@ -25,15 +25,17 @@ STEP = 5e-12
 START = 5e-9           # oscillator start-up from the kick
 FINE_SETTLE = 0.5e-9   # a fine cell's nodes return to VSS through 60 kohm in about 0.2 ns
 FINE_PERIODS = 3       # the window holds this many periods, so three edges at least
+BIT_PERIODS = 8        # a binary bit's step is a sixteenth of a unit's, so it is timed longer
 # A closing coarse bit still creeps for a few ns, longer the more units it holds. These waits
 # leave under 1 MHz for bits 0 to 4; bit 5 serves only the band search.
 BAND_SETTLE = (1.0e-9, 1.0e-9, 1.25e-9, 1.75e-9, 2.5e-9, 5.0e-9)
 BAND_WINDOW = 1.0e-9   # three periods or more down to 3.3 GHz
+TEMPERATURE_START = 4e-9
 TEMPERATURE_WINDOW = 1.0e-9
-HOP_HOLD = 9e-9        # an opened bit creeps for several ns
+HOP_HOLD = 8.5e-9      # an opened bit creeps for several ns
 HOP_SPAN = 1.5e-9
 HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
-KICKS = 20
+KICKS = 16
 KICK_CHARGE = 2e-15
 KICK_SPACING = 1.0e-9
 KICK_SETTLE = 0.6e-9   # amplitude recovery after a kick, left out of the phase fit
@@ -53,14 +55,22 @@ def figure(name, value):
     tools.print_figure(name, value)
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Timer:
+    """CPU seconds of each ngspice run."""
+
     def __init__(self):
         self.spent = {}
 
     def run(self, name, deck):
-        start = time.time()
-        tools.run_ngspice(deck)
-        self.spent[name] = time.time() - start
+        start = child_seconds()
+        log = tools.run_ngspice(deck)
+        self.spent[name] = child_seconds() - start
+        return log
 
 
 # NETS
@@ -141,7 +151,7 @@ def band_run(env, fields, timer, temperature):
 
 def temperature_run(env, fields, timer, band, fine, corner_temperature):
     temperatures = sorted(set([corner_temperature, *TEMPERATURE_ENDS]))
-    stop = START + TEMPERATURE_WINDOW
+    stop = TEMPERATURE_START + TEMPERATURE_WINDOW
     runs = "\n".join(transient(f"temperature_{k}", stop, t, "xosc.lp", "xosc.ln")
                      for k, t in enumerate(temperatures))
     deck = oscillator_deck(env, fields, "temperatures", oscillator_instance(), [(0.0, band, fine)], runs)
@@ -149,7 +159,7 @@ def temperature_run(env, fields, timer, band, fine, corner_temperature):
     frequency = {}
     for k, t in enumerate(temperatures):
         time_axis, tank, *_ = read_oscillator(env["folder"], f"temperature_{k}")
-        frequency[t], _ = measure.point_frequencies(time_axis, tank, [(START, stop)])
+        frequency[t], _ = measure.point_frequencies(time_axis, tank, [(TEMPERATURE_START, stop)])
         frequency[t] = frequency[t][0]
     factors = [frequency[t] / frequency[corner_temperature] for t in temperatures]
     return temperatures, factors
@@ -174,9 +184,10 @@ def fine_run(env, fields, timer, band, temperature, with_kicks):
     moment = 0.0
     for k, code in enumerate(FINE_CODES_MEASURED):
         schedule.append((moment, band, code))
-        settle = START if k == 0 else FINE_SETTLE
-        windows.append((moment + settle, moment + settle + (FINE_PERIODS + 0.05) * period))
-        moment += settle + (FINE_PERIODS + 0.1) * period
+        settle = START + 1.5e-9 if k == 0 else FINE_SETTLE       # the first point waits for the amplitude
+        periods = BIT_PERIODS if code < c.UNIT_CODES else FINE_PERIODS
+        windows.append((moment + settle, moment + settle + (periods + 0.05) * period))
+        moment += settle + (periods + 0.1) * period
 
     schedule.append((moment, band, 256))
     moment += HOP_SPAN + FINE_SETTLE
@@ -235,14 +246,12 @@ def noise_run(env, fields, timer, band, fine, lp, ln, temperature):
     for k, (vp, vn) in enumerate(zip(lp, ln)):
         runs += [f"alter vlp dc = {vp:.6f}", f"alter vln dc = {vn:.6f}",
                  f"noise v(sensep,sensen) vnoisein lin 1 {c.F_TARGET:.6e} {c.F_TARGET:.6e}",
-                 f"setplot noise{2 * k + 1}", "let density = onoise_spectrum[0]",
+                 "let density = onoise_spectrum",
                  f"echo \"sense_{k} = $&density\""]
     values = dict(fields, OSCILLATOR=lines, TANKP=plus, TANKN=minus,
                   CODES=tools.code_sources(code_steps([(0.0, band, fine)])), RUNS="\n".join(runs))
     deck = tools.write_deck(DECKS / "noise.sp", env["folder"] / "noise.sp", values)
-    start = time.time()
-    log = tools.run_ngspice(deck)
-    timer.spent["noise"] = time.time() - start
+    log = timer.run("noise", deck)
     sense = tools.read_values(log, [f"sense_{k}" for k in range(len(lp))])
     # v(sensep, sensen) is i(VLP) - i(VLN), twice the differential current
     return np.array([(sense[f"sense_{k}"] / 2.0) ** 2 for k in range(len(lp))])
@@ -251,8 +260,8 @@ def noise_run(env, fields, timer, band, fine, lp, ln, temperature):
 # TDC AND REPLICA
 
 def tdc_nets():
-    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "iref": "iref", "vref": "vref", "div": "div", "cmp": "cmp",
-            "search": "search", "cmpen": "cmpen"}
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "iref": "iref", "vref": "vref", "rext": "rext", "div": "div",
+            "cmp": "cmp", "search": "search", "cmpen": "cmpen"}
     nets.update(spice.bus("q", 32))
     nets.update(spice.bus("rat", 4))
     nets.update(spice.bus("replica", 4))
@@ -269,8 +278,9 @@ def sampler_branches():
 
 def replica_run(env, fields, timer):
     ports = spice.subckt_ports(ROOT / "circuits" / "tdc_rat.sp", "tdc_rat")
-    nets = {"iref": "iref", "vref": "vref", "search": "search", "ck": "ck", "cmp": "cmp", "vdd": "vdd",
-            "vss": "0", "cmpen": "vdd"}
+    nets = {"iref": "iref", "vref": "vref", "rext": "rext", "search": "search", "ck": "ck", "cmp": "cmp",
+            "vdd": "vdd", "vss": "0", "cmpen": "vdd"}
+    reference = "rext" if "REXT" in [port.upper() for port in ports] else "vref"   # the comparator's other input
     nets.update(spice.bus("rat", 4))
     nets.update(spice.bus("replica", 4, "rat"))
     codes = [f"VRAT{bit} rat{bit} 0 dc 0" for bit in range(4)] + ["VSEARCH search 0 dc 0"]
@@ -280,15 +290,13 @@ def replica_run(env, fields, timer):
         runs.append(f"alter vsearch dc = {search * env['vdd']}")
         for code in range(16):
             runs += [f"alter vrat{bit} dc = {((code >> bit) & 1) * env['vdd']}" for bit in range(4)]
-            runs += ["op", "let replica = v(iref)", "let reference = v(vref)",
-                     f"echo \"replica_{leg}_{code} = $&replica\"", f"echo \"vref_{leg}_{code} = $&reference\""]
+            runs += ["op", "let replica = v(iref)", f"let reference = v({reference})",
+                     f"echo \"replica_{leg}_{code} = $&replica\"", f"echo \"reference_{leg}_{code} = $&reference\""]
     values = dict(fields, REPLICA=spice.instance("XRAT", "tdc_rat", ports, nets), CODES="\n".join(codes),
                   RUNS="\n".join(runs))
     deck = tools.write_deck(DECKS / "replica.sp", env["folder"] / "replica.sp", values)
-    start = time.time()
-    log = tools.run_ngspice(deck)
-    timer.spent["replica"] = time.time() - start
-    names = [f"{kind}_{leg}_{code}" for kind in ("replica", "vref") for leg in ("out", "in") for code in range(16)]
+    log = timer.run("replica", deck)
+    names = [f"{kind}_{leg}_{code}" for kind in ("replica", "reference") for leg in ("out", "in") for code in range(16)]
     ratio_out, ratio_in = measure.replica_ratios(tools.read_values(log, names))
     return Replica(ratio_out, ratio_in)
 
@@ -353,15 +361,22 @@ def measure_blocks(env, with_noise):
     hop_band = measure.widest_opening(min(ramp_bands) - 1, max(ramp_bands) + 1)
 
     fine = fine_run(env, fields, timer, hop_band, temperature, with_noise)
+    # The hop's pair has its own offset, so it sets the step at its boundary and not the fine level.
     points = [(b, f, frequency, 1) for b, f, frequency in band_points] + \
-             [(b, f, frequency, 0) for b, f, frequency in fine["points"] + fine["hop_points"]]
-    weights = [1.0] * (len(points) - 2) + [HOP_WEIGHT] * 2
+             [(b, f, frequency, 2) for b, f, frequency in fine["hop_points"]] + \
+             [(b, f, frequency, 0) for b, f, frequency in fine["points"]]
+    weights = [1.0] * len(band_points) + [HOP_WEIGHT] * 2 + [1.0] * len(fine["points"])
     dco = Dco.from_points(points, temperatures, factors, temperature, weights=weights,
                           hop_delay_up=fine["hop_delay_up"], hop_delay_down=fine["hop_delay_down"])
     result = {"dco": dco, "tdc": tdc, "replica": replica, "rat_code": rat_code, "hop_band": hop_band,
+              "fine_points": fine["points"],
               "lock_band": lock_band, "timer": timer, "temperature": temperature}
     if with_noise:
-        density = noise_run(env, fields, timer, hop_band, 256, fine["cycle_lp"], fine["cycle_ln"], temperature)
+        # The tank is symmetric, so the second half of the cycle repeats the first with LP and LN swapped.
+        half = NOISE_POINTS // 2
+        density = noise_run(env, fields, timer, hop_band, 256, fine["cycle_lp"][:half], fine["cycle_ln"][:half],
+                            temperature)
+        density = np.concatenate([density, density])
         result["noise"] = {"sensitivity": fine["sensitivity"], "kick_phases": fine["kick_phases"],
                            "cycle_phases": fine["cycle_phases"], "density": density, "period": fine["period"]}
     return result
@@ -402,7 +417,7 @@ def main():
     figure("hop_band", blocks["hop_band"])
     figure("hop_delay_up_ps", dco.hop_delay_up * 1e12)
     figure("hop_delay_down_ps", dco.hop_delay_down * 1e12)
-    figure("fine_fit_residual_khz", np.max(np.abs(dco.fit_residual)) * 1e-3)
+    figure("fine_fit_residual_khz", np.max(np.abs(dco.fit_residual[-len(blocks["fine_points"]):])) * 1e-3)
 
     # LOCK FROM RESET
     corner, cold, lock_seconds = lock_runs(env, parameters, temperature)

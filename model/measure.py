@@ -142,7 +142,7 @@ def _first_rise(time, value, level, after):
 # RAT REPLICA
 
 def replica_ratios(values):
-    """Replica voltage over VREF at each code with the search leg out and in."""
-    out = np.array([values[f"replica_out_{code}"] / values[f"vref_out_{code}"] for code in range(REPLICA_CODES)])
-    leg = np.array([values[f"replica_in_{code}"] / values[f"vref_in_{code}"] for code in range(REPLICA_CODES)])
+    """Replica voltage over the comparator's reference at each code, search leg out and in."""
+    out = np.array([values[f"replica_out_{code}"] / values[f"reference_out_{code}"] for code in range(REPLICA_CODES)])
+    leg = np.array([values[f"replica_in_{code}"] / values[f"reference_in_{code}"] for code in range(REPLICA_CODES)])
     return out, leg

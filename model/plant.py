@@ -131,9 +131,10 @@ class Dco:
     def fine_table(self, band, temperature=None):
         return self.factor(temperature) / np.sqrt(self.base - self.band_u[int(band)] - self.fine_u)
 
-    def fine_step(self, band, fine, temperature=None):
-        fine = min(int(fine), FINE_CODES - 2)
-        return self.frequency(band, fine + 1, temperature) - self.frequency(band, fine, temperature)
+    def fine_step(self, band, fine, temperature=None, span=UNIT_CODES):
+        """Mean step of one code over span codes around fine."""
+        low = int(np.clip(int(fine) - span // 2, 0, FINE_CODES - 1 - span))
+        return (self.frequency(band, low + span, temperature) - self.frequency(band, low, temperature)) / span
 
     def band_step(self, band, direction, fine, temperature=None):
         """Frequency change of a hop from band by direction (+1 or -1), at fixed FINE."""

@@ -1,4 +1,4 @@
-PUFLOC model bench: RAT replica against VREF at every code
+PUFLOC model bench: RAT replica against its reference at every code
 
 .include $HEADER
 .include $NETLIST

@@ -1,0 +1,127 @@
+Loop model
+==========
+
+The loop model is a sampled loop at the reference rate in Python (numpy, scipy and numba) in
+``model/``. Its blocks are measured at each corner by the ``model`` bench
+(``benches/model.py``) from short ngspice runs of the schematic, and the logic takes part in two
+forms: the RTL itself in Icarus through cocotb for reset to lock, and its integer twin
+``model/logic.py`` for the long runs. Every figure of the model is a model figure, and the jitter
+is an estimate.
+
+Equations
+---------
+
+We count the DIV edge ``n`` by its lateness ``x[n] = t_DIV - t_REF`` against the reference edge
+that started the TDC.
+
+- DCO. ``1/f^2`` is proportional to the tank capacitance, so
+  ``1/f^2 = u0 - sum(b_k * B_k) - sum(units on) - sum(f_j * F_j)`` over the six coarse bits, the
+  31 thermometer units and the four binary fine bits. The 42 weights come from a least-squares fit
+  of measured points, and the 512-entry fine table follows code by code. Temperature scales the
+  frequency by a factor interpolated between runs at -40 C, the corner temperature and 125 C.
+- Phase. ``x[n+1] = x[n] + 32/f[n] - T_ref``, with ``f[n]`` set by the FINE that the logic drives
+  after edge ``n`` and the BAND that the retiming flops took at edge ``n``. The flops take the
+  logic's BAND as it was before the edge, so a band reaches the bank one DIV edge after the logic
+  changes it. A hop adds its measured timing shift to ``x``.
+- TDC. ``ones = #{k : thresholds[k] < x}`` while REF is high, and 0 in its low half, when the line
+  resets. The 32 thresholds are measured, so the TDC step and its transfer curve are both in.
+- Latency. The word captured at edge ``n`` reaches the filter at edge ``n+1``.
+- Filter and lock detection. ``model/logic.py``, the same integers as ``rtl/``:
+  ``e = 2*ones - 33``, ``FINE = clamp(round(integ + Kp*e))``, ``integ = clamp(integ + Ki*e)``.
+
+With ``G = 2*T_ref*K_fine/(f_0*dt)`` (half codes of phase per fine code per cycle) the open loop is
+
+``L(z) = G*(Kp + Ki*z^-1/(1 - z^-1)) * z^-2 / (1 - z^-1)``
+
+where one ``z^-1`` is the DCO's own integration and the other the capture latency. The bandwidth
+and peaking rows come from ``T = L/(1 + L)`` with G at the lock code and the gain word that the
+RTL's gain measurement wrote.
+
+Loop numbers
+------------
+
+The loop numbers of the logic (``KP0 = 43``, ``KI0 = 28``, ``Kp = KP0*g/2^12``,
+``Ki = KI0*g/2^18``) give ``Kp*G = 0.058`` and ``Ki/Kp = 0.0102`` at unity gain and
+G = 0.0857. With one cycle of latency that is a -3 dB bandwidth of 1.47 MHz and 1.0 dB of
+peaking, and a gain error of +-20 % gives 1.19 to 1.76 MHz and at most 1.2 dB. The numbers
+stand as they are.
+
+Measurements at the corner
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives
+   * - ``replica.sp``
+     - replica voltage over VREF at all 16 codes, search leg out and in (DC); the code the search
+       keeps
+   * - ``tdc.sp``
+     - one REF edge through ``pufloc_tdc``, then one DIV edge: the lateness at which each
+       sampler's data edge meets its clock edge (the 32 thresholds)
+   * - ``oscillator.sp`` (bands)
+     - the tank, buffers and divider with the coarse bank driven directly, bands 63, 62, 60, 56,
+       48, 32 and 0 at FINE 256, closing one bit at a time
+   * - ``oscillator.sp`` (temperatures)
+     - ``pufloc_osc`` at the lock band and FINE 256 at -40 C, the corner temperature and 125 C
+   * - ``oscillator.sp`` (fine)
+     - ``pufloc_osc`` at codes 0, 1, 2, 4, 8, every unit boundary and 511; then a hop up and back
+       at the boundary of the ramp's range that opens the largest coarse bit; at tt, 16 charge
+       kicks of 2 fC spread over the cycle
+   * - ``noise.sp`` (tt)
+     - the tank held by sources at 8 points of the first half cycle, ``.noise`` of the
+       differential current at 4 GHz; the second half repeats them with LP and LN swapped
+
+The band run's own level and the hop pair's level are free in the fit, so they add only their
+differences. The hop pair outweighs the far bands, because the band run's carries differ from
+the steps measured at 4 GHz by about 1 MHz.
+
+A band change is timed against an ideal change at the instant the bank took it: lines of edge
+time against edge count before the change and 7 to 8.5 ns after it are compared at that instant.
+At tt the hop from 39 to 40 gave -3.0 ps and the hop back -18.9 ps, mostly from a spike of about
+100 MHz for half a nanosecond as the bits switch. The model adds the hop's shift to every hop of
+that direction.
+
+Jitter estimate
+---------------
+
+The kicks give the impulse sensitivity ``h(phi)`` in seconds of timing per coulomb. The
+``.noise`` points give the one-sided density ``S(phi)`` of the differential noise current at the
+same tank voltages. The DCO's timing then walks with ``d<dt^2>/dt = <h^2 S>/2`` over the cycle,
+which the model adds in four steps a cycle from a seeded generator. The run has both quantisers
+(TDC thresholds and integer FINE) and lasts 2^20 cycles. Its output timing is integrated from
+10 kHz to 40 MHz. The estimate leaves out flicker noise, the reference's own noise and the
+noise of the TDC and divider.
+
+The rows
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is made
+   * - ``model.lock_time_us``
+     - the RTL in Icarus against the plants, from reset with the resistor search and the band
+       search, four start phases of DIV, the latest LOCK
+   * - ``model.bandwidth_mhz``, ``model.peaking_db``
+     - closed form above with the measured G and the RTL's gain word
+   * - ``model.jitter_ps``
+     - time-domain estimate at tt only
+   * - ``model.ramp_lol_count``, ``model.ramp_peak_error_ps``, ``model.ramp_band_hops``
+     - the RTL locks at -40 C, then the twin runs 4.125 million cycles while the temperature
+       rises at 5 C/ms to 125 C; the peak of ``|x - thresholds[16]|`` while LOCK is high
+
+Figures
+-------
+
+- ``doc/plots/dco_tuning.png`` (``dco_tuning.py``): the fitted fine curves of the lock band and
+  its neighbours, and every band at FINE 256, at each corner.
+- ``doc/plots/model_lock_tt.png`` (``model_lock.py``): error, FINE, BAND and LOCK from reset in
+  the first start phase at tt.
+- ``doc/plots/phase_noise_tt.png`` (``phase_noise.py``): the time-domain run's phase noise and
+  the linear estimate of each source (TDC quantisation through ``T``, fine-step rounding and the
+  DCO's walk through ``1 - T``).
+
+Each generator takes the run folder of the model bench and is run by hand.
