@@ -20,7 +20,7 @@ a_logic [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 
 + d_ft19 d_ft20 d_ft21 d_ft22 d_ft23 d_ft24 d_ft25 d_ft26 d_ft27 d_ft28 d_ft29 d_ft30 d_fb0
 + d_fb1 d_fb2 d_fb3 d_rat0 d_rat1 d_rat2 d_rat3 d_replica0 d_replica1 d_replica2 d_replica3
 + d_search d_cmpen d_lock d_lol d_calfail d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5
-+ d_fine6 d_fine7 d_fine8 d_running ] pufloc_logic
++ d_fine6 d_fine7 d_fine8 d_released ] pufloc_logic
 .model pufloc_logic d_cosim simulation="$ROOT/build/cosim/pufloc_cosim.so" delay=100p
 
 * INPUT BRIDGES
@@ -117,10 +117,11 @@ a_outputs [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_ft0 d_ft1 d_ft2 d_
 + d_ft18 d_ft19 d_ft20 d_ft21 d_ft22 d_ft23 d_ft24 d_ft25 d_ft26 d_ft27 d_ft28 d_ft29 d_ft30
 + d_fb0 d_fb1 d_fb2 d_fb3 d_rat0 d_rat1 d_rat2 d_rat3 d_replica0 d_replica1 d_replica2
 + d_replica3 d_search d_cmpen d_lock d_lol d_calfail d_fine0 d_fine1 d_fine2 d_fine3 d_fine4
-+ d_fine5 d_fine6 d_fine7 d_fine8 d_running ]
++ d_fine5 d_fine6 d_fine7 d_fine8 d_released ]
 + [ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11
 + FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29
 + FT30 FB0 FB1 FB2 FB3 RAT0 RAT1 RAT2 RAT3 REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
-+ LOCK LOL CALFAIL FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 RUNNING ] logic_out
++ LOCK LOL CALFAIL FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 RELEASED ]
++ logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p input_load=1f
 .ends logic_cosim

@@ -414,7 +414,13 @@ writes BAND, FINE_LOW, FINE_HIGH, GAIN, RAT and then CONTROL = RUN | FORCE (0x05
 the third to eighth REF rising edges after RSTN rises. Hops and reruns are therefore off
 in forced mode. The datapath is released on the thirteenth REF rising edge after RSTN,
 the release passes two DIV flops, and the filter takes its first update on the next DIV
-edge. The probe ``xNAME.running`` rises with that release.
+edge.
+
+In forced mode the wrapper shows the presets on BAND, FT, FB, RAT, REPLICA and the FINE
+probes from the start of the run, reset included, until that first update. The logic
+holds the same codes by then, so the banks see the presets throughout and never the
+reset codes. The probe ``xNAME.released`` rises on the DIV edge of the first update
+(in either mode) and falls with RSTN.
 
 The library is built by ``make cosim`` into ``build/cosim/pufloc_cosim.so`` and named
 through ``$ROOT``. A deck must define ``.param vdd``.
@@ -437,15 +443,15 @@ through ``$ROOT``. A deck must define ``.param vdd``.
    * - loads on RSTN, CMP and Q
      - 3 fF each (flop pin and wire)
    * - probes
-     - ``xNAME.fine0`` to ``xNAME.fine8`` (FINE in binary) and ``xNAME.running``, 0 to ``vdd``
+     - ``xNAME.fine0`` to ``xNAME.fine8`` (FINE in binary) and ``xNAME.released``, 0 to ``vdd``
 
 Note the following when using the wrapper:
 
 - Only one ``logic_cosim`` may be placed in a deck. The Verilator shim keeps the
   previous outputs in static storage, which every instance of the library shares.
 - All outputs are 0 for the first 100 ps of a run. Verilator applies the asynchronous
-  reset on the first edge of each clock, so the reset values show from the first DIV
-  edge on, and ``running`` can read 1 before that edge.
+  reset on the first edge of each clock, so in ``mode=0`` the reset codes show from the
+  first DIV edge on.
 - The shim reads only 32 bits of a port, so the logic is packed into two input and
   two output words.
 
@@ -494,7 +500,7 @@ equal width in declaration order. The port names ``in_word0``, ``in_word1``,
    * - 54 to 62
      - FINE bits 0 to 8 (probes)
    * - 63
-     - running (probe)
+     - released (probe)
 
 Integer twin
 ------------
@@ -588,7 +594,8 @@ Every Icarus bench prints PASS or FAIL.
 ``tests/cases/logic_cosim_check.sp`` through ngspice in six cases. Four are forced with
 their own presets, every preset bit having a distinct pattern over them, and two are
 cold starts with presets that must be ignored. The checks are: the reset state, the
-presets written by the bus master and kept, BAND, FT and FB against the FINE probes at
+presets shown until the first update, the codes written by the bus master and kept by
+the logic after it, BAND, FT and FB against the FINE probes at
 every DIV cycle, FINE over its whole range, FINE against an exact rational model of the
 filter from its first update, LOCK rising within three REF cycles of the 64th update
 in the window, the 128-cycle bias settle, a tuning search against a B-source replica

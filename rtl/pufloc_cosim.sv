@@ -111,22 +111,51 @@ module pufloc_cosim (
     .running   (running)
   );
 
+  // PRESETS UNTIL THE FIRST UPDATE
+  // In forced mode the pins show the presets from the start of the run, reset
+  // included, until the filter's first update, when the logic holds the same
+  // codes. A deck can then start the loop at its codes without the reset codes
+  // reaching the banks first.
+  logic        released;
+  logic        show_presets;
+  logic [5:0]  band_pin;
+  logic [8:0]  fine_pin;
+  logic [30:0] ft_preset, ft_pin;
+  logic [3:0]  fb_preset, fb_pin, rat_pin, replica_pin;
+
+  always_ff @(posedge pin_in[1] or negedge rst_n) begin
+    if (!rst_n)
+      released <= 1'b0;
+    else if (running)
+      released <= 1'b1;
+  end
+
+  fine_decode u_preset_decode (.fine(fine_preset), .ft(ft_preset), .fb(fb_preset));
+
+  assign show_presets = mode && !released;
+  assign band_pin     = show_presets ? band_preset : band;
+  assign fine_pin     = show_presets ? fine_preset : fine;
+  assign ft_pin       = show_presets ? ft_preset : ft;
+  assign fb_pin       = show_presets ? fb_preset : fb;
+  assign rat_pin      = show_presets ? rat_preset : rat;
+  assign replica_pin  = show_presets ? rat_preset : replica;
+
   // OUTPUTS
-  // Elements 54 to 63 are probes: FINE in binary and the DIV datapath's release.
+  // Elements 54 to 63 are probes: FINE in binary and the release of the datapath.
   always_comb begin
     pin_out = '0;
-    for (int k = 0; k < 6; k++)  pin_out[k]      = band[k];
-    for (int k = 0; k < 31; k++) pin_out[6 + k]  = ft[k];
-    for (int k = 0; k < 4; k++)  pin_out[37 + k] = fb[k];
-    for (int k = 0; k < 4; k++)  pin_out[41 + k] = rat[k];
-    for (int k = 0; k < 4; k++)  pin_out[45 + k] = replica[k];
+    for (int k = 0; k < 6; k++)  pin_out[k]      = band_pin[k];
+    for (int k = 0; k < 31; k++) pin_out[6 + k]  = ft_pin[k];
+    for (int k = 0; k < 4; k++)  pin_out[37 + k] = fb_pin[k];
+    for (int k = 0; k < 4; k++)  pin_out[41 + k] = rat_pin[k];
+    for (int k = 0; k < 4; k++)  pin_out[45 + k] = replica_pin[k];
     pin_out[49] = search;
     pin_out[50] = cmp_en;
     pin_out[51] = lock;
     pin_out[52] = lol;
     pin_out[53] = cal_fail;
-    for (int k = 0; k < 9; k++)  pin_out[54 + k] = fine[k];
-    pin_out[63] = running;
+    for (int k = 0; k < 9; k++)  pin_out[54 + k] = fine_pin[k];
+    pin_out[63] = released;
   end
 
 endmodule

@@ -25,7 +25,6 @@ REF_EDGE = 0.5e-9
 DIV_EDGE = 2.5e-9
 Q_DELAY = 3e-9          # Q changes this long after a DIV edge, as the samplers' outputs do
 RESET_RELEASE = 40e-9
-PRESETS_SET = 120e-9    # the bus master's last write lands on the eighth REF edge after RSTN
 BIAS_CYCLES = 128
 
 # FILTER
@@ -230,35 +229,42 @@ class ThroughNgspice(unittest.TestCase):
         return DIV_EDGE + n * PERIOD - 0.5e-9
 
     def first_update(self, case):
-        """The first DIV edge after reset with the datapath released just before it."""
+        """The DIV edge on which the RELEASED probe rises, the filter's first update."""
         waves = self.waves[case]
         for n in self.edges(case):
-            if self.before(n) > RESET_RELEASE and waves.bit("xlogic.running", self.before(n)):
+            if waves.bit("xlogic.released", self.after(n)):
                 return n
         return None
 
     def test_reset_state(self):
         # Verilator applies the asynchronous reset on the first clock edge of
-        # each domain, so the check starts after the first DIV edge.
+        # each domain, so the check starts after the first DIV edge. In forced
+        # mode the wrapper shows the presets until the first update.
         for case, waves in self.waves.items():
+            codes = [(preset("band", case), preset("fine", case), preset("rat", case)) if case in FORCED
+                     else (32, 256, 8)]
             with self.subTest(case=case):
                 for when in np.arange(DIV_EDGE + 1.5e-9, RESET_RELEASE, PERIOD):
-                    self.assertEqual(waves.word("band", 6, when), 32)
-                    self.assertEqual(waves.word("xlogic.fine", 9, when), 256)
-                    self.assertEqual(waves.word("rat", 4, when), 8)
-                    self.assertEqual(waves.word("replica", 4, when), 8)
+                    band, fine, rat = codes[0]
+                    self.assertEqual(waves.word("band", 6, when), band)
+                    self.assertEqual(waves.word("xlogic.fine", 9, when), fine)
+                    self.assertEqual(waves.word("rat", 4, when), rat)
+                    self.assertEqual(waves.word("replica", 4, when), rat)
                     self.assertEqual([waves.bit(name, when) for name in
-                                      ("search", "cmpen", "lock", "lol", "calfail", "xlogic.running")],
+                                      ("search", "cmpen", "lock", "lol", "calfail", "xlogic.released")],
                                      [0] * 6)
 
     def test_presets_by_bus_master(self):
+        # From the first update on the pins are the logic's own, so BAND, RAT and
+        # the replica code must be what the bus master wrote.
         for case in FORCED:
             waves = self.waves[case]
             with self.subTest(case=case):
-                self.assertEqual(waves.word("band", 6, PRESETS_SET), preset("band", case))
-                self.assertEqual(waves.word("xlogic.fine", 9, PRESETS_SET), preset("fine", case))
-                self.assertEqual(waves.bit("xlogic.running", PRESETS_SET), 0)
-                for when in np.arange(PRESETS_SET, STOP[case] - 1e-9, PERIOD):
+                first = self.first_update(case)
+                self.assertIsNotNone(first)
+                self.assertEqual(waves.word("xlogic.fine", 9, self.before(first)), preset("fine", case))
+                for n in range(first, self.edges(case)[-1] + 1):
+                    when = self.after(n)
                     self.assertEqual(waves.word("band", 6, when), preset("band", case))
                     self.assertEqual(waves.word("rat", 4, when), preset("rat", case))
                     self.assertEqual(waves.word("replica", 4, when), preset("rat", case))
@@ -310,7 +316,7 @@ class ThroughNgspice(unittest.TestCase):
                 for when in np.arange(RESET_RELEASE, STOP[case] - 1e-9, PERIOD):
                     self.assertEqual(waves.word("band", 6, when), 32)
                     self.assertIn(waves.word("xlogic.fine", 9, when), (256, 208))
-                    self.assertEqual(waves.bit("xlogic.running", when), 0)
+                    self.assertEqual(waves.bit("xlogic.released", when), 0)
                     self.assertEqual(waves.bit("lock", when), 0)
 
     def test_tuning_search(self):

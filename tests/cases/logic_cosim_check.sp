@@ -42,6 +42,6 @@ wrdata check.txt v(ref) v(div) v(rstn) v(cmp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5
 + v(ft28) v(ft29) v(ft30) v(fb0) v(fb1) v(fb2) v(fb3) v(rat0) v(rat1) v(rat2) v(rat3)
 + v(replica0) v(replica1) v(replica2) v(replica3) v(search) v(cmpen) v(lock) v(lol) v(calfail)
 + v(xlogic.fine0) v(xlogic.fine1) v(xlogic.fine2) v(xlogic.fine3) v(xlogic.fine4)
-+ v(xlogic.fine5) v(xlogic.fine6) v(xlogic.fine7) v(xlogic.fine8) v(xlogic.running)
++ v(xlogic.fine5) v(xlogic.fine6) v(xlogic.fine7) v(xlogic.fine8) v(xlogic.released)
 .endc
 .end
