@@ -625,10 +625,10 @@ from the behavioural benches of the logic, not from the model or a transistor ru
      - LOCK at 16.75 us, BAND 35, FINE 203, gain word 63, steps 106 and 106 (106.7 set)
    * - ``tb_pufloc_logic``
      - cold start at 4.5 and 11 ps
-     - gain words 41 and 101 (41.1 and 100.6 expected), LOCK at 16.5 and 17.1 us
+     - gain words 42 and 101 (41.1 and 100.6 expected), LOCK at 16.54 and 17.05 us
    * - ``tb_pufloc_logic``
      - DCO ramp of 0.4 MHz a microsecond
-     - four hops, peak phase error 7.5 to 7.9 ps
+     - four hops, peak phase error 7.5 to 7.7 ps
    * - ``tb_band_ctrl``
      - 60 DCO cases
      - every search leaves 4.000 GHz inside FINE, longest 1198 REF cycles

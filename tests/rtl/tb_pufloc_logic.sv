@@ -262,7 +262,7 @@ module tb_pufloc_logic;
         hops++;
         #3000;
         peak = peak_phase(300);
-        $display("hop to band %0d at %0t ns, peak phase error %.1f ps", band, $time, peak);
+        $display("hop to band %0d at %0t, peak phase error %.1f ps", band, $realtime, peak);
         check(peak < 25.0, "phase error across a hop below 25 ps");
       end
     join_any
