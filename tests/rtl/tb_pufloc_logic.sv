@@ -138,7 +138,7 @@ module tb_pufloc_logic;
   // CHECKS
   task automatic check(input bit condition, input string what);
     if (!condition) begin
-      $display("FAIL %s at %0t ns", what, $time);
+      $display("FAIL %s at %0t", what, $realtime);
       errors++;
     end
   endtask
