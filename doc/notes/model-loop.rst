@@ -113,6 +113,105 @@ The rows
      - the RTL locks at -40 C, then the twin runs 4.125 million cycles while the temperature
        rises at 5 C/ms to 125 C; the peak of ``|x - thresholds[16]|`` while LOCK is high
 
+Results
+-------
+
+Every figure below is from the model with blocks measured on the schematic (no extracted
+layout), made by ``signoff sim signoff/pufloc.toml model --corner C -j 1`` on the circuits as
+they stood at this step. The CPU time is that of the whole bench on one core, ngspice, Icarus
+and numba compilation included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock_time_us
+     - 16.7
+     - 16.9
+     - 16.7
+     - 20
+   * - bandwidth_mhz
+     - 1.48
+     - 1.47
+     - 1.49
+     - 0.6 to 3.0
+   * - peaking_db
+     - 1.01
+     - 1.01
+     - 1.00
+     - 2
+   * - jitter_ps (estimate)
+     - 0.24
+     -
+     -
+     - 1.5
+   * - ramp_lol_count
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ramp_peak_error_ps
+     - 8.4
+     - 10.3
+     - 12.1
+     - 25
+   * - ramp_band_hops
+     - 4
+     - 4
+     - 3
+     - 1 or more
+   * - tdc_step_ps
+     - 6.72
+     - 8.59
+     - 4.70
+     -
+   * - kfine_khz (FINE 256, lock band)
+     - 112.9
+     - 128.4
+     - 94.4
+     -
+   * - band_step_mhz
+     - 14.8
+     - 17.0
+     - 11.4
+     -
+   * - drift_ppm_per_k
+     - -130
+     - -142
+     - -102
+     -
+   * - gain_word
+     - 83
+     - 92
+     - 71
+     -
+   * - hop_delay_up_ps, hop_delay_down_ps
+     - -3.0, -18.8
+     - 5.4, -14.3
+     - -3.2, -15.1
+     -
+   * - dco_noise_1mhz_dbc (estimate)
+     - -117.5
+     -
+     -
+     -
+   * - CPU seconds
+     - 201
+     - 195
+     - 187
+     - 300
+
+The time-domain jitter run sits well below the linear estimate of the TDC's share, which takes
+the quantisation error as white. In lock the phase hardly leaves the two codes around the lock
+tap, so the quantisation is far from white. The run shows a tone near 15 MHz from the fine step
+and the TDC together. The binary fine bits read 0.6 to 0.8 of their share for bit 0, likely
+because code 0, the first point after start-up, is not quite settled. The fit of the fine run's
+points leaves 50 to 280 kHz.
+
 Figures
 -------
 
