@@ -132,17 +132,17 @@ and numba compilation included.
    * - lock_time_us
      - 16.7
      - 16.9
-     - 16.7
+     - 16.6
      - 20
    * - bandwidth_mhz
      - 1.48
+     - 1.50
      - 1.47
-     - 1.49
      - 0.6 to 3.0
    * - peaking_db
      - 1.01
-     - 1.01
      - 1.00
+     - 1.01
      - 2
    * - jitter_ps (estimate)
      - 0.24
@@ -156,12 +156,12 @@ and numba compilation included.
      - 0
    * - ramp_peak_error_ps
      - 8.4
-     - 10.3
-     - 12.1
+     - 10.8
+     - 11.6
      - 25
    * - ramp_band_hops
      - 4
-     - 4
+     - 3
      - 3
      - 1 or more
    * - tdc_step_ps
@@ -181,17 +181,17 @@ and numba compilation included.
      -
    * - drift_ppm_per_k
      - -130
-     - -142
-     - -102
+     - -139
+     - -100
      -
    * - gain_word
      - 83
-     - 92
-     - 71
+     - 94
+     - 70
      -
    * - hop_delay_up_ps, hop_delay_down_ps
      - -3.0, -18.8
-     - 5.4, -14.3
+     - 5.2, -7.4
      - -3.2, -15.1
      -
    * - dco_noise_1mhz_dbc (estimate)
@@ -201,16 +201,18 @@ and numba compilation included.
      -
    * - CPU seconds
      - 201
+     - 174
      - 195
-     - 187
      - 300
 
-The time-domain jitter run sits well below the linear estimate of the TDC's share, which takes
-the quantisation error as white. In lock the phase hardly leaves the two codes around the lock
+The linear estimates integrate to 0.38 ps (TDC), 0.20 ps (fine step) and 0.09 ps (DCO), 0.44 ps
+together. The time-domain run sits below the linear estimate of the TDC's share, which takes the
+quantisation error as white. In lock the phase hardly leaves the two codes around the lock
 tap, so the quantisation is far from white. The run shows a tone near 15 MHz from the fine step
 and the TDC together. The binary fine bits read 0.6 to 0.8 of their share for bit 0, likely
 because code 0, the first point after start-up, is not quite settled. The fit of the fine run's
-points leaves 50 to 280 kHz.
+points leaves 50 to 280 kHz. The hop shifts depend on how far the creep has gone when the fit
+starts: at ss the hop down read -14.3 ps with the fit from 7.5 ns and -7.4 ps from 7 ns.
 
 Figures
 -------
