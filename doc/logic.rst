@@ -25,7 +25,7 @@ asserted asynchronously and released through two flops in each domain.
    * - ``gain_cal``
      - loop gain measurement and the gain word, DIV domain
    * - ``pi_filter``
-     - PI filter, FINE[8:0]
+     - PI filter, FINE[8:0] and the next FINE
    * - ``lock_detect``
      - LOCK and sticky LOL, DIV domain
    * - ``regs``
@@ -56,7 +56,7 @@ Ports
      - reset, asserted low asynchronously, released per domain
    * - ``cmp``
      - in
-     - replica comparator, 1 when the replica is above VREF
+     - replica comparator, 1 when the replica is above the REXT pin
    * - ``q[31:0]``
      - in
      - sampler outputs, captured on the previous DIV edge
@@ -156,7 +156,7 @@ holds the datapath in IDLE.
      - a hop away from the nearer end of FINE, then back
    * - LEARN_END
      - 9
-     - until done, about 6
+     - 9
      - the learnt steps are copied to STEP_UP and STEP_DOWN
    * - TRACK, LOCKED
      - 10, 11
@@ -171,6 +171,8 @@ holds the datapath in IDLE.
      - until a restart
      - no divider edges, datapath held, CMPEN low
 
+LEARN_END leaves on the first cycle with ``elapsed >= 8`` and the learning's done
+flag crossed. The flag crosses within 3 cycles, so the state lasts exactly 9 cycles.
 MEASURE gives up after 2000 cycles and LEARN_END after 64, which only happens without
 divider edges. In tracking a tuning rerun starts every 2^17 REF cycles unless FORCE is
 set or RERUN is clear.
@@ -186,10 +188,17 @@ loop starts at tracking gains, so it must start near its phase. From a random ph
 it can slip cycles for several microseconds (see the design note on the forced start).
 
 In ``tb_pufloc_logic``, with BAND 32 at 3.96 GHz, 16 MHz bands, 150 kHz fine steps and
-a 7 ps TDC step, LOCK rose 16.75 us after RSTN. The longest band search over 60 DCO
-cases in ``tb_band_ctrl`` took 1198 cycles, which with the slowest gain measurement
-gives about 19.1 us. These are behavioural runs of the logic, not the model's
-``lock_time``.
+a 7 ps TDC step, LOCK rose 16.75 us after RSTN. The longest cold start adds up from the
+longest cases of each state:
+
+- 2.5 cycles from RSTN to BIAS, 128 in BIAS and at most 62 in RAT
+- 1198 in BAND, the longest search over 60 DCO cases in ``tb_band_ctrl``
+- 4 in RELEASE, 375 in ACQUIRE and 175 in MEASURE at the slowest gain measurement
+- 187 in each learning hop and 9 in LEARN_END
+- 67 from TRACK to LOCK, as in ``tb_pufloc_logic``
+
+This comes to 2394.5 REF cycles, or 19.16 us. These are behavioural runs of the logic,
+not the model's ``lock_time``.
 
 Band search
 -----------
@@ -244,6 +253,12 @@ a new gain word acts one DIV edge later. The acquisition boost acts on its own e
 While the datapath is held the integrator and FINE load the preset. HOLD freezes both.
 During the gain measurement the integrator is held and ``FINE = clamp(round(integ) +
 offset, 0, 511)``, without the proportional term.
+
+FT and FB are decoded from the next FINE (``fine_next`` of ``pi_filter``) into their own
+DIV flops, so every line of the fine bank changes on the DIV edge together with FINE.
+Decoded after the FINE flops, a unit crossing such as 255 to 256 would glitch the
+thermometer by up to 15 units (about 36 MHz) for a moment. The codes on FT and FB are
+the same on every cycle as a decode of FINE.
 
 Gain measurement
 ----------------
@@ -320,9 +335,21 @@ that fails leaves the interpolator code as it was and raises CAL_FAIL. The first
 copies the railed code on a failure. CAL_FAIL follows the result of the last search.
 CMPEN is high from the start of a search through its last comparison.
 
-CMP passes two flops, and each comparison is made 6 REF cycles after the code or SEARCH
-change. The comparator's decision on the third REF rising edge after the change is the
-last one that counts, so the replica has about 23 ns to settle.
+The replica is compared with the REXT pin, not with VREF. The bias OTA
+holds REXT at VREF with the current that IREF copies, so CMP is high when the replica
+resistance is above the external resistor, and the offset of the OTA drops out.
+
+The comparator's clock is the inverted REF gated by CMPEN, so it decides at the falling
+REF edge. CMP passes two flops, and each comparison is made 6 REF cycles after the code
+or SEARCH change. The decision used is therefore the one at the falling edge between
+the third and fourth rising edges after the change, 3.5 REF cycles (28 ns) after it.
+Less the delays of the code drivers and the clock gate, the replica has about 27 ns to
+settle. In ``tb_rat_ctrl`` every search keeps the right code with the replica 27.5 ns
+late, and 83 of 101 keep a wrong one at 28.5 ns.
+
+The comparator will also serve the duty-cycle trim. CMPEN will then be the busy flag of
+the tuning or of the trim, and an input selection will choose what the comparator
+sees. Both come with the trim.
 
 Registers
 ---------
@@ -558,10 +585,11 @@ Every Icarus bench prints PASS or FAIL.
        and a good rerun in lock, LOL after a phase step (sticky, cleared by a write),
        NO_DIV and HALT, a forced start, CALFAIL with the resistor 20 % low, the gain word
        at 4.5 and 11 ps, and an asynchronous reset in every state from BIAS to LOCKED.
-       No output may be unknown at any REF cycle.
+       No output may be unknown at any REF cycle, FT and FB must decode FINE after every
+       DIV edge, and LEARN_END must last 9 cycles.
    * - ``tb_sequencer``
-     - state lengths, every control level in every state, one copy of each result,
-       reruns every 2^RERUN_BITS cycles and none when disabled or forced, NO_DIV
+     - state lengths (LEARN_END 9), every control level in every state, one copy of
+       each result, reruns every 2^RERUN_BITS cycles and none when disabled or forced, NO_DIV
        only from BAND on, FORCE, both time-outs, a reset in every state
    * - ``tb_band_ctrl``
      - the search against a DCO model with BAND 32 at 3.96 and 4.05 GHz and over 60
@@ -573,13 +601,22 @@ Every Icarus bench prints PASS or FAIL.
        and 11 ps and fine steps of 115 to 190 kHz, a held integrator half a code off,
        a DCO without gain, and the arithmetic for every N
    * - ``tb_pi_filter``
-     - A real-valued model over random errors, gains and modes. One cycle of error at
+     - A real-valued model over random errors, gains and modes, with the next FINE
+       checked before each edge. One cycle of error at
        gain words 64 and 128 must double the integrator step and the proportional term,
        and acquisition must multiply them by 16 and 4. Clamps without wind-up.
    * - ``tb_rat_ctrl``
      - spreads from -22 % to +25 % with the interpolator code still until the end,
        failures at both rails, the last comparison at 0000, reruns that fail and pass,
-       a restart, a disable and bus writes
+       a restart, a disable and bus writes. Then the sweep again with a comparator that
+       decides at the falling REF edge and a replica 27.5 ns late (every code right) and
+       28.5 ns late (some code wrong).
+   * - ``tb_fine_outputs``
+     - The whole logic in forced mode with random words and ramps into both FINE rails,
+       HOLD and a restart. FT and FB must decode FINE after every DIV edge and move only
+       on DIV edges. At each unit crossing the FINE flops are forced through the codes a
+       skewed switch would pass, bit by bit from either end, and FT and FB must not move.
+       Every unit boundary must be crossed both ways.
    * - ``tb_lock_detect``
      - LOCK after 64 updates, losses at the TDC ends and at the FINE rails, arming,
        LOL through a clear, and a model over random sequences
@@ -639,4 +676,10 @@ from the behavioural benches of the logic, not from the model or a transistor ru
    * - ``tests/logic/test_twin.py``
      - 50,000 DIV edges
      - no difference, with 11 hops, LOCK, LOL, boosts and both FINE rails
+   * - ``tb_rat_ctrl``
+     - replica 27.5 and 28.5 ns late, 101 spreads each
+     - every code right at 27.5 ns, 83 wrong at 28.5 ns
+   * - ``tb_fine_outputs``
+     - 8182 DIV edges
+     - 1884 unit crossings walked bit by bit with FT and FB still, 554 from 255 to 256
 

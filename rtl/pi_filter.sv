@@ -16,6 +16,7 @@ module pi_filter #(
   input  logic              shift_en,    // add shift to the integrator on this edge
   input  logic signed [8:0] shift,
   output logic        [8:0] fine,
+  output logic        [8:0] fine_next,   // FINE after the coming edge
   output logic        [8:0] integ_code   // integrator rounded to a code
 );
 
@@ -54,13 +55,13 @@ module pi_filter #(
   assign integ_sum = base + ki_term;
 
   // ROUND AND CLAMP
-  logic [8:0]      fine_next, ramp_code;
+  logic [8:0]      filter_code, ramp_code;
   logic [FRAC+8:0] integ_next;
   logic [9:0]      integ_round;
   logic signed [10:0] ramp_sum;
 
-  assign fine_next  = fine_sum < 0 ? '0 : (fine_sum > INTEG_MAX ? 9'd511 : fine_sum[FRAC+8:FRAC]);
-  assign integ_next = integ_sum < 0 ? '0 : (integ_sum > INTEG_MAX ? INTEG_MAX[FRAC+8:0] : integ_sum[FRAC+8:0]);
+  assign filter_code = fine_sum < 0 ? '0 : (fine_sum > INTEG_MAX ? 9'd511 : fine_sum[FRAC+8:FRAC]);
+  assign integ_next  = integ_sum < 0 ? '0 : (integ_sum > INTEG_MAX ? INTEG_MAX[FRAC+8:0] : integ_sum[FRAC+8:0]);
 
   assign integ_round = 10'(({1'b0, integ} + (FRAC+10)'(HALF)) >> FRAC);
   assign integ_code  = integ_round[9] ? 9'd511 : integ_round[8:0];
@@ -68,19 +69,29 @@ module pi_filter #(
 
   assign ramp_code = ramp_sum < 0 ? '0 : (ramp_sum > 511 ? 9'd511 : ramp_sum[8:0]);
 
+  // NEXT FINE
+  always_comb begin
+    if (load)
+      fine_next = preset;
+    else if (freeze)
+      fine_next = fine;
+    else if (ramp)
+      fine_next = ramp_code;
+    else
+      fine_next = filter_code;
+  end
+
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integ <= (FRAC+9)'(256) << FRAC;
       fine  <= 9'd256;
-    end else if (load) begin
-      integ <= {preset, FRAC'(0)};
-      fine  <= preset;
-    end else if (ramp && !freeze) begin
-      fine <= ramp_code;
-    end else if (!freeze) begin
-      integ <= integ_next;
-      fine  <= fine_next;
+    end else begin
+      fine <= fine_next;
+      if (load)
+        integ <= {preset, FRAC'(0)};
+      else if (!ramp && !freeze)
+        integ <= integ_next;
     end
   end
 

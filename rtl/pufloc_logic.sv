@@ -207,7 +207,7 @@ module pufloc_logic #(
   logic              ramp, shift_en, boost;
   logic signed [5:0] offset;
   logic signed [8:0] shift;
-  logic        [8:0] integ_code;
+  logic        [8:0] fine_next, integ_code;
 
   tdc_decode u_tdc_decode (.q(q), .ones(ones), .error(error));
 
@@ -238,6 +238,7 @@ module pufloc_logic #(
     .shift_en   (shift_en),
     .shift      (shift),
     .fine       (fine),
+    .fine_next  (fine_next),
     .integ_code (integ_code)
   );
 
@@ -282,7 +283,24 @@ module pufloc_logic #(
     .lol       (div_lol)
   );
 
-  fine_decode u_fine_decode (.fine(fine), .ft(ft), .fb(fb));
+  // FINE BANK LINES
+  // FT and FB are decoded from the next FINE into their own flops, so that
+  // every line changes on the DIV edge with FINE. Decoded after the FINE
+  // flops, a unit crossing would glitch the thermometer.
+  logic [30:0] ft_next;
+  logic [3:0]  fb_next;
+
+  fine_decode u_fine_decode (.fine(fine_next), .ft(ft_next), .fb(fb_next));
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      ft <= 31'h0000ffff;  // FINE 256
+      fb <= 4'd0;
+    end else begin
+      ft <= ft_next;
+      fb <= fb_next;
+    end
+  end
 
   assign running = !div_hold;
 

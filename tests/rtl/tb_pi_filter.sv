@@ -13,7 +13,7 @@ module tb_pi_filter;
   logic signed [5:0] offset = '0;
   logic              shift_en = 0;
   logic signed [8:0] shift = '0;
-  logic        [8:0] fine;
+  logic        [8:0] fine, fine_next;
   logic        [8:0] integ_code;
 
   int  errors = 0;
@@ -61,6 +61,10 @@ module tb_pi_filter;
     error = value;
     @(negedge clk);
     model_edge(expected);
+    if (fine_next !== 9'(expected)) begin
+      $display("FAIL t=%0t fine_next=%0d before the edge, expected %0d", $time, fine_next, expected);
+      errors++;
+    end
     @(posedge clk);
     #1;
     if (fine !== 9'(expected) || integ_code !== 9'(clamp_code(integ + 0.5))) begin

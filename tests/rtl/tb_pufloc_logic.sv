@@ -135,6 +135,20 @@ module tb_pufloc_logic;
     end
   end
 
+  // FINE BANK LINES
+  // FT and FB leave their own flops and must decode FINE after every DIV edge.
+  int decode_errors = 0;
+
+  always @(negedge div_clk) begin
+    logic [30:0] lines;
+    for (int k = 0; k < 31; k++) lines[k] = k < fine[8:4];
+    if (!$isunknown(fine) && (ft !== lines || fb !== fine[3:0])) begin
+      if (decode_errors < 5)
+        $display("FAIL FT %h and FB %0d against FINE %0d at %0t", ft, fb, fine, $time);
+      decode_errors++;
+    end
+  end
+
   // CHECKS
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -228,6 +242,7 @@ module tb_pufloc_logic;
              phase_time[ACQUIRE] - phase_time[BAND], phase_time[MEASURE] - phase_time[ACQUIRE],
              phase_time[LEARN_AWAY] - phase_time[MEASURE], phase_time[TRACK] - phase_time[LEARN_AWAY]);
     check(lock_at > 0 && lock_at < 20000, "lock within 20 us");
+    check(phase_time[TRACK] - phase_time[LEARN_END] == 9 * 8, "LEARN_END of 9 cycles");
     check(rat === 4'(expected_rat(0.046)) && replica === rat && !cal_fail, "tuned code");
     // A search can end one band either side of the nearest, within FINE's reach.
     check((band === 6'd34 || band === 6'd35) && fine > 9'd63 && fine < 9'd448, "band after the search");
@@ -367,8 +382,8 @@ module tb_pufloc_logic;
     check(lock_at > 0 && lock_at < 20000, "lock after the resets");
 
     $display("unknown outputs: %0d", unknown);
-    if (errors == 0 && unknown == 0) $display("PASS tb_pufloc_logic");
-    else $display("FAIL tb_pufloc_logic: %0d errors, %0d unknown", errors, unknown);
+    if (errors == 0 && unknown == 0 && decode_errors == 0) $display("PASS tb_pufloc_logic");
+    else $display("FAIL tb_pufloc_logic: %0d errors, %0d unknown, %0d decodes", errors, unknown, decode_errors);
     $finish;
   end
 

@@ -1,4 +1,5 @@
 // Self-checking test of rat_ctrl against a slow replica and a clocked comparator.
+`timescale 1ns / 1ps
 module tb_rat_ctrl;
 
   logic       clk = 0;
@@ -20,18 +21,35 @@ module tb_rat_ctrl;
   always #4 clk = ~clk;
 
   // REPLICA AND COMPARATOR
-  // The comparator decides on the third REF edge after a change of the code
-  // or SEARCH, the latest that rat_ctrl allows, so a controller that reads
-  // CMP one cycle early picks the wrong code. It holds while busy is low.
+  // The edge model decides on the third REF rising edge after a change of
+  // the code or SEARCH, the latest rising edge that rat_ctrl uses, so a
+  // controller that reads CMP one cycle early picks the wrong code. The
+  // delayed model lets the replica follow its code after replica_delay and
+  // decides at every falling REF edge, as the clock gate of the comparator
+  // does. Both hold CMP while busy is low.
   logic [3:0] replica_seen [3];
   logic       search_seen [3];
+  bit         delayed = 0;
+  real        replica_delay = 0.0;
+  logic [3:0] replica_late = 4'd8;
+  logic       search_late = 0;
 
   function automatic real resistance(int code, int leg);
     return (0.823 + 0.025 * code + 0.0127 * leg) * (1.0 + spread);
   endfunction
 
+  always @(replica or search) begin
+    replica_late <= #(replica_delay) replica;
+    search_late  <= #(replica_delay) search;
+  end
+
+  always @(negedge clk) begin
+    if (delayed && busy)
+      cmp <= #0.3 resistance(replica_late, search_late) > 1.0;
+  end
+
   always @(posedge clk) begin
-    if (busy)
+    if (busy && !delayed)
       cmp <= #1 resistance(replica_seen[1], search_seen[1]) > 1.0;
     replica_seen[2] <= replica_seen[1];
     search_seen[2]  <= search_seen[1];
@@ -56,7 +74,11 @@ module tb_rat_ctrl;
   endtask
 
   // One search. The interpolator code must stay put until the search ends,
-  // and busy must cover every comparison.
+  // and busy must cover every comparison. With tally set, a wrong result is
+  // counted in wrong_codes instead of failing.
+  bit tally = 0;
+  int wrong_codes = 0;
+
   task automatic run_search(input real value, input logic is_rerun);
     int         code, cycles;
     logic       fail;
@@ -71,7 +93,7 @@ module tb_rat_ctrl;
     @(negedge clk) start = 0;
     cycles = 0;
     while (!done && cycles < 200) begin
-      if (!search && cycles > 0 && !(code == 0 && replica == 0)) begin
+      if (!search && cycles > 0 && !(code == 0 && replica == 0) && !tally) begin
         $display("FAIL spread %f: SEARCH low during the search at code %0d", value, replica);
         errors++;
       end
@@ -84,7 +106,14 @@ module tb_rat_ctrl;
     end
     repeat (2) @(negedge clk);
     final_rat = (fail && is_rerun) ? old_rat : 4'(code);
-    if (!done || busy || replica !== 4'(code) || rat !== final_rat || cal_fail !== fail || search !== 0) begin
+    if (tally) begin
+      if (!done || busy || search !== 0) begin
+        $display("FAIL spread %f: search did not end, done=%b busy=%b", value, done, busy);
+        errors++;
+      end
+      if (replica !== 4'(code) || rat !== final_rat || cal_fail !== fail)
+        wrong_codes++;
+    end else if (!done || busy || replica !== 4'(code) || rat !== final_rat || cal_fail !== fail || search !== 0) begin
       $display("FAIL spread %f: done=%b busy=%b replica=%0d rat=%0d cal_fail=%b, expected %0d, %0d, %b",
                value, done, busy, replica, rat, cal_fail, code, final_rat, fail);
       errors++;
@@ -208,6 +237,26 @@ module tb_rat_ctrl;
       $display("FAIL search after a write: rat=%0d replica=%0d", rat, replica);
       errors++;
     end
+
+    // DELAYED REPLICA
+    // The decision used is the one at the falling REF edge 3.5 cycles (28 ns)
+    // after the code changes. A replica 27.5 ns late must give the right code
+    // at every spread, and one 28.5 ns late must give a wrong one somewhere.
+    delayed = 1;
+    replica_delay = 27.5;
+    for (int k = 0; k <= 100; k++)
+      run_search(-0.2203 + 0.0047 * k, 0);
+    replica_delay = 28.5;
+    tally = 1;
+    for (int k = 0; k <= 100; k++)
+      run_search(-0.2203 + 0.0047 * k, 0);
+    tally = 0;
+    $display("replica 28.5 ns late: %0d of 101 searches end on another code", wrong_codes);
+    if (wrong_codes == 0) begin
+      $display("FAIL every search right with the replica 28.5 ns late");
+      errors++;
+    end
+    delayed = 0;
 
     if (errors == 0) $display("PASS tb_rat_ctrl");
     else $display("FAIL tb_rat_ctrl: %0d errors", errors);

@@ -126,6 +126,8 @@ module tb_sequencer;
     check(entered[MEASURE] - entered[ACQUIRE] == 375 * 8, "acquisition of 375 cycles");
     check(entered[LEARN_BACK] - entered[LEARN_AWAY] == 187 * 8, "first learning hop of 187 cycles");
     check(entered[LEARN_END] - entered[LEARN_BACK] == 187 * 8, "second learning hop of 187 cycles");
+    check(entered[TRACK] - entered[LEARN_END] == 9 * 8,
+          $sformatf("LEARN_END of 9 cycles with a quick handshake, %0d", (entered[TRACK] - entered[LEARN_END]) / 8));
     check(strobes_band == 1 && strobes_gain == 1 && strobes_step == 1,
           $sformatf("one copy of each result, %0d %0d %0d", strobes_band, strobes_gain, strobes_step));
     check(rat_starts == 1 && reruns == 0, "one first tuning search");
