@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test test-python test-rtl signoff pending check loop clean
+.PHONY: all cosim test test-python test-rtl signoff pending check loop logic clean
 
 all: cosim
 
@@ -50,6 +50,10 @@ check: cosim test signoff pending
 # LOOP AT TYPICAL
 loop: cosim
 	signoff sim signoff/pufloc.toml loop --corner tt
+
+# LOGIC AROUND THE MODEL
+logic:
+	signoff sim signoff/pufloc.toml logic
 
 clean:
 	rm -rf build spec
