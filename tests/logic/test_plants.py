@@ -1,0 +1,64 @@
+import unittest
+
+from model.constants import RATIO
+from tests.logic import plants
+
+
+class Dies(unittest.TestCase):
+    def test_die_holds_its_point_and_steps(self):
+        dco = plants.make_die(14.8e6, 112.9e3, (40, 161, 4.0e9), temperature=27.0, drift_ppm=-130.0)
+        self.assertAlmostEqual(dco.frequency(40, 161, 27.0), 4.0e9, delta=1.0)
+        self.assertAlmostEqual(dco.fine_step(40, 161, 27.0), 112.9e3, delta=0.01 * 112.9e3)
+        self.assertAlmostEqual(dco.band_step(40, 1, 161, 27.0), 14.8e6, delta=0.01 * 14.8e6)
+        self.assertAlmostEqual(dco.band_step(40, -1, 161, 27.0), -14.8e6, delta=0.01 * 14.8e6)
+
+        # Heating by 10 K lowers the DCO by 1300 ppm.
+        ratio = dco.frequency(40, 161, 37.0) / dco.frequency(40, 161, 27.0)
+        self.assertAlmostEqual(ratio, 1.0 - 1300e-6, delta=1e-7)
+
+    def test_band_steps_in_codes(self):
+        dco = plants.make_die(17.0e6, 100.0e3, (41, 208, 4.0e9))
+        up, down = plants.band_steps(dco, 41, 208, 27.0)
+        self.assertAlmostEqual(up, 170.0, delta=2.0)
+        self.assertAlmostEqual(down, 170.0, delta=2.0)
+        self.assertGreater(up, down)  # 1/f^2 makes a step up wider than a step down
+
+    def test_corners_place_their_lock_codes(self):
+        for name, figures in plants.CORNERS.items():
+            die, tdc, replica = plants.corner_plant(name)
+            frequency = die.frequency(figures["lock_band"], figures["lock_fine"], figures["temperature"])
+            self.assertAlmostEqual(frequency, 4.0e9, delta=1.0, msg=name)
+            self.assertAlmostEqual(tdc.step, figures["tdc_step"], delta=1e-15, msg=name)
+
+    def test_replica_keeps_the_model_bench_codes(self):
+        kept = {name: plants.corner_plant(name)[2].kept_code() for name in plants.CORNERS}
+        self.assertEqual(kept, {"tt": 7, "ss": 0, "ff": 15})
+
+
+class Kick(unittest.TestCase):
+    def test_kick_stretches_one_period(self):
+        die = plants.Die(plants.make_die(14.8e6, 112.9e3, (40, 161, 4.0e9)))
+        period = RATIO / die.frequency(40, 161, 27.0)
+        die.kick(2e-9)
+        self.assertAlmostEqual(RATIO / die.frequency(40, 161, 27.0) - period, 2e-9, delta=1e-18)
+        self.assertAlmostEqual(RATIO / die.frequency(40, 161, 27.0), period, delta=1e-18)
+
+    def test_kick_backwards(self):
+        die = plants.Die(plants.make_die(14.8e6, 112.9e3, (40, 161, 4.0e9)))
+        period = RATIO / die.frequency(40, 161, 27.0)
+        die.kick(-1e-12)
+        self.assertAlmostEqual(RATIO / die.frequency(40, 161, 27.0) - period, -1e-12, delta=1e-18)
+
+
+class Ramps(unittest.TestCase):
+    def test_rate_changes_keep_the_temperature(self):
+        ramp = plants.Ramp(27.0)
+        ramp.set_rate(0.0, 1.0e6)
+        self.assertAlmostEqual(ramp(10e-6), 37.0)
+        ramp.set_rate(10e-6, -0.1e6)
+        self.assertAlmostEqual(ramp(10e-6), 37.0)
+        self.assertAlmostEqual(ramp(30e-6), 35.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
