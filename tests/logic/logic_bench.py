@@ -11,7 +11,7 @@ from cocotb.utils import get_sim_time
 from model import runs
 from model.closed_loop import ClosedLoop
 from model.constants import LOCK_TAP, T_REF
-from model.plant import Replica, Tdc
+from model.plant import ModelError, Replica, Tdc
 from tests.logic import plants
 from tests.logic.plants import OUTPUTS
 
@@ -787,3 +787,39 @@ async def reset_unknown_outputs(dut):
     count = await reset_test(dut, x_inputs=False)
     count += await reset_test(dut, x_inputs=True)
     results.figures["reset_unknown_outputs"] = count
+
+
+# GAIN MEASUREMENT ON MISMATCH CURVES
+
+async def gain_from_reset(dut, die, tdc):
+    loop = BenchLoop(dut, die, tdc, Replica.from_law())
+    await loop.launch()
+    await loop.reset()
+    learning = await loop.wait_state(LEARN_AWAY, 25e-6)
+    gain = await loop.read(GAIN)
+    loop.stop()
+    return gain if learning is not None else None
+
+
+@timed
+async def gain_on_mismatch_curves(dut):
+    # The tdc bench's eight mismatch samples at tt against a uniform TDC of the same mean step
+    # and lock delay (design review, finding 14).
+    case = "gain on mismatch curves"
+    results.check(case, "eight transfer curves in tests/cases", len(CURVES) == 8, f"{len(CURVES)} found")
+    die = plants.corner_die("tt")
+    for path in CURVES:
+        name = f"gain {path.stem}"
+        try:
+            tdc = plants.read_thresholds(path)
+        except (OSError, ModelError) as error:
+            results.check(name, "curve read", False, str(error))
+            continue
+        uniform = plants.uniform_twin(tdc)
+        measured = await gain_from_reset(dut, plants.Die(die), tdc)
+        reference = await gain_from_reset(dut, plants.Die(die), uniform)
+        expected = runs.gain_word(die, uniform, 40, 161, 27.0)
+        passed = measured is not None and reference is not None and abs(measured - reference) <= 0.1 * reference
+        results.check(name, "gain word within 10 % of a uniform TDC's", passed,
+                      f"{measured} against {reference}, mean step {tdc.step * 1e12:.2f} ps, "
+                      f"plant's {expected}")

@@ -129,7 +129,10 @@ def read_thresholds(path):
             raise ModelError(f"{path.name}: line {number} is not a number: {line!r}")
     if len(values) != TAPS:
         raise ModelError(f"{path.name}: {len(values)} thresholds, {TAPS} expected")
-    return Tdc(values)
+
+    # Sampler offsets can swap neighbouring taps. The logic counts ones, which depends only on
+    # how many thresholds the lateness has passed, so the sorted thresholds give the same count.
+    return Tdc(sorted(values))
 
 
 def uniform_twin(tdc):

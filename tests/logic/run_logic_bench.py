@@ -32,7 +32,7 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, tests=None):
+def run(folder, tests=None, curves=ROOT / "tests" / "cases"):
     from cocotb_tools.runner import get_runner
 
     for tool in ("iverilog", "vvp"):
@@ -49,7 +49,7 @@ def run(folder, tests=None):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="pufloc_logic", build_dir=folder / "icarus",
                  timescale=("1ns", "1fs"), build_args=["-g2012"], always=True, log_file=folder / "build.log")
-    environment = {"LOGIC_RESULT": str(result), "LOGIC_CURVES": str(ROOT / "tests" / "cases"),
+    environment = {"LOGIC_RESULT": str(result), "LOGIC_CURVES": str(curves),
                    "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
     xml = runner.test(test_module="tests.logic.logic_bench", hdl_toplevel="pufloc_logic", build_dir=folder / "icarus",
                       test_dir=folder, extra_env=environment, log_file=folder / "run.log", testcase=tests)
@@ -68,6 +68,7 @@ def run(folder, tests=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--curves", type=Path, default=ROOT / "tests" / "cases", help="folder of tdc_mismatch_*.txt")
     parser.add_argument("tests", nargs="*")
     arguments = parser.parse_args()
     folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
@@ -75,7 +76,7 @@ def main():
 
     start = children_seconds()
     try:
-        outcome = run(folder, arguments.tests or None)
+        outcome = run(folder, arguments.tests or None, arguments.curves.resolve())
     except CannotRun as error:
         print(f"logic: {error}")
         return 1

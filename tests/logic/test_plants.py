@@ -1,6 +1,9 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 from model.constants import RATIO
+from model.plant import ModelError
 from tests.logic import plants
 
 
@@ -58,6 +61,39 @@ class Ramps(unittest.TestCase):
         ramp.set_rate(10e-6, -0.1e6)
         self.assertAlmostEqual(ramp(10e-6), 37.0)
         self.assertAlmostEqual(ramp(30e-6), 35.0)
+
+
+class Curves(unittest.TestCase):
+    def write(self, lines):
+        folder = tempfile.mkdtemp(prefix="curves_")
+        path = Path(folder) / "tdc_mismatch_1.txt"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_known_thresholds(self):
+        lines = ["# tap threshold_ps"] + [f"{k} {100.0 + 7.0 * k:.3f}" for k in range(32)]
+        tdc = plants.read_thresholds(self.write(lines))
+        self.assertAlmostEqual(tdc.step, 7.0e-12, delta=1e-16)
+        self.assertAlmostEqual(tdc.thresholds[16], 212.0e-12, delta=1e-16)
+        self.assertEqual(tdc.ones(150.0e-12), 8)
+        twin = plants.uniform_twin(tdc)
+        self.assertAlmostEqual(twin.thresholds[0], 100.0e-12, delta=1e-16)
+
+    def test_swapped_taps_count_alike(self):
+        values = [100.0 + 7.0 * k for k in range(32)]
+        values[5], values[6] = values[6] + 1.0, values[5]
+        tdc = plants.read_thresholds(self.write([f"{k} {v}" for k, v in enumerate(values)]))
+        for lateness in (138.0e-12, 141.0e-12, 143.0e-12, 150.0e-12):
+            self.assertEqual(tdc.ones(lateness), sum(v * 1e-12 < lateness for v in values))
+
+    def test_garbled_or_short_curves_fail(self):
+        lines = [f"{k} {100.0 + 7.0 * k}" for k in range(32)]
+        with self.assertRaises(ModelError):
+            plants.read_thresholds(self.write(lines[:31]))
+        with self.assertRaises(ModelError):
+            plants.read_thresholds(self.write(lines[:10] + ["10 fast"] + lines[11:]))
+        with self.assertRaises(OSError):
+            plants.read_thresholds(Path(tempfile.mkdtemp()) / "tdc_mismatch_9.txt")
 
 
 if __name__ == "__main__":
