@@ -27,9 +27,16 @@ CWDIV DIV VSS 20f       $ divider to the 32 samplers and the logic
 
 * OSCILLATOR
 XL LP LN VSS inductor_pi
-XDCO LP LN VDD VSS IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8
-+ FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27
-+ FT28 FT29 FT30 FB0 FB1 FB2 FB3 dco
+XDCO LP LN VDD VSS IBIAS RETIMED0 RETIMED1 RETIMED2 RETIMED3 RETIMED4 RETIMED5 FT0 FT1 FT2 FT3 FT4
++ FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24
++ FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 dco
+
+* BAND RETIMING
+* The flip-flops beside the coarse bank take BAND on the local DIV edge, which arrives before
+* the logic's own DIV, so BAND is held through their clock edge and reaches the bank one DIV
+* cycle after the logic changes it, all six bits together.
+XRETIME DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RETIMED0 RETIMED1 RETIMED2 RETIMED3 RETIMED4
++ RETIMED5 VDD VSS band_retime
 
 * BUFFERS
 * LP feeds the output and LN the divider, so each tank side carries one buffer.
@@ -43,12 +50,13 @@ XDIV16 CK2 DIV DQ0 DQ1 DQ2 DQ3 VDD VSS ripple16
 * WIRING
 CWCKDIV CKDIV VSS 5f    $ buffer to div2
 CWCK2 CK2 VSS 3f        $ div2 to the first ripple stage
-CWBAND0 BAND0 VSS 10f   $ logic to the coarse bank
-CWBAND1 BAND1 VSS 10f   $ logic to the coarse bank
-CWBAND2 BAND2 VSS 10f   $ logic to the coarse bank
-CWBAND3 BAND3 VSS 10f   $ logic to the coarse bank
-CWBAND4 BAND4 VSS 10f   $ logic to the coarse bank
-CWBAND5 BAND5 VSS 10f   $ logic to the coarse bank
+CWBAND0 BAND0 VSS 10f   $ logic to the retiming flip-flops
+CWBAND1 BAND1 VSS 10f   $ logic to the retiming flip-flops
+CWBAND2 BAND2 VSS 10f   $ logic to the retiming flip-flops
+CWBAND3 BAND3 VSS 10f   $ logic to the retiming flip-flops
+CWBAND4 BAND4 VSS 10f   $ logic to the retiming flip-flops
+CWBAND5 BAND5 VSS 10f   $ logic to the retiming flip-flops
+CWDIVRT DIV VSS 5f      $ divider to the retiming clock buffer
 CWFT0 FT0 VSS 10f       $ logic to the fine bank
 CWFT1 FT1 VSS 10f       $ logic to the fine bank
 CWFT2 FT2 VSS 10f       $ logic to the fine bank
