@@ -2,7 +2,7 @@
 + Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 BAND0 BAND1 BAND2
 + BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16
 + FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 RAT0
-+ RAT1 RAT2 RAT3 SEARCH
++ RAT1 RAT2 RAT3 REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
 
 * OSCILLATOR AND DIVIDER
 XOSC VDD VSS IBIAS CLK_OUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6
@@ -10,8 +10,9 @@ XOSC VDD VSS IBIAS CLK_OUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 F
 + FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 pufloc_osc
 
 * TDC AND TUNING
-XTDC VDD VSS REF IREF VREF DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
-+ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 RAT0 RAT1 RAT2 RAT3 SEARCH pufloc_tdc
+XTDC VDD VSS REF IREF REXT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
++ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 RAT0 RAT1 RAT2 RAT3 REPLICA0 REPLICA1
++ REPLICA2 REPLICA3 SEARCH CMPEN pufloc_tdc
 
 * BIAS
 XBIAS REXT IREF VREF IBIAS VDD VSS bias
@@ -94,9 +95,9 @@ CWFB2 FB2 VSS 10f       $ logic to the fine bank
 CWFB3 FB3 VSS 10f       $ logic to the fine bank
 .ends pufloc_osc
 
-.subckt pufloc_tdc VDD VSS REF IREF VREF DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
+.subckt pufloc_tdc VDD VSS REF IREF REXT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
 + Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 RAT0 RAT1 RAT2 RAT3
-+ SEARCH
++ REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
 
 * TDC
 XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_4  $ drives the first line cell and its wire
@@ -109,9 +110,11 @@ XSAMPLER P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P
 
 * RESISTOR TUNING
 * The comparator is clocked by the inverted reference, so it decides at the falling REF edge and
-* CMP has settled half a cycle before rat_ctrl samples it on the rising edge.
-XCMPCK REF VSS VSS VDD VDD CMPCK sky130_fd_sc_hd__inv_2  $ drives the comparator's clock inverter
-XRAT IREF VREF RAT0 RAT1 RAT2 RAT3 SEARCH CMPCK CMP VDD VSS tdc_rat
+* CMP has settled half a cycle before rat_ctrl samples it on the rising edge. With CMPEN low
+* the clock rests low, which holds the StrongARM in reset and CMP at its last decision.
+* CMPEN changes just after a rising REF edge, while REF is high, so the gate cannot glitch.
+XCMPCK REF CMPEN VSS VSS VDD VDD CMPCK sky130_fd_sc_hd__nor2b_2  $ NOT REF AND CMPEN, drives the comparator's clock inverter
+XRAT IREF REXT REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPCK CMP VDD VSS tdc_rat
 
 * WIRING
 CWREF REF VSS 5f        $ pad to the two reference gates
@@ -119,10 +122,16 @@ CWSTART START VSS 5f    $ reference buffer to the line
 CWCMPCK CMPCK VSS 10f   $ across the TDC to the replica
 CWCMP CMP VSS 10f       $ comparator to the logic
 CWSEARCH SEARCH VSS 10f $ logic to the replica
-CWRAT0 RAT0 VSS 15f     $ logic to the interpolator and the replica
-CWRAT1 RAT1 VSS 15f     $ logic to the interpolator and the replica
-CWRAT2 RAT2 VSS 15f     $ logic to the interpolator and the replica
-CWRAT3 RAT3 VSS 15f     $ logic to the interpolator and the replica
+CWCMPEN CMPEN VSS 5f    $ logic to the clock gate
+CWREXT REXT VSS 20f     $ REXT pad to the comparator
+CWRAT0 RAT0 VSS 10f     $ logic to the interpolator
+CWRAT1 RAT1 VSS 10f     $ logic to the interpolator
+CWRAT2 RAT2 VSS 10f     $ logic to the interpolator
+CWRAT3 RAT3 VSS 10f     $ logic to the interpolator
+CWREPLICA0 REPLICA0 VSS 10f   $ logic to the replica
+CWREPLICA1 REPLICA1 VSS 10f   $ logic to the replica
+CWREPLICA2 REPLICA2 VSS 10f   $ logic to the replica
+CWREPLICA3 REPLICA3 VSS 10f   $ logic to the replica
 CWQ0 Q0 VSS 5f          $ sampler to the logic
 CWQ1 Q1 VSS 5f          $ sampler to the logic
 CWQ2 Q2 VSS 5f          $ sampler to the logic

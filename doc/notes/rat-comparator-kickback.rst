@@ -18,3 +18,10 @@ the divider), and the logic waits six REF cycles after each code change. With
 those impedances and DC inputs the comparator flips between -0.5 and 0 mV at
 tt, at ss and -40 C and at ff and -40 C, and between -1 and -0.5 mV at ss and
 125 C, which shifts the tuned resistance by less than 0.1 %.
+
+The comparator now has a static preamplifier, and its minus input is the REXT
+pad rather than VREF. The latch's kick reaches the inputs only through the
+preamplifier's pair, and 0.25 pF of MIM on the replica node balances it
+against the pad. The whole chain then trips within 0.07 % of REXT at tt and
+at ss and -40 C without mismatch. A larger capacitor would slow the replica
+node (see the note on the replica's settling).

@@ -3,10 +3,9 @@ RAT code range against the kit's spread
 
 The RAT replica is a tdc_segment whose four legs of 20, 10, 5 and 2.5 % of
 nominal are bypassed by pass gates, below a main resistor that sets code 0000
-to 0.823 of nominal. The search leg in tdc_rat adds 1.27 %, half a step. Code
-0000 therefore takes back a spread of +21.5 %, and code 1111 with the search
-leg in reaches -17.6 %. Every row of the rat bench is met at tt, ss and ff and
-at both temperature ends.
+to 0.820 of nominal. The search leg in tdc_rat adds 1.27 %, half a step. Code
+0000 therefore takes back a spread of +22.0 %, and code 1111 with the search
+leg in reaches -17.2 %. Every resistor is res_high_po.
 
 Why the range had to grow
 -------------------------
@@ -161,3 +160,41 @@ The rspread rows are judged at tt only. With ``--corner ss`` or ``--corner
 ff`` signoff also runs them at that corner, where the whole spread adds to the
 corner's own. There rspread +17 at ss and rspread -13 at ff lie outside the
 range and raise the calibration failure, as intended.
+
+All res_high_po segment
+-----------------------
+
+The res_xhigh_po fifth of each leg gave the replica a false operating point
+(see the note on that failure), so each piece was replaced by a res_high_po
+of the same resistance at tt and 27 C. The spread of the segment then grew,
+because the kit's res_high_po body drifts upward with temperature while the
+res_xhigh_po body does not drift in ngspice. With the kit's mismatch on it
+reached +20.4 % at ss and 125 C (against +18 % before) and -16.2 % at ff and
+-40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Outcome
+   * - 3
+     - All res_high_po, code 0000 still at 0.823 of nominal
+     - One of eight samples at ss and 125 C raised the calibration failure with
+       the segment at code 0000 within 0.01 % of the target
+       (/work/runs/rat/mm_v1)
+   * - 4
+     - Code 0000 at 0.811 of nominal
+     - No flag in 48 samples (/work/runs/rat/mm_v2), but plain operating
+       points gave code 1111 with the search leg only 0.76 % above the target
+       at ff and -40 C, against 2.5 % in hand at ss and 125 C
+   * - 5
+     - Code 0000 at 0.820 of nominal
+     - Code 1111 with the leg reads 10.15 kohm at ff and -40 C and code 0000
+       reads 9.85 kohm at ss and 125 C, 1.5 % in hand at each end
+
+The plain operating points of attempts 4 and 5 use an ideal 90 uA source and
+ideal gate levels in a scratch deck, without mismatch. The range is now set
+with about 1.5 % in hand at each end, which must hold the replica's own
+mismatch (up to 0.6 % in the samples) and the comparator chain's offset
+(0.2 to 0.3 % sigma) together.

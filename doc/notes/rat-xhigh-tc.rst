@@ -53,3 +53,9 @@ rails at 1111 there and raises the calibration failure. Drawing the segment
 about 1 % high would cover ff at -40 C but not the whole spread of +17 % at tt.
 We keep the spread figures of the rat bench (leg_spread_pct, printed on every
 run) as the record of what the segment actually does.
+
+The replica no longer uses res_xhigh_po. Its voltage law gave the replica a
+false operating point (see the note on that failure), so the segment, the
+search leg and the bias block are now all res_high_po, like the strings, and
+the code range was re-centred for the wider spread that this gives (see the
+note on the RAT code range).
