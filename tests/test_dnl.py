@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "dnl.py"
 GARBLED = ROOT / "tests" / "cases" / "dnl_garbled.txt"
+MISMATCH_CASES = sorted((ROOT / "tests" / "cases").glob("tdc_mismatch_*.txt"))
 
 
 def ramp(widths, vernier=0.1, lead=20.0, tail=20.0):
@@ -287,6 +288,26 @@ class BadTaps(unittest.TestCase):
         lines = self.lines()
         lines[20] = "20 nan 80.0"
         self.assert_fails("\n".join(lines) + "\n")
+
+
+class MismatchCases(unittest.TestCase):
+    # Sweeps of the tdc bench's mismatch samples, kept as inputs for other tests.
+
+    def test_eight_samples(self):
+        self.assertEqual([path.name for path in MISMATCH_CASES],
+                         [f"tdc_mismatch_{sample}.txt" for sample in range(1, 9)])
+
+    def test_each_names_its_run_and_reads(self):
+        for path in MISMATCH_CASES:
+            with self.subTest(case=path.name):
+                title = path.read_text().splitlines()[0]
+                sample = path.stem.rsplit("_", 1)[1]
+                self.assertRegex(title, rf"^# tdc bench on the schematic, corner tt, mismatch sample {sample}, "
+                                        r"commit [0-9a-f]{40},")
+                with tempfile.TemporaryDirectory() as folder:
+                    result = run_script("--taps", write_taps(folder, edges([7.0] * 31)), "--samples", path)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertGreater(figures_of(result.stdout)["dnl_max_lsb"], 0.5)
 
 
 if __name__ == "__main__":

@@ -54,8 +54,10 @@ Ports and loads
 Results
 -------
 
-Schematic with estimated wire loads and no mismatch. The bench rows come from
-``signoff sim signoff/pufloc.toml tdc --corner C --samples 0``.
+Schematic with estimated wire loads and no mismatch. The first three rows come
+from the plain runs of ``signoff sim signoff/pufloc.toml tdc --corner C
+--samples 0``, which time one edge. The code-density rows come from the earlier
+sweeps of the plain runs, before only the mismatch samples swept.
 
 .. list-table::
    :header-rows: 1
@@ -68,28 +70,33 @@ Schematic with estimated wire loads and no mismatch. The bench rows come from
      - 52.5
      - 67.0
      - 36.9
-   * - step_ps (tdc bench)
-     - 6.73
+   * - step_ps (tdc bench, one edge)
+     - 6.69
+     - 8.55
+     - 4.68
+   * - tap_dnl_lsb (tdc bench, one edge)
+     - 0.10
+     - 0.11
+     - 0.12
+   * - Mean step, code density
+     - 6.69
      - 8.55
      - 4.64
-   * - dnl_max_lsb (tdc bench)
-     - 0.30
+   * - DNL, code density
+     - 0.31
      - 0.17
-     - 0.46
-   * - Samples in a code (tdc bench)
+     - 0.35
+   * - Samples in a code
      - 5.4
      - 6.8
      - 3.7
-   * - Run time, minutes
-     - 34
-     - 41
-     - 26
 
 With 1.25 ps a cycle a code holds only four to seven samples, so one sample
-more or less moves the DNL by 0.15 to 0.27 LSB, and the DNL figures above are
-mostly that quantisation. The tap spacing itself, from a single edge with 1 ps
-steps at tt (plain ngspice, kit models), is 6.66 ps on average and within
-0.10 LSB of it, and the four flip-flop clock branches arrive within 0.01 ps.
+more or less moves the code-density DNL by 0.15 to 0.27 LSB, and those DNL
+figures are mostly that quantisation. The one-edge step agrees with the code
+density to 0.01 ps at tt and ss. At ff it is 0.04 ps larger, which is one
+sample over the 31 codes. The four flip-flop clock branches arrive within
+0.01 ps.
 
 The line, strings and samplers draw about 2.2 mW at 125 MHz at tt (one REF
 and one DIV cycle in a plain ngspice run, START buffer not included).
@@ -97,13 +104,19 @@ and one DIV cycle in a plain ngspice run, START buffer not included).
 Bench
 -----
 
-benches/tdc.sp first runs one edge to find the taps and the flip-flop clock,
-then sweeps DIV past REF by 1.25 ps a cycle with REF at 125 MHz. The sweep
-starts a tenth of a line cell after the first tap input crosses and stops at
-the first cycle that reads all ones. It writes one
-line per cycle (delay and ones) to tdc_samples.txt, and benches/dnl.py turns
-the code density into step_ps (mean width of codes 1 to 31) and dnl_max_lsb
-(largest |DNL| over those codes).
+benches/tdc.sp first runs one edge and writes the time at which each
+flip-flop's D input and clock cross half supply to tdc_taps.txt. benches/dnl.py
+takes each flip-flop's code edge as its data time less its clock time and
+prints step_ps, the mean width of codes 1 to 31, and tap_dnl_lsb. A plain run
+ends there.
+
+A mismatch sample then sweeps DIV past REF by 1.25 ps a cycle with REF at
+125 MHz. The sweep starts a tenth of a line cell after the first D input
+crosses and stops at the first cycle that reads all ones. It writes one line
+per cycle (delay and ones) to tdc_samples.txt, and benches/dnl.py turns the
+code density into step_ps and dnl_max_lsb (largest |DNL| over codes 1 to 31).
+The deck tells a sample by the kit's MC_MM_SWITCH, and benches/dnl.py, which
+sees SIGNOFF_SEED, fails a sample that left no sweep.
 
 The RAT inputs are held at 1000 in the bench, because the strings do not use
 them. The eight mismatch samples of the tdc_dnl row run in ``signoff run``

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dnl  # noqa: E402
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Copy the tdc bench's mismatch sweeps into test cases")
+    parser.add_argument("runs", help="folder of a 'signoff sim ... tdc --samples N' run (its --out)")
+    parser.add_argument("--commit", required=True, help="commit that the runs simulated")
+    parser.add_argument("--cases", default="tests/cases")
+    args = parser.parse_args(argv[1:])
+    if not re.fullmatch(r"[0-9a-f]{40}", args.commit):
+        print("tdc_cases.py: give the whole 40-digit commit hash", file=sys.stderr)
+        return 2
+    folders = sorted(Path(args.runs, "spec", "tdc").glob("*_sample_*"))
+    if not folders:
+        print(f"tdc_cases.py: no sample runs under {args.runs}/spec/tdc", file=sys.stderr)
+        return 1
+    for folder in folders:
+        corner, sample = re.fullmatch(r"(\w+?)_sample_(\d+)", folder.name).groups()
+        sweep = folder / "tdc_samples.txt"
+        try:
+            step, table = dnl.code_density(*dnl.read_samples(sweep))
+        except dnl.SampleError as error:
+            print(f"tdc_cases.py: {error}", file=sys.stderr)
+            return 1
+        worst = max(table, key=lambda code: abs(table[code]))
+        title = (f"# tdc bench on the schematic, corner {corner}, mismatch sample {sample}, commit {args.commit}, "
+                 f"copied from the bench's tdc_samples.txt by benches/tdc_cases.py\n")
+        target = Path(args.cases, f"tdc_mismatch_{sample}.txt")
+        target.write_text(title + sweep.read_text())
+        print(f"{target}: step {step:.3f} ps, DNL {abs(table[worst]):.3f} LSB at code {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
