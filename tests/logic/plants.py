@@ -115,24 +115,39 @@ def band_steps(dco, band, fine, temperature):
 # TDC TRANSFER CURVES
 
 def read_thresholds(path):
-    """The 32 thresholds (s) of a TDC transfer curve file, one lateness in ps a tap."""
+    """The 32 thresholds (s) of a TDC from a code-density sweep of 'delay_ps ones' lines.
+
+    Each threshold sits midway between the last delay below it and the first above it. Where
+    the count jumps by more than one between two delays, its thresholds share that interval
+    evenly, since the sweep cannot order them.
+    """
     path = Path(path)
-    values = []
+    delays, counts = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
-        fields = text.replace(",", " ").split()
+        fields = text.split()
         try:
-            values.append(float(fields[-1]) * 1e-12)
-        except ValueError:
-            raise ModelError(f"{path.name}: line {number} is not a number: {line!r}")
-    if len(values) != TAPS:
-        raise ModelError(f"{path.name}: {len(values)} thresholds, {TAPS} expected")
+            delay, count = float(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise ModelError(f"{path.name}: line {number} is not a delay and a count: {line!r}")
+        if len(fields) != 2 or count != int(count) or not 0 <= count <= TAPS or not math.isfinite(delay):
+            raise ModelError(f"{path.name}: line {number} is not a delay and a count: {line!r}")
+        if delays and (delay <= delays[-1] or count < counts[-1]):
+            raise ModelError(f"{path.name}: line {number} does not continue the sweep")
+        delays.append(delay)
+        counts.append(int(count))
+    if not counts or counts[0] != 0 or counts[-1] != TAPS:
+        raise ModelError(f"{path.name}: the sweep must run from 0 to {TAPS} ones")
 
-    # Sampler offsets can swap neighbouring taps. The logic counts ones, which depends only on
-    # how many thresholds the lateness has passed, so the sorted thresholds give the same count.
-    return Tdc(sorted(values))
+    thresholds = []
+    for k in range(1, len(counts)):
+        jump = counts[k] - counts[k - 1]
+        for j in range(jump):
+            share = (j + 1) / (jump + 1) if jump > 1 else 0.5
+            thresholds.append((delays[k - 1] + share * (delays[k] - delays[k - 1])) * 1e-12)
+    return Tdc(thresholds)
 
 
 def uniform_twin(tdc):

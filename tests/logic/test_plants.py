@@ -70,28 +70,37 @@ class Curves(unittest.TestCase):
         path.write_text("\n".join(lines) + "\n")
         return path
 
+    def sweep(self, thresholds, start=90.0, step=1.25, stop=330.0):
+        lines = ["# delay_ps ones"]
+        delay = start
+        while delay <= stop:
+            lines.append(f"{delay:.4f} {sum(t < delay for t in thresholds)}")
+            delay += step
+        return lines
+
     def test_known_thresholds(self):
-        lines = ["# tap threshold_ps"] + [f"{k} {100.0 + 7.0 * k:.3f}" for k in range(32)]
-        tdc = plants.read_thresholds(self.write(lines))
-        self.assertAlmostEqual(tdc.step, 7.0e-12, delta=1e-16)
-        self.assertAlmostEqual(tdc.thresholds[16], 212.0e-12, delta=1e-16)
-        self.assertEqual(tdc.ones(150.0e-12), 8)
+        thresholds = [100.3 + 7.0 * k for k in range(32)]
+        tdc = plants.read_thresholds(self.write(self.sweep(thresholds)))
+        for found, true in zip(tdc.thresholds * 1e12, thresholds):
+            self.assertAlmostEqual(found, true, delta=0.625)
+        self.assertAlmostEqual(tdc.step, 7.0e-12, delta=0.05e-12)
         twin = plants.uniform_twin(tdc)
-        self.assertAlmostEqual(twin.thresholds[0], 100.0e-12, delta=1e-16)
+        self.assertAlmostEqual(twin.step, tdc.step, delta=1e-16)
+        self.assertAlmostEqual(twin.thresholds[16], tdc.thresholds[16], delta=1e-16)
 
-    def test_swapped_taps_count_alike(self):
-        values = [100.0 + 7.0 * k for k in range(32)]
-        values[5], values[6] = values[6] + 1.0, values[5]
-        tdc = plants.read_thresholds(self.write([f"{k} {v}" for k, v in enumerate(values)]))
-        for lateness in (138.0e-12, 141.0e-12, 143.0e-12, 150.0e-12):
-            self.assertEqual(tdc.ones(lateness), sum(v * 1e-12 < lateness for v in values))
+    def test_a_jump_of_two_codes_shares_its_interval(self):
+        thresholds = [100.3 + 7.0 * k for k in range(32)]
+        thresholds[6] = thresholds[5] + 0.2
+        tdc = plants.read_thresholds(self.write(self.sweep(thresholds)))
+        self.assertLess(tdc.thresholds[5], tdc.thresholds[6])
+        self.assertLess(tdc.thresholds[6] - tdc.thresholds[5], 1.25e-12)
 
-    def test_garbled_or_short_curves_fail(self):
-        lines = [f"{k} {100.0 + 7.0 * k}" for k in range(32)]
-        with self.assertRaises(ModelError):
-            plants.read_thresholds(self.write(lines[:31]))
-        with self.assertRaises(ModelError):
-            plants.read_thresholds(self.write(lines[:10] + ["10 fast"] + lines[11:]))
+    def test_garbled_or_short_sweeps_fail(self):
+        lines = self.sweep([100.3 + 7.0 * k for k in range(32)])
+        for bad in (lines[:100], lines[:50] + ["151.0 fast"] + lines[51:], lines[:50] + lines[52:51:-1] + lines[51:],
+                    lines[:1] + lines[11:]):
+            with self.assertRaises(ModelError):
+                plants.read_thresholds(self.write(bad))
         with self.assertRaises(OSError):
             plants.read_thresholds(Path(tempfile.mkdtemp()) / "tdc_mismatch_9.txt")
 
