@@ -6,33 +6,40 @@ Design
 
 The bias block forces VREF across the off-chip REXT with an OTA and a PMOS
 stage, and copies the REXT current to IREF and to the DCO. VREF is half the
-supply from a divider of two equal res_xhigh_po halves. The replica is one
+supply from a divider of two equal res_high_po halves. The replica is one
 tdc_segment with a search leg of half a code step below it, fed by IREF and
-compared with VREF by a clocked comparator. Because IREF is VREF/REXT, the comparator balances when
-the replica equals REXT (10 kohm), whatever VREF is, and the segment's design
-value is also 10 kohm.
+compared with the REXT pin itself by a clocked comparator. IREF is a 1:1 copy
+of the REXT current, so the comparator balances when the replica equals REXT
+(10 kohm), whatever VREF and the OTA's offset are. The segment's design value
+is also 10 kohm.
 
-- Bias. An nfet_01v8_lvt pair with a pfet_01v8_lvt load drives the gate line of
-  three pfet_01v8_lvt mirrors of eight w=5 l=1 units each. One mirror feeds
-  REXT, one is IREF (1:1) and one feeds an nfet mirror of 9:10 that sinks IBIAS
-  from the DCO's diode. A 1 pF MIM across the REXT stage compensates the loop.
-  The OTA tail is set by a res_xhigh_po, so the block needs no start-up
-  circuit.
+- Bias. An nfet_01v8_lvt pair with a pfet_01v8_lvt load drives the gate line
+  of three pfet_01v8_lvt mirrors of sixteen w=5 l=8 units each. One mirror
+  feeds REXT, one is IREF (1:1) and one feeds an nfet mirror of 9:10 that
+  sinks IBIAS from the DCO's diode. The units are long because the error of
+  the 1:1 pair falls with length. A 1 pF MIM across the REXT stage compensates
+  the loop, a res_high_po sets the OTA tail, and a weak pull-down drags the
+  gate line at start-up while REXT is below an lvt threshold.
 - Replica. The segment's main resistor is at the top (IREF) and its legs near
   VSS, where its pass gates have full drive. RAT code r gives
-  (0.823 + 0.025 r) x 10 kohm, so 10 kohm lies near code 0111 and the reset
-  code 1000 gives 10.23 kohm. The range sits below nominal because the kit's
-  spread is wider upward than downward (see the note on the RAT range). The
-  search leg is two copies in parallel of the segment's leg 0 resistors
-  (134 ohm), bypassed by an nfet_01v8_lvt of 8 ohm when SEARCH is low, so its
-  step is 1.27 % of 10 kohm, half a code step.
-  Each RAT bit passes through one kit inverter (RB, for the nfet gates) and a
-  second one (R, for the pfet gates). The replica node carries 1 pF of MIM
-  against the comparator's kickback.
-- Comparator. A StrongARM with a pfet_01v8_lvt input pair, reset low while CK
-  is low, and a latch of two kit nor2 gates. CK passes through one kit inv_2
-  inside the block. OUT is high when INP is above INN and holds until the next
-  rising CK edge.
+  (0.820 + 0.025 r) x 10 kohm, so 10 kohm lies between 0111 and 1000 and the
+  reset code 1000 gives 10.20 kohm. The range sits below nominal because the
+  kit's spread is wider upward than downward (see the note on the RAT code
+  range). The search leg is two copies in parallel of the segment's leg 0
+  (135 ohm), bypassed by an nfet_01v8_lvt of 8 ohm when SEARCH is low, so its
+  step is 1.27 % of 10 kohm, half a code step. Every resistor is res_high_po.
+  Each code bit passes through one kit inverter (RB, for the nfet gates) and a
+  second one (R, for the pfet gates). The replica node carries 0.25 pF of MIM,
+  which balances the latch's kickback against the pad.
+- Comparator. A static preamplifier (nfet_01v8_lvt pair of four w=10 l=2
+  units, 45 kohm res_high_po loads, gain 11 to 15, output near 0.95 V) feeds a
+  StrongARM with a pfet_01v8_lvt input pair, reset low while CK is low, and a
+  latch of two kit nor2 gates. CK passes through one kit inv_2 inside the
+  block. OUT is high when INP is above INN and holds until the next rising CK
+  edge.
+- Clock gate. In pufloc_tdc a kit nor2b_2 makes the comparator's clock from
+  NOT REF and CMPEN. The comparator decides at each falling REF edge while
+  CMPEN is high, and rests in reset with CMP held otherwise.
 
 Interfaces
 ----------
@@ -45,17 +52,19 @@ Interfaces
      - Level or load
    * - bias REXT
      - analog
-     - 10 kohm (0.1 %) to VSS off chip, 0.9 V at tt
+     - 10 kohm (0.1 %) to VSS off chip, 0.9 V at tt, also the comparator's
+       reference
    * - bias IREF
      - current out
-     - 90 uA sourced at tt (85 at ss, 95 at ff), for a load near 0.9 V
+     - 90 uA sourced at tt (85 at ss, 95 at ff), for a load near the REXT
+       voltage
    * - bias VREF
      - voltage out
-     - VDD/2, 13 kohm source with 1.8 pF
+     - VDD/2, 13 kohm source with 1.8 pF, used only by the OTA
    * - bias IBIAS
      - current in
-     - 101 uA sunk at tt (94 to 108 uA over the corners) from a diode near 1 V
-   * - tdc_rat RAT0..RAT3, SEARCH
+     - 101 uA sunk at tt (95 to 107 uA over the corners) from a diode near 1 V
+   * - tdc_rat REPLICA0..REPLICA3, SEARCH
      - digital in
      - one inv_1 input each
    * - tdc_rat CK
@@ -63,21 +72,33 @@ Interfaces
      - one inv_2 input; the decision follows the rising edge
    * - tdc_rat CMP, comparator OUT
      - digital out
-     - inv_1 output, high when the replica is above VREF
+     - inv_1 output, high when the replica is above REXT
    * - comparator INP, INN
      - analog in
-     - pfet gates (w=4 l=0.35), common mode near VDD/2
+     - nfet gates (80 um2 each), common mode near VDD/2
+   * - pufloc_tdc CMPEN
+     - digital in
+     - one nor2b_2 input; the comparator is clocked while it is high
 
-The bias block draws 416 uA at tt with IREF and IBIAS loaded (0.75 mW), and
-0.66 to 0.85 mW over the corners.
+pufloc and pufloc_tdc carry RAT0..RAT3 to the interpolator and REPLICA0..REPLICA3
+to the replica, so the in-lock rerun walks the replica's code alone. The fifth
+pin of pufloc_tdc is the REXT node.
 
 Bench
 -----
 
-The rat bench (benches/rat.sp) runs rat_ctrl through logic_cosim. It reads the
-segment at the reset code 1000 before RSTN rises, lets the search run, and
-reads the tuned replica (segment alone, search leg off) over the REF cycle that
-ends at 690 ns. The figures are:
+The rat bench (benches/rat.sp) runs the logic through logic_cosim in its own
+start-up sequence: reset, the bias count of 128 REF cycles, then the search.
+REF runs at 2 ns for most of the bias count, because the logic only counts
+edges then, the comparator's clock is gated off and the bias starts settled
+from the operating point. The search itself runs on the 8 ns REF. The bench
+reads the segment at the reset code 1000 before RSTN rises, and reads the tuned
+replica (segment alone, search leg off) over the REF cycle from 24 to 32 ns
+after CMPEN falls. It raises an error when the replica's start point is not a
+physical one, when the search ends too late to be read before the run stops
+at 920 ns, when the search leg is
+still in, or when the comparator is still clocked while the tuned replica is
+read. The figures are:
 
 .. list-table::
    :header-rows: 1
@@ -89,89 +110,122 @@ ends at 690 ns. The figures are:
        spread, where R_target is the segment's design value of 10 kohm
    * - kit_sign_change, spread_sign_change
      - 1 when CALFAIL stayed low
-   * - tuned_code
-     - RAT code at the end of the search
+   * - tuned_code, interp_code
+     - replica code at the end of the search, and the code handed to the
+       interpolator
+   * - search_ns
+     - time from CMPEN rising to CMPEN falling
    * - leg_spread_pct
-     - segment at code 1000 against its design value of 1.023 x 10 kohm, in %
+     - segment at code 1000 against its design value of 1.020 x 10 kohm, in %
+   * - replica_ohm
+     - tuned replica resistance
 
 The whole spread (rspread) scales the kit's three poly parameters, and the
 bench raises an error when the resistor corner is not one that it knows. At
-rspread = 0 the kit's values are left as they are.
+rspread = 0 the kit's values are left as they are. With mismatch every sample
+draws its own replica resistors as well, so kit_error_pct includes the
+replica's own mismatch.
 
 Results
 -------
 
-Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt -j 2``,
-``--corner ss -j 2`` and ``--corner ff -j 2``, and ``--corner tt --at temp=27
--j 2`` for the 27 C row, with the segment and replica as they stand now. The
-code 1000 spread is the segment alone against 1.023 x 10 kohm.
+Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt,ss,ff -j 2``
+with the locked mismatch samples, eight at each corner and temperature end.
+Each cell gives the tuned code and kit_error_pct in %. No sample raised the
+calibration failure, and interp_code equalled tuned_code in every run. Run
+folder /work/runs/rat/mm_v5.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - Code
-     - Error (%)
-     - No flag
-     - Code 1000 spread (%)
-   * - tt, 27 C
-     - 0111
-     - 0.08
      - 1
-     - -0.02
-   * - tt, rspread -13
-     - 1101
-     - 0.05
-     - 1
-     - -12.9
-   * - tt, rspread +17
-     - 0001
-     - 1.07
-     - 1
-     - +16.7
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
    * - tt, -40 C
-     - 1000
-     - 0.07
-     - 1
-     - -2.4
+     - 1001 1.81
+     - 1000 0.93
+     - 1000 0.63
+     - 1000 1.31
+     - 1000 0.84
+     - 1000 0.85
+     - 1000 0.89
+     - 1001 0.97
    * - tt, 125 C
-     - 0101
-     - 0.46
-     - 1
-     - +4.6
+     - 0101 0.69
+     - 0101 0.76
+     - 0101 0.75
+     - 0101 0.27
+     - 0101 0.95
+     - 0101 0.67
+     - 0101 0.64
+     - 0101 0.17
    * - ss, -40 C
-     - 0011
-     - 0.87
-     - 1
-     - +10.2
+     - 0100 0.75
+     - 0100 0.84
+     - 0100 0.82
+     - 0100 0.31
+     - 0100 1.04
+     - 0100 0.72
+     - 0100 0.68
+     - 0100 0.21
    * - ss, 125 C
-     - 0001
-     - 0.88
-     - 1
-     - +18.0
+     - 0001 1.65
+     - 0000 1.32
+     - 0000 1.38
+     - 0000 1.79
+     - 0000 1.25
+     - 0000 1.55
+     - 0000 1.54
+     - 0001 0.96
    * - ff, -40 C
-     - 1111
-     - 0.97
-     - 1
-     - -15.9
+     - 1111 0.50
+     - 1111 0.33
+     - 1111 0.64
+     - 1111 0.03
+     - 1111 0.50
+     - 1111 0.49
+     - 1111 0.46
+     - 1111 0.13
    * - ff, 125 C
-     - 1011
-     - 1.24
-     - 1
-     - -10.0
+     - 1011 0.26
+     - 1011 0.04
+     - 1011 0.34
+     - 1011 0.27
+     - 1011 0.11
+     - 1011 0.14
+     - 1011 0.13
+     - 1011 0.49
 
-Every row of rat_corners, rat_in_range, rat_range and rat_spread_no_flag is
-met. The error is set by where 10 kohm falls between two codes, and it stays
-under half a code step (1.26 % at tt, 1.45 % at ss and 125 C). The two ends of
-the range keep about 2 % in hand. In plain operating points with an ideal
-current source and ideal gate levels, code 0000 reads 9.79 kohm at ss and
-125 C, and code 1111 with the search leg in reads 10.21 kohm at ff and -40 C.
+The worst error is 1.81 % (tt, -40 C, sample 1), where code 1000 would have
+given about 0.9 %. The whole spreads at tt give 0.20 % (code 1101, rspread -13)
+and 1.43 % (code 0001, rspread +17), both without a flag. rat_range,
+rat_spread_no_flag, rat_corners and rat_in_range are all met in that run. The
+same run also takes the whole spreads to ss and ff, where rspread +17 at ss and
+-13 at ff lie outside the range and raise the calibration failure, as intended.
+
+The same command on the design as it stood after mult= was added, and before
+the changes below, is in /work/runs/rat/base_mm (see the note on the tuning
+error set by mismatch for its figures).
+
+One rat run takes about 23 CPU-seconds. The two whole-spread runs at tt took
+45.6 CPU-seconds together (``--corner tt --samples 0 --at temp=27 -j 1``,
+/work/runs/rat/cpu_check), and the 54 runs of the command above took 21
+CPU-minutes.
 
 Not covered
 -----------
 
-- Mismatch was not simulated. The comparator's input pair and the IREF mirror
-  will add offsets of a few tenths of a percent in silicon.
-- The decision that rat_ctrl uses after a code change is made under three
-  time constants of the replica node later, so the search leans by roughly
-  0.1 % towards continuing.
+- The replica's resistors are long res_high_po, mostly body, while each string
+  of the interpolator is short res_high_po, mostly contact heads. Their
+  temperature and corner behaviour differ, so holding the replica does not
+  yet hold the strings.
+- The bias start-up was simulated on the bias block alone, not with the logic's
+  reset and bias count.
+- No extracted layout exists for these blocks.
+- The comparator's use by the duty-cycle trim was not simulated.

@@ -17,7 +17,7 @@ The preamplifier pair went back to 80 um2 and the MIM to 0.25 pF, which brings
 the node to about 0.75 pF (7.5 ns with the replica), or 3.7 time constants in
 28 ns. The kickback balance that the larger MIM gave is kept: without any MIM
 the chain tripped up to 0.43 % off at ss and -40 C, and with 0.25 pF it trips
-within 0.07 %. Those trip points come from a scratch deck with a fixed code
+within 0.07 % there. Those trip points come from a scratch deck with a fixed code
 and a slowly ramped trim resistor below the segment, without mismatch.
 
 Run folders: /work/runs/rat/mm_v4 (the failure) and /work/runs/rat/mm_v5
