@@ -92,13 +92,36 @@ def timed(function):
 
 # LOOP
 
-class BenchLoop(ClosedLoop):
-    """The model's closed loop with a record of sequencer states and a few waits."""
+class Tolerant:
+    """A view of the DUT whose reads take unknown bits as 0."""
 
-    def __init__(self, dut, die, tdc, replica, temperature=27.0, div_phase=0.3, tolerant=False, **options):
+    def __init__(self, handle):
+        object.__setattr__(self, "_handle", handle)
+
+    def __getattr__(self, name):
+        return Tolerant(getattr(self._handle, name))
+
+    @property
+    def value(self):
+        text = str(self._handle.value)
+        return int("".join(bit if bit in "01" else "0" for bit in text), 2)
+
+    @value.setter
+    def value(self, new):
+        self._handle.value = new
+
+
+class BenchLoop(ClosedLoop):
+    """The model's closed loop with a record of sequencer states and a few waits.
+
+    The driver sees the DUT through Tolerant, so an unknown output fails the checks that read
+    it instead of stopping the run.
+    """
+
+    def __init__(self, dut, die, tdc, replica, temperature=27.0, div_phase=0.3, **options):
         start = now() + 2e-9
-        super().__init__(Tolerant(dut) if tolerant else dut, die, tdc, replica, temperature=temperature,
-                         ref_start=start, div_start=start + div_phase * T_REF, **options)
+        super().__init__(Tolerant(dut), die, tdc, replica, temperature=temperature, ref_start=start,
+                         div_start=start + div_phase * T_REF, **options)
         self.raw = dut
         self.states = []
 
@@ -201,6 +224,108 @@ async def check_lock(case, loop, dut, temperature, gain_tolerance=0.06, step_tol
                   values[STATUS] == (LOCKED << 4 | 0x1), f"0x{values[STATUS]:02x}")
     results.check(case, "BAND_LIVE reads BAND", values[BAND_LIVE] == band, f"{values[BAND_LIVE]}")
     return values
+
+
+# RESET TEST
+# Defined first so that it runs first, while the flops still hold their unknown power-up values.
+
+class UnknownWatch:
+    """Samples every output bit after each edge of either clock from the start of reset on."""
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.bits = set()
+        self.samples = 0
+        self.tasks = [cocotb.start_soon(self._watch(dut.ref_clk)), cocotb.start_soon(self._watch(dut.div_clk))]
+
+    async def _watch(self, clock):
+        while True:
+            await clock.value_change
+            await ReadOnly()
+            self.sample()
+
+    def sample(self):
+        dut = self.dut
+        self.samples += 1
+        for name in OUTPUTS:
+            # reg_rdata is a read mux of reg_addr, so it is judged only while the address is known.
+            if name == "reg_rdata" and not str(dut.reg_addr.value).isdigit():
+                continue
+            text = str(getattr(dut, name).value)
+            for k, bit in enumerate(reversed(text)):
+                if bit not in "01" and (name, k) not in self.bits:
+                    self.bits.add((name, k))
+                    if len(self.bits) <= 8:
+                        results.note(self.case, f"{name}[{k}] is {bit} at {now() * 1e9:.3f} ns")
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+
+async def own_clocks(dut, cycles):
+    """REF at 125 MHz and DIV at 4.0 GHz / 32 plus 1 %, each from its own loop, for cycles REF cycles."""
+    async def square(signal, half, delay, count):
+        await Timer(delay, "ps")
+        for _ in range(count):
+            signal.value = 1
+            await Timer(half, "ps")
+            signal.value = 0
+            await Timer(half, "ps")
+    ref = cocotb.start_soon(square(dut.ref_clk, 4000, 1000, cycles))
+    div = cocotb.start_soon(square(dut.div_clk, 3960, 3000, cycles))
+    await ref
+    await div
+
+
+async def reset_test(dut, x_inputs):
+    case = "reset test, inputs " + ("X during reset" if x_inputs else "driven")
+    unknown = "X" if x_inputs else "0"
+    await Timer(1, "ps")
+    dut.rst_n.value = 1
+    dut.q.value = LogicArray(unknown * 16 + ("X" if x_inputs else "1") * 16)
+    for name, width in (("cmp", 1), ("reg_addr", 4), ("reg_wdata", 8), ("reg_we", 1)):
+        getattr(dut, name).value = LogicArray(unknown * width)
+
+    # Three cycles with no reset, then reset with clocks running, then the closed loop from its release.
+    clocks = cocotb.start_soon(own_clocks(dut, 12))
+    await Timer(3 * 8000 + 500, "ps")
+    dut.rst_n.value = 0
+    watch = UnknownWatch(dut, case)
+    await Timer(1, "ps")
+    await ReadOnly()
+    watch.sample()
+    await clocks
+
+    die, tdc, replica = plants.corner_plant("tt")
+    loop = BenchLoop(dut, die, tdc, replica)
+    await loop.launch()
+    await loop.cycles(4)
+    await Timer(3300, "ps")
+    dut.rst_n.value = 1
+
+    async def read_every_address():
+        while True:
+            for address in range(16):
+                await loop.read(address)
+    reader = cocotb.start_soon(read_every_address())
+    locked = await loop.run_until(lambda: level(dut.lock) == 1, 30e-6)
+    await loop.cycles(250)
+    reader.cancel()
+    watch.stop()
+    loop.stop()
+    results.check(case, "no output bit X or Z at any clock edge after reset acted", not watch.bits,
+                  f"{len(watch.bits)} bits over {watch.samples} samples")
+    results.check(case, "LOCK from reset", locked is not None)
+    return len(watch.bits)
+
+
+@timed
+async def reset_unknown_outputs(dut):
+    count = await reset_test(dut, x_inputs=False)
+    count += await reset_test(dut, x_inputs=True)
+    results.figures["reset_unknown_outputs"] = count
 
 
 # COLD START AT EACH CORNER
@@ -377,7 +502,7 @@ HOP_WINDOW = (16, 512)
 
 async def ramp_to_hop(loop, ramp, direction, case):
     """Fast ramp until the integrator is 8 codes from the threshold, then slow until a hop and 600 cycles."""
-    dut = loop.dut
+    dut = loop.raw
     code = dut.u_pi_filter.integ_code
     near = (lambda: level(code) >= HOP_HIGH - 8) if direction > 0 else (lambda: level(code) <= HOP_LOW + 8)
     ramp.set_rate(now(), FAST_RATE * direction)
@@ -502,7 +627,7 @@ async def no_divider(dut):
 
 async def restart(loop, case):
     """Divider back, RUN written low and high: the sequence must lock again and clear NO_DIV."""
-    dut = loop.dut
+    dut = loop.raw
     loop.divider_running = True
     await loop.write(CONTROL, 0x18)
     await loop.write(CONTROL, 0x19)
@@ -525,7 +650,7 @@ RESET_LEVELS = {"band": 32, "fine": 256, "ft": (1 << 16) - 1, "fb": 0, "rat": 8,
 
 async def reset_now(loop, case):
     """Asserts RSTN between clock edges, checks every output at its reset level, and releases it."""
-    dut = loop.dut
+    dut = loop.raw
     await Timer(3300, "ps")
     dut.reg_addr.value = CONTROL
     dut.rst_n.value = 0
@@ -666,127 +791,6 @@ async def register_bus(dut):
     results.check(case, "writing 1 to LOL clears it", status & 0x3 == 0x1 and level(dut.lol) == 0,
                   f"STATUS 0x{status:02x}")
     loop.stop()
-
-
-# RESET TEST
-
-class Tolerant:
-    """A view of the DUT whose reads take unknown bits as 0, so that the closed loop keeps
-    running through an unknown output while the reset test counts it."""
-
-    def __init__(self, handle):
-        object.__setattr__(self, "_handle", handle)
-
-    def __getattr__(self, name):
-        return Tolerant(getattr(self._handle, name))
-
-    @property
-    def value(self):
-        text = str(self._handle.value)
-        return int("".join(bit if bit in "01" else "0" for bit in text), 2)
-
-    @value.setter
-    def value(self, new):
-        self._handle.value = new
-
-
-class UnknownWatch:
-    """Samples every output bit after each edge of either clock from the start of reset on."""
-
-    def __init__(self, dut, case):
-        self.dut = dut
-        self.case = case
-        self.bits = set()
-        self.samples = 0
-        self.tasks = [cocotb.start_soon(self._watch(dut.ref_clk)), cocotb.start_soon(self._watch(dut.div_clk))]
-
-    async def _watch(self, clock):
-        while True:
-            await clock.value_change
-            await ReadOnly()
-            self.sample()
-
-    def sample(self):
-        dut = self.dut
-        self.samples += 1
-        for name in OUTPUTS:
-            # reg_rdata is a read mux of reg_addr, so it is judged only while the address is known.
-            if name == "reg_rdata" and not str(dut.reg_addr.value).isdigit():
-                continue
-            text = str(getattr(dut, name).value)
-            for k, bit in enumerate(reversed(text)):
-                if bit not in "01" and (name, k) not in self.bits:
-                    self.bits.add((name, k))
-                    if len(self.bits) <= 8:
-                        results.note(self.case, f"{name}[{k}] is {bit} at {now() * 1e9:.3f} ns")
-
-    def stop(self):
-        for task in self.tasks:
-            task.cancel()
-
-
-async def own_clocks(dut, cycles):
-    """REF at 125 MHz and DIV at 4.0 GHz / 32 plus 1 %, each from its own loop, for cycles REF cycles."""
-    async def square(signal, half, delay, count):
-        await Timer(delay, "ps")
-        for _ in range(count):
-            signal.value = 1
-            await Timer(half, "ps")
-            signal.value = 0
-            await Timer(half, "ps")
-    ref = cocotb.start_soon(square(dut.ref_clk, 4000, 1000, cycles))
-    div = cocotb.start_soon(square(dut.div_clk, 3960, 3000, cycles))
-    await ref
-    await div
-
-
-async def reset_test(dut, x_inputs):
-    case = "reset test, inputs " + ("X during reset" if x_inputs else "driven")
-    unknown = "X" if x_inputs else "0"
-    await Timer(1, "ps")
-    dut.rst_n.value = 1
-    dut.q.value = LogicArray(unknown * 16 + ("X" if x_inputs else "1") * 16)
-    for name, width in (("cmp", 1), ("reg_addr", 4), ("reg_wdata", 8), ("reg_we", 1)):
-        getattr(dut, name).value = LogicArray(unknown * width)
-
-    # Three cycles with no reset, then reset with clocks running, then the closed loop from its release.
-    clocks = cocotb.start_soon(own_clocks(dut, 12))
-    await Timer(3 * 8000 + 500, "ps")
-    dut.rst_n.value = 0
-    watch = UnknownWatch(dut, case)
-    await Timer(1, "ps")
-    await ReadOnly()
-    watch.sample()
-    await clocks
-
-    die, tdc, replica = plants.corner_plant("tt")
-    loop = BenchLoop(dut, die, tdc, replica, tolerant=True)
-    await loop.launch()
-    await loop.cycles(4)
-    await Timer(3300, "ps")
-    dut.rst_n.value = 1
-
-    async def read_every_address():
-        while True:
-            for address in range(16):
-                await loop.read(address)
-    reader = cocotb.start_soon(read_every_address())
-    locked = await loop.run_until(lambda: level(dut.lock) == 1, 30e-6)
-    await loop.cycles(250)
-    reader.cancel()
-    watch.stop()
-    loop.stop()
-    results.check(case, "no output bit X or Z at any clock edge after reset acted", not watch.bits,
-                  f"{len(watch.bits)} bits over {watch.samples} samples")
-    results.check(case, "LOCK from reset", locked is not None)
-    return len(watch.bits)
-
-
-@timed
-async def reset_unknown_outputs(dut):
-    count = await reset_test(dut, x_inputs=False)
-    count += await reset_test(dut, x_inputs=True)
-    results.figures["reset_unknown_outputs"] = count
 
 
 # GAIN MEASUREMENT ON MISMATCH CURVES
