@@ -732,7 +732,8 @@ async def register_bus(dut):
     results.check(case, "a RAT write sets both codes with no search running",
                   level(dut.rat) == 0xC and level(dut.replica) == 0xC)
     results.check(case, "the held datapath drives the written BAND and FINE",
-                  level(dut.band) == 0x15 and level(dut.fine) == 0x13C, f"BAND {level(dut.band)}, FINE {level(dut.fine)}")
+                  level(dut.band) == 0x15 and level(dut.fine) == 0x13C,
+                  f"BAND {level(dut.band)}, FINE {level(dut.fine)}")
 
     # FORCED BRING-UP
     # The codes of the die's lock point, its gain word and steps, then RUN, FORCE and HOP. The
