@@ -9,10 +9,10 @@ a time, and reruns the rows of the faults at the end. The whole run must end
 within 70 minutes, which is 560 core-minutes with the build and the tests.
 
 The last whole run took 92 minutes, about 720 core-minutes of sign-off. Every
-simulation is single-threaded, so its CPU time is its cost in core-minutes. A
-run in a whole CI run took about 1.7 times the CPU time that the same run
-took here with four to seven other simulations on the machine (dco 13 against
-7.5 minutes, tdc 32 to 37 against 21).
+simulation is single-threaded, so its CPU time is its cost in core-minutes. In
+the last whole run a simulation took about 1.7 times the CPU time that the
+same simulation took here with four to seven others on the machine (dco 13
+against 7.5 minutes, tdc 32 to 37 against 21).
 
 Cost of each bench
 ------------------
@@ -20,9 +20,9 @@ Cost of each bench
 "Measured here" is the user time of one run through ``signoff sim`` at tt,
 with four to seven other simulations sharing the cores. For loop and inlock it
 is the wall time at tt from the design note "CPU cost of the transistor loop".
-"Full load" is the wall time of the runs in the last whole CI run. Core-minutes are runs times
-the full-load time, or 1.7 times the time measured here where there is no
-full-load figure.
+"Full load" is the wall time of the runs in the last whole CI run.
+Core-minutes are runs times the full-load time, or 1.7 times the time measured
+here where there is no full-load figure.
 
 .. list-table::
    :header-rows: 1
