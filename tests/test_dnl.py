@@ -186,10 +186,11 @@ class WorstCode(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def assert_fails(self, path):
-        result = subprocess.run([sys.executable, str(SCRIPT), str(path)],
-                                capture_output=True, text=True)
-        self.assertNotEqual(result.returncode, 0)
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script("--taps", write_taps(folder, edges([7.0] * 31)), "--samples", path)
+        self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
+        self.assertIn("dnl.py: ", result.stderr)
 
     def test_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -231,21 +232,21 @@ class BadInput(unittest.TestCase):
 
     def test_no_argument_and_no_signoff_dir(self):
         result = run_script()
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 2)
         self.assertEqual(result.stdout, "")
 
     def test_sample_without_a_sweep(self):
         with tempfile.TemporaryDirectory() as folder:
             write_taps(folder, edges([7.0] * 31))
             result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="1"))
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
 
     def test_run_without_taps(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, *ramp([7.0] * 31))
             result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="1"))
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
 
 
@@ -256,8 +257,9 @@ class BadTaps(unittest.TestCase):
             path = Path(folder) / "tdc_taps.txt"
             path.write_text(text)
             result = run_script("--taps", path)
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
+        self.assertIn("dnl.py: ", result.stderr)
 
     def lines(self, code_edges=None):
         code_edges = edges([7.0] * 31) if code_edges is None else code_edges
