@@ -7,34 +7,34 @@ import numpy as np  # noqa: E402
 
 import loop_tools as tools  # noqa: E402
 
-START_STEPS = 4      # preset phase error, TDC steps late
-STARTUP = 12e-9      # tank start-up before the ten cycles
+START_STEPS = 4      # preset phase error, TDC steps late at the first tracked sample
 CYCLES = 10
-STOP = STARTUP + (CYCLES + 0.6) / tools.F_REF
 
-# The spur run starts half a step late, so the first word reads 17 ones and no start error is
-# corrected. Its window is the last 64 ns (eight reference cycles, the sidebands eight bins from
-# the carrier), placed from the sixth DIV edge after start-up, two cycles after the filter's
-# first update, so the window holds the filter's own dither but no settling.
+# The spur run starts half a step late, so the words read 16 and 17 ones and no start error is
+# corrected. Its window opens on the filter's first update, once the tank has settled, so it
+# holds the filter's own dither and no settling. It spans 40 ns, five reference cycles, the
+# shortest that keeps the sidebands five bins from a carrier that fills whole bins.
 SPUR_STEPS = 0.5
-SPUR_SPAN = 64e-9
-SPUR_DELAY = 6
+SPUR_SPAN = 40e-9
+SPUR_OPENS = tools.FIRST_TRACKED + 1
 SPUR_CORNERS = ("tt",)
 
 
-def inlock_run(env, fields, name, fit, rat, gain, first_ref, reset, stop):
-    logic = f"band_preset={fit['band']} fine_preset={fit['fine']} gain={gain} rat_preset={rat} run_rat=0"
-    values = dict(fields, REFERENCE=tools.reference(first_ref), RESET=f"{reset:.6e}", STOP=f"{stop:.6e}",
-                  LOGIC=logic, TABLE=f"{name}.txt")
+def whole_deck(env, fields, name, fit, rat, iref, gain, start, train, stop):
+    reset, rises, highs, _ = start
+    values = dict(fields, REFERENCE=tools.reference_edges(rises + train[0], highs + train[1]),
+                  RESET=f"{reset:.6e}", STOP=f"{stop:.6e}", TABLE=f"{name}.txt", IREF=f"{iref:.6f}",
+                  LOGIC=tools.logic_parameters(fit["band"], fit["fine"], gain, rat))
     deck = tools.write_deck(tools.DECKS / "inlock.sp", env["folder"] / f"{name}.sp", values)
     tools.run_ngspice(deck)
-    return tools.read_table(env["folder"] / f"{name}.txt", ["clk_out", "div", "ref", "ones", "fine", "supply"])
+    return tools.read_table(env["folder"] / f"{name}.txt",
+                            ["clk_out", "div", "ref", "ones", "fine", "released", "supply"])
 
 
-def first_reference(edge, lateness):
-    """First REF source edge that puts the DIV edge at edge the given lateness after the lock point."""
-    first = (edge - lateness) % (1 / tools.F_REF)
-    return first + 1 / tools.F_REF if first < 0.5e-9 else first
+def placed_train(held_edges, taps, threshold, lateness, start, stop):
+    """125 MHz REF that puts the first tracked DIV edge of the held run lateness after the lock point."""
+    lead = taps["pin_delay"] + threshold + lateness
+    return tools.reference_train(tools.first_train_edge(held_edges[tools.FIRST_TRACKED], lead, start[3]), stop)
 
 
 def main():
@@ -43,46 +43,49 @@ def main():
     vdd = env["vdd"]
 
     # PRESETS FROM RUNS AT THIS CORNER AND STEP
-    fit = tools.oscillator_fit(env, fields)
     rat = tools.rat_search(env, fields)
-    taps = tools.tdc_taps(env, fields, rat_code=rat["code"])
+    iref = tools.replica_level(env, fields, rat["code"])
+    fit = tools.oscillator_fit(env, fields, rat["code"], iref)
+    taps = tools.tdc_taps(env, fields, rat["code"])
+    shape = tools.divider_shape(fit["table"], vdd, tools.POINT - tools.MEASURE)
+    threshold = tools.sampler_threshold(env, fields, rat["code"], taps, shape)["threshold"]
     gain = tools.gain_setting(fit["fine_step"], taps["step"])
     for name, value in (("band_preset", fit["band"]), ("fine_preset", fit["fine"]), ("rat_preset", rat["code"]),
                         ("rat_failed", rat["failed"]), ("gain", gain), ("preset_ghz", fit["frequency"] * 1e-9),
-                        ("tdc_step_ps", taps["step"] * 1e12)):
+                        ("tdc_step_ps", taps["step"] * 1e12), ("lock_interval_ps", threshold * 1e12)):
         tools.print_figure(name, value)
 
-    # DIVIDER PHASE WITH THE LOOP HELD
-    # The fit's run at the preset codes has the oscillator and divider alone, with the logic in
-    # reset and the samplers' clock load. REF does not reach them, so their DIV edges are those of
-    # the whole deck until FINE first moves.
-    held = fit["table"]
-    edges = tools.crossings(held["time"], held["div"], vdd / 2)
-    edges = edges[edges >= STARTUP]
-    if len(edges) == 0:
-        raise tools.BenchError("no divider edge after start-up in the run at the preset codes")
-    lock_point = edges[0] - taps["lock_delay"]
+    # OPEN LOOP
+    # The run at the preset codes has the oscillator, divider and replica with the logic in reset
+    # showing the presets. Its DIV edges are those of the whole deck up to the filter's first update,
+    # which places REF, and carried on at its settled period they are the open loop that the closed
+    # loop's correction is measured against.
+    period = 1 / tools.F_REF
+    held_edges = tools.open_loop(fit["table"], vdd, tools.FIRST_TRACKED + CYCLES + 1)
 
     # IN LOCK
-    # RSTN rises at once. Its synchronisers let the filter act from about the fourth cycle of the window.
-    first_ref = first_reference(lock_point, START_STEPS * taps["step"])
-    table = inlock_run(env, fields, "inlock", fit, rat["code"], gain, first_ref, 0.5e-9, STOP)
-    figures = tools.inlock_figures(table, vdd, edges[0] - 0.5 / tools.F_REF, fit["fine"], taps["lock_interval"])
-    for name in ("start_error", "lateness_start_ps", "lateness_end_ps", "fine_last", "divide_ratio",
-                 "correction_sign", "power_mw"):
+    start = tools.start_up(held_edges[0])
+    stop = held_edges[tools.FIRST_TRACKED + CYCLES] + 0.6 * period
+    train = placed_train(held_edges, taps, threshold, START_STEPS * taps["step"], start, stop)
+    before = tools.cpu_seconds()
+    table = whole_deck(env, fields, "inlock", fit, rat["code"], iref, gain, start, train, stop)
+    tools.print_figure("cpu_whole_deck_s", tools.cpu_seconds() - before)
+    figures = tools.inlock_figures(table, vdd, fit["fine"], threshold, held_edges, CYCLES)
+    for name in ("start_error", "lateness_ps", "pull_ps", "fine_last", "divide_ratio", "correction_sign",
+                 "power_mw"):
         tools.print_figure(name, figures[name])
 
     # SPUR IN LOCK
     if env["corner"] in SPUR_CORNERS:
-        window = edges[0] + (SPUR_DELAY - 0.5) / tools.F_REF
-        first_ref = first_reference(lock_point, SPUR_STEPS * taps["step"])
-        table = inlock_run(env, fields, "spur", fit, rat["code"], gain, first_ref, 0.5e-9, window + SPUR_SPAN)
-        moved = np.nonzero(np.abs(table["fine"] - fit["fine"]) > 0.5)[0]
-        if len(moved) == 0 or table["time"][moved[0]] > window:
-            raise tools.BenchError("FINE had not moved before the spur window, so the filter was not yet running")
-        figures = tools.spur_figures(table, vdd, window, SPUR_SPAN)
-        for name in ("spur_error_max", "ref_spur_dbc"):
-            tools.print_figure(name, figures[name])
+        opens = held_edges[SPUR_OPENS]
+        train = placed_train(held_edges, taps, threshold, SPUR_STEPS * taps["step"], start, opens + SPUR_SPAN)
+        table = whole_deck(env, fields, "spur", fit, rat["code"], iref, gain, start, train, opens + SPUR_SPAN)
+        edges, samples = tools.cycle_samples(table, vdd, ["ones", "fine"])
+        tools.filter_start(table, vdd, edges, samples, fit["fine"])
+        figures = tools.spur_figures(table, vdd, opens, SPUR_SPAN)
+        tools.print_figure("ref_spur_dbc", figures["ref_spur_dbc"])
+
+    tools.print_figure("cpu_total_s", tools.cpu_seconds())
 
 
 if __name__ == "__main__":

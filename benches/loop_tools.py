@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import string
 import subprocess
 import sys
@@ -210,23 +211,22 @@ def lock_run(errors, limit=2, window=64):
     return first, (len(errors) - first) >= window
 
 
-def correction_sign(lateness, preset, fines):
-    """+1 when FINE first moves to cancel the DIV lateness measured on the waveforms and the lateness
-    then falls, -1 when either goes the wrong way, 0 when FINE never moves.
+def correction_sign(lateness, preset, fines, pull, least=1e-12):
+    """+1 when FINE first moves to cancel the DIV lateness measured on the waveforms and the loop then
+    pulls DIV against that lateness by at least least, -1 when either goes the wrong way, 0 when FINE
+    never moves.
 
-    A late DIV edge needs a higher FINE (a faster DCO). The decoded TDC error is not used, so an
-    inverted sampler output cannot pass."""
-    lateness = np.asarray(lateness, dtype=float)
+    A late DIV edge needs a higher FINE (a faster DCO). pull is the closed loop's DIV edge less the
+    held run's at the same count, so it holds the loop's own correction and none of the oscillator's
+    drift. The decoded TDC error is not used, so an inverted sampler output cannot pass."""
     fines = np.asarray(fines)
-    if len(lateness) < 2:
-        raise BenchError("fewer than two DIV to REF intervals")
-    direction = np.sign(lateness[0])
+    direction = np.sign(lateness)
     moved = fines[fines != preset]
     if direction == 0 or len(moved) == 0:
         return 0
     first_move = np.sign(moved[0] - preset)
-    shrinks = np.sign(lateness[-1] - lateness[0]) == -direction
-    return 1 if first_move == direction and shrinks else -1
+    pulled = np.sign(pull) == -direction and abs(pull) >= least
+    return 1 if first_move == direction and pulled else -1
 
 
 def lock_code(codes, frequencies, target=F_TARGET):
@@ -276,11 +276,34 @@ def print_figure(name, value):
     sys.stdout.flush()
 
 
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # BENCH PIECES
 
-KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_4")
-POINT = 21e-9        # length of each oscillator run at fixed codes
+KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_4",
+                  "sky130_fd_sc_hd__nor2b_2")
+POINT = 24e-9        # length of each oscillator run at fixed codes
 MEASURE = 8e-9       # frequency window at the end of it
+
+# START-UP
+# In forced mode the logic shows the preset codes from time zero. The Verilated logic applies its
+# asynchronous reset only on a clock edge, so RSTN rises just after the first DIV edge, with REF
+# edges every 0.5 ns from before it. That burst lets the bus master write the presets (third to
+# eighth REF edges after RSTN) and the sequencer pass LOAD (to the thirteenth) before the second
+# DIV edge, where a chip at 125 MHz would take 13 reference cycles. The DIV domain leaves reset on
+# its third edge and the release takes two more, so the sample of the fifth DIV edge is the first
+# that moves FINE.
+RESET_DELAY = 0.5e-9   # RSTN rises this long after the first DIV edge
+PREAMBLE_START = 0.6e-9
+PREAMBLE_PERIOD = 0.5e-9
+PREAMBLE_HIGH = 0.2e-9
+RELEASE_EDGES = 16     # after RSTN: the writes, CONTROL and LOAD, with three to spare
+FIRST_TRACKED = 4      # index of the DIV edge whose sample the filter uses first
 
 
 def prepare(env):
@@ -304,6 +327,61 @@ def reference(first_edge):
         "RREFSOURCE refsource refdrive 100",
         "XREFDRIVE refdrive 0 0 bench bench ref sky130_fd_sc_hd__inv_2",
     ])
+
+
+def reference_edges(rises, highs):
+    """REF as reference() gives it, from a PWL source with edges of any spacing.
+
+    The source falls at each time in rises and stays low for the matching time in highs, so REF
+    rises one inverter delay after each of those times."""
+    points = [(0.0, 1)]
+    for rise, high in zip(rises, highs):
+        if rise <= points[-1][0] or high < 50e-12:
+            raise BenchError("REF edges overlap")
+        points += [(rise, 1), (rise + 50e-12, 0), (rise + 50e-12 + high, 0), (rise + 100e-12 + high, 1)]
+    pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+    return "\n".join([
+        f"VREFSOURCE refsource 0 pwl({pwl})",
+        "RREFSOURCE refsource refdrive 100",
+        "XREFDRIVE refdrive 0 0 bench bench ref sky130_fd_sc_hd__inv_2",
+    ])
+
+
+def preamble(reset):
+    """The REF burst of the start-up: edges from PREAMBLE_START to RELEASE_EDGES after RSTN rises at reset."""
+    rises = [PREAMBLE_START]
+    while rises[-1] < reset:
+        rises.append(rises[-1] + PREAMBLE_PERIOD)
+    rises += [rises[-1] + k * PREAMBLE_PERIOD for k in range(1, RELEASE_EDGES)]
+    return rises, [PREAMBLE_HIGH] * len(rises)
+
+
+def start_up(first_div):
+    """RSTN release time, the REF burst and the earliest time for the 125 MHz REF edges that follow."""
+    reset = first_div + RESET_DELAY
+    rises, highs = preamble(reset)
+    return reset, rises, highs, rises[-1] + 1e-9
+
+
+def reference_train(first, stop, shift_from=None, shift=0.0):
+    """125 MHz source edges from first to stop; those from the edge at shift_from on come shift later."""
+    rises = []
+    time = first
+    while time < stop:
+        late = shift_from is not None and time >= shift_from - 1e-12
+        rises.append(time + (shift if late else 0.0))
+        time += 1 / F_REF
+    return rises, [0.5 / F_REF - 50e-12] * len(rises)
+
+
+def first_train_edge(edge, lead, after):
+    """Time of the source edge that comes lead before edge, moved by whole cycles to lie after after."""
+    first = (edge - lead - after) % (1 / F_REF) + after
+    return first
+
+
+def logic_parameters(band, fine, gain, rat, mode=1):
+    return f"mode={mode} band={int(band)} fine={int(fine)} gain={int(gain)} rat={int(rat)}"
 
 
 def bits(name, width, value):
@@ -333,10 +411,20 @@ def code_sources(steps):
     return "\n".join(lines)
 
 
-def held_run(env, fields, name, band, fine, stop):
-    """Oscillator and divider with the logic in reset at (band, fine); returns the table."""
-    logic = f"band_preset={band} fine_preset={fine} gain=64 rat_preset=8 run_rat=0"
-    values = dict(fields, REFERENCE=reference(1e-9), STOP=f"{stop:.6e}", LOGIC=logic)
+def replica_level(env, fields, code):
+    """IREF at the operating point with the replica at code, as it settles after a search."""
+    codes = code_sources([(0.0, dict(bits("replica", 4, code), search=0))])
+    deck = write_deck(DECKS / "replica.sp", env["folder"] / "replica.sp", dict(fields, CODES=codes))
+    level = read_values(run_ngspice(deck), ["iref"])["iref"]
+    if not 0.0 < level < env["vdd"]:
+        raise BenchError(f"IREF at {level:.3f} V is outside the supply")
+    return level
+
+
+def held_run(env, fields, name, band, fine, stop, rat, iref, gain=64):
+    """Oscillator, divider and replica with the logic held in reset at the presets; returns the table."""
+    values = dict(fields, REFERENCE=reference_edges([], []), STOP=f"{stop:.6e}", IREF=f"{iref:.6f}",
+                  LOGIC=logic_parameters(band, fine, gain, rat))
     deck = write_deck(DECKS / "held.sp", env["folder"] / f"{name}.sp", values)
     run_ngspice(deck)
     table_path = env["folder"] / f"{name}.txt"
@@ -366,27 +454,59 @@ def divider_edge(table, vdd, start):
     return float(np.mean(rises))
 
 
-class OscillatorPoints:
-    """Frequency at fixed codes, each from its own run started at those codes."""
+def open_loop(table, vdd, count, settled=POINT - MEASURE):
+    """DIV edges of a run at fixed codes, carried on to count edges at the period of its settled
+    part, which the run's own DIV period holds to within 0.1 ps from 12 ns on at tt."""
+    edges = crossings(table["time"], table["div"], vdd / 2)
+    if len(edges) < 2 or edges[-1] < settled:
+        raise BenchError("the run at the preset codes has no DIV edge after it settled")
+    period = RATIO / window_frequency(table, vdd, settled)
+    extra = np.arange(1, max(count - len(edges), 0) + 1) * period + edges[-1]
+    return np.concatenate([edges, extra])[:count]
 
-    def __init__(self, env, fields):
+
+def divider_shape(table, vdd, start):
+    """The first DIV rise after start, as times from its crossing of vdd/2 and levels from 2 to 98 %."""
+    time, div = table["time"], table["div"]
+    middle = crossings(time, div, vdd / 2)
+    middle = middle[middle >= start]
+    if len(middle) == 0:
+        raise BenchError("no divider edge to copy")
+    centre = np.searchsorted(time, middle[0])
+    first = centre
+    while first > 0 and div[first - 1] < div[first] and div[first] > 0.02 * vdd:
+        first -= 1
+    last = centre
+    while last < len(div) - 1 and div[last + 1] > div[last] and div[last] < 0.98 * vdd:
+        last += 1
+    if div[first] > 0.1 * vdd or div[last] < 0.9 * vdd:
+        raise BenchError("the divider edge does not run from rail to rail")
+    return time[first:last + 1] - middle[0], div[first:last + 1]
+
+
+class OscillatorPoints:
+    """Frequency at fixed codes, each from its own run with the codes driven as in the whole deck."""
+
+    def __init__(self, env, fields, rat, iref):
         self.env = env
         self.fields = fields
+        self.rat = rat
+        self.iref = iref
         self.found = {}
         self.tables = {}
 
     def __call__(self, band, fine):
         if (band, fine) not in self.found:
             name = f"oscillator_{band}_{fine}"
-            table = held_run(self.env, self.fields, name, band, fine, POINT)
+            table = held_run(self.env, self.fields, name, band, fine, POINT, self.rat, self.iref)
             self.found[(band, fine)] = window_frequency(table, self.env["vdd"], POINT - MEASURE)
             self.tables[(band, fine)] = table
         return self.found[(band, fine)]
 
 
-def oscillator_fit(env, fields, band=32, tries=3):
+def oscillator_fit(env, fields, rat, iref, band=32, tries=3):
     """Band and fine code nearest 4 GHz at this corner and step, with the local steps."""
-    frequency = OscillatorPoints(env, fields)
+    frequency = OscillatorPoints(env, fields, rat, iref)
     band_step = (frequency(band + 8, 256) - frequency(band, 256)) / 8.0
     if band_step <= 0:
         raise BenchError(f"frequency does not rise with BAND ({band_step:.3g} Hz a band)")
@@ -420,15 +540,22 @@ def oscillator_fit(env, fields, band=32, tries=3):
     }
 
 
-def tdc_taps(env, fields, rat_code, first_edge=1e-9):
-    """Tap delays from the reference source edge, the mean step and the delay at which 16 ones turn to 17."""
-    steps = [(0.0, dict(bits("rat", 4, rat_code), search=0))]
-    taps = " ".join(f"v(xtdc.p{k})" for k in range(32))
-    values = dict(fields, REFERENCE=reference(first_edge), CODES=code_sources(steps),
-                  STOP=f"{first_edge + 2e-9:.6e}", TAPS=taps)
-    deck = write_deck(DECKS / "tdc.sp", env["folder"] / "tdc.sp", values)
+def tdc_run(env, fields, name, rises, highs, rat_code, divider, stop, taps=False):
+    codes = code_sources([(0.0, dict(bits("rat", 4, rat_code), **bits("replica", 4, rat_code), search=0, cmpen=0))])
+    probes = " ".join(f"v(xtdc.p{k})" for k in range(32)) if taps else ""
+    values = dict(fields, REFERENCE=reference_edges(rises, highs), CODES=codes, DIVIDER=divider, STOP=f"{stop:.6e}",
+                  TAPS=probes, TABLE=f"{name}.txt")
+    deck = write_deck(DECKS / "tdc.sp", env["folder"] / f"{name}.sp", values)
     run_ngspice(deck)
-    table = read_table(env["folder"] / "tdc.txt", ["ref"] + [f"p{k}" for k in range(32)])
+    names = ["ref", "div", "ones", "q16"] + ([f"p{k}" for k in range(32)] if taps else [])
+    return read_table(env["folder"] / f"{name}.txt", names)
+
+
+def tdc_taps(env, fields, rat_code, first_edge=1e-9):
+    """Tap delays from the reference source edge, the mean step, the delay of P16 from the source
+    edge and from the REF pin, and the delay from the source edge to the REF pin."""
+    divider = "VDIV divsource 0 0\nRDIV divsource div 1k"
+    table = tdc_run(env, fields, "tdc", [first_edge], [2e-9], rat_code, divider, first_edge + 2e-9, taps=True)
     half = env["vdd"] / 2
     delays = []
     for k in range(32):
@@ -445,23 +572,117 @@ def tdc_taps(env, fields, rat_code, first_edge=1e-9):
     pin = pin[pin > first_edge]
     if len(pin) == 0:
         raise BenchError("REF never rose at the TDC")
-    return {"delays": delays, "step": step, "lock_delay": delays[16],
+    return {"delays": delays, "step": step, "lock_delay": delays[16], "pin_delay": pin[0] - first_edge,
             "lock_interval": first_edge + delays[16] - pin[0]}
 
 
+VERNIER_PERIOD = 3e-9
+COARSE_OFFSETS = (-12, -8, -4, 0, 4, 8, 12)   # TDC steps from P16 at the interpolator
+FINE_SAMPLES = 10
+FINE_SPAN = 2.0                                # TDC steps across the fine sweep
+
+
+def vernier(env, fields, name, rat_code, shape, pin_delay, intervals, first_edge=1e-9):
+    """One REF edge every 3 ns and a DIV edge of the divider's own shape each at the given interval
+    after the REF pin; returns the measured intervals and the word and Q16 after each DIV edge."""
+    rises = [first_edge + k * VERNIER_PERIOD for k in range(len(intervals))]
+    highs = [0.5 * VERNIER_PERIOD - 50e-12] * len(rises)
+    times, levels = shape
+    vdd = env["vdd"]
+    points = [(0.0, 0.0)]
+    for rise, interval in zip(rises, intervals):
+        centre = rise + pin_delay + interval
+        points += [(centre + t, v) for t, v in zip(times, levels)]
+        points += [(centre + 1.2e-9, vdd), (centre + 1.25e-9, 0.0)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise BenchError("DIV edges overlap in the vernier")
+    pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+    # The source replays the divider's own edge, so its resistance stands for the route only.
+    divider = f"VDIV divsource 0 pwl({pwl})\nRDIV divsource div 20"
+    stop = rises[-1] + VERNIER_PERIOD
+    table = tdc_run(env, fields, name, rises, highs, rat_code, divider, stop)
+    time = table["time"]
+    refs = crossings(time, table["ref"], vdd / 2)
+    divs = crossings(time, table["div"], vdd / 2)
+    if len(divs) != len(rises):
+        raise BenchError(f"{name}: {len(divs)} DIV edges for {len(rises)} REF edges")
+    measured = div_to_ref(divs, refs)
+    ones = sample(time, table["ones"], divs + 0.8e-9)
+    q16 = sample(time, table["q16"], divs + 0.8e-9) > vdd / 2
+    return measured, ones, q16
+
+
+def word_threshold(intervals, ones, step):
+    """Interval at which the word turns from 16 to 17 ones, from words read anywhere inside the range."""
+    ones = np.asarray(ones)
+    inside = (ones > 0.5) & (ones < 31.5)
+    if not np.any(inside):
+        raise BenchError("every coarse word is at an end of the TDC")
+    estimates = np.asarray(intervals)[inside] - (np.rint(ones[inside]) - 16.5) * step
+    return float(np.median(estimates))
+
+
+def bit_threshold(intervals, bits):
+    """Midpoint between the longest interval that left the bit low and the shortest that set it."""
+    intervals = np.asarray(intervals)
+    bits = np.asarray(bits, dtype=bool)
+    order = np.argsort(intervals)
+    intervals, bits = intervals[order], bits[order]
+    if bits.all() or not bits.any():
+        raise BenchError("the sampler's threshold lies outside the sweep")
+    first_high = int(np.argmax(bits))
+    if not bits[first_high:].all():
+        raise BenchError("the sampler's output is not monotonic in the sweep")
+    return 0.5 * (intervals[first_high - 1] + intervals[first_high])
+
+
+def sampler_threshold(env, fields, rat_code, taps, shape):
+    """DIV-to-REF interval, pin to pin, at which sampler 16 turns from 0 to 1: the loop's lock point.
+
+    The taps' crossings at the interpolator miss the samplers' own input stages and clock tree,
+    which moved this point by about seven steps at tt, so it is found with the samplers."""
+    step = taps["step"]
+    coarse = [taps["lock_interval"] + k * step for k in COARSE_OFFSETS]
+    intervals, ones, _ = vernier(env, fields, "vernier_coarse", rat_code, shape, taps["pin_delay"], coarse)
+    estimate = word_threshold(intervals, ones, step)
+    fine = estimate + (np.arange(FINE_SAMPLES) / (FINE_SAMPLES - 1) - 0.5) * FINE_SPAN * step
+    intervals, _, q16 = vernier(env, fields, "vernier_fine", rat_code, shape, taps["pin_delay"], fine)
+    return {"threshold": bit_threshold(intervals, q16), "estimate": estimate,
+            "resolution": FINE_SPAN * step / (FINE_SAMPLES - 1)}
+
+
+RAT_FAST_EDGES = 124    # REF edges every 2 ns for the sequencer's bias count
+RAT_FAST_PERIOD = 2e-9
+
+
 def rat_search(env, fields, stop=1.2e-6):
-    """Runs rat_ctrl against the replica and returns the code it keeps."""
-    values = dict(fields, REFERENCE=reference(1e-9), RESET="2n", STOP=f"{stop:.6e}")
+    """Runs the logic's own sequence against the replica and returns the code the search keeps.
+
+    The bias count of 128 REF cycles runs on a 2 ns REF, since the bias starts settled from the
+    operating point and the comparator's clock is off until the search. The real REF takes over
+    eight cycles before the search starts."""
+    rises = [1e-9 + k * RAT_FAST_PERIOD for k in range(RAT_FAST_EDGES)]
+    highs = [0.5 * RAT_FAST_PERIOD - 50e-12] * len(rises)
+    train, train_highs = reference_train(rises[-1] + 2e-9, stop)
+    values = dict(fields, REFERENCE=reference_edges(rises + train, highs + train_highs),
+                  RESET=f"{rises[0] + RESET_DELAY:.6e}", STOP=f"{stop:.6e}")
     deck = write_deck(DECKS / "rat.sp", env["folder"] / "rat.sp", values)
     run_ngspice(deck)
-    table = read_table(env["folder"] / "rat.txt", ["rat", "ratdone", "calfail", "search"])
+    table = read_table(env["folder"] / "rat.txt", ["rat", "cmpen", "calfail", "search"])
     vdd = env["vdd"]
-    done = crossings(table["time"], table["ratdone"], vdd / 2)
-    if len(done) == 0:
+    started = crossings(table["time"], table["cmpen"], vdd / 2)
+    ended = crossings(table["time"], table["cmpen"], vdd / 2, rising=False)
+    if len(started) == 0:
+        raise BenchError("the resistor search never started")
+    ended = ended[ended > started[0]]
+    if len(ended) == 0:
         raise BenchError("the resistor search did not finish")
-    code = int(round(sample(table["time"], table["rat"], done[0] + 1e-9)))
-    failed = sample(table["time"], table["calfail"], done[0] + 1e-9) > vdd / 2
-    return {"code": code, "failed": int(failed), "time": done[0]}
+    after = ended[0] + 2 / F_REF
+    if after > table["time"][-1]:
+        raise BenchError("the resistor search ended too late to be read")
+    code = int(round(sample(table["time"], table["rat"], after)))
+    failed = sample(table["time"], table["calfail"], after) > vdd / 2
+    return {"code": code, "failed": int(failed), "time": ended[0], "search_ns": (ended[0] - started[0]) * 1e9}
 
 
 # RUN FIGURES
@@ -475,55 +696,78 @@ def cycle_samples(table, vdd, names, delay=0.5 / F_REF):
     return edges, {name: sample(table["time"], table[name], edges + delay) for name in names}
 
 
-def settling_figures(table, vdd, window=64):
-    """Lock and settling of a run whose loop is let go when RATDONE rises.
+def filter_start(table, vdd, edges, samples, preset, first=FIRST_TRACKED):
+    """Checks that FINE holds the preset up to the first tracked sample and that the logic's first
+    update comes on the next DIV edge, as the benches place REF for; returns that sample's edge."""
+    codes = np.rint(samples["fine"]).astype(int)
+    if len(codes) < first + 2:
+        raise BenchError("the run ends before the filter's first update")
+    if np.any(codes[:first + 1] != preset):
+        raise BenchError(f"FINE left the preset {preset} before the first tracked sample")
+    released = crossings(table["time"], table["released"], vdd / 2)
+    if len(released) == 0 or not edges[first] < released[0] < edges[first + 1] + 0.25 / F_REF:
+        raise BenchError("the filter's first update did not come on the DIV edge after the first tracked sample")
+    return edges[first]
 
-    A run whose resistor search raised CALFAIL is never reported as locked, since its TDC was not tuned."""
-    released = crossings(table["time"], table["ratdone"], vdd / 2)
-    if len(released) == 0:
-        raise BenchError("RATDONE never rose, so the loop never ran")
-    release = released[0]
-    edges, samples = cycle_samples(table, vdd, ["ones", "fine"])
-    after = edges > release
-    if np.count_nonzero(after) < 2:
-        raise BenchError("the run ends before the loop has run")
-    errors = half_code_error(samples["ones"][after])
-    codes = samples["fine"][after]
-    first, locked = lock_run(errors, window=window)
-    settled = edges[after][first] if first < len(errors) else table["time"][-1]
-    calfail = bool(table["calfail"][-1] > vdd / 2)
-    return {
-        "locked": int(locked and not calfail),
-        "calfail": int(calfail),
-        "settling_us": (settled - release) * 1e6,
+
+def settling_figures(table, vdd, preset, held_cycles, limit=2, window=64):
+    """Lock reached and held in a settling run that ends once LOCK has been high for held_cycles.
+
+    locked needs LOCK high at the end for held_cycles at least, LOL low, and every word of those
+    cycles within the lock detector's window."""
+    edges, samples = cycle_samples(table, vdd, ["ones", "fine", "lock", "lol"])
+    start = filter_start(table, vdd, edges, samples, preset)
+    tracked = edges >= start
+    errors = half_code_error(samples["ones"][tracked])
+    codes = samples["fine"][tracked]
+    first, _ = lock_run(errors, limit, window)
+    time = table["time"]
+    rises = crossings(time, table["lock"], vdd / 2)
+    rises = rises[rises > start]
+    lock_high = table["lock"][-1] > vdd / 2
+    since = time[-1] - rises[-1] if len(rises) and lock_high else 0.0
+    held = np.asarray(edges[tracked])
+    held_errors = errors[held >= time[-1] - since] if since > 0 else errors[:0]
+    locked = (lock_high and since >= (held_cycles - 0.5) / F_REF and table["lol"][-1] < vdd / 2
+              and len(held_errors) > 0 and np.all(np.abs(held_errors) <= limit))
+    settled = edges[tracked][first] if first < len(errors) else time[-1]
+    figures = {
+        "locked": int(locked),
         "start_error": int(errors[0]),
+        "settling_us": (settled - start) * 1e6,
+        "held_cycles": int(round(since * F_REF)),
         "locked_cycles": len(errors) - first,
         "fine_mean": float(np.mean(codes[-window:])),
-        "release_us": release * 1e6,
+        "lol": int(table["lol"][-1] > vdd / 2),
     }
+    if len(rises):
+        figures["lock_us"] = (rises[0] - start) * 1e6
+    return figures
 
 
-def inlock_figures(table, vdd, start, preset, lock_interval):
-    """Count, correction sign and power from start to the end of a run started in lock."""
+def inlock_figures(table, vdd, preset, threshold, held_edges, cycles=10):
+    """Count, correction sign and power over cycles reference cycles from the first tracked sample."""
     time = table["time"]
     edges, samples = cycle_samples(table, vdd, ["ones", "fine"])
-    inside = edges >= start
-    if np.count_nonzero(inside) < 3:
-        raise BenchError("fewer than three divider edges in the window")
-    errors = half_code_error(samples["ones"][inside])
-    codes = np.rint(samples["fine"][inside]).astype(int)
-    lateness = div_to_ref(edges[inside], crossings(time, table["ref"], vdd / 2)) - lock_interval
+    start = filter_start(table, vdd, edges, samples, preset)
+    first = FIRST_TRACKED
+    if len(edges) < first + cycles + 1 or len(held_edges) < first + cycles + 1:
+        raise BenchError(f"fewer than {cycles} cycles after the first tracked sample")
+    window = slice(first, first + cycles + 1)
+    lateness = div_to_ref(edges[window], crossings(time, table["ref"], vdd / 2)) - threshold
+    codes = np.rint(samples["fine"][window]).astype(int)
+    pull = edges[first + cycles] - held_edges[first + cycles]
     output_edges = crossings(time, table["clk_out"], vdd / 2)
-    counts = edges_between(output_edges, edges[inside])
-    keep = time >= edges[inside][0]
+    counts = edges_between(output_edges, edges[window])
+    keep = (time >= start) & (time <= edges[first + cycles])
     power = -np.trapezoid(table["supply"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * vdd
     return {
         "divide_ratio": worst_count(counts),
-        "correction_sign": correction_sign(lateness, preset, codes),
+        "correction_sign": correction_sign(lateness[0], preset, codes, pull),
         "power_mw": power * 1e3,
-        "start_error": int(errors[0]),
-        "lateness_start_ps": lateness[0] * 1e12,
-        "lateness_end_ps": lateness[-1] * 1e12,
+        "start_error": int(half_code_error(samples["ones"][first])),
+        "lateness_ps": lateness[0] * 1e12,
+        "pull_ps": pull * 1e12,
         "fine_last": int(codes[-1]),
     }
 
@@ -538,10 +782,6 @@ def spur_figures(table, vdd, window_start, span=64e-9, limit=2):
     if np.count_nonzero(inside) < 2:
         raise BenchError("fewer than two divider edges in the spur window")
     errors = half_code_error(samples["ones"][inside])
-    worst = int(errors[np.argmax(np.abs(errors))])
-    if abs(worst) > limit:
-        raise BenchError(f"the loop is out of lock in the spur window (error {worst} half codes)")
-    return {
-        "ref_spur_dbc": spur_dbc(time, table["clk_out"], F_TARGET, F_REF, span),
-        "spur_error_max": worst,
-    }
+    if np.any(np.abs(errors) > limit):
+        raise BenchError(f"the loop is out of lock in the spur window (errors {errors.tolist()} half codes)")
+    return {"ref_spur_dbc": spur_dbc(time, table["clk_out"], F_TARGET, F_REF, span)}

@@ -72,20 +72,20 @@ class LoopFigures(unittest.TestCase):
 
     def test_correction_sign_against_measured_lateness(self):
         ps = 1e-12
-        falling = np.array([28, 28, 28, 27, 24, 20]) * ps
-        rising = np.array([28, 28, 28, 29, 32, 36]) * ps
-        self.assertEqual(tools.correction_sign(falling, 256, [256, 256, 262, 263, 263, 262]), 1)
-        self.assertEqual(tools.correction_sign(-falling, 256, [256, 256, 250, 249, 249, 250]), 1)
-        # inverted sampler output: FINE follows its own word down while DIV grows later
-        self.assertEqual(tools.correction_sign(rising, 256, [256, 256, 250, 249, 248, 248]), -1)
-        self.assertEqual(tools.correction_sign(-rising, 256, [256, 256, 262, 263, 264, 264]), -1)
-        # right first move, but the DIV edge drifts the wrong way
-        self.assertEqual(tools.correction_sign(rising, 256, [256, 256, 262, 263, 264, 264]), -1)
-        # wrong first move, although the lateness falls
-        self.assertEqual(tools.correction_sign(falling, 256, [256, 255, 262, 263, 263, 262]), -1)
-        self.assertEqual(tools.correction_sign(falling, 256, [256] * 6), 0)
-        with self.assertRaises(tools.BenchError):
-            tools.correction_sign(falling[:1], 256, [256])
+        up = [256, 256, 262, 263, 263, 262]
+        down = [256, 256, 250, 249, 249, 250]
+        self.assertEqual(tools.correction_sign(28 * ps, 256, up, -7 * ps), 1)
+        self.assertEqual(tools.correction_sign(-28 * ps, 256, down, 7 * ps), 1)
+        # inverted sampler output: FINE follows its own word down while DIV is late and grows later
+        self.assertEqual(tools.correction_sign(28 * ps, 256, down, 7 * ps), -1)
+        self.assertEqual(tools.correction_sign(-28 * ps, 256, up, -7 * ps), -1)
+        # right first move, but DIV is not pulled, or pulled the wrong way
+        self.assertEqual(tools.correction_sign(28 * ps, 256, up, 3 * ps), -1)
+        self.assertEqual(tools.correction_sign(28 * ps, 256, up, -0.4 * ps), -1)
+        # wrong first move, although DIV ends earlier than in the open loop
+        self.assertEqual(tools.correction_sign(28 * ps, 256, [256, 255, 262, 263], -7 * ps), -1)
+        self.assertEqual(tools.correction_sign(28 * ps, 256, [256] * 6, -7 * ps), 0)
+        self.assertEqual(tools.correction_sign(0.0, 256, up, -7 * ps), 0)
 
     def test_div_to_ref_takes_the_nearest_reference_edge(self):
         ref = np.array([0.0, 8e-9, 16e-9, 24e-9])
@@ -221,121 +221,176 @@ def per_cycle(time, edges, values, before):
     return trace
 
 
-class RunFigures(unittest.TestCase):
+def steps(time, edges, values, before, delay=50e-12):
+    """Piecewise constant trace that takes values[k] just after edges[k] and before ahead of them."""
+    trace = np.full(len(time), float(before))
+    for edge, value in zip(edges, values):
+        trace[time >= edge + delay] = value
+    return trace
 
-    def settling_table(self, ones_sequence, release=100e-9, cycles=120):
-        time = np.arange(0.0, cycles * 8e-9, 5e-12)
-        edges = 0.3e-9 + 8e-9 * np.arange(cycles)
+
+def pulses(time, edges, width=4e-9, high=1.8, ramp=20e-12):
+    """Pulses whose edges are straight ramps centred on the given times."""
+    trace = np.zeros(len(time))
+    for edge in edges:
+        trace += np.clip((time - edge) / ramp + 0.5, 0, 1) - np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+    return high * trace
+
+
+class RunFigures(unittest.TestCase):
+    """Run figures on made-up tables whose DIV edges come every 8 ns from 1 ns. Words and codes are
+    listed from the first tracked sample on."""
+
+    F = tools.FIRST_TRACKED
+    SETTLING = [26, 24, 22, 20, 18, 17] + [16, 17] * 45
+
+    def settling_table(self, tracked, lock_at=None, lol_at=None, released=True):
+        ones = [0] * self.F + tracked
+        cycles = len(ones)
+        time = np.arange(0.0, cycles * 8e-9 + 1e-9, 10e-12)
+        edges = 1e-9 + 8e-9 * np.arange(cycles)
+        fines = [256] * (self.F + 1) + [256 + (v - 16) for v in tracked[:-1]]
+        first_update = edges[self.F + 1] if released else 1.0
         return {
             "time": time,
-            "div": square(time, 8e-9, 0.3e-9),
-            "ones": per_cycle(time, edges, ones_sequence, 16),
-            "fine": per_cycle(time, edges, [256 + (v - 16) for v in ones_sequence], 256),
-            "ratdone": 1.8 * (time >= release),
-            "calfail": np.zeros(len(time)),
+            "div": pulses(time, edges),
+            "ref": np.zeros(len(time)),
+            "ones": steps(time, edges, ones, 0),
+            "fine": steps(time, edges, fines, 256),
+            "released": 1.8 * (time >= first_update + 0.1e-9),
+            "lock": 1.8 * (time >= edges_at(self.F + lock_at)) if lock_at is not None else np.zeros(len(time)),
+            "lol": 1.8 * (time >= edges_at(self.F + lol_at)) if lol_at is not None else np.zeros(len(time)),
+            "held": np.zeros(len(time)),
         }, edges
 
     def test_settling_from_a_known_sequence(self):
-        ones = [16] * 13 + [26, 24, 22, 20, 18, 17] + [16, 17] * 60
-        table, edges = self.settling_table(ones)
-        figures = tools.settling_figures(table, 1.8)
+        table, edges = self.settling_table(self.SETTLING, lock_at=69)
+        figures = tools.settling_figures(table, 1.8, 256, 16)
         self.assertEqual(figures["locked"], 1)
         self.assertEqual(figures["start_error"], 19)
-        # the first cycle after release reads 26 ones; 17 ones at index 18 is the first good one
-        self.assertAlmostEqual(figures["settling_us"], (edges[18] - 100e-9) * 1e6, places=5)
+        # the first tracked sample reads 26 ones; 17 ones five cycles later is the first good one
+        self.assertAlmostEqual(figures["settling_us"], 5 * 8e-3, places=4)
+        self.assertAlmostEqual(figures["lock_us"], 69 * 8e-3, places=4)
+        self.assertEqual(figures["held_cycles"], 96 - 69)
+
+    def test_lock_not_held_long_enough(self):
+        table, _ = self.settling_table(self.SETTLING, lock_at=87)
+        self.assertEqual(tools.settling_figures(table, 1.8, 256, 16)["locked"], 0)
+        self.assertEqual(tools.settling_figures(table, 1.8, 256, 8)["locked"], 1)
+
+    def test_no_lock_without_lock(self):
+        table, _ = self.settling_table(self.SETTLING)
+        figures = tools.settling_figures(table, 1.8, 256, 16)
+        self.assertEqual((figures["locked"], figures["held_cycles"]), (0, 0))
+        self.assertNotIn("lock_us", figures)
 
     def test_late_slip_is_not_lock(self):
-        ones = [16] * 13 + [26, 20] + [16, 17] * 40 + [15] + [16, 17] * 10
-        table, edges = self.settling_table(ones)
-        figures = tools.settling_figures(table, 1.8)
+        tracked = [26, 24, 22, 20, 18, 17] + [16, 17] * 40 + [15] + [16, 17] * 4
+        table, _ = self.settling_table(tracked, lock_at=69)
+        figures = tools.settling_figures(table, 1.8, 256, 16)
         self.assertEqual(figures["locked"], 0)
-        # 107 cycles after release, the slip is the 83rd of them
-        self.assertEqual(figures["locked_cycles"], 107 - 83)
+        # eight words follow the slip
+        self.assertEqual(figures["locked_cycles"], 8)
 
-    def test_no_lock_after_a_failed_resistor_search(self):
-        ones = [16] * 13 + [26, 24, 22, 20, 18, 17] + [16, 17] * 60
-        table, edges = self.settling_table(ones)
-        table["calfail"] = 1.8 * (table["time"] >= 90e-9)
-        figures = tools.settling_figures(table, 1.8)
-        self.assertEqual((figures["locked"], figures["calfail"]), (0, 1))
+    def test_loss_of_lock_is_not_lock(self):
+        table, _ = self.settling_table(self.SETTLING, lock_at=69, lol_at=77)
+        figures = tools.settling_figures(table, 1.8, 256, 16)
+        self.assertEqual((figures["locked"], figures["lol"]), (0, 1))
 
-    def test_settling_needs_a_release(self):
-        table, _ = self.settling_table([16] * 120, release=2e-6)
+    def test_settling_needs_the_expected_first_update(self):
+        table, _ = self.settling_table(self.SETTLING, lock_at=69, released=False)
         with self.assertRaises(tools.BenchError):
-            tools.settling_figures(table, 1.8)
+            tools.settling_figures(table, 1.8, 256, 16)
+        table, _ = self.settling_table(self.SETTLING, lock_at=69)
+        with self.assertRaises(tools.BenchError):
+            tools.settling_figures(table, 1.8, 250, 16)
 
     LOCK_INTERVAL = 150e-12
+    LATENESS = [27e-12, 24e-12, 20e-12, 16e-12, 12e-12, 9e-12, 7e-12, 5e-12, 4e-12, 3e-12, 2e-12]
+    WORDS = [20, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17, 16]
+    CODES = [262, 263, 263, 262, 262, 261, 262, 261, 261, 260, 261]
 
-    def inlock_table(self, skip=None, sideband=0.0, cycles=12, lateness=None, ones=None, fines=None):
-        time = np.arange(0.0, cycles * 8e-9, 2e-12)
+    def inlock_table(self, skip=None, sideband=0.0, lateness=None, ones=None, fines=None):
+        lateness = [28e-12] * (self.F + 1) + (self.LATENESS if lateness is None else lateness)
+        ones = [0] * self.F + (self.WORDS if ones is None else ones)
+        fines = [256] * (self.F + 1) + (self.CODES if fines is None else fines)
+        cycles = len(lateness)
+        time = np.arange(0.0, cycles * 8e-9 + 1e-9, 2e-12)
         carrier = 4.0e9
         clk = np.sin(2 * np.pi * carrier * time) + sideband * np.sin(2 * np.pi * (carrier + 125e6) * time)
         clk = 0.9 + 0.9 * clk
         if skip is not None:
             clk[(time > skip) & (time < skip + 0.25e-9)] = 0.0
-        if lateness is None:
-            lateness = [28e-12] * 3 + [27e-12, 24e-12, 20e-12, 16e-12, 12e-12, 9e-12, 7e-12, 5e-12, 4e-12]
-        if ones is None:
-            ones = [20, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17, 16]
-        if fines is None:
-            fines = [256, 256, 259, 262, 262, 263, 263, 262, 262, 261, 262, 261]
         references = 8e-9 * np.arange(cycles) + 0.1e-9
-        edges = references + self.LOCK_INTERVAL + np.asarray(lateness[:cycles])
-        divider = np.zeros(len(time))
-        for edge in edges:
-            divider[(time >= edge) & (time < edge + 4e-9)] = 1.8
+        edges = references + self.LOCK_INTERVAL + np.asarray(lateness)
         return {
             "time": time,
             "clk_out": clk,
-            "div": divider,
-            "ref": square(time, 8e-9, 0.1e-9),
-            "ones": per_cycle(time, edges, ones, ones[0]),
-            "fine": per_cycle(time, edges, fines, 256),
+            "div": pulses(time, edges),
+            "ref": pulses(time, references),
+            "ones": steps(time, edges, ones[:cycles], ones[0]),
+            "fine": steps(time, edges, fines[:cycles], 256),
+            "released": 1.8 * (time >= edges[self.F + 1] + 0.1e-9),
             "supply": np.full(len(time), -10e-3),
-        }
+        }, edges
 
     def test_inlock_figures(self):
-        figures = tools.inlock_figures(self.inlock_table(), 1.8, 8e-9, 256, self.LOCK_INTERVAL)
+        table, edges = self.inlock_table()
+        drift = np.array([0.0] * (self.F + 1) + [1, 4, 8, 12, 16, 19, 21, 23, 24, 25, 26]) * 1e-12
+        figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, edges + drift)
         self.assertEqual(figures["divide_ratio"], 32)
         self.assertEqual(figures["correction_sign"], 1)
         self.assertAlmostEqual(figures["power_mw"], 18.0, places=6)
         self.assertEqual(figures["start_error"], 7)
-        self.assertAlmostEqual(figures["lateness_start_ps"], 28.0, delta=0.05)
-        self.assertAlmostEqual(figures["lateness_end_ps"], 4.0, delta=0.05)
+        self.assertAlmostEqual(figures["lateness_ps"], 28.0, delta=0.05)
+        self.assertAlmostEqual(figures["pull_ps"], -25.0, delta=0.05)
 
     def test_inverted_sampler_output_fails_the_sign(self):
         # DIV starts late and grows later while the word and FINE fall, as with an inverted output
-        lateness = [28e-12] * 3 + [30e-12, 34e-12, 39e-12, 45e-12, 51e-12, 58e-12, 65e-12, 72e-12, 80e-12]
-        ones = [12, 12, 12, 12, 11, 11, 10, 9, 8, 8, 7, 6]
-        fines = [256, 256, 253, 250, 249, 248, 247, 246, 245, 244, 243, 242]
-        table = self.inlock_table(lateness=lateness, ones=ones, fines=fines)
-        figures = tools.inlock_figures(table, 1.8, 8e-9, 256, self.LOCK_INTERVAL)
+        lateness = [30e-12, 34e-12, 39e-12, 45e-12, 51e-12, 58e-12, 65e-12, 72e-12, 80e-12, 88e-12, 96e-12]
+        ones = [12, 12, 11, 11, 10, 9, 8, 8, 7, 6, 6, 5]
+        fines = [253, 250, 249, 248, 247, 246, 245, 244, 243, 242, 241]
+        table, edges = self.inlock_table(lateness=lateness, ones=ones, fines=fines)
+        held = edges - np.array([0.0] * (self.F + 1) + [v - 28e-12 for v in lateness])
+        figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, held)
         self.assertEqual(figures["correction_sign"], -1)
         self.assertEqual(figures["start_error"], -9)
+        self.assertGreater(figures["pull_ps"], 50.0)
+
+    def test_inlock_needs_ten_cycles_and_the_expected_first_update(self):
+        table, edges = self.inlock_table()
+        with self.assertRaises(tools.BenchError):
+            tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, edges[:10])
+        table["released"] = 1.8 * (table["time"] >= edges[2])
+        with self.assertRaises(tools.BenchError):
+            tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, edges)
 
     def test_missing_output_edge_shows_in_the_count(self):
-        figures = tools.inlock_figures(self.inlock_table(skip=39.9e-9), 1.8, 8e-9, 256, self.LOCK_INTERVAL)
+        table, edges = self.inlock_table(skip=71.9e-9)
+        figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, edges)
         self.assertEqual(figures["divide_ratio"], 31)
 
     def test_spur_in_lock(self):
-        lateness = [3e-12, -2e-12] * 6
+        lateness = [3e-12, -2e-12] * 5 + [3e-12]
         ones = [17, 16] * 6
-        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=ones, cycles=12)
-        figures = tools.spur_figures(table, 1.8, 20e-9)
+        table, _ = self.inlock_table(sideband=0.02, lateness=lateness, ones=ones)
+        figures = tools.spur_figures(table, 1.8, 40e-9)
         self.assertAlmostEqual(figures["ref_spur_dbc"], -34.0, delta=0.7)
-        self.assertEqual(figures["spur_error_max"], 1)
-        table = self.inlock_table(sideband=0.002, lateness=lateness, ones=ones, cycles=12)
-        self.assertAlmostEqual(tools.spur_figures(table, 1.8, 20e-9)["ref_spur_dbc"], -54.0, delta=0.7)
+        table, _ = self.inlock_table(sideband=0.002, lateness=lateness, ones=ones)
+        self.assertAlmostEqual(tools.spur_figures(table, 1.8, 40e-9)["ref_spur_dbc"], -54.0, delta=0.7)
 
     def test_spur_needs_lock_and_a_long_enough_run(self):
-        lateness = [3e-12, -2e-12] * 6
-        ones = [17, 16] * 4 + [18, 16, 17, 16]
-        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=ones, cycles=12)
-        with self.assertRaises(tools.BenchError):
-            tools.spur_figures(table, 1.8, 20e-9)
-        table = self.inlock_table(sideband=0.02, lateness=lateness, ones=[17, 16] * 6, cycles=12)
+        lateness = [3e-12, -2e-12] * 5 + [3e-12]
+        table, _ = self.inlock_table(sideband=0.02, lateness=lateness, ones=[17, 16] * 4 + [18, 16, 17, 16])
         with self.assertRaises(tools.BenchError):
             tools.spur_figures(table, 1.8, 40e-9)
+        table, _ = self.inlock_table(sideband=0.02, lateness=lateness, ones=[17, 16] * 6)
+        with self.assertRaises(tools.BenchError):
+            tools.spur_figures(table, 1.8, 80e-9)
+
+
+def edges_at(index):
+    return 1e-9 + 8e-9 * index
 
 
 class Stimulus(unittest.TestCase):
@@ -361,6 +416,36 @@ class Stimulus(unittest.TestCase):
         self.assertIn("8.000000e-09)", text)
         self.assertIn("sky130_fd_sc_hd__inv_2", text)
 
+    def test_reference_edges(self):
+        text = tools.reference_edges([1.5e-9, 9.5e-9], [3.95e-9, 3.95e-9])
+        self.assertIn("VREFSOURCE refsource 0 pwl(0.000000e+00 {1*vdd} 1.500000e-09 {1*vdd} 1.550000e-09 {0*vdd} "
+                      "5.500000e-09 {0*vdd} 5.550000e-09 {1*vdd} 9.500000e-09 {1*vdd}", text)
+        self.assertIn("sky130_fd_sc_hd__inv_2", text)
+        self.assertIn("pwl(0.000000e+00 {1*vdd})", tools.reference_edges([], []))
+        with self.assertRaises(tools.BenchError):
+            tools.reference_edges([1e-9, 1.1e-9], [0.2e-9, 0.2e-9])
+
+    def test_start_up(self):
+        reset, rises, highs, after = tools.start_up(1.9e-9)
+        self.assertAlmostEqual(reset, 2.4e-9, places=15)
+        after_reset = [rise for rise in rises if rise > reset]
+        self.assertEqual(len(after_reset), tools.RELEASE_EDGES)
+        self.assertGreater(len(rises), len(after_reset))
+        self.assertAlmostEqual(after, rises[-1] + 1e-9, places=15)
+
+    def test_train(self):
+        rises, highs = tools.reference_train(10e-9, 50e-9, shift_from=26e-9, shift=35e-12)
+        np.testing.assert_allclose(rises, [10e-9, 18e-9, 26.035e-9, 34.035e-9, 42.035e-9], atol=1e-18)
+        self.assertAlmostEqual(highs[0], 3.95e-9, places=15)
+
+    def test_first_train_edge(self):
+        # DIV at 27.3 ns with REF 0.5 ns ahead: the source edges fall at 2.8, 10.8, 18.8 and 26.8 ns
+        self.assertAlmostEqual(tools.first_train_edge(27.3e-9, 0.5e-9, 9.6e-9), 10.8e-9, places=15)
+        self.assertAlmostEqual(tools.first_train_edge(27.3e-9, 0.5e-9, 11e-9), 18.8e-9, places=15)
+
+    def test_logic_parameters(self):
+        self.assertEqual(tools.logic_parameters(39, 294, 81, 7), "mode=1 band=39 fine=294 gain=81 rat=7")
+
 
 class Windows(unittest.TestCase):
 
@@ -373,6 +458,17 @@ class Windows(unittest.TestCase):
         self.assertAlmostEqual(tools.window_frequency(table, 1.8, 1e-9, 11.9e-9) / 3.99e9, 1.0, delta=2e-5)
         with self.assertRaises(tools.BenchError):
             tools.window_frequency(table, 1.8, 19.9e-9)
+
+    def test_open_loop_carries_the_settled_period_on(self):
+        time = np.arange(0.0, tools.POINT, 1e-12)
+        frequency = 4.0002e9
+        table = {"time": time, "clk_out": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time),
+                 "div": 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)}
+        edges = tools.open_loop(table, 1.8, 14)
+        expected = (np.arange(14) + 0.25) * 32 / frequency
+        np.testing.assert_allclose(edges, expected, atol=0.01e-12)
+        with self.assertRaises(tools.BenchError):
+            tools.open_loop({key: value[:10000] for key, value in table.items()}, 1.8, 14)
 
     def test_divider_rise_time(self):
         time = np.arange(0.0, 40e-9, 1e-12)
@@ -389,18 +485,18 @@ class OscillatorFit(unittest.TestCase):
     def fit(self, law):
         runs = []
 
-        def held_run(env, fields, name, band, fine, stop):
+        def held_run(env, fields, name, band, fine, stop, rat, iref):
             runs.append((band, fine))
             frequency = law(band, fine)
             time = np.arange(0.0, stop, 2e-12)
             clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
-            div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time)
+            div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)
             return {"time": time, "clk_out": clk, "div": div}
 
         saved = tools.held_run
         tools.held_run = held_run
         try:
-            fit = tools.oscillator_fit({"vdd": 1.8}, {})
+            fit = tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9)
         finally:
             tools.held_run = saved
         return fit, runs
@@ -433,8 +529,9 @@ class TdcTaps(unittest.TestCase):
         def run_ngspice(deck):
             time = np.arange(0.0, 3e-9, 1e-12)
             columns = [time, 1.8 * np.clip((time - first_edge - pin_delay) / 20e-12 + 0.5, 0, 1)]
+            columns += [np.zeros(len(time))] * 3
             columns += [1.8 * np.clip((time - first_edge - d) / 20e-12 + 0.5, 0, 1) for d in delays]
-            names = "time v(ref) " + " ".join(f"v(xtdc.p{k})" for k in range(32))
+            names = "time v(ref) v(div) v(ones) v(q16) " + " ".join(f"v(xtdc.p{k})" for k in range(32))
             np.savetxt(folder / "tdc.txt", np.array(columns).T, header=names, comments="")
             return ""
 
@@ -452,10 +549,110 @@ class TdcTaps(unittest.TestCase):
         self.assertAlmostEqual(taps["step"] * 1e12, 7.0, places=6)
         self.assertAlmostEqual(taps["lock_delay"] * 1e12, 212.0, places=3)
         self.assertAlmostEqual(taps["lock_interval"] * 1e12, 172.0, places=3)
+        self.assertAlmostEqual(taps["pin_delay"] * 1e12, 40.0, places=3)
 
     def test_taps_out_of_order_fail(self):
         with self.assertRaises(tools.BenchError):
             self.taps(order=-1)
+
+
+class SamplerThreshold(unittest.TestCase):
+    """The lock point found from words and from sampler 16 against a made-up threshold law."""
+
+    STEP = 7e-12
+    LOCK = 303.3e-12
+
+    def ones(self, interval):
+        return int(np.clip(17 + np.floor((interval - self.LOCK) / self.STEP), 0, 32))
+
+    def test_word_threshold(self):
+        intervals = [self.LOCK + (4 * k + 0.3) * self.STEP for k in range(-3, 4)]
+        estimate = tools.word_threshold(intervals, [self.ones(x) for x in intervals], self.STEP)
+        self.assertLess(abs(estimate - self.LOCK), 0.5 * self.STEP)
+        with self.assertRaises(tools.BenchError):
+            tools.word_threshold([0.0, 1e-9], [0, 32], self.STEP)
+
+    def test_bit_threshold_in_both_orders(self):
+        intervals = np.array([300.0, 301.0, 302.0, 303.0, 304.0, 305.0]) * 1e-12
+        bits = intervals > self.LOCK
+        self.assertAlmostEqual(tools.bit_threshold(intervals, bits), 303.5e-12, places=16)
+        self.assertAlmostEqual(tools.bit_threshold(intervals[::-1], bits[::-1]), 303.5e-12, places=16)
+        with self.assertRaises(tools.BenchError):
+            tools.bit_threshold(intervals, np.zeros(6, dtype=bool))
+        with self.assertRaises(tools.BenchError):
+            tools.bit_threshold(intervals, [0, 0, 1, 0, 1, 1])
+
+    def test_divider_shape(self):
+        time = np.arange(0.0, 20e-9, 2e-12)
+        ramp = np.clip(((time % 8e-9) - 2e-9) / 100e-12, 0.0, 1.0) * ((time % 8e-9) < 6e-9)
+        times, levels = tools.divider_shape({"time": time, "div": 1.8 * ramp}, 1.8, 5e-9)
+        self.assertAlmostEqual(times[np.argmin(np.abs(levels - 0.9))], 0.0, delta=2e-12)
+        self.assertLess(levels[0], 0.1 * 1.8)
+        self.assertGreater(levels[-1], 0.9 * 1.8)
+        self.assertAlmostEqual(times[-1] - times[0], 100e-12, delta=6e-12)
+        with self.assertRaises(tools.BenchError):
+            tools.divider_shape({"time": time, "div": 1.8 * ramp}, 1.8, 19e-9)
+
+    def fake_tdc_run(self, pin_delay):
+        def tdc_run(env, fields, name, rises, highs, rat_code, divider, stop, taps=False):
+            points = np.array([float(x) for x in divider.split("pwl(")[1].split(")")[0].split()]).reshape(-1, 2)
+            time = np.arange(0.0, stop, 1e-12)
+            div = np.interp(time, points[:, 0], points[:, 1])
+            ref = pulses(time, np.asarray(rises) + pin_delay, width=1e-9)
+            divs = tools.crossings(time, div, 0.9)
+            refs = np.asarray(rises) + pin_delay
+            words = [self.ones(d - r) for d, r in zip(divs, refs)]
+            return {"time": time, "ref": ref, "div": div, "ones": steps(time, divs, words, 0, 200e-12),
+                    "q16": steps(time, divs, [1.8 * (w >= 17) for w in words], 0, 200e-12)}
+        return tdc_run
+
+    def test_sampler_threshold_from_a_made_up_tdc(self):
+        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
+        # the interpolator's P16 lies five steps after the samplers' own threshold
+        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+        saved = tools.tdc_run
+        tools.tdc_run = self.fake_tdc_run(taps["pin_delay"])
+        try:
+            found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
+        finally:
+            tools.tdc_run = saved
+        self.assertLess(abs(found["threshold"] - self.LOCK), found["resolution"])
+        self.assertLess(abs(found["estimate"] - self.LOCK), 0.5 * self.STEP)
+
+
+class RatSearch(unittest.TestCase):
+
+    def search(self, ends=True, calfail=False):
+        scratch = tempfile.TemporaryDirectory()
+        folder = Path(scratch.name)
+
+        def run_ngspice(deck):
+            time = np.arange(0.0, 1.2e-6, 1e-9)
+            cmpen = 1.8 * ((time >= 300e-9) & ((time < 700e-9) if ends else True))
+            code = np.where(time < 700e-9, 8, 11)
+            columns = [time, code, cmpen, 1.8 * calfail * (time >= 700e-9), np.zeros(len(time))]
+            np.savetxt(folder / "rat.txt", np.array(columns).T, header="time v(ratcode) v(cmpen) v(calfail) v(search)",
+                       comments="")
+            return ""
+
+        fields = {"HEADER": "h", "NETLIST": "n", "KITCELLS": "k", "ROOT": "r"}
+        saved = tools.run_ngspice
+        tools.run_ngspice = run_ngspice
+        try:
+            return tools.rat_search({"folder": folder, "vdd": 1.8}, fields)
+        finally:
+            tools.run_ngspice = saved
+            scratch.cleanup()
+
+    def test_code_and_flag_after_the_search(self):
+        result = self.search()
+        self.assertEqual((result["code"], result["failed"]), (11, 0))
+        self.assertAlmostEqual(result["search_ns"], 400.0, delta=2.0)
+        self.assertEqual(self.search(calfail=True)["failed"], 1)
+
+    def test_a_search_that_never_ends_fails(self):
+        with self.assertRaises(tools.BenchError):
+            self.search(ends=False)
 
 
 class CommandBenches(unittest.TestCase):

@@ -5,12 +5,17 @@ PUFLOC oscillator and divider held at the preset codes
 .include $KITCELLS
 .include $ROOT/circuits/dco.sp
 .include $ROOT/circuits/dco_fine.sp
+.include $ROOT/circuits/tdc_rat.sp
 .include $ROOT/circuits/pufloc.sp
 .include logic_cosim.sp
 
 .option num_threads=1
 .option method=trap
 .option klu
+* The operating point goes straight to gmin stepping. The first Newton iterations drive the
+* buffers' res_xhigh_po far out of its range and print an error, although gmin stepping then
+* finds the same point.
+.option noopiter
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -34,16 +39,23 @@ CDIVTRUNK divtrunk 0 40f         $ trunk and four branch inverters
 CDIVROUTE div 0 25f              $ top-level route and the sampler's input route
 
 * CODES
-* The logic is held in reset, so it drives the presets exactly as in the whole deck.
+* The logic is held in reset in forced mode, so it drives the presets exactly as in the whole deck.
 $REFERENCE
 VRSTN rstn 0 0
 XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q band0
 + band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
 + ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2
-+ fb3 rat0 rat1 rat2 rat3 search calfail ratdone vdd 0 logic_cosim
-+ $LOGIC
++ fb3 rat0 rat1 rat2 rat3 replica0 replica1 replica2 replica3 search cmpen lock lol calfail vdd 0
++ logic_cosim $LOGIC
 VQ q 0 0
 VCMP cmp 0 0
+
+* REPLICA
+* The replica loads IREF as in the whole deck, which moves the DCO's bias. IREF starts at its level
+* for the preset code, because the comparator's input on it takes about 100 ns to charge.
+XCMPCK ref cmpen 0 0 vdd vdd cmpck sky130_fd_sc_hd__nor2b_2
+XRAT iref rext replica0 replica1 replica2 replica3 search cmpck cmpout vdd 0 tdc_rat
+.ic v(iref)=$IREF
 
 * START
 * A short current pulse into one side of the tank starts the oscillation.

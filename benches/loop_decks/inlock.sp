@@ -13,6 +13,10 @@ PUFLOC in lock on transistors
 .option num_threads=1
 .option method=trap
 .option klu
+* The operating point goes straight to gmin stepping. The first Newton iterations drive the
+* buffers' res_xhigh_po far out of its range and print an error, although gmin stepping then
+* finds the same point.
+.option noopiter
 
 * SUPPLIES
 * The IP runs from VDD alone, so its current is the supply power; the reference driver has its own.
@@ -23,6 +27,8 @@ CREXT rext 0 2p                  $ pad, ESD and board
 
 * REFERENCE AND RESET
 $REFERENCE
+* The Verilated logic applies its asynchronous reset only on a clock edge, so RSTN is held low
+* past the first edge of each clock that the deck runs.
 VRSTN rstn 0 pwl(0 0 $RESET 0 {$RESET + 100p} {vdd})
 
 * PLL
@@ -30,15 +36,15 @@ XPLL vdd 0 ref rext clk_out div cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q1
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 band0 band1 band2 band3 band4
 + band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18
 + ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2
-+ rat3 search pufloc
++ rat3 replica0 replica1 replica2 replica3 search cmpen pufloc
 CLOAD clk_out 0 200f             $ output load
 
 * LOGIC
 XLOGIC ref div rstn cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
 + q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 band0 band1 band2 band3 band4 band5 ft0 ft1
 + ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21
-+ ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2 rat3 search
-+ calfail ratdone vdd 0 logic_cosim
++ ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2 rat3 replica0
++ replica1 replica2 replica3 search cmpen lock lol calfail vdd 0 logic_cosim
 + $LOGIC
 
 * OBSERVED CODES
@@ -50,17 +56,24 @@ bfine fine 0 v = ( 1*v(xlogic.fine0) + 2*v(xlogic.fine1) + 4*v(xlogic.fine2) +
 + 8*v(xlogic.fine3) + 16*v(xlogic.fine4) + 32*v(xlogic.fine5) + 64*v(xlogic.fine6) +
 + 128*v(xlogic.fine7) + 256*v(xlogic.fine8))/{vdd}
 
+* REPLICA LEVEL
+* IREF starts at its level for the preset code, because the comparator's input on it takes about
+* 100 ns to charge and moves the DCO's bias meanwhile.
+.ic v(xpll.iref)=$IREF
+
 * START
 * A short current pulse into one side of the tank starts the oscillation.
 IKICK 0 xpll.xosc.lp pulse(0 100u 0.1n 10p 10p 50p 1)
 
+* Only the traces below are kept, which holds the memory of a long run to a few hundred MB.
+.save v(clk_out) v(div) v(ref) v(ones) v(fine) v(xlogic.released) i(vdd)
 .tran 5p $STOP 0 5p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $TABLE v(clk_out) v(div) v(ref) v(ones) v(fine) i(vdd)
+wrdata $TABLE v(clk_out) v(div) v(ref) v(ones) v(fine) v(xlogic.released) i(vdd)
 .endc
 
 .end

@@ -20,29 +20,38 @@ XDIODE ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45
 
 * REFERENCE AND RESET
 $REFERENCE
+* The Verilated logic applies its asynchronous reset only on a clock edge, so RSTN is held low
+* past the first edge of each clock that the deck runs.
 VRSTN rstn 0 pwl(0 0 $RESET 0 {$RESET + 100p} {vdd})
 
 * REPLICA
-* Clocked as in pufloc_tdc, by the inverted reference.
-XCMPCK ref 0 0 vdd vdd cmpck sky130_fd_sc_hd__inv_2
-XRAT iref vref rat0 rat1 rat2 rat3 search cmpck cmp vdd 0 tdc_rat
+* Clocked as in pufloc_tdc, by the inverted reference while CMPEN is high.
+XCMPCK ref cmpen 0 0 vdd vdd cmpck sky130_fd_sc_hd__nor2b_2
+XRAT iref rext replica0 replica1 replica2 replica3 search cmpck cmp vdd 0 tdc_rat
 CWCMPCK cmpck 0 10f              $ across the TDC to the replica
 CWCMP cmp 0 10f                  $ comparator to the logic
 CWSEARCH search 0 10f            $ logic to the replica
-CWRAT0 rat0 0 15f                $ logic to the interpolator and the replica
-CWRAT1 rat1 0 15f                $ logic to the interpolator and the replica
-CWRAT2 rat2 0 15f                $ logic to the interpolator and the replica
-CWRAT3 rat3 0 15f                $ logic to the interpolator and the replica
+CWCMPEN cmpen 0 5f               $ logic to the clock gate
+CWREXT rext 0 20f                $ REXT pad to the comparator
+CWRAT0 rat0 0 10f                $ logic to the interpolator
+CWRAT1 rat1 0 10f                $ logic to the interpolator
+CWRAT2 rat2 0 10f                $ logic to the interpolator
+CWRAT3 rat3 0 10f                $ logic to the interpolator
+CWREPLICA0 replica0 0 10f        $ logic to the replica
+CWREPLICA1 replica1 0 10f        $ logic to the replica
+CWREPLICA2 replica2 0 10f        $ logic to the replica
+CWREPLICA3 replica3 0 10f        $ logic to the replica
 
 * LOGIC
-* DIV is held low and the TDC word is all zeros, since only the search runs here.
+* The logic runs its own sequence. DIV is held low and the TDC word is all zeros, so after the
+* search it stops for want of divider edges, which does not touch the tuned code.
 VDIV div 0 0
 VQ q 0 0
 XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q
 + band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12
 + ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0
-+ fb1 fb2 fb3 rat0 rat1 rat2 rat3 search calfail ratdone vdd 0 logic_cosim
-+ rat_preset=8 run_rat=1
++ fb1 fb2 fb3 rat0 rat1 rat2 rat3 replica0 replica1 replica2 replica3 search cmpen lock lol
++ calfail vdd 0 logic_cosim mode=0
 
 brat ratcode 0 v = (v(rat0) + 2*v(rat1) + 4*v(rat2) + 8*v(rat3))/{vdd}
 
@@ -52,7 +61,7 @@ brat ratcode 0 v = (v(rat0) + 2*v(rat1) + 4*v(rat2) + 8*v(rat3))/{vdd}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata rat.txt v(ratcode) v(ratdone) v(calfail) v(search)
+wrdata rat.txt v(ratcode) v(cmpen) v(calfail) v(search)
 .endc
 
 .end
