@@ -96,7 +96,7 @@ module tb_gain_cal;
       $display("FAIL gain word %0d against %.1f", gain, expected);
       errors++;
     end
-    if (lowest > 3 || highest < 16 || lowest == 0 || highest == 32) begin
+    if (lowest >= dut.LOWER || highest < dut.UPPER || lowest == 0 || highest == 32) begin
       $display("FAIL ramp spanned ones %0d to %0d", lowest, highest);
       errors++;
     end
@@ -119,12 +119,14 @@ module tb_gain_cal;
     #10 rst_n = 1;
 
     // ARITHMETIC
-    // round(64 N / 70) for every count, clamped to 1..255
-    for (int n = 1; n < 512; n++) begin
-      int want;
+    // round(N * 48 D / (35 S)) for every count, clamped to 1..255
+    for (int n = 1; n < 1024; n++) begin
+      longint want, scale, span;
+      scale = 48 * dut.OFFSET;
+      span  = 35 * (dut.UPPER - dut.LOWER);
       force dut.cycles = 10'(n - 1);
       #0.1;
-      want = (128 * n + 70) / 140;
+      want = (2 * scale * n + span) / (2 * span);
       want = want < 1 ? 1 : (want > 255 ? 255 : want);
       if (dut.measured !== 8'(want)) begin
         $display("FAIL N=%0d gives %0d, expected %0d", n, dut.measured, want);

@@ -352,17 +352,21 @@ module tb_pufloc_logic;
     check(cal_fail && rat === 4'd15, "CAL_FAIL with the resistor 20 % low");
 
     // GAIN AT BOTH ENDS OF THE TDC STEP
-    for (int k = 0; k < 2; k++) begin
+    // The last two cases are the fastest and the slowest measurement.
+    for (int k = 0; k < 4; k++) begin
       real tdc_step;
-      tdc_step = k == 0 ? 0.0045 : 0.011;
+      tdc_step = k % 2 == 0 ? 0.0045 : 0.011;
+      fine_hz = k < 2 ? 150.0e3 : (k == 2 ? 190.0e3 : 115.0e3);
       cold_start(4.02e9, tdc_step, 0.0, lock_at);
       read_reg(4'h1, value);
-      expected_gain = 64.0 * tdc_step / 0.007;
-      $display("step %.1f ps: gain word %0d, expected %.1f, lock after %0d ns", tdc_step * 1000.0, value,
-               expected_gain, lock_at);
+      expected_gain = 64.0 * (tdc_step / 0.007) * (150.0e3 / fine_hz);
+      $display("step %.1f ps, %.0f kHz: gain word %0d, expected %.1f, lock after %0d ns, measure %0d ns",
+               tdc_step * 1000.0, fine_hz / 1e3, value, expected_gain, lock_at,
+               phase_time[LEARN_AWAY] - phase_time[MEASURE]);
       check($abs(value - expected_gain) <= 0.06 * expected_gain, "gain word within 6 %");
       check(lock_at > 0 && lock_at < 20000, "lock within 20 us");
     end
+    fine_hz = 150.0e3;
 
     // RESET IN EVERY PHASE
     for (int phase = BIAS; phase <= LOCKED; phase++) begin
