@@ -12,6 +12,7 @@ GUARD = 0.3e-9              # kept clear of the bank's next switching
 MIN_EDGES = 12
 AVERAGE = 4                 # periods in each frequency reading
 SETTLE_TOLERANCE = 150e3    # one fine step
+RATIO = 32
 COLUMNS = ["coil", "div", "band5"] + [f"g{k}" for k in range(BITS)]
 
 
@@ -166,6 +167,12 @@ def figures(path, supply):
         result[f"settle_{name}_ns"] = settling(edges, moment, stop, after) * 1e9
         result[f"skew_{name}_ps"] = (switched[k].max() - switched[k].min()) * 1e12
         result[f"bank_delay_{name}_ps"] = (switched[k].mean() - moment) * 1e12
+    # Tank periods in every DIV period from the hop up to the end, the one after the hop down included.
+    counted = clock[clock >= moments[0]]
+    if not np.any(counted[:-1] >= moments[1]):
+        raise HopError("the run ends before a whole DIV period after the hop down")
+    counts = [int(np.sum((edges > start) & (edges <= stop))) for start, stop in zip(counted[:-1], counted[1:])]
+    result["divide_error"] = max(abs(count - RATIO) for count in counts)
     if latency[0] != latency[1]:
         raise HopError(f"the hop up reached the bank after {latency[0]} DIV edges and the hop down "
                        f"after {latency[1]}")
@@ -198,7 +205,7 @@ def main(argv):
         print(f"hop.py: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value}" if name.endswith("edges") else f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if name.endswith(("edges", "error")) else f"{name} = {value:.3f}")
     return 0
 
 

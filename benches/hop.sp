@@ -67,7 +67,7 @@ save l.xosc.xl.l1#branch v(div) v(band5) v(xosc.xdco.xcoarse.g0) v(xosc.xdco.xco
 + v(vdd)
 
 * START-UP
-stop when time > 10n
+stop when time > 8n
 tran 5p 90n 0 5p
 let hi = v(vdd)[0]
 let half = hi/2

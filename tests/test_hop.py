@@ -25,31 +25,48 @@ def ramp(time, moment, rising, width=60e-12):
     return SUPPLY * (share if rising else 1.0 - share)
 
 
-def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=60e-9):
-    """A hop bench run whose answers are known: DIV edges every 8 ns from 2.1 ns, BAND5 steps
-    0.3 ns after the edges at 10.1 and 26.1 ns, and the bank switches at the following edges
-    (latency 1) plus the given gate delays. At each switch the tank phase jumps by the given
-    cycles and the frequency creeps by creep[0] Hz with time constant creep[1]."""
+def clock_from(phase, time):
+    """DIV rises once every 32 tank periods, 2.1 ns into the first."""
+    count = np.floor((phase - phase[np.searchsorted(time, 2.1e-9)]) / 32)
+    return time[1:][np.diff(count) > 0]
+
+
+def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=60e-9, missed=0):
+    """A hop bench run whose answers are known. DIV rises every 32 tank periods, BAND5 steps 0.3 ns
+    after the DIV edges that follow 10 and 26 ns, and the bank switches at the next edge (latency 1)
+    plus the given gate delays. At each switch the tank phase jumps by the given cycles and the
+    frequency creeps by creep[0] Hz with time constant creep[1]. The DIV period after the hop down
+    may miss tank periods."""
     if delays is None:
         delays = ([0.6e-9] * 6, [0.6e-9] * 6)
     time = np.arange(0.0, stop, STEP)
-    clock_edges = 2.1e-9 + PERIOD * np.arange(8)
-    changes = [10.1e-9 + 0.3e-9, 26.1e-9 + 0.3e-9]
-    moments = [change - 0.3e-9 + latency * PERIOD for change in changes]
 
-    frequency = np.full_like(time, F_LOW)
-    phase_steps = np.zeros_like(time)
-    for k, moment in enumerate(moments):
-        after = time >= moment
-        settled = F_HIGH if k == 0 else F_LOW
-        frequency[after] = settled - creep[0] * np.exp(-(time[after] - moment) / creep[1])
-        phase_steps[after] += jumps[k]
-    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * STEP)]) + phase_steps
+    def phase_with(moments):
+        frequency = np.full_like(time, F_LOW)
+        steps = np.zeros_like(time)
+        for k, moment in enumerate(moments):
+            after = time >= moment
+            settled = F_HIGH if k == 0 else F_LOW
+            frequency[after] = settled - creep[0] * np.exp(-(time[after] - moment) / creep[1])
+            steps[after] += jumps[k]
+        return np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * STEP)]) + steps
+
+    moments, changes = [], []
+    for target in (10e-9, 26e-9):
+        clock = clock_from(phase_with(moments), time)
+        edge = clock[clock > target][0] if latency else clock[clock > target][1]
+        changes.append(edge + 0.3e-9)
+        moments.append(clock[clock > edge][0] if latency else edge + 0.3e-9)
+    phase = phase_with(moments)
+    clock = clock_from(phase, time)
+    if missed:
+        late = clock > moments[1] + 1e-9
+        clock = np.concatenate([clock[~late], clock[late] + missed / F_HIGH])
     coil = 1e-3 * np.sin(2 * np.pi * phase + 0.3)
 
     div = np.zeros_like(time)
-    for edge in clock_edges:
-        div = np.maximum(div, ramp(time, edge, True) * (time < edge + PERIOD / 2))
+    for edge in clock:
+        div = np.maximum(div, ramp(time, edge, True) * (time < edge + 2e-9))
     band5 = ramp(time, changes[0], True) * (time < changes[1] - 0.1e-9) + \
         ramp(time, changes[1], False) * (time >= changes[1] - 0.1e-9)
     gates = []
@@ -122,6 +139,11 @@ class HopFigures(unittest.TestCase):
     def test_bank_without_retiming_shows_no_latency(self):
         result = self.run_case(latency=0)
         self.assertEqual(result["latency_edges"], 0)
+
+    def test_divider_counts(self):
+        self.assertEqual(self.run_case()["divide_error"], 0)
+        self.assertEqual(self.run_case(missed=2)["divide_error"], 2)
+        self.assertEqual(self.run_case(missed=-1)["divide_error"], 1)
 
 
 class HopInputs(unittest.TestCase):

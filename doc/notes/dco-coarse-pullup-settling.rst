@@ -11,9 +11,20 @@ The long regular pfet carries only a few microamps, so the switch nodes slewed
 up at about 0.16 V/ns. Their junction capacitance falls as they rise, and the
 band kept moving until they reached VDD.
 
-The pull-up is now l=0.5, which settles an opened MSB to 1 MHz in about 7 ns and
-to 0.1 MHz in 10 ns. A stronger pull-up loads the tank whenever the band is open,
-so this is a trade of settling against Q at the top of the range. The bench
-visits the bands in Gray order and gives each band a settling time set by the
-bit that moved (1 to 6 ns), and the logic must allow for the same settling
-after a band hop.
+The pull-up was then cut to l=0.5, which settled an opened MSB to 1 MHz in about
+7 ns at tt. At ss and 125 C it was still too slow for a band hop. In a scratch run
+of the tank, banks and buffers at ss (BAND stepped from 31 to 32 and back behind
+1 kohm), the frequency was 38.6 MHz low 2 ns after the switch, 0.87 MHz low after
+8 ns and within 150 kHz only after 10.2 ns, past the 8 ns reference cycle. This
+pfet's threshold is near 1 V, so at 1.71 V and 125 C it has little overdrive left,
+and its on-resistance sets a time constant of about 1.5 ns on the switch nodes.
+
+Each node is now pulled up through 15 kohm of res_high_po behind a pfet switch of
+w=1, l=0.15. The poly sets the time constant and moves only with the resistor
+corner, and a band step settles to one fine step within 6.6 ns at ss, 6.2 ns at
+tt and 5.0 ns at ff (the hop bench, see the note on the band hop). Shorter
+resistors settle faster but load the tank whenever a bit is open. With 15 kohm
+the differential swing at band 63 is within 2 % of the first cut's.
+
+The scratch runs are /work/runs/bands/scratch/runs/base_ss40 (first cut) and
+e_ss (the present bank).

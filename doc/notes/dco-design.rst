@@ -36,18 +36,20 @@ Banks
 -----
 
 - A coarse unit is two 3.2 x 3.2 um MIMs with an nfet switch (w=12) between
-  them, nfet pull-downs for the closed state and weak pfet pull-ups for the
-  open state. Bit k is the unit with m=2^k on every device. One unit is about
-  15 MHz at 4 GHz.
+  them, nfet pull-downs for the closed state and, for the open state, 15 kohm of
+  res_high_po to VDD behind a pfet switch. Bit k is the unit with m=2^k on every
+  device, driven by a kit inverter of 2^k fingers. One unit is about 15 MHz at
+  4 GHz.
 - A fine cell is a 0.8 fF MOM capacitor from each tank side into a node held at
   VSS by 60 kohm of res_high_po, 2.4 fF of MOM from that node to VSS, and one
   minimum nfet between the two nodes. A unit of 16 LSB is one instance with
   copies=16, and the binary bits use copies=1, 2, 4 and 8; ngspice solves m=N
   as N parallel cells. One LSB is 55 aF differential, about 100 to 170 kHz at
   4 GHz across the corners.
-- Both the opened and the closed coarse bits creep for a few nanoseconds after
-  a band change (see the note on slow settling of an opened coarse band), so a
-  band hop needs its settling allowed for.
+- In pufloc_osc the BAND lines pass through kit flip-flops clocked by the local
+  DIV (band_retime), so a band change reaches the bank one DIV cycle after the
+  logic makes it, with all six bits together. A band step settles to one fine
+  step within 6.6 ns at every corner (see the note on the band hop).
 
 Buffers
 -------

@@ -1,0 +1,26 @@
+Coarse bits that switch apart at a carry
+========================================
+
+The first-cut coarse bank drove its six gate lines with kit inverters of 1, 1, 1, 2, 4 and 4
+fingers, so the fan-out ran from 15 to 120 units of gate per finger. We put six kit flip-flops on
+DIV in front of it and stepped BAND from 31 to 32 and back in a scratch run of the oscillator,
+buffers and divider at tt. The gate lines crossed half the supply 0.45 to 1.02 ns after the
+retiming edge going up and 0.45 to 1.43 ns going down. Bit 5 was the last both times, because its
+line carries 32 units and its inverter pulls it up through the weak hvt pfets. The later DIV
+edges moved by +27.5 ps at the hop up and -165 ps at the hop down, against 25 ps for the whole
+band hop budget.
+
+The bank inverters now have one finger for each unit (inv_1, inv_2, inv_4, inv_8, inv_16 and two
+inv_16 for bit 5), so every gate line has the same fan-out. The six retiming flip-flops are all
+dfxtp_4 and all carry the inputs of bit 5's two inverters, bits 0 to 4 making up the difference
+with gate capacitance of the same devices. Gate lines of the same direction now cross within
+2 ps of each other, and the skew left is the difference between a rising and a falling line.
+
+A first try with four fingers for eight units (a fan-out near 20) still moved the edges by +24
+and +31 ps at tt. The closing bits' lines rose to about 1.2 V and then stalled for half a
+nanosecond while the pull-downs emptied the switch nodes from VDD, so the switches closed late
+and the tank ran up to 300 MHz fast. One finger for each unit halved that plateau and brought the
+shifts under 10 ps.
+
+The scratch decks and their runs are in /work/runs/bands/scratch (runs/base_tt for the first cut,
+runs/c_tt for four fingers to eight units). The hop bench measures the present bank.
