@@ -148,7 +148,7 @@ holds the datapath in IDLE.
      - filter at Kp x4, Ki x16 from FINE 208
    * - MEASURE
      - 6
-     - until done, 55 to 175
+     - until done, 50 to 150
      - gain measurement, the gain word is copied to GAIN
    * - LEARN_AWAY, LEARN_BACK
      - 7, 8
@@ -188,16 +188,17 @@ loop starts at tracking gains, so it must start near its phase. From a random ph
 it can slip cycles for several microseconds (see the design note on the forced start).
 
 In ``tb_pufloc_logic``, with BAND 32 at 3.96 GHz, 16 MHz bands, 150 kHz fine steps and
-a 7 ps TDC step, LOCK rose 16.75 us after RSTN. The longest cold start adds up from the
+a 7 ps TDC step, LOCK rose 16.69 us after RSTN. The longest cold start adds up from the
 longest cases of each state:
 
 - 2.5 cycles from RSTN to BIAS, 128 in BIAS and at most 62 in RAT
 - 1198 in BAND, the longest search over 60 DCO cases in ``tb_band_ctrl``
-- 4 in RELEASE, 375 in ACQUIRE and 175 in MEASURE at the slowest gain measurement
+- 4 in RELEASE, 375 in ACQUIRE and 150 in MEASURE at the slowest gain measurement
+  (11 ps and 115 kHz in ``tb_pufloc_logic``)
 - 187 in each learning hop and 9 in LEARN_END
 - 67 from TRACK to LOCK, as in ``tb_pufloc_logic``
 
-This comes to 2394.5 REF cycles, or 19.16 us. These are behavioural runs of the logic,
+This comes to 2369.5 REF cycles, or 18.96 us. These are behavioural runs of the logic,
 not the model's ``lock_time``.
 
 Band search
@@ -211,11 +212,17 @@ reaches 250 cycles. A difference of two cannot come from the phases of the two c
 so an early stop always has the right sign. A count above the window clears the trial
 bit, and a count equal to it or below keeps it.
 
-The last window resolves 16 MHz. The kept band can therefore be one off the nearest,
-which leaves the lock code between 101 and 445 at 130 fine codes a band. With BAND 32
-at 3.96 GHz the first window runs to 166 cycles and the search ends at BAND 35 after
-1091 cycles. A fixed window of 8 to 128 cycles cannot tell that band from the target
-(design review R1).
+The last window resolves 16 MHz. With bands at least that wide the kept band is the
+nearest or one off it, which leaves the lock code between 101 and 445 at 130 fine codes
+a band. Bands narrower than the window can leave it two off. At ff, with 11.4 MHz bands,
+the search can keep the second band above the last one below 4.000 GHz, and the
+acquired code can then fall to about 38, that is FINE 208 less 16 MHz in fine steps.
+The loop still locks, because the learning hop goes down and tracking hops from the
+low threshold.
+
+With BAND 32 at 3.96 GHz the first window runs to 166 cycles and the search ends at
+BAND 35 after 1091 cycles. A fixed window of 8 to 128 cycles cannot tell that band from
+the target (design review R1).
 
 Filter
 ------
@@ -263,31 +270,45 @@ the same on every cycle as a decode of FINE.
 Gain measurement
 ----------------
 
-With the loop locked, ``gain_cal`` holds the integrator and offsets FINE by D = 8 codes,
-which ramps the phase at ``G*D`` half codes a cycle. The ramps run between the same
-two code boundaries, between 15 and 16 ones and between 3 and 4 ones, 12 TDC codes
-apart:
+With the loop locked, ``gain_cal`` holds the integrator and offsets FINE by D = 17
+codes, which ramps the phase at ``G*D`` half codes a cycle. The ramps turn at
+thresholds 4 and 27, 23 TDC codes apart, and the count starts and stops at threshold
+15, the boundary between 15 and 16 ones:
 
-#. FINE - D until the word has 17 ones or more, so that the count starts on a crossing.
-#. FINE + D. The count starts on the first edge with 15 ones or fewer and stops on the
-   first with 3 or fewer (N_up edges).
-#. FINE - D. The count starts on the first edge with 4 ones or more and stops on the
-   first with 16 or more (N_down edges).
+#. If the word has fewer than 16 ones, FINE - D until it has 17 or more, so that the
+   count starts on a crossing. From the lock phase this step is skipped.
+#. FINE + D. The count starts on the first edge with 15 ones or fewer and runs to the
+   first with 4 or fewer.
+#. FINE - D. The count resumes on the first edge with 5 ones or more and runs to the
+   first with 28 or more.
+#. FINE + D. The count resumes on the first edge with 27 ones or fewer and stops on the
+   first with 15 or fewer.
 
-Then the filter resumes from the held integrator near its lock phase, and
+The first and last ramps cover thresholds 4 to 27 once between them and the middle
+ramp covers them again, so the count N spans 46 codes and threshold 15 drops out. The
+filter then resumes from the held integrator near its lock phase, and
 
-``g = clamp(round(64 * N / 70), 1, 255)`` with ``N = N_up + N_down``,
+``g = clamp(round(64 * N / N0), 1, 255) = clamp(round(N * 816 / 805), 1, 255)``
 
-since both ramps take ``2 * 24 / (G * D) = 70`` cycles at the nominal G. The logic
-computes it as ``floor((N * 59919 + 2^15) / 2^16)``, which equals the rounded quotient
-for every N below 512 (``tb_gain_cal`` checks all of them). A residual frequency error
-of the held integrator shortens one ramp and lengthens the other, which cancels to
-first order. Each step gives up after 255 cycles, and the gain word is then kept.
+with ``N0 = 4 * 23 / (G0 * D) = 63.1`` cycles at the nominal ``G0 = 3/35`` half codes a
+fine code and a cycle (150 kHz and 7 ps). The logic multiplies N by 17006470, which is
+816/805 rounded to 24 fraction bits, adds 2^23 and drops 24 bits. This equals the
+rounded quotient for every N below 1024 (``tb_gain_cal`` checks all of them). The ramps
+of either sign cover 23 codes, so a residual frequency error of the held integrator
+shortens those of one sign and lengthens the others, which cancels to first order.
+Each step gives up after 255 cycles, and the gain word is then kept.
 
-The count quantises each ramp to a cycle, about 5 % at the fast end (N near 40) and
-under 2 % at the slow end. ``tb_gain_cal`` found 41 for 41.1 at 4.5 ps, 101 for 100.6
-at 11 ps and 133 for 131.2 at 11 ps with 115 kHz steps. The phase reaches 2 ones at the
-fast end and stays clear of the TDC ends.
+The ramps measure the mean TDC step over thresholds 4 to 27, not the local step at the
+lock point. A sampler offset at a turning threshold changes the span by its size in
+steps over 23, against 12 with the earlier ramps between thresholds 3 and 15 (see the
+design note on the gain measurement span).
+
+Each of the three ramps is quantised to a cycle, so N can be up to 3 cycles off. That
+is 9 % of a count of 32 at the fast end (4.5 ps and 190 kHz) and 2 % of 130 at the slow
+end (11 ps and 115 kHz), though the errors of the three ramps partly cancel.
+``tb_gain_cal`` found 63 for 64.0 at 7 ps, 41 for 41.1 at 4.5 ps, 99 for 100.6 at 11 ps,
+31 for 32.5 at 4.5 ps with 190 kHz steps and 132 for 131.2 at 11 ps with 115 kHz steps.
+The phase reaches 1 and 30 ones at the fast end and stays clear of the TDC ends.
 
 Band hop and learning
 ---------------------
@@ -584,7 +605,8 @@ Every Icarus bench prints PASS or FAIL.
        checked. A DCO ramp hops the band, each hop with its phase error. Then a failed
        and a good rerun in lock, LOL after a phase step (sticky, cleared by a write),
        NO_DIV and HALT, a forced start, CALFAIL with the resistor 20 % low, the gain word
-       at 4.5 and 11 ps, and an asynchronous reset in every state from BIAS to LOCKED.
+       at 4.5 and 11 ps and at the fastest and slowest measurement (4.5 ps with 190 kHz,
+       11 ps with 115 kHz), and an asynchronous reset in every state from BIAS to LOCKED.
        No output may be unknown at any REF cycle, FT and FB must decode FINE after every
        DIV edge, and LEARN_END must last 9 cycles.
    * - ``tb_sequencer``
@@ -599,7 +621,7 @@ Every Icarus bench prints PASS or FAIL.
    * - ``tb_gain_cal``
      - the gain word with the filter and a sampled phase model at TDC steps of 4.5, 7
        and 11 ps and fine steps of 115 to 190 kHz, a held integrator half a code off,
-       a DCO without gain, and the arithmetic for every N
+       a DCO without gain, and the arithmetic for every count below 1024
    * - ``tb_pi_filter``
      - A real-valued model over random errors, gains and modes, with the next FINE
        checked before each edge. One cycle of error at
@@ -659,13 +681,18 @@ from the behavioural benches of the logic, not from the model or a transistor ru
      - Result
    * - ``tb_pufloc_logic``
      - cold start, BAND 32 at 3.96 GHz, 7 ps
-     - LOCK at 16.75 us, BAND 35, FINE 203, gain word 63, steps 106 and 106 (106.7 set)
+     - LOCK at 16.69 us, BAND 35, FINE 203, gain word 64, steps 106 and 106 (106.7 set),
+       MEASURE 83 cycles
    * - ``tb_pufloc_logic``
      - cold start at 4.5 and 11 ps
-     - gain words 42 and 101 (41.1 and 100.6 expected), LOCK at 16.54 and 17.05 us
+     - gain words 42 and 100 (41.1 and 100.6 expected), LOCK at 16.48 and 16.97 us
+   * - ``tb_pufloc_logic``
+     - cold start at 4.5 ps with 190 kHz and 11 ps with 115 kHz
+     - gain words 32 and 132 (32.5 and 131.2 expected), MEASURE 50 and 150 cycles, LOCK
+       at 16.48 and 17.28 us
    * - ``tb_pufloc_logic``
      - DCO ramp of 0.4 MHz a microsecond
-     - four hops, peak phase error 7.5 to 7.7 ps
+     - four hops, peak phase error 7.7 to 7.8 ps
    * - ``tb_band_ctrl``
      - 60 DCO cases
      - every search leaves 4.000 GHz inside FINE, longest 1198 REF cycles

@@ -180,8 +180,8 @@ The hop checks were tried by hand with the signs of the pre-correction swapped i
 ``band_ctrl`` (a hop up adding STEP_UP to FINE). That copy gave 12 failed checks: FINE
 reached 0 while learning in five learning cases, both ramp hops moved FINE the wrong way
 with 299 and 324 ps of phase error and LOL, the rerun case found LOL still set, and one
-sweep die missed 4.000 GHz. It is not a sign-off fault, because ``logic_bench`` already
-fails on the clean design through the listed miss below.
+sweep die missed 4.000 GHz. That copy was run on the earlier gain measurement, and it is
+not a sign-off fault.
 
 Results
 -------
@@ -197,102 +197,97 @@ model's plants.
      - Result
      - CPU, s
    * - corner tt, ss, ff
-     - pass (LOCK 16.5 us after reset at tt)
+     - pass (LOCK 16.41, 17.04 and 17.28 us after reset)
      - 1.0 each
    * - resistor 20 % low and the range ends
      - pass
      - 1.1
    * - dies at 3.96 and 4.05 GHz
      - pass
-     - 2.2
+     - 1.7
    * - sweep of 17 dies
-     - pass
-     - 14.9
+     - pass (LOCK 16.01 to 18.03 us)
+     - 15.0
    * - learning near the ends
      - pass (acquired at 101 to 298)
-     - 6.9
+     - 7.3
    * - ramp and rerun
-     - pass (4.4 and 18.2 ps at the hops)
-     - 43.9
+     - pass (4.4 and 20.5 ps at the hops)
+     - 50.8
    * - no divider edges
      - pass
      - 2.6
    * - reset in every state
      - pass
-     - 7.6
+     - 5.7
    * - register bus, forced bring-up, phase step
      - pass
      - 0.4
    * - reset test
      - pass (0 unknown bits)
-     - 4.0
+     - 3.2
    * - gain on mismatch curves
-     - 7 of 8 (sample 7 missed)
-     - 8.7
+     - pass, 8 of 8
+     - 11.0
    * - whole bench, build and start-up included
-     - ``logic.failures = 1``
+     - ``logic.failures = 0``
      - 109
 
 The thresholds of each curve are read from its code-density sweep (1.25 ps a step). The gain
-ramps run between thresholds 3 and 15, so the gain word follows the span of those twelve
-codes against twelve mean steps.
+ramps turn at thresholds 4 and 27, so the gain word follows the span of those 23 codes
+against 23 mean steps.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - Span of codes 3 to 15 over 12 mean steps
+     - Span of codes 4 to 27 over 23 mean steps
      - Gain word
      - Uniform TDC
      - Ratio
    * - 1
-     - 0.898
-     - 73
-     - 80
-     - 0.91
+     - 0.987
+     - 81
+     - 81
+     - 1.00
    * - 2
-     - 1.000
-     - 84
-     - 84
-     - 1.00
+     - 0.973
+     - 81
+     - 83
+     - 0.98
    * - 3
-     - 0.924
-     - 77
-     - 82
-     - 0.94
+     - 0.972
+     - 79
+     - 83
+     - 0.95
    * - 4
-     - 1.026
-     - 84
-     - 82
-     - 1.02
+     - 0.973
+     - 79
+     - 81
+     - 0.98
    * - 5
-     - 0.930
-     - 75
-     - 80
-     - 0.94
-   * - 6
-     - 1.012
-     - 84
-     - 84
+     - 0.987
+     - 81
+     - 81
      - 1.00
+   * - 6
+     - 0.962
+     - 81
+     - 83
+     - 0.98
    * - 7
-     - 1.149
-     - 93
-     - 82
-     - 1.13
+     - 0.956
+     - 79
+     - 81
+     - 0.98
    * - 8
-     - 1.016
-     - 82
-     - 80
-     - 1.03
+     - 0.962
+     - 77
+     - 81
+     - 0.95
 
-Gain measurement on sample 7
-----------------------------
-
-The gain word on sample 7 is 13 % above that of a uniform TDC, against 10 %, and the case
-stays in the bench as a listed miss. The sampler offsets move thresholds 3 and 15 apart by
-15 % of twelve steps, and the ramps count between exactly those two thresholds. The error
-of a span comes from its two ends, so it falls as the span grows. Ramps over 24 codes
-would roughly halve it, and tap buffers sized for mismatch would shrink the offsets
-themselves. Neither is done yet. A gain error of 13 % moves the bandwidth by about as
-much, inside the model's 1.19 to 1.76 MHz for 20 %.
+Before this step the ramps ran between thresholds 3 and 15, and sample 7 read 93 against
+82 (+13 %), a listed miss of the row ``logic_bench``. The design note on the gain
+measurement span gives the cause and the change. The uniform words differ by up to two
+between samples, since each uniform TDC takes the mean step and lock delay of its curve
+and the count is quantised to a cycle a ramp.
