@@ -47,7 +47,7 @@ module gain_cal #(
 
   // RAMPS
   // The first count must start on a crossing, not on the phase found at the
-  // start. From the lock phase the ramp down crosses the middle boundary by
+  // start. From the lock phase the first ramp crosses the middle boundary by
   // itself, and from below it PRE pushes the phase up first. The middle
   // boundary is both the first and the last, so it drops out of the count
   // and the filter resumes near its lock phase.
