@@ -576,30 +576,32 @@ def tdc_taps(env, fields, rat_code, first_edge=1e-9):
             "lock_interval": first_edge + delays[16] - pin[0]}
 
 
-VERNIER_PERIOD = 3e-9
-COARSE_OFFSETS = (-12, -8, -4, 0, 4, 8, 12)   # TDC steps from P16 at the interpolator
-FINE_SAMPLES = 10
-FINE_SPAN = 2.0                                # TDC steps across the fine sweep
+# The sweeps keep the loop's own 8 ns REF and DIV cycles. With REF every 3 ns the line had not
+# come back to rest before the next edge, and the threshold came out 9 ps early.
+COARSE_OFFSETS = (-10.25, -6.5, -2.75)   # TDC steps from P16 at the interpolator
+FINE_SAMPLES = 6
+FINE_SPAN = 1.5                          # TDC steps across the fine sweep
 
 
 def vernier(env, fields, name, rat_code, shape, pin_delay, intervals, first_edge=1e-9):
-    """One REF edge every 3 ns and a DIV edge of the divider's own shape each at the given interval
-    after the REF pin; returns the measured intervals and the word and Q16 after each DIV edge."""
-    rises = [first_edge + k * VERNIER_PERIOD for k in range(len(intervals))]
-    highs = [0.5 * VERNIER_PERIOD - 50e-12] * len(rises)
+    """REF and DIV at 125 MHz, each DIV edge of the divider's own shape at the given interval after
+    its REF edge at the pin; returns the measured intervals and the word and Q16 after each DIV edge."""
+    period = 1 / F_REF
+    rises = [first_edge + k * period for k in range(len(intervals))]
+    highs = [0.5 * period - 50e-12] * len(rises)
     times, levels = shape
     vdd = env["vdd"]
     points = [(0.0, 0.0)]
     for rise, interval in zip(rises, intervals):
         centre = rise + pin_delay + interval
         points += [(centre + t, v) for t, v in zip(times, levels)]
-        points += [(centre + 1.2e-9, vdd), (centre + 1.25e-9, 0.0)]
+        points += [(centre + 0.5 * period, vdd), (centre + 0.5 * period + 50e-12, 0.0)]
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise BenchError("DIV edges overlap in the vernier")
+        raise BenchError("DIV edges overlap in the sweep")
     pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
     # The source replays the divider's own edge, so its resistance stands for the route only.
     divider = f"VDIV divsource 0 pwl({pwl})\nRDIV divsource div 20"
-    stop = rises[-1] + VERNIER_PERIOD
+    stop = rises[-1] + pin_delay + max(intervals) + 2e-9
     table = tdc_run(env, fields, name, rises, highs, rat_code, divider, stop)
     time = table["time"]
     refs = crossings(time, table["ref"], vdd / 2)
@@ -607,8 +609,8 @@ def vernier(env, fields, name, rat_code, shape, pin_delay, intervals, first_edge
     if len(divs) != len(rises):
         raise BenchError(f"{name}: {len(divs)} DIV edges for {len(rises)} REF edges")
     measured = div_to_ref(divs, refs)
-    ones = sample(time, table["ones"], divs + 0.8e-9)
-    q16 = sample(time, table["q16"], divs + 0.8e-9) > vdd / 2
+    ones = sample(time, table["ones"], divs + 1.5e-9)
+    q16 = sample(time, table["q16"], divs + 1.5e-9) > vdd / 2
     return measured, ones, q16
 
 
@@ -645,10 +647,20 @@ def sampler_threshold(env, fields, rat_code, taps, shape):
     coarse = [taps["lock_interval"] + k * step for k in COARSE_OFFSETS]
     intervals, ones, _ = vernier(env, fields, "vernier_coarse", rat_code, shape, taps["pin_delay"], coarse)
     estimate = word_threshold(intervals, ones, step)
-    fine = estimate + (np.arange(FINE_SAMPLES) / (FINE_SAMPLES - 1) - 0.5) * FINE_SPAN * step
-    intervals, _, q16 = vernier(env, fields, "vernier_fine", rat_code, shape, taps["pin_delay"], fine)
-    return {"threshold": bit_threshold(intervals, q16), "estimate": estimate,
-            "resolution": FINE_SPAN * step / (FINE_SAMPLES - 1)}
+
+    # The fine sweep moves by its own span and runs again when the threshold lies outside it.
+    centre = estimate
+    for attempt in range(3):
+        fine = centre + (np.arange(FINE_SAMPLES) / (FINE_SAMPLES - 1) - 0.5) * FINE_SPAN * step
+        intervals, _, q16 = vernier(env, fields, f"vernier_fine{attempt}", rat_code, shape, taps["pin_delay"], fine)
+        if q16.all():
+            centre -= FINE_SPAN * step
+        elif not q16.any():
+            centre += FINE_SPAN * step
+        else:
+            return {"threshold": bit_threshold(intervals, q16), "estimate": estimate,
+                    "resolution": FINE_SPAN * step / (FINE_SAMPLES - 1)}
+    raise BenchError("the sampler's threshold lies outside three fine sweeps")
 
 
 RAT_FAST_EDGES = 124    # REF edges every 2 ns for the sequencer's bias count

@@ -593,7 +593,7 @@ class SamplerThreshold(unittest.TestCase):
         with self.assertRaises(tools.BenchError):
             tools.divider_shape({"time": time, "div": 1.8 * ramp}, 1.8, 19e-9)
 
-    def fake_tdc_run(self, pin_delay):
+    def fake_tdc_run(self, pin_delay, q16_shift=0.0):
         def tdc_run(env, fields, name, rises, highs, rat_code, divider, stop, taps=False):
             points = np.array([float(x) for x in divider.split("pwl(")[1].split(")")[0].split()]).reshape(-1, 2)
             time = np.arange(0.0, stop, 1e-12)
@@ -602,8 +602,9 @@ class SamplerThreshold(unittest.TestCase):
             divs = tools.crossings(time, div, 0.9)
             refs = np.asarray(rises) + pin_delay
             words = [self.ones(d - r) for d, r in zip(divs, refs)]
+            bits = [1.8 * (d - r >= self.LOCK + q16_shift) for d, r in zip(divs, refs)]
             return {"time": time, "ref": ref, "div": div, "ones": steps(time, divs, words, 0, 200e-12),
-                    "q16": steps(time, divs, [1.8 * (w >= 17) for w in words], 0, 200e-12)}
+                    "q16": steps(time, divs, bits, 0, 200e-12)}
         return tdc_run
 
     def test_sampler_threshold_from_a_made_up_tdc(self):
@@ -618,6 +619,21 @@ class SamplerThreshold(unittest.TestCase):
             tools.tdc_run = saved
         self.assertLess(abs(found["threshold"] - self.LOCK), found["resolution"])
         self.assertLess(abs(found["estimate"] - self.LOCK), 0.5 * self.STEP)
+
+    def test_fine_sweep_follows_a_threshold_outside_it(self):
+        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
+        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+        saved = tools.tdc_run
+        try:
+            for shift in (1.3 * self.STEP, -1.3 * self.STEP):
+                tools.tdc_run = self.fake_tdc_run(taps["pin_delay"], shift)
+                found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
+                self.assertLess(abs(found["threshold"] - self.LOCK - shift), found["resolution"])
+            tools.tdc_run = self.fake_tdc_run(taps["pin_delay"], 9 * self.STEP)
+            with self.assertRaises(tools.BenchError):
+                tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
+        finally:
+            tools.tdc_run = saved
 
 
 class RatSearch(unittest.TestCase):
@@ -653,6 +669,28 @@ class RatSearch(unittest.TestCase):
     def test_a_search_that_never_ends_fails(self):
         with self.assertRaises(tools.BenchError):
             self.search(ends=False)
+
+
+class ReplicaLevel(unittest.TestCase):
+
+    def level(self, log):
+        scratch = tempfile.TemporaryDirectory()
+        saved = tools.run_ngspice
+        tools.run_ngspice = lambda deck: log
+        try:
+            fields = {"HEADER": "h", "NETLIST": "n", "KITCELLS": "k", "ROOT": "r"}
+            return tools.replica_level({"folder": Path(scratch.name), "vdd": 1.8}, fields, 7)
+        finally:
+            tools.run_ngspice = saved
+            scratch.cleanup()
+
+    def test_level_from_the_log(self):
+        self.assertAlmostEqual(self.level("x\niref = 0.8901\n"), 0.8901, places=6)
+
+    def test_missing_or_unphysical_level_fails(self):
+        for log in ("x\n", "iref = 2.5\n", "iref = -0.1\n", "iref = nan\n"):
+            with self.assertRaises(tools.BenchError):
+                self.level(log)
 
 
 class CommandBenches(unittest.TestCase):
