@@ -58,8 +58,9 @@ logic:
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges that the sign-off corners leave
 # out, two runs at a time: slow and cold, fast and hot at low supply, and passives against
-# transistors. A point is NAME:CORNER:SETTINGS, with + between settings. A missed row is printed,
-# not fatal, so that every result gets recorded.
+# transistors. A point is NAME:CORNER:SETTINGS, with + between settings. The rat bench runs with
+# the kit's own spread only, because its whole-spread rows would add to the corner's res setting.
+# A missed row is printed, not fatal, so that every result gets recorded.
 CROSSING_POINTS := slow_cold:ss:temp=-40 fast_hot_low:ff:temp=125+vdd=1.71 \
                    passives_low:ss_rc_low:temp=125 passives_high:ff_rc_high:temp=-40
 CROSSING_BENCHES := dco div rat hop tdc
@@ -69,6 +70,7 @@ crossings: cosim
 	  echo "$$point" | tr ':+' '  ' | xargs echo $$bench; done; done \
 	| xargs -P 2 -L 1 sh -c 'bench=$$0 name=$$1 corner=$$2; shift 2; \
 	  at=$$(for setting in "$$@"; do printf -- "--at %s " $$setting; done); \
+	  if [ $$bench = rat ]; then at="$$at --at rspread=0"; fi; \
 	  rm -rf build/crossings/$$name/$$bench && mkdir -p build/crossings/$$name && \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner $$at --samples 0 -j 1 \
 	    --out build/crossings/$$name/$$bench > build/crossings/$$name/$$bench.log 2>&1; \

@@ -46,18 +46,29 @@ sources behind 10 kohm and the logic's route. The control section waits for a ri
 steps them 0.3 ns after it, as the logic's register would, from 31 to 32 and, two DIV periods later,
 back to 31. benches/hop.py reads the coil current, DIV, BAND5 and the six gate lines.
 
-================  =================================================================  ========
-Figure            Definition                                                         Row
-================  =================================================================  ========
-latency_edges     DIV rising edges between the BAND5 step and the last gate line     1
-                  to switch
-skew_ps           spread of the six gate lines' half-supply crossings, the larger   80 ps
-                  hop; 80 ps moves the phase by 10 ps at the 31 to 32 carry
-settle_ns         from the retiming edge to the last four-period frequency reading   8 ns
-                  more than 150 kHz (one fine step) from the settled line
-jump_ps           the larger of jump_up_ps and jump_down_ps in magnitude             15 ps
-divide_error      tank periods lost or gained in any DIV period from the hop up on   0
-================  =================================================================  ========
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+   * - latency_edges
+     - DIV rising edges between the BAND5 step and the last gate line to switch
+     - 1
+   * - skew_ps
+     - spread of the six gate lines' half-supply crossings, the larger hop; 80 ps moves the phase
+       by 10 ps at the 31 to 32 carry
+     - 80 ps
+   * - settle_ns
+     - from the retiming edge to the last four-period frequency reading more than 150 kHz (one
+       fine step) from the settled line
+     - 8 ns
+   * - jump_ps
+     - the larger of jump_up_ps and jump_down_ps in magnitude
+     - 15 ps
+   * - divide_error
+     - tank periods lost or gained in any DIV period from the hop up on
+     - 0
 
 jump_up_ps and jump_down_ps are the timing shift of the later edges against an ideal band change at
 the retiming edge, positive when they come late, the sign of the model's lateness ``x``. Each is
@@ -70,23 +81,24 @@ Results
 -------
 
 Schematic, ``signoff sim signoff/pufloc.toml hop --corner C -j 1`` with the design as committed.
-CPU is the user time of the whole command while the machine ran other jobs on all cores.
+The CPU time is the user time of the whole command on a lightly loaded machine. Earlier runs of
+a deck 8 ns longer took 142 to 178 s while every core of the machine was busy.
 
-===================  =======  =======  =======  =======
-Figure               tt       ss       ff       Row
-===================  =======  =======  =======  =======
-jump_up_ps           0.90     -0.55    -2.22
-jump_down_ps         -5.40    -8.39    -7.56
-jump_ps              5.40     8.39     7.56     15
-settle_up_ns         6.16     6.57     4.99
-settle_down_ns       5.92     6.58     5.00
-skew_ps              41.9     63.7     17.6     80
-bank_delay_up_ps     582      775      473
-latency_edges        1        1        1        1
-divide_error         2        6        0        0
-CPU (s)              178      153      142      180
-run folder           hop_tt   hop_ss   hop_ff
-===================  =======  =======  =======  =======
+===================  ============  ============  ============  =======
+Figure               tt            ss            ff            Row
+===================  ============  ============  ============  =======
+jump_up_ps           0.89          -0.55         -2.22
+jump_down_ps         -5.40         -8.39         -7.57
+jump_ps              5.40          8.39          7.57          15
+settle_up_ns         6.16          6.57          4.99
+settle_down_ns       5.92          6.58          5.00
+skew_ps              41.9          63.7          17.6          80
+bank_delay_up_ps     582           775           473
+latency_edges        1             1             1             1
+divide_error         2             6             0             0
+CPU (s)              72            85            98            180
+run folder           hop_tt_final  hop_ss_final  hop_ff_final
+===================  ============  ============  ============  =======
 
 The run folders are under /work/runs/bands. The model bench at tt with this bank
 (/work/runs/bands/model_tt) reads hop_delay_up_ps -0.07 and hop_delay_down_ps -5.93 at its own hop
@@ -94,8 +106,9 @@ from 39 to 40, where the first cut gave -3.0 and -18.8, and a ramp peak error of
 
 The dco bench's rows hold at every corner and both temperature ends (runs dco_tt, dco_ss, dco_ff).
 The open units' pull-ups now hang behind their resistors, so the highest frequency rose by 25 to
-30 MHz. At band 63 the differential swing is 1.13 V at tt and 0.99 V at ss, against 1.14 and 1.01 V
-for the first cut (scratch runs of the tank, banks and buffers).
+30 MHz. At band 63 and FINE 511 the differential swing is 1.130 V at tt and 0.986 V at ss, against
+1.140 and 1.006 V for the first cut (scratch runs of the tank, banks and buffers, swing_final_tt,
+swing_final_ss, swing_first_tt and swing_first_ss under /work/runs/bands/scratch/runs).
 
 ==================  ======  ======  ======  ======  ======  ======  =====
 Figure              tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  Limit
@@ -118,10 +131,13 @@ divider buffer's input, AC-coupled to LN, then swings below its trip point for a
 nanosecond and drops pulses. The loop would take such a hop as a phase step of half a nanosecond or
 more, far outside the TDC's range. The hop from 47 to 48 (15 units closing) loses 3 periods at ss
 and none at tt. The hops of the model's temperature ramps at the three corners close at most 7 units
-at a time, but a die between the corners can lock near 32 or 48.
+at a time, but a die between the corners can lock near 32 or 48. The crossings lose 1 to 7
+periods at the same carry (see the note on the crossings). The output buffer is the same circuit
+on LP and was not checked for dropped pulses.
 
 Driving each node through its resistor from both sides, so that closing and opening nodes move
 together, kept the common mode within 0.08 V and cured the 47 to 48 hop at ss, but the 31 to 32 hop
-still lost 4 periods and the switches closed late enough to move the edges by -65 ps (scratch run
-sym_ss). The row stays as a listed miss. A bank whose three upper bits are seven thermometer
+still lost 4 periods and the switches closed late enough to move the edges by -65 ps. The scratch
+runs are div_ss (the loss at ss), c4748_ss and c4748_tt (the hop from 47 to 48), sym_ss and
+sym4748_ss (nodes driven from both sides), under /work/runs/bands/scratch/runs. The row stays as a listed miss. A bank whose three upper bits are seven thermometer
 segments of 8 units would close at most 7 units at any hop.
