@@ -1,4 +1,3 @@
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,11 +10,8 @@ import numpy as np  # noqa: E402
 import loop_tools as tools  # noqa: E402
 from model.plant import ModelError, parameters_of  # noqa: E402
 from model.runs import predict_step  # noqa: E402
+import model_bench  # noqa: E402
 
-# benches/model.py shares its name with the model package, so it is loaded by path.
-_spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-model_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(model_bench)
 
 STEP_STEPS = 8       # reference phase step, TDC steps; the TDC reads 16 steps each way
 CYCLES = 30          # DIV edges compared after the step

@@ -3,7 +3,7 @@ Loop model
 
 The loop model is a sampled loop at the reference rate in Python (numpy, scipy and numba) in
 ``model/``. Its blocks are measured at each corner by the ``model`` bench
-(``benches/model.py``) from short ngspice runs of the schematic, and the logic takes part in two
+(``benches/model_bench.py``) from short ngspice runs of the schematic, and the logic takes part in two
 forms: the RTL itself in Icarus through cocotb for reset to lock, and its integer twin
 ``model/logic.py`` for the long runs. Every figure of the model is a model figure, and the jitter
 is an estimate.
