@@ -55,6 +55,19 @@ class ClosedForm(unittest.TestCase):
             self.assertTrue(1.1e6 < bandwidth < 1.9e6)
             self.assertLess(peaking, 1.3)
 
+    def test_slow_extracted_step(self):
+        # The extracted line's 11 ps step at ss with a 128 kHz fine step: the gain word brings the
+        # loop back to its nominal numbers, while a Ki scaled by the word's square would peak past 2 dB.
+        g = loop.loop_gain(128e3, 11e-12)
+        word = round(64 * c.G_NOMINAL / g)
+        self.assertEqual(word, 118)
+        bandwidth, peaking = loop.bandwidth_and_peaking(c.kp(word) * g, c.ki(word) * g)
+        self.assertAlmostEqual(bandwidth * 1e-6, 1.47, delta=0.05)
+        self.assertLess(peaking, 1.1)
+        scale = word / 64
+        _, squared = loop.bandwidth_and_peaking(c.kp(64) * scale * g, c.ki(64) * scale ** 2 * g)
+        self.assertGreater(squared, 1.5)
+
     def test_reference_step_is_followed_with_the_right_sign(self):
         reference = np.zeros(2000)
         reference[10:] = 1.0
