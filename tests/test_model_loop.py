@@ -57,7 +57,7 @@ class ClosedForm(unittest.TestCase):
 
     def test_slow_extracted_step(self):
         # The extracted line's 11 ps step at ss with a 128 kHz fine step: the gain word brings the
-        # loop back to its nominal numbers, while a Ki scaled by the word's square would peak past 2 dB.
+        # loop back to its nominal numbers, while a Ki scaled by the word's square would peak near 1.7 dB.
         g = loop.loop_gain(128e3, 11e-12)
         word = round(64 * c.G_NOMINAL / g)
         self.assertEqual(word, 118)
