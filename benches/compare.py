@@ -63,17 +63,21 @@ def main():
     measured = tools.cpu_seconds()
 
     # TRANSISTOR PRESETS
-    # The transistor loop uses the resistor code at which the model's TDC was measured.
+    # The transistor loop uses the resistor code at which the model's TDC was measured. The model's
+    # DCO gives the preset, which runs of the whole deck's oscillator then check and correct.
     fields = tools.prepare(env)
     rat_code = blocks["rat_code"]
     iref = tools.replica_level(env, fields, rat_code)
-    fit = tools.oscillator_fit(env, fields, rat_code, iref)
+    band, code, slope = tools.model_preset(blocks["dco"], blocks["temperature"])
+    fit = tools.oscillator_near(env, fields, rat_code, iref, band, code, slope)
     taps = tools.tdc_taps(env, fields, rat_code)
     shape = tools.divider_shape(fit["table"], vdd, tools.POINT - tools.MEASURE)
     threshold = tools.sampler_threshold(env, fields, rat_code, taps, shape)["threshold"]
     gain = tools.gain_setting(fit["fine_step"], taps["step"])
     step = STEP_STEPS * taps["step"]
-    for name, value in (("band_preset", fit["band"]), ("fine_preset", fit["fine"]), ("rat_code", rat_code),
+    for name, value in (("model_band", band), ("model_fine", code),
+                        ("band_preset", fit["band"]), ("fine_preset", fit["fine"]),
+                        ("preset_ghz", fit["frequency"] * 1e-9), ("rat_code", rat_code),
                         ("gain", gain), ("tdc_step_ps", taps["step"] * 1e12), ("lock_interval_ps", threshold * 1e12),
                         ("model_lock_interval_ps", blocks["tdc"].lock_delay * 1e12), ("step_ps", step * 1e12)):
         tools.print_figure(name, value)

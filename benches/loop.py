@@ -48,11 +48,14 @@ def main():
     fields = tools.prepare(env)
 
     # BLOCK FITS AT THIS CORNER
+    # The DCO is a model here, so its fit needs no run at the preset code itself, and the start error
+    # of seven steps needs the lock point to about half a step only.
     rat = tools.rat_search(env, fields)
-    fit = tools.oscillator_fit(env, fields, rat["code"], tools.replica_level(env, fields, rat["code"]))
+    fit = tools.oscillator_fit(env, fields, rat["code"], tools.replica_level(env, fields, rat["code"]),
+                               exact=False)
     taps = tools.tdc_taps(env, fields, rat["code"])
     shape = tools.divider_shape(fit["table"], env["vdd"], tools.POINT - tools.MEASURE)
-    threshold = tools.sampler_threshold(env, fields, rat["code"], taps, shape)["threshold"]
+    threshold = tools.sampler_threshold(env, fields, rat["code"], taps, shape, fine=False)["threshold"]
     gain = tools.gain_setting(fit["fine_step"], taps["step"])
     for name, value in (("band_preset", fit["band"]), ("fine_preset", fit["fine"]),
                         ("preset_ghz", fit["frequency"] * 1e-9), ("fine_step_khz", fit["fine_step"] * 1e-3),

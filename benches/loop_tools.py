@@ -504,8 +504,25 @@ class OscillatorPoints:
         return self.found[(band, fine)]
 
 
-def oscillator_fit(env, fields, rat, iref, band=32, tries=3):
-    """Band and fine code nearest 4 GHz at this corner and step, with the local steps."""
+def secant_code(frequency, band, code, slope, tries=2):
+    """Moves code along slope until the run at it is within half a code of 4 GHz, at most tries times.
+
+    The run at the returned code is always made, since its table is the open loop of the benches."""
+    code = int(np.clip(round(code), 0, 511))
+    for attempt in range(tries):
+        error = (F_TARGET - frequency(band, code)) / slope
+        if abs(error) < 0.5:
+            break
+        code = int(np.clip(round(code + error), 0, 511))
+    frequency(band, code)
+    return code
+
+
+def oscillator_fit(env, fields, rat, iref, band=32, tries=3, exact=True):
+    """Band and fine code nearest 4 GHz at this corner and step, with the local steps.
+
+    Without exact, the code and its frequency come from the line through FINE 256 and 384 and no
+    run is made at the code itself."""
     frequency = OscillatorPoints(env, fields, rat, iref)
     band_step = (frequency(band + 8, 256) - frequency(band, 256)) / 8.0
     if band_step <= 0:
@@ -523,21 +540,44 @@ def oscillator_fit(env, fields, rat, iref, band=32, tries=3):
     else:
         raise BenchError(f"no band puts 4 GHz inside the fine range after {tries} tries")
 
-    # Two secant steps from the straight line, each on a run at the code itself.
-    code = int(round(fine))
-    for attempt in range(2):
-        error = (F_TARGET - frequency(band, code)) / slope
-        if abs(error) < 0.5:
-            break
-        code = int(np.clip(round(code + error), 0, 511))
-
-    preset = frequency(band, code)
-    table = frequency.tables[(band, code)]
+    if exact:
+        code = secant_code(frequency, band, fine, slope)
+        preset = frequency(band, code)
+        table = frequency.tables[(band, code)]
+    else:
+        code = int(np.clip(round(fine), 0, 511))
+        preset = frequency(band, 256) + slope * (code - 256)
+        table = frequency.tables[(band, 256 if abs(code - 256) <= abs(code - 384) else 384)]
     return {
         "band": band, "fine": code, "frequency": preset, "fine_step": slope,
         "unit_step": 16.0 * slope, "bit_step": slope, "band_step": band_step,
         "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table,
     }
+
+
+def model_preset(dco, temperature=None, low=32, high=480):
+    """Band of a fitted DCO model whose 4 GHz code lies nearest mid-range, that code and the fine step there."""
+    best = None
+    for band in range(64):
+        code = int(np.argmin(np.abs(np.asarray(dco.fine_table(band, temperature)) - F_TARGET)))
+        if low <= code <= high and (best is None or abs(code - 256) < abs(best[1] - 256)):
+            best = (band, code)
+    if best is None:
+        raise BenchError("no band of the model puts 4 GHz inside the fine range")
+    band, code = best
+    slope = dco.fine_step(band, code, temperature)
+    if not slope > 0:
+        raise BenchError(f"the model's frequency falls as FINE rises ({slope:.3g} Hz a code)")
+    return band, code, slope
+
+
+def oscillator_near(env, fields, rat, iref, band, code, slope, tries=2):
+    """Preset at a code that a model puts near 4 GHz, checked and corrected on runs of this deck."""
+    frequency = OscillatorPoints(env, fields, rat, iref)
+    code = secant_code(frequency, band, code, slope, tries)
+    table = frequency.tables[(band, code)]
+    return {"band": band, "fine": code, "frequency": frequency(band, code), "fine_step": slope,
+            "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table}
 
 
 def tdc_run(env, fields, name, rises, highs, rat_code, divider, stop, taps=False):
@@ -638,15 +678,18 @@ def bit_threshold(intervals, bits):
     return 0.5 * (intervals[first_high - 1] + intervals[first_high])
 
 
-def sampler_threshold(env, fields, rat_code, taps, shape):
+def sampler_threshold(env, fields, rat_code, taps, shape, fine=True):
     """DIV-to-REF interval, pin to pin, at which sampler 16 turns from 0 to 1: the loop's lock point.
 
     The taps' crossings at the interpolator miss the samplers' own input stages and clock tree,
-    which moved this point by about seven steps at tt, so it is found with the samplers."""
+    which moved this point by about seven steps at tt, so it is found with the samplers. Without
+    fine, the words of the coarse sweep alone give it to about half a step."""
     step = taps["step"]
     coarse = [taps["lock_interval"] + k * step for k in COARSE_OFFSETS]
     intervals, ones, _ = vernier(env, fields, "vernier_coarse", rat_code, shape, taps["pin_delay"], coarse)
     estimate = word_threshold(intervals, ones, step)
+    if not fine:
+        return {"threshold": estimate, "estimate": estimate, "resolution": step}
 
     # The fine sweep moves by its own span and runs again when the threshold lies outside it.
     centre = estimate
@@ -757,31 +800,44 @@ def settling_figures(table, vdd, preset, held_cycles, limit=2, window=64):
     return figures
 
 
-def inlock_figures(table, vdd, preset, threshold, held_edges, cycles=10):
-    """Count, correction sign and power over cycles reference cycles from the first tracked sample."""
+def inlock_figures(table, vdd, preset, threshold, held_edges, cycles=10, first=FIRST_TRACKED):
+    """Count, correction sign and power over cycles reference cycles from DIV edge first, the first
+    tracked sample or the first sample after a REF step.
+
+    The sign is judged against FINE as it stood at that edge, and the pull is the closed loop's
+    move against the open loop over the cycles alone."""
     time = table["time"]
     edges, samples = cycle_samples(table, vdd, ["ones", "fine"])
-    start = filter_start(table, vdd, edges, samples, preset)
-    first = FIRST_TRACKED
+    filter_start(table, vdd, edges, samples, preset)
+    if first < FIRST_TRACKED:
+        raise BenchError(f"DIV edge {first} comes before the first tracked sample")
     if len(edges) < first + cycles + 1 or len(held_edges) < first + cycles + 1:
-        raise BenchError(f"fewer than {cycles} cycles after the first tracked sample")
+        raise BenchError(f"fewer than {cycles} cycles after DIV edge {first}")
     window = slice(first, first + cycles + 1)
     lateness = div_to_ref(edges[window], crossings(time, table["ref"], vdd / 2)) - threshold
     codes = np.rint(samples["fine"][window]).astype(int)
-    pull = edges[first + cycles] - held_edges[first + cycles]
+    pull = (edges[first + cycles] - held_edges[first + cycles]) - (edges[first] - held_edges[first])
     output_edges = crossings(time, table["clk_out"], vdd / 2)
     counts = edges_between(output_edges, edges[window])
-    keep = (time >= start) & (time <= edges[first + cycles])
+    keep = (time >= edges[first]) & (time <= edges[first + cycles])
     power = -np.trapezoid(table["supply"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * vdd
     return {
         "divide_ratio": worst_count(counts),
-        "correction_sign": correction_sign(lateness[0], preset, codes, pull),
+        "correction_sign": correction_sign(lateness[0], codes[0], codes, pull),
         "power_mw": power * 1e3,
         "start_error": int(half_code_error(samples["ones"][first])),
         "lateness_ps": lateness[0] * 1e12,
         "pull_ps": pull * 1e12,
         "fine_last": int(codes[-1]),
     }
+
+
+def table_until(table, end):
+    """The part of a run up to end, as a table of its own."""
+    keep = table["time"] <= end
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"the run holds nothing before {end * 1e9:.3f} ns")
+    return {name: values[keep] for name, values in table.items()}
 
 
 def spur_figures(table, vdd, window_start, span=64e-9, limit=2):

@@ -370,6 +370,52 @@ class RunFigures(unittest.TestCase):
         figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, edges)
         self.assertEqual(figures["divide_ratio"], 31)
 
+    def step_from_lock(self, sideband=0.0):
+        """Six cycles in lock with FINE dithering by a code, then DIV 28 ps late at edge F + 6."""
+        lateness = [2e-12, -1e-12, 2e-12, -1e-12, 2e-12, 28e-12] + self.LATENESS[:10]
+        ones = [17, 16] * 3 + [21, 20, 19, 18, 18, 17, 17, 16, 17, 16, 17]
+        fines = [257, 256, 257, 256, 257, 256] + self.CODES[:10]
+        table, edges = self.inlock_table(sideband=sideband, lateness=lateness, ones=ones, fines=fines)
+        first = self.F + 6
+        # the loop had moved DIV 5 ps off the open loop before the step and 25 ps more after it
+        offset = np.zeros(len(edges))
+        offset[self.F + 1:] = 5e-12
+        offset[first + 1:] += np.array([1, 4, 8, 12, 16, 19, 21, 23, 24, 25]) * 1e-12
+        return table, edges, edges + offset, first
+
+    def test_figures_after_a_step_from_lock(self):
+        table, edges, held, first = self.step_from_lock()
+        figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, held, 10, first)
+        self.assertEqual(figures["correction_sign"], 1)
+        self.assertEqual(figures["start_error"], 9)
+        self.assertAlmostEqual(figures["lateness_ps"], 28.0, delta=0.05)
+        self.assertAlmostEqual(figures["pull_ps"], -25.0, delta=0.05)
+        self.assertEqual(figures["fine_last"], 260)
+        self.assertEqual(figures["divide_ratio"], 32)
+        with self.assertRaises(tools.BenchError):
+            tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, held, 11, first)
+        with self.assertRaises(tools.BenchError):
+            tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, held, 10, self.F - 1)
+
+    def test_dither_before_the_step_is_no_correction(self):
+        # FINE dithers before the step and never moves after it
+        table, edges, held, first = self.step_from_lock()
+        table["fine"] = steps(table["time"], edges, [256] * (self.F + 1) + [257, 256] * 3 + [256] * 12, 256)
+        figures = tools.inlock_figures(table, 1.8, 256, self.LOCK_INTERVAL, held, 10, first)
+        self.assertEqual(figures["correction_sign"], 0)
+
+    def test_spur_window_ahead_of_the_step(self):
+        table, edges, held, first = self.step_from_lock(sideband=0.02)
+        window = tools.table_until(table, edges[first] - 1e-9)
+        self.assertLessEqual(window["time"][-1], edges[first] - 1e-9)
+        figures = tools.spur_figures(window, 1.8, window["time"][-1] - 40e-9, 40e-9)
+        self.assertAlmostEqual(figures["ref_spur_dbc"], -34.0, delta=0.7)
+        # the words after the step are out of lock, so a window over them must fail
+        with self.assertRaises(tools.BenchError):
+            tools.spur_figures(tools.table_until(table, edges[first + 3]), 1.8, edges[first + 3] - 40e-9, 40e-9)
+        with self.assertRaises(tools.BenchError):
+            tools.table_until(table, -1e-9)
+
     def test_spur_in_lock(self):
         lateness = [3e-12, -2e-12] * 5 + [3e-12]
         ones = [17, 16] * 6
@@ -517,6 +563,84 @@ class OscillatorFit(unittest.TestCase):
         self.assertAlmostEqual(frequency / law(fit["band"], fit["fine"]), 1.0, places=6)
 
 
+    def test_line_alone_without_exact(self):
+        law = lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine + 500 * (fine - 256) ** 2
+        runs = []
+
+        def held_run(env, fields, name, band, fine, stop, rat, iref):
+            runs.append((band, fine))
+            return OscillatorFit.table(law(band, fine), stop)
+
+        saved = tools.held_run
+        tools.held_run = held_run
+        try:
+            fit = tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9, exact=False)
+        finally:
+            tools.held_run = saved
+        self.assertEqual(len(runs), 4)
+        self.assertEqual(runs[-2:], [(29, 256), (29, 384)])
+        slope = (law(29, 384) - law(29, 256)) / 128
+        self.assertEqual(fit["fine"], round(256 + (4e9 - law(29, 256)) / slope))
+        self.assertAlmostEqual(fit["frequency"], law(29, 256) + slope * (fit["fine"] - 256), delta=1e3)
+
+    @staticmethod
+    def table(frequency, stop):
+        time = np.arange(0.0, stop, 2e-12)
+        clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+        div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)
+        return {"time": time, "clk_out": clk, "div": div}
+
+
+class ModelPreset(unittest.TestCase):
+    """Preset from a made-up model DCO, then checked on runs of a law that the model misjudges."""
+
+    class Dco:
+        def __init__(self, base, band_step=15e6, fine_step=113e3):
+            self.base, self.band_step, self.step = base, band_step, fine_step
+
+        def fine_table(self, band, temperature=None):
+            return self.base + self.band_step * band + self.step * np.arange(512)
+
+        def fine_step(self, band, fine, temperature=None):
+            return self.step
+
+    def test_band_with_the_code_nearest_mid_range(self):
+        band, code, slope = tools.model_preset(self.Dco(3.4e9), 27.0)
+        self.assertEqual((band, code), (38, 265))
+        self.assertEqual(slope, 113e3)
+        with self.assertRaises(tools.BenchError):
+            tools.model_preset(self.Dco(5.0e9))
+        with self.assertRaises(tools.BenchError):
+            tools.model_preset(self.Dco(4.0e9 - 200 * 113e3, band_step=0.0, fine_step=-113e3))
+
+    def near(self, law, code, slope):
+        runs = []
+
+        def held_run(env, fields, name, band, fine, stop, rat, iref):
+            runs.append((band, fine))
+            return OscillatorFit.table(law(band, fine), stop)
+
+        saved = tools.held_run
+        tools.held_run = held_run
+        try:
+            fit = tools.oscillator_near({"vdd": 1.8}, {}, 8, 0.9, 38, code, slope)
+        finally:
+            tools.held_run = saved
+        return fit, runs
+
+    def test_checked_and_corrected_on_the_deck(self):
+        # the model is 12 codes off and its slope 20 % steep
+        law = lambda band, fine: 4e9 + 120e3 * (fine - 277)
+        fit, runs = self.near(law, 265, 144e3)
+        self.assertEqual(fit["fine"], 277)
+        self.assertEqual(runs[0], (38, 265))
+        self.assertLessEqual(len(runs), 3)
+        frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
+        self.assertAlmostEqual(frequency / law(38, 277), 1.0, places=6)
+        fit, runs = self.near(law, 277, 113e3)
+        self.assertEqual((fit["fine"], runs), (277, [(38, 277)]))
+
+
 class TdcTaps(unittest.TestCase):
     """Tap delays from a made-up tap table in place of the pufloc_tdc run."""
 
@@ -620,6 +744,25 @@ class SamplerThreshold(unittest.TestCase):
         self.assertLess(abs(found["threshold"] - self.LOCK), found["resolution"])
         self.assertLess(abs(found["estimate"] - self.LOCK), 0.5 * self.STEP)
 
+    def test_coarse_sweep_alone(self):
+        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
+        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+        runs = []
+        fake = self.fake_tdc_run(taps["pin_delay"])
+
+        def tdc_run(env, fields, name, *args, **kwargs):
+            runs.append(name)
+            return fake(env, fields, name, *args, **kwargs)
+
+        saved = tools.tdc_run
+        tools.tdc_run = tdc_run
+        try:
+            found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape, fine=False)
+        finally:
+            tools.tdc_run = saved
+        self.assertEqual(runs, ["vernier_coarse"])
+        self.assertLess(abs(found["threshold"] - self.LOCK), 0.5 * self.STEP)
+
     def test_fine_sweep_follows_a_threshold_outside_it(self):
         shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
         taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
@@ -693,11 +836,48 @@ class ReplicaLevel(unittest.TestCase):
                 self.level(log)
 
 
+class InlockPlacement(unittest.TestCase):
+    """REF of the in-lock run against held DIV edges that drift 1.5 ps a cycle against 8 ns."""
+
+    TAPS = {"pin_delay": 50e-12, "step": 7e-12}
+    THRESHOLD = 350e-12
+
+    def lateness(self, spur):
+        import inlock
+        held = 1.5e-9 + np.arange(30) * (8e-9 - 1.5e-12)
+        start = tools.start_up(held[0])
+        (rises, _), first = inlock.placed_train(held, self.TAPS, self.THRESHOLD, start,
+                                                held[-1] + 4.8e-9, spur)
+        rises = np.asarray(rises)
+        nearest = [rises[np.argmin(np.abs(held[k] - rises - 0.4e-9))] for k in range(len(held))]
+        late = (held - np.asarray(nearest) - self.TAPS["pin_delay"] - self.THRESHOLD) / self.TAPS["step"]
+        return late, first, np.diff(rises), inlock
+
+    def test_late_from_the_first_tracked_sample(self):
+        late, first, spacing, inlock = self.lateness(spur=False)
+        self.assertEqual(first, tools.FIRST_TRACKED)
+        self.assertAlmostEqual(late[first], inlock.START_STEPS, places=6)
+        np.testing.assert_allclose(spacing, 8e-9, rtol=1e-9)
+
+    def test_lock_then_a_step_at_the_spur_corners(self):
+        late, first, spacing, inlock = self.lateness(spur=True)
+        self.assertEqual(first, tools.FIRST_TRACKED + inlock.SPUR_CYCLES)
+        self.assertAlmostEqual(late[tools.FIRST_TRACKED], inlock.SPUR_STEPS, places=6)
+        # the step is START_STEPS - SPUR_STEPS on top of the drift since the first tracked sample
+        drift = -1.5e-12 * inlock.SPUR_CYCLES / self.TAPS["step"]
+        self.assertAlmostEqual(late[first], inlock.START_STEPS + drift, places=6)
+        self.assertAlmostEqual(late[first - 1] - late[first - 2], -1.5e-12 / self.TAPS["step"], places=6)
+        shortened = np.nonzero(np.abs(spacing - 8e-9) > 1e-15)[0]
+        self.assertEqual(len(shortened), 1)
+        self.assertAlmostEqual(spacing[shortened[0]], 8e-9 - (inlock.START_STEPS - inlock.SPUR_STEPS) * 7e-12,
+                               delta=1e-15)
+
+
 class CommandBenches(unittest.TestCase):
 
     def test_benches_fail_outside_signoff(self):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
-        for script in ("loop.py", "inlock.py"):
+        for script in ("loop.py", "inlock.py", "compare.py"):
             result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
                                     capture_output=True, text=True, cwd=ROOT)
             self.assertNotEqual(result.returncode, 0, script)
