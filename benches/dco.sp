@@ -33,7 +33,7 @@ CVREF vref 0 12f                                        $ route and comparator g
 
 * TANK, BUFFERS AND LOADS
 XCOIL lp ln 0 inductor_pi
-XDCO lp ln vdd 0 ibias band0 band1 band2 band3 band4 band5
+XDCO lp ln vdd 0 ibias band0 band1 band2 seg0 seg1 seg2 seg3 seg4 seg5 seg6
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30
 + fb0 fb1 fb2 fb3 dco
 XBUFP lp clkout vddb 0 buffer
@@ -50,7 +50,8 @@ VTEMP tsense 0 1
 RTEMP tsense 0 1k tc1=1m
 
 * CODE LINES
-* Each line is a stepped source behind 10 kohm and its wire, as a flop would drive it.
+* Each line is a stepped source behind 10 kohm and its wire, as a flop would drive it. BAND5..3
+* reach the bank as seven segment lines, as the retiming flip-flops give them.
 VBAND0 bandsource0 0 0
 RBAND0 bandsource0 band0 10k
 CBAND0 band0 0 5f
@@ -60,15 +61,27 @@ CBAND1 band1 0 5f
 VBAND2 bandsource2 0 0
 RBAND2 bandsource2 band2 10k
 CBAND2 band2 0 5f
-VBAND3 bandsource3 0 0
-RBAND3 bandsource3 band3 10k
-CBAND3 band3 0 5f
-VBAND4 bandsource4 0 0
-RBAND4 bandsource4 band4 10k
-CBAND4 band4 0 5f
-VBAND5 bandsource5 0 0
-RBAND5 bandsource5 band5 10k
-CBAND5 band5 0 5f
+VSEG0 segsource0 0 0
+RSEG0 segsource0 seg0 10k
+CSEG0 seg0 0 5f
+VSEG1 segsource1 0 0
+RSEG1 segsource1 seg1 10k
+CSEG1 seg1 0 5f
+VSEG2 segsource2 0 0
+RSEG2 segsource2 seg2 10k
+CSEG2 seg2 0 5f
+VSEG3 segsource3 0 0
+RSEG3 segsource3 seg3 10k
+CSEG3 seg3 0 5f
+VSEG4 segsource4 0 0
+RSEG4 segsource4 seg4 10k
+CSEG4 seg4 0 5f
+VSEG5 segsource5 0 0
+RSEG5 segsource5 seg5 10k
+CSEG5 seg5 0 5f
+VSEG6 segsource6 0 0
+RSEG6 segsource6 seg6 10k
+CSEG6 seg6 0 5f
 VFT0 ftsource0 0 0
 RFT0 ftsource0 ft0 10k
 CFT0 ft0 0 5f
@@ -241,9 +254,15 @@ while phase le 4
   while j lt n
     let b = evband[j]
     let k = 0
-    while k lt 6
+    while k lt 3
       let level = hi*(floor(b/2^k) - 2*floor(b/2^(k+1)))
       alter vband$&k dc = $&level
+      let k = k + 1
+    end
+    let k = 0
+    while k lt 7
+      let level = hi*(floor(b/8) gt k)
+      alter vseg$&k dc = $&level
       let k = k + 1
     end
     let units = floor(evfine[j]/16)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-BITS = 6
+LINES = ["g0", "g1", "g2"] + [f"gs{k}" for k in range(7)]   # bank gate lines: bits 0 to 2, segments 0 to 6
 PRE = 8e-9                  # straight line before a hop
 FIT_START = 8e-9            # the settled line starts one reference cycle after the hop
 GUARD = 0.3e-9              # kept clear of the bank's next switching
@@ -13,7 +13,7 @@ MIN_EDGES = 12
 AVERAGE = 4                 # periods in each frequency reading
 SETTLE_TOLERANCE = 150e3    # one fine step
 RATIO = 32
-COLUMNS = ["coil", "div", "band5"] + [f"g{k}" for k in range(BITS)]
+COLUMNS = ["coil", "div", "band5", "clkout"] + LINES
 
 
 class HopError(Exception):
@@ -25,7 +25,8 @@ class HopError(Exception):
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, found by name."""
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as handle:
+            lines = handle.read().splitlines()
     except OSError as error:
         raise HopError(f"cannot read {path}: {error}")
     if len(lines) < 3:
@@ -51,7 +52,7 @@ def read_table(path):
 
 
 def short_name(title):
-    """l.xosc.xl.l1#branch is the coil, v(xosc.xdco.xcoarse.g3) is g3, v(div) is div."""
+    """l.xosc.xl.l1#branch is the coil, v(xosc.xdco.xcoarse.gs3) is gs3, v(div) is div."""
     title = title.lower()
     if title.endswith("#branch") and ".xl." in title:
         return "coil"
@@ -147,10 +148,23 @@ def figures(path, supply):
     # The lines are placed around the bank's first gate line to move, so that a bank without
     # retiming still gets its figures, with a latency of 0.
     moments = [first_after(clock, change, "DIV edge") for change in changes]
-    switched = [np.array([first_after(np.sort(np.concatenate([crossings(time, table[f"g{b}"], half, True),
-                                                              crossings(time, table[f"g{b}"], half, False)])),
-                                      change, f"switch of bit {b}") for b in range(BITS)])
-                for change in changes]
+    ends = [changes[1], time[-1]]
+    switched = []
+    for change, end in zip(changes, ends):
+        found = {}
+        for line in LINES:
+            level = table[line]
+            both = np.sort(np.concatenate([crossings(time, level, half, True), crossings(time, level, half, False)]))
+            later = both[(both > change) & (both < end)]
+            if len(later):
+                found[line] = later[0]
+        switched.append(found)
+    if not switched[0]:
+        raise HopError("no gate line of the bank switched at the hop up")
+    if sorted(switched[0]) != sorted(switched[1]):
+        raise HopError(f"the hop up moved {', '.join(sorted(switched[0]))} and the hop down "
+                       f"{', '.join(sorted(switched[1])) or 'nothing'}")
+    switched = [np.array(list(found.values())) for found in switched]
     moves = [min(moment, early.min()) for moment, early in zip(moments, switched)]
     windows = [(moves[0] - GUARD - PRE, moves[0] - GUARD),
                (moves[0] + FIT_START, moves[1] - GUARD),
@@ -173,6 +187,23 @@ def figures(path, supply):
         raise HopError("the run ends before a whole DIV period after the hop down")
     counts = [int(np.sum((edges > start) & (edges <= stop))) for start, stop in zip(counted[:-1], counted[1:])]
     result["divide_error"] = max(abs(count - RATIO) for count in counts)
+
+    # CLK_OUT pulses against the tank's periods in the same DIV periods, with the boundaries moved by
+    # the buffer's delay so that a pulse is counted with the period that made it.
+    outputs = crossings(time, table["clkout"], half, rising=True)
+    quiet = edges[(edges > windows[0][0]) & (edges < windows[0][1])]
+    if len(quiet) < MIN_EDGES or len(outputs) == 0:
+        raise HopError("CLK_OUT has no pulses before the hop up")
+    following = np.searchsorted(outputs, quiet)
+    if following[-1] >= len(outputs):
+        raise HopError("CLK_OUT stops before the hop up")
+    delay = float(np.median(outputs[following] - quiet))
+    if not 0 < delay <= lines[0][1]:
+        raise HopError(f"CLK_OUT follows the tank by {delay * 1e12:.0f} ps")
+    result["output_delay_ps"] = delay * 1e12
+    result["output_error"] = max(abs(int(np.sum((outputs > start + delay) & (outputs <= stop + delay))) -
+                                     int(np.sum((edges > start) & (edges <= stop))))
+                                 for start, stop in zip(counted[:-1], counted[1:]))
     if latency[0] != latency[1]:
         raise HopError(f"the hop up reached the bank after {latency[0]} DIV edges and the hop down "
                        f"after {latency[1]}")

@@ -62,8 +62,9 @@ RBAND5 bandsource5 band5 10k
 IKICK 0 xosc.lp pulse(0 100u 0.1n 10p 10p 50p 1)
 
 .control
-save l.xosc.xl.l1#branch v(div) v(band5) v(xosc.xdco.xcoarse.g0) v(xosc.xdco.xcoarse.g1)
-+ v(xosc.xdco.xcoarse.g2) v(xosc.xdco.xcoarse.g3) v(xosc.xdco.xcoarse.g4) v(xosc.xdco.xcoarse.g5)
+save l.xosc.xl.l1#branch v(div) v(band5) v(clkout) v(xosc.xdco.xcoarse.g0) v(xosc.xdco.xcoarse.g1)
++ v(xosc.xdco.xcoarse.g2) v(xosc.xdco.xcoarse.gs0) v(xosc.xdco.xcoarse.gs1) v(xosc.xdco.xcoarse.gs2)
++ v(xosc.xdco.xcoarse.gs3) v(xosc.xdco.xcoarse.gs4) v(xosc.xdco.xcoarse.gs5) v(xosc.xdco.xcoarse.gs6)
 + v(vdd)
 
 * START-UP
@@ -114,7 +115,9 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata hop.txt l.xosc.xl.l1#branch v(div) v(band5) v(xosc.xdco.xcoarse.g0) v(xosc.xdco.xcoarse.g1)
-+ v(xosc.xdco.xcoarse.g2) v(xosc.xdco.xcoarse.g3) v(xosc.xdco.xcoarse.g4) v(xosc.xdco.xcoarse.g5)
+wrdata hop.txt l.xosc.xl.l1#branch v(div) v(band5) v(clkout) v(xosc.xdco.xcoarse.g0)
++ v(xosc.xdco.xcoarse.g1) v(xosc.xdco.xcoarse.g2) v(xosc.xdco.xcoarse.gs0) v(xosc.xdco.xcoarse.gs1)
++ v(xosc.xdco.xcoarse.gs2) v(xosc.xdco.xcoarse.gs3) v(xosc.xdco.xcoarse.gs4) v(xosc.xdco.xcoarse.gs5)
++ v(xosc.xdco.xcoarse.gs6)
 .endc
 .end

@@ -88,10 +88,20 @@ def oscillator_instance():
     return spice.instance("XOSC", "pufloc_osc", ports, code_nets()), "xosc.lp", "xosc.ln"
 
 
+def bank_levels(band, fine):
+    """Code levels at the dco's own pins, where BAND5..3 arrive as seven segment lines."""
+    levels = tools.code_levels(band, fine)
+    for bit in range(3, 6):
+        del levels[f"band{bit}"]
+    levels.update({f"seg{k}": int((int(band) >> 3) > k) for k in range(7)})
+    return levels
+
+
 def direct_oscillator():
     """The tank, buffers and divider as pufloc_osc places them, with the coarse bank driven directly,
     so that a band change reaches the bank at once."""
     nets = code_nets()
+    nets.update(spice.bus("seg", 7))
     nets.update({"lp": "tankp", "ln": "tankn"})
     lines = [
         "XL tankp tankn 0 inductor_pi",
@@ -103,18 +113,19 @@ def direct_oscillator():
         "CWCKDIV ckdiv 0 5f              $ buffer to div2",
         "CWCK2 ck2 0 3f                  $ div2 to the first ripple stage",
     ]
-    lines += [f"CW{net.upper()} {net} 0 10f" for net in list(spice.bus("band", 6).values())
-              + list(spice.bus("ft", 31).values()) + list(spice.bus("fb", 4).values())]
+    lines += [f"CW{net.upper()} {net} 0 10f" for net in list(spice.bus("band", 3).values())
+              + list(spice.bus("seg", 7).values()) + list(spice.bus("ft", 31).values())
+              + list(spice.bus("fb", 4).values())]
     return "\n".join(lines), "tankp", "tankn"
 
 
-def code_steps(schedule):
-    return [(moment, tools.code_levels(band, fine)) for moment, band, fine in schedule]
+def code_steps(schedule, levels=tools.code_levels):
+    return [(moment, levels(band, fine)) for moment, band, fine in schedule]
 
 
-def oscillator_deck(env, fields, name, oscillator, schedule, runs, kicks=""):
+def oscillator_deck(env, fields, name, oscillator, schedule, runs, kicks="", levels=tools.code_levels):
     lines, plus, minus = oscillator
-    values = dict(fields, OSCILLATOR=lines, TANKP=plus, CODES=tools.code_sources(code_steps(schedule)),
+    values = dict(fields, OSCILLATOR=lines, TANKP=plus, CODES=tools.code_sources(code_steps(schedule, levels)),
                   KICKS=kicks, RUNS=runs)
     return tools.write_deck(DECKS / "oscillator.sp", env["folder"] / f"{name}.sp", values)
 
@@ -142,7 +153,7 @@ def band_run(env, fields, timer, temperature):
         moment += settle + BAND_WINDOW
     oscillator = direct_oscillator()
     deck = oscillator_deck(env, fields, "bands", oscillator, schedule,
-                           transient("bands", moment, temperature, "tankp", "tankn"))
+                           transient("bands", moment, temperature, "tankp", "tankn"), levels=bank_levels)
     timer.run("bands", deck)
     time_axis, tank, *_ = read_oscillator(env["folder"], "bands")
     frequencies, _ = measure.point_frequencies(time_axis, tank, windows)
@@ -152,9 +163,14 @@ def band_run(env, fields, timer, temperature):
 def temperature_run(env, fields, timer, band, fine, corner_temperature):
     temperatures = sorted(set([corner_temperature, *TEMPERATURE_ENDS]))
     stop = TEMPERATURE_START + TEMPERATURE_WINDOW
-    runs = "\n".join(transient(f"temperature_{k}", stop, t, "xosc.lp", "xosc.ln")
+    # The bank is driven directly because the retiming flip-flops start in whatever state the
+    # operating point gives them and take the band only at the first DIV edge, which at -40 C
+    # came after the window.
+    oscillator = direct_oscillator()
+    runs = "\n".join(transient(f"temperature_{k}", stop, t, oscillator[1], oscillator[2])
                      for k, t in enumerate(temperatures))
-    deck = oscillator_deck(env, fields, "temperatures", oscillator_instance(), [(0.0, band, fine)], runs)
+    deck = oscillator_deck(env, fields, "temperatures", oscillator, [(0.0, band, fine)], runs,
+                           levels=bank_levels)
     timer.run("temperatures", deck)
     frequency = {}
     for k, t in enumerate(temperatures):
@@ -189,14 +205,17 @@ def fine_run(env, fields, timer, band, temperature, with_kicks):
         windows.append((moment + settle, moment + settle + (periods + 0.05) * period))
         moment += settle + (periods + 0.1) * period
 
+    # The retiming flip-flops take a band change at the next DIV edge, up to a reference cycle
+    # later, so each band is held for that cycle and HOP_HOLD more.
     schedule.append((moment, band, 256))
     moment += HOP_SPAN + FINE_SETTLE
     hop_up = moment
     schedule.append((hop_up, band + 1, 256))
-    moment += HOP_HOLD
+    moment += c.T_REF + HOP_HOLD
     hop_down = moment
     schedule.append((hop_down, band, 256))
-    moment += HOP_HOLD
+    moment += c.T_REF + HOP_HOLD
+    settled = moment
 
     kick_times = []
     kicks = ""
@@ -216,23 +235,20 @@ def fine_run(env, fields, timer, band, temperature, with_kicks):
     time_axis, tank, plus, minus, divider = read_oscillator(env["folder"], "fine")
     frequencies, edges = measure.point_frequencies(time_axis, tank, windows)
     divider_edges = spice.rising_crossings(time_axis, divider, EDGE_LEVEL * env["vdd"])
+    if not len(divider_edges) or divider_edges[0] >= windows[0][0]:
+        raise ModelError("no DIV edge retimed the band before the first fine point")
 
-    delays = {}
-    for name, change, old, new in (("up", hop_up, band, band + 1), ("down", hop_down, band + 1, band)):
-        before = measure.window_frequency(edges, change - HOP_SPAN, change)
-        after = measure.window_frequency(edges, change + HOP_HOLD - HOP_SPAN, change + HOP_HOLD)
-        switch = measure.switch_instant(edges, change, divider_edges, before, after)
-        delays[name], _, _ = measure.hop_delay(edges, switch, HOP_HOLD - HOP_SPAN - (switch - change), HOP_SPAN)
-
-    hop_points = [(band, 256, measure.window_frequency(edges, hop_up - HOP_SPAN, hop_up)),
-                  (band + 1, 256, measure.window_frequency(edges, hop_down - HOP_SPAN, hop_down))]
+    up = measure.band_change(edges, divider_edges, hop_up, hop_down, HOP_HOLD, HOP_SPAN)
+    down = measure.band_change(edges, divider_edges, hop_down, settled, HOP_HOLD, HOP_SPAN)
+    delays = {"up": up["delay"], "down": down["delay"]}
+    hop_points = [(band, 256, up["old"]), (band + 1, 256, up["new"])]
     result = {"points": [(band, code, f) for code, f in zip(FINE_CODES_MEASURED, frequencies)],
               "hop_points": hop_points,
               "hop_delay_up": delays["up"], "hop_delay_down": delays["down"]}
     if with_kicks:
         sensitivity, phases, measured_period = measure.impulse_sensitivity(edges, kick_times, KICK_CHARGE,
                                                                          KICK_SETTLE, KICK_SPACING)
-        first = edges[edges > hop_down + HOP_HOLD - 2 * period]
+        first = edges[edges > settled - 2 * period]
         cycle_phases, lp, ln = measure.cycle_points(time_axis, plus, minus, first[:2], NOISE_POINTS)
         result.update(sensitivity=sensitivity, kick_phases=phases, cycle_phases=cycle_phases,
                       cycle_lp=lp, cycle_ln=ln, period=measured_period)
@@ -241,7 +257,8 @@ def fine_run(env, fields, timer, band, temperature, with_kicks):
 
 def noise_run(env, fields, timer, band, fine, lp, ln, temperature):
     """Differential noise current density into the tank held at each point of the cycle."""
-    lines, plus, minus = oscillator_instance()
+    # The bank is driven directly, so that the operating point holds the band in it.
+    lines, plus, minus = direct_oscillator()
     runs = [f"option temp = {temperature}"]
     for k, (vp, vn) in enumerate(zip(lp, ln)):
         runs += [f"alter vlp dc = {vp:.6f}", f"alter vln dc = {vn:.6f}",
@@ -249,7 +266,7 @@ def noise_run(env, fields, timer, band, fine, lp, ln, temperature):
                  "let density = onoise_spectrum",
                  f"echo \"sense_{k} = $&density\""]
     values = dict(fields, OSCILLATOR=lines, TANKP=plus, TANKN=minus,
-                  CODES=tools.code_sources(code_steps([(0.0, band, fine)])), RUNS="\n".join(runs))
+                  CODES=tools.code_sources(code_steps([(0.0, band, fine)], bank_levels)), RUNS="\n".join(runs))
     deck = tools.write_deck(DECKS / "noise.sp", env["folder"] / "noise.sp", values)
     log = timer.run("noise", deck)
     sense = tools.read_values(log, [f"sense_{k}" for k in range(len(lp))])

@@ -1,4 +1,4 @@
-.subckt dco LP LN VDD VSS IBIAS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
+.subckt dco LP LN VDD VSS IBIAS BAND0 BAND1 BAND2 SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEG6
 + FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30
 + FB0 FB1 FB2 FB3
 
@@ -15,7 +15,7 @@ XMP2 LN LP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd
 
 * TANK CAPACITORS
 XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4    $ centres the range on 4 GHz
-XCOARSE LP LN VDD VSS BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 dco_coarse  $ 6-bit binary, inverters inside
+XCOARSE LP LN VDD VSS BAND0 BAND1 BAND2 SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 dco_coarse  $ 3 binary bits and 7 segments
 XFINE LP LN VDD VSS FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30
 + FB0 FB1 FB2 FB3 dco_fine                              $ 31 x 16 + 15 LSB
 

@@ -28,16 +28,17 @@ CWDIV DIV VSS 20f       $ divider to the 32 samplers and the logic
 
 * OSCILLATOR
 XL LP LN VSS inductor_pi
-XDCO LP LN VDD VSS IBIAS RETIMED0 RETIMED1 RETIMED2 RETIMED3 RETIMED4 RETIMED5 FT0 FT1 FT2 FT3 FT4
-+ FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24
-+ FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 dco
+XDCO LP LN VDD VSS IBIAS RETIMED0 RETIMED1 RETIMED2 SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEG6 FT0 FT1
++ FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22
++ FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 dco
 
 * BAND RETIMING
 * The flip-flops beside the coarse bank take BAND on the local DIV edge, which arrives before
 * the logic's own DIV, so BAND is held through their clock edge and reaches the bank one DIV
-* cycle after the logic changes it, all six bits together.
-XRETIME DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RETIMED0 RETIMED1 RETIMED2 RETIMED3 RETIMED4
-+ RETIMED5 VDD VSS band_retime
+* cycle after the logic changes it. BAND2..0 pass as they are and BAND5..3 as seven segments,
+* every line from its own flip-flop on the same edge.
+XRETIME DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 RETIMED0 RETIMED1 RETIMED2 SEG0 SEG1 SEG2 SEG3
++ SEG4 SEG5 SEG6 VDD VSS band_retime
 
 * BUFFERS
 * LP feeds the output and LN the divider, so each tank side carries one buffer.

@@ -32,17 +32,36 @@ def hop_delay(edges, switch, settle, span):
 
 
 def switch_instant(edges, change, divider_edges, old_frequency, new_frequency):
-    """When the bank took the new band: at the code change, or at the next DIV edge if retimed."""
+    """When the bank took the new band: at the code change, or at the DIV edge that retimed it, the
+    last one before the tank moved."""
     middle = 0.5 * (old_frequency + new_frequency)
     rate = 1.0 / np.diff(edges)
     moved = (edges[:-1] > change) & ((rate - middle) * (new_frequency - old_frequency) > 0)
     if not np.any(moved):
         raise ModelError("the band change never reached the tank")
     first = edges[:-1][moved][0]
-    later = divider_edges[divider_edges > change]
-    if len(later) and first >= later[0] - 0.25 / old_frequency:
-        return float(later[0])
+    later = divider_edges[(divider_edges > change) & (divider_edges <= first + 1.0 / old_frequency)]
+    if len(later):
+        return float(later[-1])
     return float(change)
+
+
+def band_change(edges, divider_edges, change, end, hold, span):
+    """A band change made at change and held until end: the instant the bank took it, its timing
+    shift, and the frequencies over span before the change and over span ending hold after the switch.
+
+    A retimed bank takes the change at a later DIV edge, so the settled reading is timed from that
+    edge and not from the change.
+    """
+    old = window_frequency(edges, change - span, change)
+    late = window_frequency(edges, end - span, end)
+    switch = switch_instant(edges, change, divider_edges, old, late)
+    if switch + hold > end:
+        raise ModelError(f"the band was held for {(end - switch) * 1e9:.2f} ns after the bank took it, "
+                         f"not {hold * 1e9:.2f} ns")
+    delay, _, _ = hop_delay(edges, switch, hold - span, span)
+    return {"switch": switch, "delay": delay, "old": old,
+            "new": window_frequency(edges, switch + hold - span, switch + hold)}
 
 
 def impulse_sensitivity(edges, kicks, charge, settle, span):

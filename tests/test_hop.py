@@ -16,8 +16,9 @@ SUPPLY = 1.8
 STEP = 5e-12
 PERIOD = 8e-9
 F_LOW, F_HIGH = 3.88e9, 3.895e9
-HEADER = ("time l.xosc.xl.l1#branch v(div) v(band5) " +
-          " ".join(f"v(xosc.xdco.xcoarse.g{k})" for k in range(6)))
+HEADER = ("time l.xosc.xl.l1#branch v(div) v(band5) v(clkout) " +
+          " ".join(f"v(xosc.xdco.xcoarse.{line})" for line in hop.LINES))
+MOVING = ["g0", "g1", "g2", "gs3"]      # the lines that a 31 to 32 hop switches
 
 
 def ramp(time, moment, rising, width=60e-12):
@@ -31,14 +32,17 @@ def clock_from(phase, time):
     return time[1:][np.diff(count) > 0]
 
 
-def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=60e-9, missed=0):
+def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=60e-9, missed=0, dropped=(0, 0),
+              moving_down=None):
     """A hop bench run whose answers are known. DIV rises every 32 tank periods, BAND5 steps 0.3 ns
     after the DIV edges that follow 10 and 26 ns, and the bank switches at the next edge (latency 1)
-    plus the given gate delays. At each switch the tank phase jumps by the given cycles and the
-    frequency creeps by creep[0] Hz with time constant creep[1]. The DIV period after the hop down
-    may miss tank periods."""
+    plus the given delays of the moving gate lines. At each switch the tank phase jumps by the given
+    cycles and the frequency creeps by creep[0] Hz with time constant creep[1]. The DIV period after
+    the hop down may miss tank periods. CLK_OUT follows the tank by 80 ps and loses dropped[k]
+    pulses 1 ns after hop k reaches the bank."""
     if delays is None:
-        delays = ([0.6e-9] * 6, [0.6e-9] * 6)
+        delays = ([0.6e-9] * len(MOVING), [0.6e-9] * len(MOVING))
+    moving_down = MOVING if moving_down is None else moving_down
     time = np.arange(0.0, stop, STEP)
 
     def phase_with(moments):
@@ -63,6 +67,10 @@ def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=
         late = clock > moments[1] + 1e-9
         clock = np.concatenate([clock[~late], clock[late] + missed / F_HIGH])
     coil = 1e-3 * np.sin(2 * np.pi * phase + 0.3)
+    output_phase = np.interp(time - 80e-12, time, phase) + 0.3 / (2 * np.pi)
+    clkout = SUPPLY / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * output_phase)))
+    for moment, count in zip(moments, dropped):
+        clkout[(time > moment + 1e-9) & (time < moment + 1e-9 + count / F_HIGH)] = 0.0
 
     div = np.zeros_like(time)
     for edge in clock:
@@ -70,14 +78,21 @@ def waveforms(jumps=(0.0, 0.0), creep=(0.0, 1e-9), delays=None, latency=1, stop=
     band5 = ramp(time, changes[0], True) * (time < changes[1] - 0.1e-9) + \
         ramp(time, changes[1], False) * (time >= changes[1] - 0.1e-9)
     gates = []
-    for bit in range(6):
-        up = moments[0] + delays[0][bit]
-        down = moments[1] + delays[1][bit]
-        opening_first = bit == 5            # BAND5 rises at the hop up, so its gate line falls
-        level = ramp(time, up, not opening_first) * (time < (up + down) / 2) + \
-            ramp(time, down, opening_first) * (time >= (up + down) / 2)
+    for line in hop.LINES:
+        opened = line in ("gs0", "gs1", "gs2")   # segments below 3 stay open, their gate lines low
+        level = np.full_like(time, 0.0 if opened else SUPPLY)
+        if line in MOVING:
+            k = MOVING.index(line)
+            up = moments[0] + delays[0][k]
+            down = moments[1] + delays[1][min(k, len(delays[1]) - 1)]
+            opening = line == "gs3"             # BAND5 rises at the hop up, so segment 3's gate line falls
+            level = ramp(time, up, not opening) * (time < (up + down) / 2)
+            if line in moving_down:
+                level = level + ramp(time, down, opening) * (time >= (up + down) / 2)
+            else:
+                level = level + (0.0 if opening else SUPPLY) * (time >= (up + down) / 2)
         gates.append(level)
-    return time, [coil, div, band5] + gates
+    return time, [coil, div, band5, clkout] + gates
 
 
 def write(folder, time, columns, name="hop.txt", header=HEADER):
@@ -126,15 +141,15 @@ class HopFigures(unittest.TestCase):
         self.assertAlmostEqual(result["jump_up_ps"], 20e6 * 1e-9 / F_HIGH * 1e12, delta=0.2)
 
     def test_skew_and_worst_hop_in_both_orders(self):
-        up = [0.60e-9, 0.62e-9, 0.61e-9, 0.64e-9, 0.605e-9, 0.65e-9]
-        down = [0.60e-9, 0.60e-9, 0.61e-9, 0.62e-9, 0.63e-9, 0.60e-9]
+        up = [0.60e-9, 0.62e-9, 0.61e-9, 0.65e-9]
+        down = [0.60e-9, 0.60e-9, 0.63e-9, 0.61e-9]
         first = self.run_case(delays=(up, down))
         second = self.run_case(delays=(down, up))
         self.assertAlmostEqual(first["skew_up_ps"], 50.0, delta=1.0)
         self.assertAlmostEqual(first["skew_down_ps"], 30.0, delta=1.0)
         self.assertAlmostEqual(first["skew_ps"], 50.0, delta=1.0)
         self.assertAlmostEqual(second["skew_ps"], 50.0, delta=1.0)
-        self.assertAlmostEqual(first["bank_delay_up_ps"], 620.8, delta=1.0)
+        self.assertAlmostEqual(first["bank_delay_up_ps"], 620.0, delta=1.0)
 
     def test_bank_without_retiming_shows_no_latency(self):
         result = self.run_case(latency=0)
@@ -144,6 +159,19 @@ class HopFigures(unittest.TestCase):
         self.assertEqual(self.run_case()["divide_error"], 0)
         self.assertEqual(self.run_case(missed=2)["divide_error"], 2)
         self.assertEqual(self.run_case(missed=-1)["divide_error"], 1)
+
+    def test_output_pulses_in_both_orders(self):
+        quiet = self.run_case()
+        self.assertEqual(quiet["output_error"], 0)
+        self.assertAlmostEqual(quiet["output_delay_ps"], 80.0, delta=3.0)
+        self.assertEqual(self.run_case(dropped=(1, 2))["output_error"], 2)
+        self.assertEqual(self.run_case(dropped=(2, 1))["output_error"], 2)
+        self.assertEqual(self.run_case(dropped=(0, 1))["output_error"], 1)
+
+    def test_divider_loss_is_not_an_output_loss(self):
+        # The tank keeps its periods when only the divider drops pulses.
+        result = self.run_case(missed=2)
+        self.assertEqual(result["output_error"], 0)
 
 
 class HopInputs(unittest.TestCase):
@@ -164,9 +192,24 @@ class HopInputs(unittest.TestCase):
     def test_missing_gate_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             time, columns = waveforms()
-            header = HEADER.replace(" v(xosc.xdco.xcoarse.g5)", "")
+            header = HEADER.replace(" v(xosc.xdco.xcoarse.gs6)", "")
             with self.assertRaises(hop.HopError):
                 hop.figures(write(folder, time, columns[:-1], header=header), SUPPLY)
+
+    def test_missing_output_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time, columns = waveforms()
+            header = HEADER.replace(" v(clkout)", "")
+            with self.assertRaises(hop.HopError):
+                hop.figures(write(folder, time, columns[:3] + columns[4:], header=header), SUPPLY)
+            columns[3] = np.zeros_like(time)
+            with self.assertRaises(hop.HopError):
+                hop.figures(write(folder, time, columns), SUPPLY)
+
+    def test_lines_that_move_one_way_only_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(hop.HopError):
+                hop.figures(write(folder, *waveforms(moving_down=["g0", "g1", "g2"])), SUPPLY)
 
     def test_run_without_hops_fails(self):
         with tempfile.TemporaryDirectory() as folder:

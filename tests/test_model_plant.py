@@ -154,6 +154,35 @@ class Waveforms(unittest.TestCase):
         delay, _, _ = measure.hop_delay(edges, 10e-9, 12e-9, 6e-9)
         self.assertLess(delay, -1e-12)
 
+    def smooth_edges(self, switch, creep, tau, final=4.015e9):
+        # Edges placed by interpolation of the phase, so that the frequency reads to a few hertz.
+        time = np.arange(0.0, 30e-9, 1e-12)
+        frequency = np.where(time < switch, 4.0e9, final + creep * np.exp(-(time - switch) / tau))
+        phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2) * 1e-12])
+        return np.interp(np.arange(1, np.floor(phase[-1])), phase, time), final
+
+    def test_retimed_band_change_is_read_after_the_switch(self):
+        # The change comes at 6 ns and the bank takes it at the DIV edge at 10 ns, then creeps.
+        edges, final = self.smooth_edges(10e-9, -3e6, 1.5e-9)
+        divider = np.array([2e-9, 10e-9, 18e-9, 26e-9])
+        change = measure.band_change(edges, divider, 6e-9, 22.5e-9, 8.5e-9, 1.5e-9)
+        self.assertAlmostEqual(change["switch"] * 1e9, 10.0, delta=1e-6)
+        self.assertAlmostEqual(change["old"], 4.0e9, delta=2e3)
+        self.assertAlmostEqual(change["new"], final, delta=50e3)
+        self.assertAlmostEqual(change["delay"] * 1e12, 3e6 * 1.5e-9 / final * 1e12, delta=0.1)
+        from_change = spice.window_frequency(edges, 13e-9, 14.5e-9)
+        self.assertLess(from_change, final - 200e3)
+
+    def test_band_change_missed_by_the_first_edge(self):
+        # The first DIV edge comes too soon after the change, so the bank takes it one edge later.
+        edges, final = self.smooth_edges(14.1e-9, 0.0, 1e-9)
+        divider = np.array([6.1e-9, 14.1e-9, 22.1e-9])
+        change = measure.band_change(edges, divider, 6e-9, 23e-9, 8.5e-9, 1.5e-9)
+        self.assertAlmostEqual(change["switch"] * 1e9, 14.1, delta=1e-6)
+        self.assertAlmostEqual(change["new"], final, delta=5e3)
+        with self.assertRaises(plant.ModelError):
+            measure.band_change(edges, divider, 6e-9, 19e-9, 8.5e-9, 1.5e-9)
+
     def test_impulse_sensitivity_of_known_steps(self):
         period = 250e-12
         kicks = 1e-9 + np.arange(6) * (1.0e-9 + period / 6)
