@@ -193,17 +193,20 @@ def hop_band(dco_guess, temperatures, factors, corner_temperature):
     return low + int(np.argmax(opened)), ends
 
 
-def fine_run(env, fields, timer, band, temperature, with_kicks):
+def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
     """Fine codes through every unit and bit, then a hop up and back, then kicks at FINE 256."""
     period = 1.0 / c.F_TARGET
+    # The windows take the period of FINE 0, up to 2 % below the band run's FINE 256, because the
+    # hop band can lie well under 4 GHz at the corner's own temperature.
+    longest = 1.0 / (0.98 * band_frequency)
     schedule, windows = [], []
     moment = 0.0
     for k, code in enumerate(FINE_CODES_MEASURED):
         schedule.append((moment, band, code))
         settle = START + 1.5e-9 if k == 0 else FINE_SETTLE       # the first point waits for the amplitude
         periods = BIT_PERIODS if code < c.UNIT_CODES else FINE_PERIODS
-        windows.append((moment + settle, moment + settle + (periods + 0.05) * period))
-        moment += settle + (periods + 0.1) * period
+        windows.append((moment + settle, moment + settle + (periods + 0.05) * longest))
+        moment += settle + (periods + 0.1) * longest
 
     # The retiming flip-flops take a band change at the next DIV edge, up to a reference cycle
     # later, so each band is held for that cycle and HOP_HOLD more.
@@ -377,7 +380,7 @@ def measure_blocks(env, with_noise):
         raise ModelError(f"the ramp would run from band {ramp_bands[0]} to {ramp_bands[1]}")
     hop_band = measure.widest_opening(min(ramp_bands) - 1, max(ramp_bands) + 1)
 
-    fine = fine_run(env, fields, timer, hop_band, temperature, with_noise)
+    fine = fine_run(env, fields, timer, hop_band, coarse[hop_band], temperature, with_noise)
     # The hop's pair has its own offset, so it sets the step at its boundary and not the fine level.
     points = [(b, f, frequency, 1) for b, f, frequency in band_points] + \
              [(b, f, frequency, 2) for b, f, frequency in fine["hop_points"]] + \
