@@ -9,17 +9,14 @@ PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vern
 .include $ROOT/circuits/tdc_interp.sp
 
 * VERNIER
-* DIV runs slower than REF by step_ps a cycle, so its edge slides across every
-* tap. The control block first finds the taps and then sets early_ps, the advance
-* of the first DIV edge over REF, so the sweep starts just before tap 0.
 * REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
 * to reset at ss. With a 4 ns period the next edge found the last cells still
-* high and the codes below 3 vanished.
-.param period=8n step_ps=1.25 early_ps=0 tstart=1n
-.param tdiv={period+step_ps*1e-12}
+* high and the codes below 3 vanished. The control block replaces the DIV pulse
+* by a PWL with one edge a cycle, each at its own delay after REF.
+.param period=8n tstart=1n
 
 * MISMATCH
-* The kit's mismatch sections set MC_MM_SWITCH, which the sweep waits for.
+* The kit's mismatch sections set MC_MM_SWITCH, which the search waits for.
 .csparam mismatch={MC_MM_SWITCH}
 
 * SUPPLY
@@ -32,7 +29,7 @@ RREF REFS REFR 200
 XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
 XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_8
-VDIV DIVS 0 pulse(0 {vdd} {tstart-early_ps*1e-12} 50p 50p {period/2-50p} {tdiv})
+VDIV DIVS 0 pulse(0 {vdd} {tstart} 50p 50p {period/2-50p} {period})
 RDIV DIVS DIVR 200
 XDIV1 DIVR VSS VSS VDD VDD DIVB sky130_fd_sc_hd__inv_2
 XDIV2 DIVB VSS VSS VDD VDD DIV sky130_fd_sc_hd__inv_4
@@ -72,7 +69,7 @@ let trail = 90e-12
 * flip-flop and from the DIV source to its clock, from which dnl.py takes the
 * mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
 * input crosses. Without mismatch that lag is the same at every tap, but
-* mismatch moved it by up to 10 ps at tt, so the code density needs the sweep.
+* mismatch moved it by up to 10 ps at tt, so the code density needs the vernier.
 tran 1p 3n 0 5p
 let half = v(VDD)[0] / 2
 meas tran tcell0 when v(D0)=$&half rise=1
@@ -102,57 +99,153 @@ if mismatch = 0
   quit 0
 end
 
-* SWEEP START
-* The sweep starts a tenth of a cell after the first D input crosses. The
-* bound on its length lies well past the last tap.
-let lead = -cell * 1e-12 / 10
-let early = tclockfirst - tfirst + lead
-let span = tlast - tfirst + trail
-let samples = floor(span / step) + 1
-let early_ps = early * 1e12
-set early = $&early
-set samples = $&samples
-set half = $&half
-alterparam early_ps = $&early_ps
-reset
+* GRID
+* Every DIV delay is a point n of a 1.25 ps grid, n * step - early, that starts
+* a tenth of a cell after the first D input crosses. Each tran opens a plot of
+* its own, so the values that the passes share are kept in the constants plot.
+set edge = $curplot
+setplot const
+let level = {$edge}.half
+let supply = 2 * level
+let early = {$edge}.tclockfirst - {$edge}.tfirst - {$edge}.cell * 1e-13
+let span = {$edge}.tlast - {$edge}.tfirst + trail
+let coarse = 4                      $ grid points a coarse step, 5 ps
+let last = coarse * ceil((floor(span / step) + 1) / coarse)
+let known = vector(last + 1) * 0 - 1
+let picks = vector(last + 1) * coarse
+let count = last / coarse + 1
+let spacing = coarse
+echo "# point delay_ps ones q0 to q31" > tdc_decisions.txt
 
-* SWEEP
-* The run stops as soon as every flip-flop holds a one, so no time is spent past
-* the last tap. samples is only the upper bound. Vectors made after the first
-* run stay with its plot, so the sweep takes them back from shell variables.
-let tstop = tstart + ($samples + 1) * (period + step)
-set tstop = $&tstop
-stop when v(qsum) > 31.5
-tran 20p $&tstop 0 200p
-let early = $early
-let half = $half
-let tstop = $tstop
-let tend = time[length(time) - 1]
-let samples = floor((tend - tstart + early) / (period + step))
-let ones = (v(Q0) gt half) + (v(Q1) gt half) + (v(Q2) gt half) + (v(Q3) gt half)
-let ones = ones + (v(Q4) gt half) + (v(Q5) gt half) + (v(Q6) gt half) + (v(Q7) gt half)
-let ones = ones + (v(Q8) gt half) + (v(Q9) gt half) + (v(Q10) gt half) + (v(Q11) gt half)
-let ones = ones + (v(Q12) gt half) + (v(Q13) gt half) + (v(Q14) gt half) + (v(Q15) gt half)
-let ones = ones + (v(Q16) gt half) + (v(Q17) gt half) + (v(Q18) gt half) + (v(Q19) gt half)
-let ones = ones + (v(Q20) gt half) + (v(Q21) gt half) + (v(Q22) gt half) + (v(Q23) gt half)
-let ones = ones + (v(Q24) gt half) + (v(Q25) gt half) + (v(Q26) gt half) + (v(Q27) gt half)
-let ones = ones + (v(Q28) gt half) + (v(Q29) gt half) + (v(Q30) gt half) + (v(Q31) gt half)
+* PASSES
+* The coarse pass reads every fourth point until the first edge that finds
+* every flip-flop at one. Each later pass halves the spacing and reads the
+* middle of every interval whose two ends read different words, so every
+* decision that changes is pinned to two adjacent points.
+while count > 0
 
-* SAMPLES
-* Each count is read 2 ns after its DIV edge, once the flip-flops have settled.
-* The edge that stopped the run gave all ones.
-echo "# delay_ps ones" > tdc_samples.txt
-let n = 0
-while n < samples
-  let at = tstart - early + n * (period + step) + 2e-9
-  meas tran count find ones at=$&at
-  let delay = (n * step - early) * 1e12
-  echo "$&delay $&count" >> tdc_samples.txt
-  let n = n + 1
-end
-if tend < tstop - period
-  let delay = (samples * step - early) * 1e12
-  echo "$&delay 32" >> tdc_samples.txt
+  * DIV EDGES
+  let corners = vector(2 + 8 * count) * 0
+  let m = 0
+  while m < count
+    let rise = tstart + m * period + picks[m] * step - early
+    let corner = 2 + 8 * m
+    let corners[corner] = rise
+    let corners[corner + 2] = rise + 50e-12
+    let corners[corner + 3] = supply
+    let corners[corner + 4] = rise + period / 2
+    let corners[corner + 5] = supply
+    let corners[corner + 6] = rise + period / 2 + 50e-12
+    let m = m + 1
+  end
+  alter @vdiv[pwl] = corners
+
+  * RUN
+  * A later pass ends just after its last reading.
+  if spacing = coarse
+    let tstop = tstart + count * period
+    stop when v(qsum) > 31.5
+  else
+    let tstop = rise + 2.1e-9
+  end
+  set tstop = $&tstop
+  tran 20p $tstop 0 200p
+
+  * The stop condition is deleted, or it would end every later pass at once.
+  delete all
+  let tend = time[length(time) - 1]
+
+  * WORDS
+  let ones = 0 * time
+  let low = 0 * time
+  let high = 0 * time
+  let weight = 1
+  let k = 0
+  while k < 32
+    if k = 16
+      let weight = 1
+    end
+    let bit = v(Q$&k) gt level
+    let ones = ones + bit
+    if k < 16
+      let low = low + weight * bit
+    else
+      let high = high + weight * bit
+    end
+    let weight = 2 * weight
+    let k = k + 1
+  end
+
+  * READINGS
+  * Each word is read 2 ns after its DIV edge, once the flip-flops have settled.
+  let m = 0
+  while m < count
+    let n = picks[m]
+    let at = tstart + m * period + n * step - early + 2e-9
+    if at > tend
+      break
+    end
+    meas tran reading find ones at=$&at
+    meas tran lower find low at=$&at
+    meas tran upper find high at=$&at
+
+    * Measure interpolates between time points and returns whole numbers a few
+    * ulp off, which broke the bit extraction, so the words are rounded. A count
+    * more than 0.01 off a whole number is written as read, and dnl.py rejects it.
+    if abs(reading - floor(reading + 0.5)) < 0.01
+      let reading = floor(reading + 0.5)
+    end
+    let lower = floor(lower + 0.5)
+    let upper = floor(upper + 0.5)
+    let known[n] = lower + 65536 * upper
+    let delay = (n * step - early) * 1e12
+    set line = "$&n $&delay $&reading"
+    let k = 0
+    while k < 32
+      let word = lower
+      if k > 15
+        let word = upper
+      end
+      let place = 2 ^ (k % 16)
+      let bit = floor(word / place) - 2 * floor(word / place / 2)
+      set line = "$line $&bit"
+      let k = k + 1
+    end
+    echo "$line" >> tdc_decisions.txt
+    let m = m + 1
+  end
+
+  * The edge that stopped the coarse pass read all ones.
+  if m < count
+    let n = picks[m]
+    let known[n] = 65536 * 65536 - 1
+    let delay = (n * step - early) * 1e12
+    set line = "$&n $&delay 32"
+    let k = 0
+    while k < 32
+      set line = "$line 1"
+      let k = k + 1
+    end
+    echo "$line" >> tdc_decisions.txt
+  end
+
+  * NEXT POINTS
+  setplot const
+  let count = 0
+  if spacing > 1
+    let offset = spacing / 2
+    let n = 0
+    while n + spacing <= last
+      let left = known[n]
+      let right = known[n + spacing]
+      if left >= 0 and right >= 0 and left <> right
+        let picks[count] = n + offset
+        let count = count + 1
+      end
+      let n = n + spacing
+    end
+    let spacing = offset
+  end
 end
 .endc
 .end

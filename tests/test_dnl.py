@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -47,6 +48,59 @@ def write_taps(folder, code_edges, clock=None, name="tdc_taps.txt"):
     return path
 
 
+def search(decide, points, coarse=4):
+    """Readings that the tdc deck's search takes of a TDC whose decisions decide(point) gives.
+
+    The coarse pass reads every coarse point until one reads all ones. Each
+    later pass halves the spacing and reads the middle of every interval whose
+    ends read different words.
+    """
+    readings = {}
+    for point in range(0, points, coarse):
+        readings[point] = decide(point)
+        if sum(readings[point]) == 32:
+            break
+    spacing = coarse
+    while spacing > 1:
+        offset = spacing // 2
+        for left in [point for point in sorted(readings) if point % spacing == 0]:
+            right = left + spacing
+            if right in readings and readings[left] != readings[right]:
+                readings[left + offset] = decide(left + offset)
+        spacing = offset
+    return readings
+
+
+def threshold_decider(code_edges, vernier, first_delay):
+    """Decisions of flip-flops that read one from their code edge on, in tap order."""
+    def decide(point):
+        delay = first_delay + point * vernier
+        return [int(delay >= edge) for edge in code_edges]
+    return decide
+
+
+def write_decisions(folder, readings, vernier, first_delay, name="tdc_decisions.txt"):
+    """Writes the readings pass by pass, in the order the deck takes them."""
+    path = Path(folder) / name
+    lines = ["# point delay_ps ones q0 to q31"]
+    lines += [f"{point} {first_delay + point * vernier:.4f} {sum(bits)} " + " ".join(map(str, bits))
+              for point, bits in readings.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_of(decide, points, vernier, first_delay):
+    """The full sweep of the same decisions, every grid point read."""
+    delays, codes = [], []
+    for point in range(points):
+        bits = decide(point)
+        delays.append(first_delay + point * vernier)
+        codes.append(sum(bits))
+        if codes[-1] == 32:
+            break
+    return np.array(delays), np.array(codes)
+
+
 def figures_of(stdout):
     figures = {}
     for line in stdout.splitlines():
@@ -65,6 +119,12 @@ def run(path):
     taps = write_taps(Path(path).parent, edges([7.0] * 31), name="even_taps.txt")
     result = run_script("--taps", taps, "--samples", path)
     return result.returncode, figures_of(result.stdout)
+
+
+def run_search(path):
+    taps = write_taps(Path(path).parent, edges([7.0] * 31), name="even_taps.txt")
+    result = run_script("--taps", taps, "--decisions", path)
+    return result.returncode, figures_of(result.stdout), result.stderr
 
 
 def run_taps(path):
@@ -87,9 +147,10 @@ class KnownRamp(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["step_ps"], 11.0, delta=0.2)
 
-    def test_sample_reads_the_sweep_in_signoff_dir(self):
+    def test_sample_reads_the_search_in_signoff_dir(self):
+        decide = threshold_decider(edges([5.0] * 31), 0.1, 80.0)
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, *ramp([5.0] * 31))
+            write_decisions(folder, search(decide, 2000), 0.1, 80.0)
             write_taps(folder, edges([5.5] * 31))
             result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="3"))
         self.assertEqual(result.returncode, 0)
@@ -97,6 +158,7 @@ class KnownRamp(unittest.TestCase):
         self.assertAlmostEqual(figures["step_ps"], 5.0, delta=0.05)
         self.assertAlmostEqual(figures["tap_step_ps"], 5.5, delta=0.001)
         self.assertIn("dnl_max_lsb", figures)
+        self.assertEqual(figures["nonmonotonic_flops"], 0)
 
     def test_plain_run_takes_the_step_from_the_taps(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -183,6 +245,179 @@ class WorstCode(unittest.TestCase):
         self.check(wide=7.0 * 1.3, narrow=0.0, worst_code=20, worst=1.0)
 
 
+class KnownSearch(unittest.TestCase):
+    # Synthetic TDCs read as the deck's search reads them, against the full
+    # sweep of the same decisions.
+
+    def check_same_as_sweep(self, decide, vernier=1.25, first_delay=90.0, points=400):
+        readings = search(decide, points)
+        sweep = sweep_of(decide, points, vernier, first_delay)
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, errors = run_search(write_decisions(folder, readings, vernier, first_delay))
+            _, swept = run(write(folder, *sweep))
+        self.assertEqual(code, 0, errors)
+        for name in ("step_ps", "dnl_max_lsb", "dnl_worst_code"):
+            self.assertAlmostEqual(figures[name], swept[name], delta=0.001, msg=name)
+        self.assertLess(figures["readings"], 0.7 * len(sweep[0]))
+        return figures, errors
+
+    def test_even_step(self):
+        decide = threshold_decider(edges([7.0] * 31), 0.1, 80.0)
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run_search(write_decisions(folder, search(decide, 3000), 0.1, 80.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["step_ps"], 7.0, delta=0.05)
+        self.assertLess(figures["dnl_max_lsb"], 0.03)
+
+    def test_twice_the_step(self):
+        decide = threshold_decider(edges([14.0] * 31), 0.1, 80.0)
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run_search(write_decisions(folder, search(decide, 6000), 0.1, 80.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["step_ps"], 14.0, delta=0.05)
+
+    def test_uneven_thresholds_as_the_sweep(self):
+        widths = np.random.default_rng(7).uniform(2.0, 12.0, 31)
+        self.check_same_as_sweep(threshold_decider(edges(widths), 1.25, 90.0))
+
+    def check_worst(self, wide, narrow, worst_code, worst):
+        widths = [7.0] * 31
+        widths[9], widths[19] = wide, narrow        # codes 10 and 20
+        rest = (7.0 * 31 - wide - narrow) / 29
+        widths = [w if i in (9, 19) else rest for i, w in enumerate(widths)]
+        decide = threshold_decider(edges(widths), 0.05, 80.0)
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, _ = run_search(write_decisions(folder, search(decide, 8000), 0.05, 80.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], worst, delta=0.02)
+        self.assertEqual(figures["dnl_worst_code"], worst_code)
+
+    def test_wide_code_is_worst(self):
+        self.check_worst(wide=7.0 * 1.6, narrow=7.0 * 0.7, worst_code=10, worst=0.6)
+
+    def test_narrow_code_is_worst(self):
+        self.check_worst(wide=7.0 * 1.2, narrow=7.0 * 0.45, worst_code=20, worst=0.55)
+
+    def test_flip_flops_out_of_order_count_as_sorted(self):
+        widths = np.random.default_rng(11).uniform(4.0, 10.0, 31)
+        code_edges = edges(widths)
+        swapped = code_edges.copy()
+        swapped[[12, 13]] = swapped[[13, 12]]
+        in_order, _ = self.check_same_as_sweep(threshold_decider(code_edges, 1.25, 90.0))
+        out_of_order, _ = self.check_same_as_sweep(threshold_decider(swapped, 1.25, 90.0))
+        self.assertEqual(out_of_order, in_order)
+
+    def test_flip_flop_deciding_early_makes_a_missing_code(self):
+        # Flip-flop 20 decides 0.01 ps before flip-flop 19, inside one grid
+        # interval, so code 20 gets no sample. The other codes share its width.
+        widths = [7.0 * 31 / 30] * 31
+        widths[19] = 0.0
+        code_edges = edges(widths)
+        shared = 80.0 + 0.05 * math.ceil((code_edges[19] - 80.0) / 0.05) - 0.03
+        code_edges[19], code_edges[20] = shared + 0.01, shared
+        figures, _ = self.check_same_as_sweep(threshold_decider(code_edges, 0.05, 80.0), 0.05, 80.0, 8000)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 1.0, delta=0.001)
+        self.assertEqual(figures["dnl_worst_code"], 20)
+        self.assertAlmostEqual(figures["step_ps"], 7.0, delta=0.05)
+
+    def test_flip_flop_that_reverses_is_reported_and_counted(self):
+        # Flip-flop 9 reads one for two points inside code 6, drops back and
+        # reads one again at its own edge.
+        even = threshold_decider(edges([7.0] * 31), 1.25, 90.0)
+
+        def decide(point):
+            bits = even(point)
+            if point in (31, 32):
+                bits[9] = 1
+            return bits
+
+        readings = search(decide, 400)
+        self.assertIn(31, readings)
+        figures, errors = self.check_same_as_sweep(decide)
+        self.assertEqual(figures["nonmonotonic_flops"], 1)
+        self.assertIn("flip-flop 9 is not monotonic", errors)
+
+    def test_mismatch_cases_read_by_search(self):
+        # The stored sweeps, with the flip-flops taken in order, give the same
+        # figures when only the search's points are read.
+        for path in MISMATCH_CASES:
+            with self.subTest(case=path.name), tempfile.TemporaryDirectory() as folder:
+                lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+                delays = [float(delay) for delay, _ in lines]
+                codes = [int(count) for _, count in lines]
+                vernier = (delays[-1] - delays[0]) / (len(delays) - 1)
+
+                def decide(point):
+                    count = codes[min(point, len(codes) - 1)]
+                    return [1] * count + [0] * (32 - count)
+
+                readings = search(decide, len(codes) + 4)
+                code, figures, errors = run_search(write_decisions(folder, readings, vernier, delays[0]))
+                _, swept = run(path)
+                self.assertEqual(code, 0, errors)
+                for name in ("step_ps", "dnl_max_lsb", "dnl_worst_code"):
+                    self.assertAlmostEqual(figures[name], swept[name], delta=0.001, msg=name)
+                self.assertLess(len(readings), 0.6 * len(codes))
+
+
+class SearchCases(unittest.TestCase):
+    # benches/tdc_cases.py on a run folder that holds a search's readings
+
+    CASES = ROOT / "benches" / "tdc_cases.py"
+    COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+    def run_cases(self, runs, cases):
+        return subprocess.run([sys.executable, str(self.CASES), str(runs), "--commit", self.COMMIT,
+                               "--cases", str(cases)], capture_output=True, text=True, env=plain_environment())
+
+    def sample_folder(self, runs, sample):
+        folder = Path(runs) / "spec" / "tdc" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        return folder
+
+    def test_rebuilt_curve_is_the_full_sweep(self):
+        # A change is placed at the first point that reads the new decision. A
+        # rebuild that put it one point early or late would shift codes 0 and 32.
+        widths = np.random.default_rng(5).uniform(3.0, 11.0, 31)
+        decide = threshold_decider(edges(widths), 1.25, 90.0)
+        with tempfile.TemporaryDirectory() as runs, tempfile.TemporaryDirectory() as cases:
+            write_decisions(self.sample_folder(runs, 3), search(decide, 400), 1.25, 90.0)
+            result = self.run_cases(runs, cases)
+            text = (Path(cases) / "tdc_mismatch_3.txt").read_text()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        title, header, *rows = text.splitlines()
+        self.assertIn(f"corner tt, mismatch sample 3, commit {self.COMMIT}, rebuilt from", title)
+        self.assertEqual(header, "# delay_ps ones")
+        # The search ends at the coarse point that first reads all ones, up to
+        # three points past the sweep.
+        delays, codes = sweep_of(decide, 400, 1.25, 90.0)
+        rebuilt = [int(row.split()[1]) for row in rows]
+        self.assertEqual(rebuilt[:len(codes)], list(codes))
+        self.assertEqual(rebuilt[len(codes) - 1:], [32] * (len(rebuilt) - len(codes) + 1))
+        self.assertLess(len(rebuilt) - len(codes), 4)
+        np.testing.assert_allclose([float(row.split()[0]) for row in rows[:len(codes)]], delays, atol=1e-3)
+
+    def test_garbled_readings_fail(self):
+        decide = threshold_decider(edges([7.0] * 31), 1.25, 90.0)
+        with tempfile.TemporaryDirectory() as runs, tempfile.TemporaryDirectory() as cases:
+            path = write_decisions(self.sample_folder(runs, 1), search(decide, 400), 1.25, 90.0)
+            lines = path.read_text().splitlines()
+            lines[30] = lines[30].replace(" 1 ", " l ", 1)
+            path.write_text("\n".join(lines) + "\n")
+            result = self.run_cases(runs, cases)
+            written = list(Path(cases).iterdir())
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("not a number", result.stderr)
+        self.assertEqual(written, [])
+
+    def test_sample_without_readings_fails(self):
+        with tempfile.TemporaryDirectory() as runs, tempfile.TemporaryDirectory() as cases:
+            self.sample_folder(runs, 2)
+            result = self.run_cases(runs, cases)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("tdc_decisions.txt", result.stderr)
+
+
 class BadInput(unittest.TestCase):
 
     def assert_fails(self, path):
@@ -235,18 +470,116 @@ class BadInput(unittest.TestCase):
         self.assertEqual(result.returncode, 2)
         self.assertEqual(result.stdout, "")
 
-    def test_sample_without_a_sweep(self):
+    def test_run_without_taps(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_taps(folder, edges([7.0] * 31))
+            write_decisions(folder, search(threshold_decider(edges([7.0] * 31), 1.25, 90.0), 400), 1.25, 90.0)
             result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="1"))
         self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
 
-    def test_run_without_taps(self):
+
+class BadSearch(unittest.TestCase):
+
+    def readings(self):
+        return search(threshold_decider(edges([7.0] * 31), 1.25, 90.0), 400)
+
+    def assert_fails(self, text, message):
         with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tdc_decisions.txt"
+            path.write_text(text)
+            code, figures, errors = run_search(path)
+        self.assertEqual(code, 1, errors)
+        self.assertEqual(figures, {})
+        self.assertIn(message, errors)
+
+    def lines(self, readings=None):
+        readings = self.readings() if readings is None else readings
+        return [f"{point} {90.0 + point * 1.25:.4f} {sum(bits)} " + " ".join(map(str, bits))
+                for point, bits in sorted(readings.items())]
+
+    def text(self, lines):
+        return "# point delay_ps ones q0 to q31\n" + "\n".join(lines) + "\n"
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, errors = run_search(Path(folder) / "tdc_decisions.txt")
+        self.assertEqual(code, 1)
+        self.assertIn("cannot read", errors)
+
+    def test_empty_file(self):
+        self.assert_fails("# point delay_ps ones q0 to q31\n", "at least 64")
+
+    def test_garbled_decision(self):
+        lines = self.lines()
+        lines[10] = lines[10][:-1] + "x"
+        self.assert_fails(self.text(lines), "not a number")
+
+    def test_missing_decision(self):
+        lines = self.lines()
+        lines[10] = lines[10].rsplit(" ", 1)[0]
+        self.assert_fails(self.text(lines), "expected point")
+
+    def test_decision_that_is_not_a_bit(self):
+        lines = self.lines()
+        fields = lines[10].split()
+        fields[2], fields[-1] = str(int(fields[2]) + 1), "2"
+        lines[10] = " ".join(fields)
+        self.assert_fails(self.text(lines), "neither 0 nor 1")
+
+    def test_count_that_disagrees(self):
+        lines = self.lines()
+        fields = lines[10].split()
+        fields[2] = str(int(fields[2]) + 1)
+        lines[10] = " ".join(fields)
+        self.assert_fails(self.text(lines), "where the decisions hold")
+
+    def test_unsettled_count(self):
+        lines = self.lines()
+        fields = lines[10].split()
+        fields[2] += ".5"
+        lines[10] = " ".join(fields)
+        self.assert_fails(self.text(lines), "where the decisions hold")
+
+    def test_point_read_twice(self):
+        lines = self.lines()
+        self.assert_fails(self.text(lines + lines[5:6]), "read twice")
+
+    def test_unresolved_change(self):
+        readings = self.readings()
+        changed = next(point for point in sorted(readings) if point % 4 == 1)
+        del readings[changed]
+        self.assert_fails(self.text(self.lines(readings)), "not adjacent")
+
+    def test_delay_off_the_grid(self):
+        lines = self.lines()
+        fields = lines[20].split()
+        fields[1] = f"{float(fields[1]) + 0.5:.4f}"
+        lines[20] = " ".join(fields)
+        self.assert_fails(self.text(lines), "uniform grid")
+
+    def test_swapped_sign(self):
+        readings = {point: [1 - bit for bit in bits] for point, bits in self.readings().items()}
+        self.assert_fails(self.text(self.lines(readings)), "from code 32 to 0")
+
+    def test_search_short_of_the_last_tap(self):
+        readings = {point: bits for point, bits in self.readings().items() if point < 150}
+        self.assert_fails(self.text(self.lines(readings)), "not from 0 to 32")
+
+    def test_sample_without_readings(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_taps(folder, edges([7.0] * 31))
             write(folder, *ramp([7.0] * 31))
-            result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="1"))
+            result = run_script(env=dict(plain_environment(), SIGNOFF_DIR=folder, SIGNOFF_SEED="2"))
         self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("tdc_decisions.txt", result.stderr)
+
+    def test_sweep_and_search_together(self):
+        with tempfile.TemporaryDirectory() as folder:
+            taps = write_taps(folder, edges([7.0] * 31))
+            samples = write(folder, *ramp([7.0] * 31))
+            result = run_script("--taps", taps, "--samples", samples, "--decisions", samples)
+        self.assertEqual(result.returncode, 2)
         self.assertEqual(result.stdout, "")
 
 
