@@ -3,8 +3,8 @@
 * MIM BANK
 * Bits 0 to 2 are binary units of 1, 2 and 4 (m= on the kit devices), and the three upper
 * BAND bits come as seven thermometer segments of 8 units, decoded ahead of the retiming
-* flip-flops. A band step then closes at most 7 units while it opens 8. Closing 31 units at
-* the 31 to 32 carry of a binary bank sank the tank's common mode and swing for about a
+* flip-flops. A band step then closes at most 8 units and opens at most 8. Closing 31 units
+* at the 31 to 32 carry of a binary bank sank the tank's common mode and swing for about a
 * nanosecond, and the divider buffer dropped pulses.
 * A high line opens its group. An open switch's nodes are pulled to VDD through 15 kohm of
 * poly, whose spread is far smaller than a long pfet's, so that an opened group settles within

@@ -56,6 +56,25 @@ Both come from closing 31 or 32 units at once, and both stay listed as misses of
 proposed mend is a coarse bank whose three upper bits are seven thermometer segments, so that no hop
 closes more than 7 units. Every other row holds at every point.
 
+The hop results in the table predate the segmented bank, which is now in the design. We reran the
+hop bench at the four points with it, with the target's settings (runs cross_POINT_hop under
+/work/runs/bank). hop_jump now holds everywhere, and hop_divide misses only at slow_cold:
+
+=================  ==========  ============  ============  =============  ========
+Figure             slow_cold   fast_hot_low  passives_low  passives_high  Limit
+=================  ==========  ============  ============  =============  ========
+hop jump_ps        10.16       5.30          5.95          6.75           15
+hop settle_ns      4.34        4.18          4.48          5.43           8
+hop skew_ps        25.5        11.9          21.6          26.0           80
+hop latency_edges  1           1             1             1              1
+hop divide_error   4           0             0             0              0
+hop output_error   4           0             0             0
+CPU (s)            160         229           240           293
+=================  ==========  ============  ============  =============  ========
+
+At slow_cold the DIV periods that start at the two retiming edges hold 35 and 36 tank periods, and
+CLK_OUT loses 3 and 4 pulses in them (see the note on the band hop).
+
 The first pass of the target gave two settings to ``--at`` as one, which ran nothing at
 fast_hot_low, and ran the rat bench only at its whole spreads of -13 and +17 %. There the spread
 added to the corner's own and the search flagged a calibration failure, as the rows' reason says

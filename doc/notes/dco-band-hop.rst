@@ -1,41 +1,49 @@
 Band hop
 ========
 
-BAND is retimed by six kit flip-flops beside the coarse bank, clocked by the divider's own output
+BAND is retimed by ten kit flip-flops beside the coarse bank, clocked by the divider's own output
 (band_retime in pufloc_osc). The local DIV edge reaches them before the route to the samplers and
 the logic's clock tree deliver the same edge to the logic, so the flip-flops take BAND before the
 logic's register changes it. A band change therefore reaches the bank one DIV cycle after the logic
-makes it, just after a DIV edge, with all six bits together. The model counts that cycle.
+makes it, just after a DIV edge, with every line of the step together. The model counts that cycle.
+
+The bank keeps BAND2..0 as binary bits of 1, 2 and 4 units. BAND5..3 drive seven thermometer
+segments of 8 units, decoded by kit gates ahead of the flip-flops. A band step then closes at most
+7 units while it opens 8, or the reverse.
 
 Retiming
 --------
 
-=============  =========  ======================================================
+=============  =========  ==========================================================
 Port           Direction  Function
-=============  =========  ======================================================
+=============  =========  ==========================================================
 CK             input      DIV, taken at the divider output (one clkbuf_2 input)
 D0..D5         input      BAND from the logic
-Q0..Q5         output     retimed BAND to the dco's BAND pins
+Q0..Q2         output     retimed BAND2..0 to the dco's BAND0..BAND2 pins
+S0..S6         output     retimed segments to the dco's SEG0..SEG6 pins, Sk high while
+                          BAND5..3 exceeds k
 VDD, VSS       supply     1.8 V +-5 %
-=============  =========  ======================================================
+=============  =========  ==========================================================
 
-- One clkbuf_2 drives the six clock pins, so the flip-flops see the same edge.
-- All six flip-flops are dfxtp_4 and carry the same load, the inputs of bit 5's two inv_16. Bits 0
-  to 4 make up the difference with gate capacitance of the same nfet and hvt pfet fingers. At a
-  fan-out near 8 a flip-flop's Q edge is about as slow as the gate line edge that it starts, so a
-  bit that rises and a bit that falls stay close across corners.
+- One clkbuf_2 drives the ten clock pins, so the flip-flops see the same edge.
+- Segment 3 is BAND5 itself. The other six come from one or2, or3, and2, and3, a21o and o21a.
+  Their glitches at a carry end a whole DIV cycle before the edge that takes them.
+- All ten flip-flops are dfxtp_4 with 16 fingers of gate each, the line's bank inverter and load
+  fingers of the same nfet and hvt pfet. In scratch runs of the retiming and the bank alone, a
+  rising and a falling line reached the bank within 45 ps of each other at tt, ss, ff and the cold
+  and hot crossings at this load, and up to 62 ps apart at ss and -40 C with the 8 fingers of a
+  segment's inv_8 alone.
 - The hold margin is the logic's clock insertion plus its clock-to-Q, about half a nanosecond, and
-  the setup margin is a whole DIV cycle.
+  the setup margin is a whole DIV cycle less the decode delay.
 
 Coarse bank
 -----------
 
-The bank inverters have one finger for each unit (inv_1, inv_2, inv_4, inv_8, inv_16 and two inv_16
-for bit 5), so every gate line has the same fan-out and lines that move the same way cross within
-2 ps of each other. An open unit's nodes are pulled to VDD through 15 kohm of res_high_po behind a
-pfet switch. Its spread is far smaller than that of the first cut's long pfet, so an opened bit
-settles within a reference cycle at every corner. The notes on coarse bits that switch apart at a
-carry and on slow settling of an opened coarse band give the failures that led here.
+The bank inverters have one finger for each unit (inv_1, inv_2 and inv_4 for the binary bits, inv_8
+for each segment), so every gate line has the same fan-out. An open unit's nodes are pulled to VDD
+through 15 kohm of res_high_po behind a pfet switch, so an opened group settles within a reference
+cycle at every corner. The notes on coarse bits that switch apart at a carry and on slow settling of
+an opened coarse band give the failures that led here.
 
 Hop bench
 ---------
@@ -44,7 +52,8 @@ benches/hop.sp runs pufloc_osc with the bias block, the 200 fF load and the samp
 on DIV, at FINE 256 and 5 ps steps (trap, trtol=50), from a 5 fC kick. The BAND lines are stepped
 sources behind 10 kohm and the logic's route. The control section waits for a rising DIV edge and
 steps them 0.3 ns after it, as the logic's register would, from 31 to 32 and, two DIV periods later,
-back to 31. benches/hop.py reads the coil current, DIV, BAND5 and the six gate lines.
+back to 31. This hop moves the three binary bits and segment 3. benches/hop.py reads the coil
+current, DIV, BAND5, CLK_OUT and the ten gate lines.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +65,7 @@ back to 31. benches/hop.py reads the coil current, DIV, BAND5 and the six gate l
      - DIV rising edges between the BAND5 step and the last gate line to switch
      - 1
    * - skew_ps
-     - spread of the six gate lines' half-supply crossings, the larger hop; 80 ps moves the phase
-       by 10 ps at the 31 to 32 carry
+     - spread of the half-supply crossings of the gate lines that switch, the larger hop
      - 80 ps
    * - settle_ns
      - from the retiming edge to the last four-period frequency reading more than 150 kHz (one
@@ -67,77 +75,101 @@ back to 31. benches/hop.py reads the coil current, DIV, BAND5 and the six gate l
      - the larger of jump_up_ps and jump_down_ps in magnitude
      - 15 ps
    * - divide_error
-     - tank periods lost or gained in any DIV period from the hop up on
+     - tank periods lost or gained by the divider in any DIV period from the hop up on
      - 0
+   * - output_error
+     - CLK_OUT pulses lost or gained against the tank's periods in the same DIV periods, with the
+       boundaries moved by the buffer's delay (output_delay_ps)
+     -
 
 jump_up_ps and jump_down_ps are the timing shift of the later edges against an ideal band change at
 the retiming edge, positive when they come late, the sign of the model's lateness ``x``. Each is
 found from straight lines of coil-current edge time against edge count, 8 ns before the hop and
 from 8 ns after it to the next change, compared at the retiming edge. The 15 ps is what the band
-hop budget leaves beside the planned 10 ps of the hop itself. The measurement's tests are in
-tests/test_hop.py.
+hop budget leaves beside the planned 10 ps of the hop itself. The bench stops if the hop up and the
+hop down move different gate lines. The measurement's tests are in tests/test_hop.py.
 
 Results
 -------
 
-Schematic, ``signoff sim signoff/pufloc.toml hop --corner C -j 1`` with the design as committed.
-The CPU time is the user time of the whole command on a lightly loaded machine. Earlier runs of
-a deck 8 ns longer took 142 to 178 s while every core of the machine was busy.
+Schematic, ``signoff sim signoff/pufloc.toml hop --corner C -j 1`` with the segmented bank. The run
+folders are under /work/runs/bank. The CPU time is the user time of the whole command.
 
 ===================  ============  ============  ============  =======
 Figure               tt            ss            ff            Row
 ===================  ============  ============  ============  =======
-jump_up_ps           0.89          -0.55         -2.22
-jump_down_ps         -5.40         -8.39         -7.57
-jump_ps              5.40          8.39          7.57          15
-settle_up_ns         6.16          6.57          4.99
-settle_down_ns       5.92          6.58          5.00
-skew_ps              41.9          63.7          17.6          80
-bank_delay_up_ps     582           775           473
+jump_up_ps           0.28          0.40          -0.54
+jump_down_ps         -5.66         -7.29         -5.51
+jump_ps              5.66          7.29          5.51          15
+settle_up_ns         4.62          5.20          4.03
+settle_down_ns       4.63          4.93          4.03
+skew_ps              1.08          22.5          26.2          80
+bank_delay_up_ps     568           753           463
 latency_edges        1             1             1             1
-divide_error         2             6             0             0
-CPU (s)              72            85            98            180
-run folder           hop_tt_final  hop_ss_final  hop_ff_final
+divide_error         0             0             0             0
+output_error         0             0             0
+CPU (s)              169           149           184
+run folder           hop_tt_b      hop_ss_b      hop_ff_c
 ===================  ============  ============  ============  =======
 
-The run folders are under /work/runs/bands. The model bench at tt with this bank
-(/work/runs/bands/model_tt) reads hop_delay_up_ps -0.07 and hop_delay_down_ps -5.93 at its own hop
-from 39 to 40, where the first cut gave -3.0 and -18.8, and a ramp peak error of 20.4 ps.
-
-The dco bench's rows hold at every corner and both temperature ends (runs dco_tt, dco_ss, dco_ff).
-The open units' pull-ups now hang behind their resistors, so the highest frequency rose by 25 to
-30 MHz. At band 63 and FINE 511 the differential swing is 1.130 V at tt and 0.986 V at ss, against
-1.140 and 1.006 V for the first cut (scratch runs of the tank, banks and buffers, swing_final_tt,
-swing_final_ss, swing_first_tt and swing_first_ss under /work/runs/bands/scratch/runs).
-
-==================  ======  ======  ======  ======  ======  ======  =====
-Figure              tt -40  tt 125  ss -40  ss 125  ff -40  ff 125  Limit
-==================  ======  ======  ======  ======  ======  ======  =====
-f_low_ghz           3.524   3.466   3.299   3.246   3.746   3.693   3.90
-f_high_ghz          4.531   4.409   4.344   4.228   4.719   4.603   4.10
-overlap_min_pct     71.3    70.2    70.9    69.3    67.6    69.6    25
-fine_step_max_khz   131.9   124.4   155.3   141.7   107.4   102.6   250
-swing_v             1.09    1.00    0.99    0.91    1.17    1.07
-==================  ======  ======  ======  ======  ======  ======  =====
+The binary bank before it read jump_ps 5.40, 8.39 and 7.57, skew_ps 41.9, 63.7 and 17.6, and
+divide_error 2, 6 and 0 at tt, ss and ff (runs hop_tt_final, hop_ss_final and hop_ff_final under
+/work/runs/bands).
 
 Divider at a carry
 ------------------
 
-At the 31 to 32 carry the divider loses tank periods: the DIV period that starts at the retiming
-edge holds 34 tank periods at tt and 37 and 38 at ss, against 32. Closing 31 or 32 units at once
-dumps the charge of their open nodes into the switches and pulls the tank's common mode down by
-about 0.25 V at ss, while the opened bit's nodes rise more slowly through their resistors. The
-divider buffer's input, AC-coupled to LN, then swings below its trip point for about half a
-nanosecond and drops pulses. The loop would take such a hop as a phase step of half a nanosecond or
-more, far outside the TDC's range. The hop from 47 to 48 (15 units closing) loses 3 periods at ss
-and none at tt. The hops of the model's temperature ramps at the three corners close at most 7 units
-at a time, but a die between the corners can lock near 32 or 48. The crossings lose 1 to 7
-periods at the same carry (see the note on the crossings). The output buffer is the same circuit
-on LP and was not checked for dropped pulses.
+With the binary bank the divider lost tank periods at the 31 to 32 carry. The DIV period that
+started at the retiming edge held 34 tank periods at tt and 37 and 38 at ss, against 32. Closing 31
+or 32 units at once dumped the charge of their open nodes into the switches and pulled the tank's
+common mode down by about 0.25 V at ss, while the opened bit's nodes rose more slowly through their
+resistors. The divider buffer's input, AC-coupled to LN, then swung below its trip point for about
+half a nanosecond and dropped pulses. The loop would take such a hop as a phase step of half a
+nanosecond or more, far outside the TDC's range. The hop from 47 to 48 (15 units closing) lost 3
+periods at ss. Driving each node through its resistor from both sides kept the common mode within
+0.08 V and cured that hop, but the 31 to 32 hop still lost 4 periods at ss.
 
-Driving each node through its resistor from both sides, so that closing and opening nodes move
-together, kept the common mode within 0.08 V and cured the 47 to 48 hop at ss, but the 31 to 32 hop
-still lost 4 periods and the switches closed late enough to move the edges by -65 ps. The scratch
-runs are div_ss (the loss at ss), c4748_ss and c4748_tt (the hop from 47 to 48), sym_ss and
-sym4748_ss (nodes driven from both sides), under /work/runs/bands/scratch/runs. The row stays as a listed miss. A bank whose three upper bits are seven thermometer
-segments of 8 units would close at most 7 units at any hop.
+The segmented bank closes at most 8 units at any band step, and the hop bench now loses no period
+at tt, ss or ff. It also counts CLK_OUT, whose buffer is the same circuit on LP, and that loses
+none either.
+
+At the slow, cold crossing (ss devices, 1.71 V, -40 C, resistors and capacitors high) the 31 to 32
+hop still loses periods. The DIV periods that start at the two retiming edges hold 35 and 36 tank
+periods, and CLK_OUT loses 3 and 4 pulses in them, so divide_error and output_error are both 4 (run
+cross_slow_cold_hop, ``signoff sim benches/crossings.toml hop --corner ss --at temp=-40 --samples 0
+-j 1``, 160 s). The binary bank lost 7 there. jump_ps is 10.2 at that point, where the binary bank
+gave 17.9 against 15, settle_ns 4.34, skew_ps 25.5 and latency_edges 1. The other three crossings
+lose no period (see the note on the crossings). The loss at slow_cold stays open. Opening and
+closing nodes that move together, or a buffer bias that follows the tank's common mode faster, are
+the next candidates.
+
+Model
+-----
+
+The model bench with the segmented bank reads these at its own hop, which lies at the boundary of
+the ramp's bands that opens the largest coarse bit of BAND (runs model_tt_e, model_ss_e and
+model_ff_e). Every model row is met at the three corners.
+
+==================  ======  ======  ======  =====
+Figure              tt      ss      ff      Limit
+==================  ======  ======  ======  =====
+hop_band            39      47      23
+hop_delay_up_ps     -0.16   0.34    -1.06
+hop_delay_down_ps   -6.54   -8.48   -5.78
+ramp_peak_error_ps  14.0    10.8    1.4     25
+==================  ======  ======  ======  =====
+
+At tt the binary bank gave -0.07 and -5.93 ps and a ramp peak error of 20.4 ps, read before the
+retimed change was timed from its retiming edge (see the note on band readings behind the retiming
+flip-flops).
+
+Faults
+------
+
+Two planted circuit faults test this part. circuit_retime_clock puts a clkinv_2 in place of the
+retiming clock buffer, so the flip-flops take BAND on the falling DIV edge. The hop bench at tt on a
+patched copy reads latency_edges 0 and jump_ps 15.2, missing hop_latency and hop_jump (run
+fault_retime). circuit_model_pullup makes segment 4's pull-up resistors ten times longer, so that
+segment creeps long after the hop from 39 to 40 opens it. The model bench at tt on a patched copy
+reads band_step_mhz 0.99 against 15.2, step_up_codes 9 against 129 and a ramp peak error of
+132.8 ps, missing ramp_phase_error (run fault_pullup).

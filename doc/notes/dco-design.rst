@@ -4,7 +4,7 @@ DCO, banks and buffers
 The DCO is a complementary cross-coupled LC oscillator on a 1.5 nH differential
 coil (ideal pi model with Q = 10 at 4 GHz, circuits/inductor_pi.sp). A pfet_01v8_lvt
 tail of 30 copies mirrors the bias block's 100 uA into about 3 mA. The tank holds
-a fixed MIM of 10.4 x 10.4 um across LP and LN, a 6-bit binary MIM bank and a
+a fixed MIM of 10.4 x 10.4 um across LP and LN, a 64-band MIM bank and a
 511-code fine bank. One buffer sits on each tank side so that the tank is loaded
 symmetrically.
 
@@ -19,7 +19,10 @@ VDD, VSS          supply     1.8 V +-5 %
 IBIAS             analog     diode-connected pfet_01v8_lvt (w=16, l=0.5); the
                              bias block sinks 95 to 108 uA from it, and the pin
                              sits 0.57 to 0.89 V below VDD
-BAND0..BAND5      input      coarse band, binary; 1 opens a unit and raises the
+BAND0..BAND2      input      coarse band bits 0 to 2, binary; 1 opens their
+                             units and raises the frequency
+SEG0..SEG6        input      coarse segments of 8 units for BAND5..3; SEGk is
+                             high while BAND5..3 exceeds k and raises the
                              frequency
 FT0..FT30         input      fine thermometer units of 16 LSB; 1 raises the
                              frequency
@@ -27,8 +30,8 @@ FB0..FB3          input      fine binary bits of 1, 2, 4 and 8 LSB; 1 raises
                              the frequency
 ================  =========  ==================================================
 
-Each BAND line passes through one kit inverter inside dco_coarse (which has a VDD
-port for them), and each FT and FB line through one inv_1 inside dco_fine. The
+Each BAND and SEG line passes through one kit inverter inside dco_coarse (which
+has a VDD port for them), and each FT and FB line through one inv_1 inside dco_fine. The
 logic's FINE[8:0] maps to FT by thermometer decoding of FINE[8:4] (units 0 to
 FINE[8:4]-1 high) and to FB by FINE[3:0].
 
@@ -38,8 +41,8 @@ Banks
 - A coarse unit is two 3.2 x 3.2 um MIMs with an nfet switch (w=12) between
   them, nfet pull-downs for the closed state and, for the open state, 15 kohm of
   res_high_po to VDD behind a pfet switch. Bit k is the unit with m=2^k on every
-  device, driven by a kit inverter of 2^k fingers. One unit is about 15 MHz at
-  4 GHz.
+  device for k = 0 to 2, and each segment is the unit with m=8, driven by a kit
+  inverter with a finger for each unit. One unit is about 15 MHz at 4 GHz.
 - A fine cell is a 0.8 fF MOM capacitor from each tank side into a node held at
   VSS by 60 kohm of res_high_po, 2.4 fF of MOM from that node to VSS, and one
   minimum nfet between the two nodes. A unit of 16 LSB is one instance with
@@ -48,8 +51,9 @@ Banks
   4 GHz across the corners.
 - In pufloc_osc the BAND lines pass through kit flip-flops clocked by the local
   DIV (band_retime), so a band change reaches the bank one DIV cycle after the
-  logic makes it, with all six bits together. A band step settles to one fine
-  step within 6.6 ns at every corner (see the note on the band hop).
+  logic makes it, with every line of the step together. Kit gates ahead of
+  the flip-flops decode BAND5..3 into the segments. A band step settles to one fine step
+  within 5.2 ns at tt, ss and ff (see the note on the band hop).
 
 Buffers
 -------
@@ -155,3 +159,25 @@ previous bench read 163 to 234 kHz for the same row, with a scatter of 20 to
 50 kHz. With the bias block the DCO current is within 0.1 mA of the earlier
 9 kohm stand-in at ss and -40 C and up to 0.7 mA lower at ff and 125 C, because
 the stand-in's current rose with the supply and the temperature.
+
+The first table predates the segmented bank. We reran tt at both
+temperature ends with it (``signoff sim signoff/pufloc.toml dco --corner tt
+-j 1``, run dco_tt_c under /work/runs/bank, 1136 CPU seconds for both points).
+Every row holds. The ss and ff corners were not rerun.
+
+==================  ======  ======  =====
+Figure              tt -40  tt 125  Limit
+==================  ======  ======  =====
+f_low_ghz           3.524   3.466   3.90
+f_high_ghz          4.532   4.408   4.10
+overlap_min_pct     70.5    70.8    25
+fine_step_max_khz   132.7   125.1   250
+fine_step_min_khz   122.3   117.0
+kfine_khz           114.5   110.9
+band_step_mhz       15.3    15.0
+band_4g             36      42
+fine_4g             228     192
+drift_ppm_per_c     -161    -96
+current_ma          2.75    2.96
+swing_v             1.09    1.00
+==================  ======  ======  =====

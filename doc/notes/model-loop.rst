@@ -62,25 +62,28 @@ Measurements at the corner
        sampler's data edge meets its clock edge (the 32 thresholds)
    * - ``oscillator.sp`` (bands)
      - the tank, buffers and divider with the coarse bank driven directly, bands 63, 62, 60, 56,
-       48, 32 and 0 at FINE 256, closing one bit at a time
+       48, 32 and 0 at FINE 256, clearing one BAND bit at a time
    * - ``oscillator.sp`` (temperatures)
-     - ``pufloc_osc`` at the lock band and FINE 256 at -40 C, the corner temperature and 125 C
+     - the same with the coarse bank driven directly, at the lock band and FINE 256 at -40 C, the
+       corner temperature and 125 C
    * - ``oscillator.sp`` (fine)
      - ``pufloc_osc`` at codes 0, 1, 2, 4, 8, every unit boundary and 511; then a hop up and back
-       at the boundary of the ramp's range that opens the largest coarse bit; at tt, 16 charge
-       kicks of 2 fC spread over the cycle
+       through the retiming at the boundary of the ramp's range that opens the largest coarse bit
+       of BAND; at tt, 16 charge kicks of 2 fC spread over the cycle
    * - ``noise.sp`` (tt)
-     - the tank held by sources at 8 points of the first half cycle, ``.noise`` of the
-       differential current at 4 GHz; the second half repeats them with LP and LN swapped
+     - the tank, with the coarse bank driven directly, held by sources at 8 points of the first
+       half cycle, ``.noise`` of the differential current at 4 GHz; the second half repeats them
+       with LP and LN swapped
 
 The band run's own level and the hop pair's level are free in the fit, so they add only their
 differences. The hop pair outweighs the far bands, because the band run's carries differ from
 the steps measured at 4 GHz by about 1 MHz.
 
-A band change is timed against an ideal change at the instant the bank took it: lines of edge
-time against edge count before the change and 7 to 8.5 ns after it are compared at that instant.
-At tt the hop from 39 to 40 gave -3.0 ps and the hop back -18.9 ps, mostly from a spike of about
-100 MHz for half a nanosecond as the bits switch. The model adds the hop's shift to every hop of
+A band change is timed against an ideal change at the instant the bank took it, the DIV edge that
+retimed it. Lines of edge time against edge count before the change and 7 to 8.5 ns after that
+edge are compared at that instant. With the first binary bank the hop from 39 to 40 gave -3.0 ps
+at tt and the hop back -18.9 ps, mostly from a spike of about 100 MHz for half a nanosecond as the
+bits switched. The segmented bank gives -0.16 and -6.54 ps. The model adds the hop's shift to every hop of
 that direction.
 
 Jitter estimate
@@ -117,9 +120,10 @@ Results
 -------
 
 Every figure below is from the model with blocks measured on the schematic (no extracted
-layout), made by ``signoff sim signoff/pufloc.toml model --corner C -j 1`` on the circuits as
-they stood at this step. The CPU time is that of the whole bench on one core, ngspice, Icarus
-and numba compilation included.
+layout), made by ``signoff sim signoff/pufloc.toml model --corner C -j 1`` with the segmented
+coarse bank (runs model_tt_e, model_ss_e and model_ff_e under /work/runs/bank). The CPU time is
+the user time of the whole command on one core, ngspice, Icarus and numba compilation included,
+on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -130,22 +134,22 @@ and numba compilation included.
      - ff
      - Limit
    * - lock_time_us
-     - 16.7
-     - 16.9
-     - 16.6
+     - 17.1
+     - 16.0
+     - 17.8
      - 20
    * - bandwidth_mhz
-     - 1.48
-     - 1.50
-     - 1.47
+     - 1.45
+     - 1.45
+     - 1.44
      - 0.6 to 3.0
    * - peaking_db
-     - 1.01
-     - 1.00
-     - 1.01
+     - 1.02
+     - 1.03
+     - 1.03
      - 2
    * - jitter_ps (estimate)
-     - 0.24
+     - 0.21
      -
      -
      - 1.5
@@ -155,14 +159,14 @@ and numba compilation included.
      - 0
      - 0
    * - ramp_peak_error_ps
-     - 8.4
+     - 14.0
      - 10.8
-     - 11.6
+     - 1.4
      - 25
    * - ramp_band_hops
      - 4
-     - 3
-     - 3
+     - 4
+     - 4
      - 1 or more
    * - tdc_step_ps
      - 6.72
@@ -170,48 +174,57 @@ and numba compilation included.
      - 4.70
      -
    * - kfine_khz (FINE 256, lock band)
-     - 112.9
-     - 128.4
-     - 94.4
+     - 114.2
+     - 129.6
+     - 92.5
      -
    * - band_step_mhz
-     - 14.8
-     - 17.0
-     - 11.4
+     - 15.2
+     - 18.1
+     - 12.5
      -
    * - drift_ppm_per_k
-     - -130
-     - -139
-     - -100
+     - -129
+     - -136
+     - -99
      -
    * - gain_word
-     - 83
-     - 94
-     - 70
+     - 81
+     - 90
+     - 68
+     -
+   * - hop_band
+     - 39
+     - 47
+     - 23
      -
    * - hop_delay_up_ps, hop_delay_down_ps
-     - -3.0, -18.8
-     - 5.2, -7.4
-     - -3.2, -15.1
+     - -0.16, -6.54
+     - 0.34, -8.48
+     - -1.06, -5.78
      -
    * - dco_noise_1mhz_dbc (estimate)
-     - -117.5
+     - -117.6
      -
      -
      -
    * - CPU seconds
-     - 201
-     - 174
-     - 195
+     - 680
+     - 564
+     - 620
      - 300
 
-The linear estimates integrate to 0.38 ps (TDC), 0.20 ps (fine step) and 0.09 ps (DCO), 0.44 ps
-together. The time-domain run sits below the linear estimate of the TDC's share, which takes the
-quantisation error as white. In lock the phase hardly leaves the two codes around the lock
+The CPU time is over the 300 s aim. The fine run takes 460 to 530 s of it, against 237 s at tt
+with the binary bank and its retiming. In a pair of hop bench runs made side by side at tt the
+segmented bank took 216 s and the binary bank 150 s (cpu_pair under /work/runs/bank).
+
+With the binary bank the linear estimates integrated to 0.38 ps (TDC), 0.20 ps (fine step) and
+0.09 ps (DCO), 0.44 ps together. The time-domain run sits below the linear estimate of the TDC's
+share, which takes the quantisation error as white. In lock the phase hardly leaves the two codes around the lock
 tap, so the quantisation is far from white. The run shows a tone near 15 MHz from the fine step
 and the TDC together. The binary fine bits read 0.6 to 0.8 of their share for bit 0, likely
 because code 0, the first point after start-up, is not quite settled. The fit of the fine run's
-points leaves 50 to 280 kHz. The hop shifts depend on how far the creep has gone when the fit
+points leaves 50 to 300 kHz. The hop shifts depend on how far the creep has gone when the fit
 starts: at ss the hop down read -14.3 ps with the fit from 7.5 ns and -7.4 ps from 7 ns.
 
 Figures
