@@ -139,9 +139,15 @@ periods, and CLK_OUT loses 3 and 4 pulses in them, so divide_error and output_er
 cross_slow_cold_hop, ``signoff sim benches/crossings.toml hop --corner ss --at temp=-40 --samples 0
 -j 1``, 160 s). The binary bank lost 7 there. jump_ps is 10.2 at that point, where the binary bank
 gave 17.9 against 15, settle_ns 4.34, skew_ps 25.5 and latency_edges 1. The other three crossings
-lose no period (see the note on the crossings). The loss at slow_cold stays open. Opening and
-closing nodes that move together, or a buffer bias that follows the tank's common mode faster, are
-the next candidates.
+lose no period (see the note on the crossings). The loss at slow_cold stays open.
+
+A scratch rerun of that point with the tank and the divider buffer's nodes saved
+(/work/runs/bank/scratch/slowcold_probe) shows the tank's common mode moving by only -0.05 and
++0.02 V at the hop up, while the differential swing sags from 0.94 to 0.86 V for about half a
+nanosecond after the bank switches. The buffer's first stage keeps swinging, but its output (CKDIV)
+stays high from 20.5 to 21.25 ns. The buffer's first stage is sized for gain at ss and -40 C, where
+it has the least margin, so more gain there, or gate lines with slower edges, are the next
+candidates.
 
 Model
 -----
