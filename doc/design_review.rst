@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and read only the
 requirements and the plan. They worked concrete cases by hand and ran no simulation. A second
 reading of the plan added four cases (R1 to R4 below), and R5 was found in the first TDC runs.
-Each serious finding has a test or a run that covers it, or names the step that will.
+Rows 11 to 16 come from a reading of the first loop as it landed, and rows 17 to 24 from a reading
+of the changed design (logic, registers and top netlist) before it was built, each by one reviewer
+who had no part in it and ran no simulation. Row 25 was found in the band hop runs. Each serious
+finding has a test or a run that covers it, or names the step that will.
 
 .. list-table::
    :header-rows: 1
@@ -37,25 +40,29 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - serious
      - Gains are scaled by a measured loop gain; one reference cycle of capture latency in the
        logic, the decks and the model.
-     - Latency: tb_tdc_decode, tb_pufloc_logic and the loop benches. Bandwidth: the model bench
-       at every corner, with the loop model (next step)
+     - Latency: tb_tdc_decode, tb_pufloc_logic, the loop benches and the model's test
+       test_latency_is_counted. Bandwidth and peaking: the model bench at every corner after the
+       gain measurement (rows loop_bandwidth, loop_peaking)
    * - 4
      - With the error ones(Q) - 16 a phase inside one step reads zero, so the loop wanders in a
        triangle one TDC step wide (2.8 ps rms at a 10 ps step).
      - serious
      - Mid-rise error 2 ones(Q) - 33 in half codes, which has no dead zone.
-     - tb_tdc_decode (every count of ones); the model's jitter run and its dead-zone test come
-       with the loop model (next step)
+     - tb_tdc_decode (every count of ones); the model's test test_dead_zone_limit_cycle and its
+       jitter run (row jitter)
    * - 5
      - The band-step learning hop rails FINE when one band is a large share of 255 codes.
      - serious
-     - Fine range widened to 511 codes; the learning hop goes away from the nearer end.
-     - Band-step learning is part of band control (next step); lock from reset in the model
+     - Fine range widened to 511 codes. The learning hop goes away from the nearer end, and the
+       step is learnt for each direction separately (second review, case 4).
+     - tb_band_ctrl; logic bench case "learning near either end of FINE"; the model bench's lock
+       from reset (row lock_time)
    * - 6
      - A band search that ends within one band can leave 4.000 GHz outside the fine range.
      - serious
      - Wider fine range and a last search window of 250 reference cycles.
-     - Band control and the model's lock from reset (next step)
+     - Logic bench cases "dies at 3.96 and 4.05 GHz" and "sweep of dies"; the model bench's lock
+       from reset (row lock_time)
    * - 7
      - A fine unit of 80 aF is below what one switched kit device gives (about 0.5 fF).
      - serious
@@ -68,7 +75,8 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - serious
      - The cost of 20 ns of the whole deck is measured and recorded; the comparison uses 30
        reference cycles after a phase step.
-     - Cost recorded in the loop's CPU note; compare bench with the model (next step)
+     - Cost in the design notes "CPU cost of the transistor loop" and "CI time"; compare bench at
+       every corner (row model_agreement)
    * - 9
      - The RAT residual was a whole code step, since the search stopped on the first sign
        change.
@@ -88,8 +96,7 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - serious
      - Band control must lengthen every window until its count differs from the expected count
        by two, or 250 reference cycles are reached (search near 9 us, lock near 17 us).
-     - Band control is not built yet; the rule stands in the logic document (Band control) and the case is on the
-       pending list (logic_band_ctrl)
+     - tb_band_ctrl; logic bench cases "dies at 3.96 and 4.05 GHz" and "sweep of dies"
    * - R2
      - With the 1 % leg in, a legal +17 % spread reads 1.006 of target at code 0000, so the
        search flags a calibration failure on a resistor that 0000 tunes to 0.9945. Downward
@@ -103,10 +110,10 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - If the BAND MSB switches 200 ps apart from the other bits at the 31 to 32 carry, the bank
        is about 500 MHz off for that time and the phase moves by about 25 ps on top of the hop.
      - serious
-     - BAND is to be retimed in flip-flops beside the bank with a bounded skew, and the 31 to 32
-       hop simulated on the transistor DCO with its phase jump added to the model.
-     - Band hop and its retiming are not built yet; on the pending list (logic_band_ctrl,
-       band_hop_skew)
+     - BAND is retimed by kit flip-flops beside the coarse bank (band_retime), every gate line
+       loaded alike, and the model's hop carries the jump that the transistor DCO gives.
+     - hop bench at every corner (rows hop_latency, hop_skew, hop_settle, hop_divide, hop_jump);
+       fault_circuit (retiming clock taken from REF, caught by hop_latency)
    * - R4
      - A DCO bench that measures only the fine ends gives the mean step, so a bank whose first
        step is 1.4 times the mean (a tap shared by many units) passes.
@@ -129,3 +136,127 @@ Each serious finding has a test or a run that covers it, or names the step that 
      - Plain runs of the candidate strings with ideal ramps and in the line, recorded in the
        TDC's design notes; tdc bench at every corner for the plain strings; on the pending
        list (rat_interpolator)
+   * - 11
+     - The filter's gain scale multiplied Kp by the gain word and Ki by its square, so normalising
+       the loop gain changed the damping (1.4 to 1.7 dB with the words of the first CI run), and
+       Kp·G of 0.075 put the crossover, not the -3 dB point, at 1.5 MHz.
+     - serious
+     - Kp = 43 g / 2^12 and Ki = 28 g / 2^18, so the word scales both alike and only acquisition
+       scales Ki by the square of its factor. Kp·G is 0.058 and Ki/Kp 0.010.
+     - tb_pi_filter (one cycle of error at words 64 and 128 doubles the integrator step);
+       test_loop_numbers; test_slow_extracted_step (11 ps step at ss, word 118, 1.47 MHz and
+       1.01 dB, against 1.68 dB with Ki scaled by the square); the model bench at every corner
+   * - 12
+     - Mismatch, not the half-step search, set the tuning accuracy. With eight mismatch samples at
+       every corner and temperature end, the landed design tuned to within 9.4 % and flagged a
+       calibration failure in 5 of 48 runs.
+     - serious
+     - Every kit device with m=N carries mult=N, so that a sample draws the mismatch of N units.
+       The comparator has a static preamplifier, the mirror is 16 devices of 5/8 um, and the
+       replica is all res_high_po. The comparator's clock stops with CMPEN once a search ends.
+       Worst tuned error in the 48 samples is 1.81 %, with no calibration failure.
+     - rat bench, 8 mismatch samples at tt, ss and ff at -40 and 125 C (rows rat_corners,
+       rat_in_range); tb_rat_ctrl for CMPEN
+   * - 13
+     - inlock_sign compared FINE's first move with the error decoded from the same Q word, so it
+       passed with an inverted sampler output.
+     - serious
+     - The sign is judged against DIV's lateness measured on the waveforms.
+     - test_correction_sign_against_measured_lateness and
+       test_inverted_sampler_output_fails_the_sign (a table whose ones fall while DIV is late
+       gives -1); inlock bench at every corner (row inlock_sign)
+   * - 14
+     - Sampler mismatch moved the gain measurement, whose ramps spanned only 4 to 5 TDC codes, by
+       15 to 25 % σ.
+     - serious
+     - Three ramps turn at thresholds 4 and 27 and count from threshold 15, a span of 46 codes, at
+       an offset of 17 fine codes. Sample 7 read +13 % with the first 12-code span.
+     - Logic bench case "gain on mismatch curves": the eight transfer curves of the tdc bench
+       (tests/cases/tdc_mismatch_1.txt to 8), each within 10 %, 8 of 8 pass
+   * - 15
+     - The replica is a 10 kohm segment of mostly body resistance, while each string is about
+       198 ohm with some 60 % in contact heads, so holding the replica does not hold the strings.
+     - serious
+     - Open. The replica is to be built of the strings' own resistors with the interpolator that
+       the tuning holds, in the step of the drawn TDC core.
+     - Pending row rat_interpolator
+   * - 16
+     - Minor items: the pull-ups of the coarse bank crept for 15 ns at ss; ref_spur's window
+       spanned the correction of the start error; the power figure leaves out the logic; a failed
+       resistor search was judged by no row; the comparator kept clocking after the search; the
+       decks with tdc_rat needed a nodeset against a false operating point.
+     - minor
+     - Poly pull-ups that settle within a reference cycle; the spur is taken after settling; the
+       README says that power leaves out the logic until the flow gives its power; the loop bench
+       reports no lock after a calibration failure; CMPEN stops the comparator's clock; the
+       all-res_high_po replica has no false operating point, so no nodeset is needed.
+     - hop bench (row hop_settle); test_spur_needs_lock_and_a_long_enough_run; inlock bench at tt
+       (row ref_spur); loop bench (row lock_typical); rat bench runs without a nodeset
+   * - 17
+     - With BAND taken straight from the logic, the bank moved one DIV edge before the pre-corrected
+       FINE, so every hop added 32 to 38 ps of phase error.
+     - serious
+     - The retiming flip-flops take BAND on the same DIV edge that moves FINE (row R3).
+     - hop bench (rows hop_latency, hop_jump); the model's ramp (row ramp_phase_error)
+   * - 18
+     - The path from Q through the count of ones, the multiply and the add to FINE must close in one
+       8 ns reference cycle. A plain synthesis missed it by 4.3 ns at tt and 16.9 ns at ss, 100 C,
+       1.60 V. A second cycle of latency keeps 1.59 MHz and 1.06 dB in tracking but 2.0 dB in
+       acquisition, and a third 5.5 dB.
+     - serious
+     - Open for the logic's flow step, which must close this path or pipeline it and refit the
+       gains.
+     - Pending row logic_datapath_timing; the flow rows flow_setup_slow and flow_setup_fast
+   * - 19
+     - FT and FB were decoded combinationally from FINE, so they could glitch at the boundaries of
+       the thermometer units.
+     - minor
+     - FT and FB come from flip-flops in the DIV domain.
+     - tb_fine_outputs
+   * - 20
+     - Only one band transition is learnt for each direction, while the temperature ramp crosses
+       three or four bands whose steps differ, so the pre-correction error grows by some 20 codes
+       at tt.
+     - minor
+     - None yet, because the model's ramp stays within the 25 ps limit at every corner with one
+       learnt step for each direction. Updating the step after each tracking hop is the mend if
+       a corner reaches the limit.
+     - Model bench at every corner (rows ramp_phase_error, ramp_lol, ramp_hops)
+   * - 21
+     - The worst case of the lock time is close to the 20 us limit (2430 reference cycles, 19.4 us,
+       with an adversarial band search and the longest gain measurement at ss).
+     - minor
+     - The sum of the worst phases is 2369.5 reference cycles (18.96 us) with the present gain
+       measurement, given in the logic document.
+     - Model bench at every corner (row lock_time); logic bench cold starts at every corner
+   * - 22
+     - Errors in the logic document (bias settle of 3.5 cycles, the comparator's reference node,
+       the end of learning).
+     - minor
+     - Corrected in the logic document.
+     - None needed
+   * - 23
+     - CMPEN covers only the tuning, while the duty-cycle corrector is planned to share the
+       comparator.
+     - minor
+     - To be settled with the duty-cycle corrector.
+     - Pending rows dcc_detector and dcc_trim
+   * - 24
+     - Open questions of the same reading: a rerun in lock changes the interpolator's code while an
+       edge may be in the line, and the comparator's kickback on REXT during a rerun reaches the
+       DCO's tail bias.
+     - open
+     - The logic changes the interpolator's code once, at the end of a rerun. Neither effect has
+       been simulated on transistors yet.
+     - Logic bench case "RAT rerun in lock" (no LOL, logic only); pending row rat_rerun_in_lock
+   * - 25
+     - At the 31 to 32 carry of the binary coarse bank, 31 units close while 32 open. The tank's
+       common mode and swing sank for about a nanosecond and the divider lost 2 tank periods at tt
+       and 6 at ss.
+     - serious
+     - The upper three BAND bits drive seven thermometer segments of 8 units, decoded ahead of the
+       retiming flip-flops, so no band step closes more than 8 units. The divider then keeps
+       every period at tt, ss and ff. At ss, 1.71 V, -40 C with res and cap high it still loses
+       4 periods, because the divider buffer stops while the swing sags by 8 %.
+     - hop bench at every corner (row hop_divide); ``make crossings``; the slow and cold case is
+       pending (hop_divide_slow_cold)
