@@ -194,7 +194,8 @@ def hop_band(dco_guess, temperatures, factors, corner_temperature):
 
 
 def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
-    """Fine codes through every unit and bit, then a hop up and back, then kicks at FINE 256."""
+    """Fine codes through every unit and bit, then kicks at FINE 256, on the directly driven bank; the
+    hop up and back in its own run through the retiming flip-flops."""
     period = 1.0 / c.F_TARGET
     # The windows take the period of FINE 0, up to 2 % below the band run's FINE 256, because the
     # hop band can lie well under 4 GHz at the corner's own temperature.
@@ -207,21 +208,14 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
         periods = BIT_PERIODS if code < c.UNIT_CODES else FINE_PERIODS
         windows.append((moment + settle, moment + settle + (periods + 0.05) * longest))
         moment += settle + (periods + 0.1) * longest
-
-    # The retiming flip-flops take a band change at the next DIV edge, up to a reference cycle
-    # later, so each band is held for that cycle and HOP_HOLD more.
     schedule.append((moment, band, 256))
     moment += HOP_SPAN + FINE_SETTLE
-    hop_up = moment
-    schedule.append((hop_up, band + 1, 256))
-    moment += c.T_REF + HOP_HOLD
-    hop_down = moment
-    schedule.append((hop_down, band, 256))
-    moment += c.T_REF + HOP_HOLD
     settled = moment
 
+    # KICKS
     kick_times = []
     kicks = ""
+    oscillator = direct_oscillator()
     if with_kicks:
         points = []
         for k in range(KICKS):
@@ -230,24 +224,15 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
             points += [(start, 0.0), (start + 10e-12, 2 * KICK_CHARGE / 20e-12), (start + 20e-12, 0.0)]
         moment += KICKS * (KICK_SPACING + period / KICKS) + KICK_SPACING
         pwl = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
-        kicks = f"IKICKS xosc.ln xosc.lp pwl({pwl})"
+        kicks = f"IKICKS {oscillator[2]} {oscillator[1]} pwl({pwl})"
 
-    deck = oscillator_deck(env, fields, "fine", oscillator_instance(), schedule,
-                           transient("fine", moment, temperature, "xosc.lp", "xosc.ln"), kicks)
+    deck = oscillator_deck(env, fields, "fine", oscillator, schedule,
+                           transient("fine", moment, temperature, oscillator[1], oscillator[2]), kicks,
+                           levels=bank_levels)
     timer.run("fine", deck)
-    time_axis, tank, plus, minus, divider = read_oscillator(env["folder"], "fine")
+    time_axis, tank, plus, minus, _ = read_oscillator(env["folder"], "fine")
     frequencies, edges = measure.point_frequencies(time_axis, tank, windows)
-    divider_edges = spice.rising_crossings(time_axis, divider, EDGE_LEVEL * env["vdd"])
-    if not len(divider_edges) or divider_edges[0] >= windows[0][0]:
-        raise ModelError("no DIV edge retimed the band before the first fine point")
-
-    up = measure.band_change(edges, divider_edges, hop_up, hop_down, HOP_HOLD, HOP_SPAN)
-    down = measure.band_change(edges, divider_edges, hop_down, settled, HOP_HOLD, HOP_SPAN)
-    delays = {"up": up["delay"], "down": down["delay"]}
-    hop_points = [(band, 256, up["old"]), (band + 1, 256, up["new"])]
-    result = {"points": [(band, code, f) for code, f in zip(FINE_CODES_MEASURED, frequencies)],
-              "hop_points": hop_points,
-              "hop_delay_up": delays["up"], "hop_delay_down": delays["down"]}
+    result = {"points": [(band, code, f) for code, f in zip(FINE_CODES_MEASURED, frequencies)]}
     if with_kicks:
         sensitivity, phases, measured_period = measure.impulse_sensitivity(edges, kick_times, KICK_CHARGE,
                                                                          KICK_SETTLE, KICK_SPACING)
@@ -255,7 +240,33 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
         cycle_phases, lp, ln = measure.cycle_points(time_axis, plus, minus, first[:2], NOISE_POINTS)
         result.update(sensitivity=sensitivity, kick_phases=phases, cycle_phases=cycle_phases,
                       cycle_lp=lp, cycle_ln=ln, period=measured_period)
+    result.update(hop_run(env, fields, timer, band, temperature))
     return result
+
+
+def hop_run(env, fields, timer, band, temperature):
+    """A hop up and back at FINE 256 through the retiming flip-flops."""
+    # The flip-flops take a band change at the next DIV edge, up to a reference cycle later, so
+    # each band is held for that cycle and HOP_HOLD more. The first DIV edge must come early
+    # enough to leave the bank HOP_HOLD to settle before the hop.
+    retimed_by = START + 1.5e-9
+    hop_up = retimed_by + HOP_HOLD
+    hop_down = hop_up + c.T_REF + HOP_HOLD
+    settled = hop_down + c.T_REF + HOP_HOLD
+    schedule = [(0.0, band, 256), (hop_up, band + 1, 256), (hop_down, band, 256)]
+    deck = oscillator_deck(env, fields, "hop", oscillator_instance(), schedule,
+                           transient("hop", settled, temperature, "xosc.lp", "xosc.ln"))
+    timer.run("hop", deck)
+    time_axis, tank, _, _, divider = read_oscillator(env["folder"], "hop")
+    edges = spice.rising_crossings(time_axis, tank)
+    divider_edges = spice.rising_crossings(time_axis, divider, EDGE_LEVEL * env["vdd"])
+    if not len(divider_edges) or divider_edges[0] >= retimed_by:
+        raise ModelError("no DIV edge retimed the band before the hop's settling time")
+
+    up = measure.band_change(edges, divider_edges, hop_up, hop_down, HOP_HOLD, HOP_SPAN)
+    down = measure.band_change(edges, divider_edges, hop_down, settled, HOP_HOLD, HOP_SPAN)
+    return {"hop_points": [(band, 256, up["old"]), (band + 1, 256, up["new"])],
+            "hop_delay_up": up["delay"], "hop_delay_down": down["delay"]}
 
 
 def noise_run(env, fields, timer, band, fine, lp, ln, temperature):

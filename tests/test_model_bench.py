@@ -1,10 +1,15 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model_bench  # noqa: E402
+from model import constants as c  # noqa: E402
+from model.plant import ModelError  # noqa: E402
 
 
 class BankLevels(unittest.TestCase):
@@ -40,6 +45,60 @@ class DirectOscillator(unittest.TestCase):
         self.assertEqual(nets[5:15], ["band0", "band1", "band2"] + [f"seg{k}" for k in range(7)])
         self.assertEqual(len(nets), 50)
         self.assertEqual((plus, minus), ("tankp", "tankn"))
+
+
+class SyntheticHop:
+    """Writes the hop run's waveform in place of ngspice: the tank steps from low to high at the
+    first DIV edge after each band change, and its edges move by shift at the hop up."""
+
+    def __init__(self, low, high, shift, first_divider_edge):
+        self.low, self.high, self.shift, self.first = low, high, shift, first_divider_edge
+        self.spent = {}
+
+    def run(self, name, deck):
+        hop_up = model_bench.START + 1.5e-9 + model_bench.HOP_HOLD
+        hop_down = hop_up + c.T_REF + model_bench.HOP_HOLD
+        stop = hop_down + c.T_REF + model_bench.HOP_HOLD
+        time = np.arange(0.0, stop, 2e-12)
+        divider_edges = self.first + c.T_REF * np.arange(20)
+        up = divider_edges[divider_edges > hop_up][0]
+        down = divider_edges[divider_edges > hop_down][0]
+        phase = self.low * time
+        after = time >= up
+        phase[after] = self.low * up + self.high * (time[after] - up - self.shift)
+        late = time >= down
+        phase[late] = self.low * up + self.high * (down - up - self.shift) + self.low * (time[late] - down)
+        tank = np.sin(2 * np.pi * phase)
+        divider = 1.8 * (((time - self.first) % c.T_REF) < c.T_REF / 2) * (time >= self.first)
+        data = np.column_stack([time, tank, 0.5 * tank, -0.5 * tank, divider])
+        np.savetxt(Path(deck).parent / f"{name}.txt", data, header="time tank plus minus div", comments="")
+        self.spent[name] = 0.0
+        return ""
+
+
+class HopRun(unittest.TestCase):
+    def run_hop(self, timer):
+        with tempfile.TemporaryDirectory() as folder:
+            env = {"folder": Path(folder), "vdd": 1.8}
+            fields = {"HEADER": "h", "NETLIST": "n", "KITCELLS": "k", "ROOT": "r"}
+            return model_bench.hop_run(env, fields, timer, 39, 27.0)
+
+    def test_frequencies_and_shift_of_a_hop(self):
+        result = self.run_hop(SyntheticHop(3.99e9, 4.005e9, 2e-12, 1.0e-9))
+        (band_low, _, low), (band_high, _, high) = result["hop_points"]
+        self.assertEqual((band_low, band_high), (39, 40))
+        self.assertAlmostEqual(low / 3.99e9, 1.0, places=6)
+        self.assertAlmostEqual(high / 4.005e9, 1.0, places=6)
+        self.assertAlmostEqual(result["hop_delay_up"] * 1e12, 2.0, delta=0.05)
+        self.assertAlmostEqual(result["hop_delay_down"] * 1e12, 0.0, delta=0.05)
+
+    def test_edges_earlier_give_a_negative_shift(self):
+        result = self.run_hop(SyntheticHop(3.99e9, 4.005e9, -3e-12, 2.5e-9))
+        self.assertAlmostEqual(result["hop_delay_up"] * 1e12, -3.0, delta=0.05)
+
+    def test_late_first_divider_edge_fails(self):
+        with self.assertRaises(ModelError):
+            self.run_hop(SyntheticHop(3.99e9, 4.005e9, 0.0, model_bench.START + 2e-9))
 
 
 if __name__ == "__main__":
