@@ -67,9 +67,11 @@ Measurements at the corner
      - the same with the coarse bank driven directly, at the lock band and FINE 256 at -40 C, the
        corner temperature and 125 C
    * - ``oscillator.sp`` (fine)
-     - ``pufloc_osc`` at codes 0, 1, 2, 4, 8, every unit boundary and 511; then a hop up and back
-       through the retiming at the boundary of the ramp's range that opens the largest coarse bit
-       of BAND; at tt, 16 charge kicks of 2 fC spread over the cycle
+     - the same with the coarse bank driven directly, at codes 0, 1, 2, 4, 8, every unit boundary
+       and 511 in the hop band; at tt, 16 charge kicks of 2 fC spread over the cycle at FINE 256
+   * - ``oscillator.sp`` (hop)
+     - ``pufloc_osc`` at FINE 256, a hop up and back through the retiming at the boundary of the
+       ramp's range that opens the largest coarse bit of BAND
    * - ``noise.sp`` (tt)
      - the tank, with the coarse bank driven directly, held by sources at 8 points of the first
        half cycle, ``.noise`` of the differential current at 4 GHz; the second half repeats them
@@ -121,7 +123,7 @@ Results
 
 Every figure below is from the model with blocks measured on the schematic (no extracted
 layout), made by ``signoff sim signoff/pufloc.toml model --corner C -j 1`` with the segmented
-coarse bank (runs model_tt_e, model_ss_e and model_ff_e under /work/runs/bank). The CPU time is
+coarse bank and the separate hop run (runs tt_a, ss_a and ff_a under /work/runs/modelcost). The CPU time is
 the user time of the whole command on one core, ngspice, Icarus and numba compilation included,
 on a machine shared with other runs.
 
@@ -134,22 +136,22 @@ on a machine shared with other runs.
      - ff
      - Limit
    * - lock_time_us
-     - 17.1
+     - 17.2
      - 16.0
-     - 17.8
+     - 17.7
      - 20
    * - bandwidth_mhz
-     - 1.45
-     - 1.45
-     - 1.44
+     - 1.49
+     - 1.46
+     - 1.46
      - 0.6 to 3.0
    * - peaking_db
+     - 1.00
      - 1.02
-     - 1.03
-     - 1.03
+     - 1.02
      - 2
    * - jitter_ps (estimate)
-     - 0.21
+     - 0.20
      -
      -
      - 1.5
@@ -159,9 +161,9 @@ on a machine shared with other runs.
      - 0
      - 0
    * - ramp_peak_error_ps
-     - 14.0
+     - 13.9
      - 10.8
-     - 1.4
+     - 1.5
      - 25
    * - ramp_band_hops
      - 4
@@ -176,10 +178,10 @@ on a machine shared with other runs.
    * - kfine_khz (FINE 256, lock band)
      - 114.2
      - 129.6
-     - 92.5
+     - 92.6
      -
    * - band_step_mhz
-     - 15.2
+     - 15.4
      - 18.1
      - 12.5
      -
@@ -189,9 +191,9 @@ on a machine shared with other runs.
      - -99
      -
    * - gain_word
-     - 81
-     - 90
-     - 68
+     - 83
+     - 91
+     - 69
      -
    * - hop_band
      - 39
@@ -201,22 +203,20 @@ on a machine shared with other runs.
    * - hop_delay_up_ps, hop_delay_down_ps
      - -0.16, -6.54
      - 0.34, -8.48
-     - -1.06, -5.78
+     - -1.07, -5.78
      -
    * - dco_noise_1mhz_dbc (estimate)
-     - -117.6
+     - -118.3
      -
      -
      -
    * - CPU seconds
-     - 680
-     - 564
-     - 620
+     - 474
+     - 432
+     - 538
      - 300
 
-The CPU time is over the 300 s aim. The fine run takes 460 to 530 s of it, against 237 s at tt
-with the binary bank and its retiming. In a pair of hop bench runs made side by side at tt the
-segmented bank took 216 s and the binary bank 150 s (cpu_pair under /work/runs/bank).
+The CPU time is still over the 300 s aim, as the next section explains.
 
 With the binary bank the linear estimates integrated to 0.38 ps (TDC), 0.20 ps (fine step) and
 0.09 ps (DCO), 0.44 ps together. The time-domain run sits below the linear estimate of the TDC's
@@ -226,6 +226,80 @@ and the TDC together. The binary fine bits read 0.6 to 0.8 of their share for bi
 because code 0, the first point after start-up, is not quite settled. The fit of the fine run's
 points leaves 50 to 300 kHz. The hop shifts depend on how far the creep has gone when the fit
 starts: at ss the hop down read -14.3 ps with the fit from 7.5 ns and -7.4 ps from 7 ns.
+
+Run time
+--------
+
+Every oscillator run steps at 5 ps, about 50 points a period of 4 GHz, and most of its time goes
+into loading the kit's transistor models. We kept the step and did not try a coarser one. The
+trapezoidal rule lowers an LC tank's frequency by about (wh)^2/12, 0.13 % at 5 ps and 0.5 % at
+10 ps, so a coarser step in one run would move its bands against the others.
+
+The retiming flip-flops are the costly part of pufloc_osc. In a 12 ns probe at tt
+(/work/runs/modelcost/probe) the model loads of one Newton iteration took 3.3 ms in pufloc_osc
+against 1.1 ms in the directly driven oscillator, at 3.5 iterations a step in both, and the
+netlist took 15 s to expand against 3.6 s.
+
+The fine run used to carry the fine codes, the hop and the kicks through pufloc_osc in one run of
+112 ns. The band stays put during the fine codes and the kicks, so they now run on the directly
+driven bank (79 ns), like the band, temperature and noise runs. The hop has its own run through
+pufloc_osc (48 ns): FINE 256 from the start, the hop up at 15 ns and back at 31.5 ns, each band
+held a reference cycle and 8.5 ns. The codes, windows, settling times, kicks and noise points are
+as before.
+
+We compared the runs at tt before (model_tt_e under /work/runs/bank) and after (tt_a):
+
+- The 37 fine points agree within 1.3 kHz in the same windows, so the flip-flops' hold of a
+  static band does not show.
+- The hop shifts agree within 0.002 ps.
+- The hop pair's lower band reads 4008.16 MHz against 4008.34 MHz before. The earlier reading
+  came 2 ns after FINE returned from 511, and the same run read 4008.16 MHz after its hop down,
+  so its hop up gave a band step of 15.23 MHz and its hop down 15.42 MHz. The new run gives 15.41
+  MHz both ways. This moves band_step_mhz from 15.23 to 15.41, the gain word from 81 to 83 and the
+  bandwidth from 1.45 to 1.49 MHz.
+- The kicks now fall at other phases of the cycle, so the 16-point walk estimate reads 0.83 times
+  the earlier one (-118.3 against -117.5 dBc at 1 MHz). The jitter estimate moves from 0.205 to
+  0.203 ps.
+
+At ss and ff the gain word moves by one, the bandwidth by 1 to 1.5 % and the ramp's peak error
+by at most 0.13 ps. Every row keeps its verdict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU seconds
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - fine
+     - 525
+     - 108
+     - 461
+     - 115
+     - 500
+     - 138
+   * - hop
+     -
+     - 218
+     -
+     - 209
+     -
+     - 261
+   * - whole bench
+     - 682
+     - 474
+     - 566
+     - 432
+     - 623
+     - 538
+
+The runs shared the machine with other simulations, so a run's CPU time varies by about 20 %
+(the band run took 45 to 64 s). The hop run is now the largest part. Of its 48 ns, 15 ns go to
+start-up and settling before the hop, 16 ns to the reference cycle kept for each retiming edge and
+17 ns to the creep after each switch.
 
 Figures
 -------

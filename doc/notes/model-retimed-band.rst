@@ -1,9 +1,9 @@
 Band readings behind the retiming flip-flops
 ============================================
 
-The model bench reads the coarse bank in three runs. The band run and, now, the temperature and
-noise runs drive the dco's own pins, with BAND5..3 given as the seven segment lines. The fine run
-goes through pufloc_osc, so its hop up and back passes through band_retime as it does on the chip.
+The model bench reads the coarse bank in four runs. The band, temperature, fine and noise runs
+drive the dco's own pins, with BAND5..3 given as the seven segment lines. The hop run goes through
+pufloc_osc, so its hop up and back passes through band_retime as it does on the chip.
 
 Hop read from the code change
 -----------------------------
@@ -32,8 +32,8 @@ so band 39 read 4.490 GHz against 4.007 GHz at 27 C, and the bench stopped with 
 run from band 5 to 42" (/work/runs/bank/model_tt_c).
 
 The temperature run and the noise run, whose operating point has the same ambiguity, now drive the
-bank directly. The fine run keeps the retiming for its hop, and it fails if no DIV edge comes
-before its first fine point.
+bank directly. The hop run keeps the retiming, and it fails if no DIV edge comes within 6.5 ns
+of its start, which leaves the bank 8.5 ns to settle before the hop.
 
 Fine windows sized at 4 GHz
 ---------------------------
