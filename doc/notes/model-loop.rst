@@ -262,7 +262,9 @@ We compared the runs at tt before (model_tt_e under /work/runs/bank) and after (
   0.203 ps.
 
 At ss and ff the gain word moves by one, the bandwidth by 1 to 1.5 % and the ramp's peak error
-by at most 0.13 ps. Every row keeps its verdict.
+by at most 0.13 ps. Every row keeps its verdict. With the planted pull-up fault of segment 4 the
+bench still misses ramp_phase_error at tt, with 130.6 ps against 132.8 ps before
+(/work/runs/modelcost/fault_tt and /work/runs/bank/fault_pullup).
 
 .. list-table::
    :header-rows: 1
