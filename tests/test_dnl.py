@@ -353,7 +353,7 @@ class KnownSearch(unittest.TestCase):
 
                 readings = search(decide, len(codes) + 4)
                 code, figures, errors = run_search(write_decisions(folder, readings, vernier, delays[0]))
-                _, swept = run(path)
+                swept = figures_of(run_script("--taps", Path(folder) / "even_taps.txt", "--samples", path).stdout)
                 self.assertEqual(code, 0, errors)
                 for name in ("step_ps", "dnl_max_lsb", "dnl_worst_code"):
                     self.assertAlmostEqual(figures[name], swept[name], delta=0.001, msg=name)
