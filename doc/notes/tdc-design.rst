@@ -110,13 +110,31 @@ takes each flip-flop's code edge as its data time less its clock time and
 prints step_ps, the mean width of codes 1 to 31, and tap_dnl_lsb. A plain run
 ends there.
 
-A mismatch sample then sweeps DIV past REF by 1.25 ps a cycle with REF at
-125 MHz. The sweep starts a tenth of a line cell after the first D input
-crosses and stops at the first cycle that reads all ones. It writes one line
-per cycle (delay and ones) to tdc_samples.txt, and benches/dnl.py turns the
-code density into step_ps and dnl_max_lsb (largest |DNL| over codes 1 to 31).
-The deck tells a sample by the kit's MC_MM_SWITCH, and benches/dnl.py, which
-sees SIGNOFF_SEED, fails a sample that left no sweep.
+A mismatch sample then reads the code density on a grid of DIV delays
+1.25 ps apart, which starts a tenth of a line cell after the first D input
+crosses. REF stays at 125 MHz, and every REF cycle takes one reading, with its
+DIV edge placed at a chosen point of the grid. The 32 decisions are read 2 ns
+after the DIV edge. The readings are taken in passes, each one transient:
+
+- The coarse pass reads every fourth point and stops at the first edge that
+  finds every flip-flop at one.
+- Each later pass halves the spacing and reads the middle of every interval
+  whose two ends gave different words.
+
+After three passes every decision that changes is pinned between two adjacent
+points. The readings (point, delay, count and the 32 decisions) go to
+tdc_decisions.txt. benches/dnl.py holds each flip-flop's decision between two
+readings that agree, rebuilds the count at every point of the grid and turns
+this code density into step_ps and dnl_max_lsb (largest |DNL| over codes 1 to
+31). It fails a change left between points that are not adjacent, and it
+reports a flip-flop that goes back to zero at a longer delay. A flip-flop that
+went to one and back inside an interval whose ends agree is not seen. The
+deck tells a sample by the kit's MC_MM_SWITCH, and benches/dnl.py, which sees
+SIGNOFF_SEED, fails a sample that left no readings.
+
+A sample takes 96 to 108 readings where the full vernier took 179 to 191
+cycles, and about three quarters of the vernier's CPU time (design note "TDC
+code density by threshold search").
 
 The RAT inputs are held at 1000 in the bench, because the strings do not use
 them. The eight mismatch samples of the tdc_dnl row run in ``signoff run``

@@ -92,4 +92,8 @@ calibrated out, before the drawn core.
 
 The eight sweeps are kept as test inputs (tdc_mismatch_1.txt to
 tdc_mismatch_8.txt in tests/cases). Their first line names the bench, corner,
-sample and commit, and benches/tdc_cases.py copies them from a run folder.
+sample and commit. They are full vernier sweeps of commit 137e50d. The bench
+now reads the same grid by a threshold search (design note "TDC code density
+by threshold search"), whose figures differ from the table above by up to
+0.2 LSB, and benches/tdc_cases.py rebuilds a full curve from the search's
+readings in a run folder.

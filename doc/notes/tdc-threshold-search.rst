@@ -1,0 +1,220 @@
+TDC code density by threshold search
+====================================
+
+The code density of a mismatch sample used to come from one continuous
+vernier in which DIV slid by 1.25 ps a cycle, 179 to 191 cycles of 8 ns from
+the first point to the first cycle that read all ones. Most of those cycles
+read the same word as their neighbours. The tdc bench now reads only the points
+of the same grid that it needs to place every decision (design note "TDC
+core", section Bench). A coarse pass reads every fourth point, and two passes
+that halve the spacing pin every change between two adjacent points.
+
+Cost
+----
+
+Every reading is one REF cycle of a pass. On top of that, each of the three
+passes finds its own operating point, and the control block takes about 0.7 s
+to decode and write each reading. Samples 1 to 4 ran in
+``signoff sim signoff/pufloc.toml tdc --corner tt -j 2``, and samples 5 to 8
+in plain ngspice on decks with the same header, whose first edge gave the same
+tap times. All of them shared the eight cores with five to seven other
+simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Vernier cycles
+     - Readings
+     - Ratio
+     - CPU time, min
+     - CPU time a reading, s
+   * - 1
+     - 179
+     - 96
+     - 0.54
+     - 11.7
+     - 7.3
+   * - 2
+     - 186
+     - 107
+     - 0.58
+     - 12.8
+     - 7.2
+   * - 3
+     - 182
+     - 104
+     - 0.57
+     - 16.4
+     - 9.5
+   * - 4
+     - 183
+     - 108
+     - 0.59
+     - 18.4
+     - 10.2
+   * - 5
+     - 183
+     - 103
+     - 0.56
+     - 15.7
+     - 9.1
+   * - 6
+     - 191
+     - 105
+     - 0.55
+     - 16.1
+     - 9.2
+   * - 7
+     - 179
+     - 102
+     - 0.57
+     - 15.8
+     - 9.3
+   * - 8
+     - 185
+     - 101
+     - 0.55
+     - 15.5
+     - 9.2
+
+The vernier run that made the stored curves (commit 137e50d) took 6.3 s a
+cycle, 19.4 minutes a sample, but the CPU time of a reading above changed with
+the load of the machine by more than the search saves. To compare at one load,
+we ran sample 1 of the vernier of commit 137e50d and of the search side by
+side in plain ngspice, on decks with the same header:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample 1
+     - Cycles or readings
+     - CPU time, s
+     - A cycle or reading, s
+   * - Vernier
+     - 179
+     - 1218
+     - 6.8
+   * - Search
+     - 96
+     - 897
+     - 9.3
+
+The vernier read the stored curve again point for point, and the search read
+the same 96 words as in its signoff run. The search took 0.74 of the
+vernier's CPU time, because a reading costs 1.37 vernier cycles. About 0.7 s of
+a reading is the control block's decoding and writing of the word, and the
+rest of the difference is not traced yet. At the 19.4 minutes of the vernier
+run above, a sample would take about 14 minutes.
+
+Agreement with the vernier
+--------------------------
+
+Every sample was compared with the vernier curve stored in tests/cases. The
+tap times of each sample's first edge were identical to those of the vernier
+run, so both saw the same mismatch, and the grid started at the same delay to
+0.0001 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Vernier step_ps
+     - Search step_ps
+     - Vernier dnl_max_lsb (code)
+     - Search dnl_max_lsb (code)
+     - Code edges moved by one point
+     - By two points
+   * - 1
+     - 6.734
+     - 6.734
+     - 1.228 (23)
+     - 1.228 (5)
+     - 12 of 32
+     - 1
+   * - 2
+     - 7.097
+     - 7.137
+     - 1.466 (1)
+     - 1.452 (1)
+     - 14 of 32
+     - 0
+   * - 3
+     - 6.694
+     - 6.694
+     - 1.428 (29)
+     - 1.241 (29)
+     - 7 of 32
+     - 0
+   * - 4
+     - 6.694
+     - 6.734
+     - 1.241 (28)
+     - 1.042 (18)
+     - 9 of 32
+     - 0
+   * - 5
+     - 6.774
+     - 6.774
+     - 2.137 (8)
+     - 1.952 (8)
+     - 5 of 32
+     - 0
+   * - 6
+     - 7.097
+     - 7.097
+     - 1.994 (31)
+     - 1.994 (31)
+     - 5 of 32
+     - 0
+   * - 7
+     - 6.855
+     - 6.855
+     - 1.918 (4)
+     - 2.100 (4)
+     - 8 of 32
+     - 0
+   * - 8
+     - 6.935
+     - 6.935
+     - 1.343 (22)
+     - 1.343 (31)
+     - 5 of 32
+     - 0
+
+Of the 256 code edges, 190 fall on the same grid point, 65 moved by one point
+(1.25 ps), 30 of them earlier and 35 later, and one edge of sample 1 moved by
+two points. The step moved by at most 0.04 ps, which is one point over the 31
+codes. A code holds about 5.4 points, so one point more or less moves its DNL
+by about 0.19 LSB, and the largest DNL of a sample moved by 0 to 0.2 LSB, to
+1.04 to 2.10 LSB over the eight samples against 1.23 to 2.14 LSB. In samples 1
+and 8 two codes of the vernier share the largest DNL, and a single point
+decides which of them is reported.
+
+The edges move because a flip-flop decides within a fraction of a picosecond of
+its threshold, and there the decision depends on where the simulator's time
+steps fall. The design note "CI time" (section "Sweep trials not kept") found
+the vernier itself reproducible only to one to three points whenever its
+sequence of time steps changed, for example with a largest step of 1 ns. The
+search changes that sequence, because each cycle follows a different delay.
+We take the one-point moves as the resolution of either measurement rather than
+an error of the search, because they go both ways in nearly equal numbers and
+no edge moved by more than two points. Two DNL figures closer than about
+0.2 LSB cannot be told apart.
+
+Trials not kept
+---------------
+
+- Each reading as a transient of its own from the operating point, which
+  skips the line's reset. Samples 1 and 2 took 7.9 and 8.1 s a reading over
+  their first 53 and 31 readings, against 9.1 to 10.2 s a reading of the
+  passes that ran just before and after. Every transient also finds its
+  own operating point, which we did not time on its own. Two of its 84 words
+  differed from the passes. The gain of about 15 % did not
+  justify a start from the operating point for every decision.
+- The same with a DIV pulse before the REF edge, so that every flip-flop
+  starts from zero. It took 12 s a reading and moved the first code edge of
+  sample 1 by one point.
+- A coarse spacing of 2, 8 or 16 points. Replayed on the eight stored curves
+  it needs 118 to 127, 94 to 105 and 95 to 106 readings, against 97 to 108 at
+  4 points, and 8 or 16 points add a pass each.
