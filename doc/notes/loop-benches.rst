@@ -1,141 +1,199 @@
-Loop and in-lock benches
-========================
+Loop, in-lock and compare benches
+=================================
 
-The closed loop on transistors is shown in two runs, because the whole
-transistor deck needs hours for a settling run (see the CPU note). Both are
-command benches of ``signoff/pufloc.toml``:
+The closed loop on transistors is shown in two runs, because the whole transistor deck needs
+hours for a settling run (design note "CPU cost of the transistor loop"), and the model is held to
+the transistors by a third bench. All three are command benches of ``signoff/pufloc.toml``:
 
-- ``loop`` (``benches/loop.py``) is the settling run. The DCO and the
-  dividers are behavioural models fitted at the corner, and the TDC, its
-  resistor tuning, the bias and the logic are the design.
-- ``inlock`` (``benches/inlock.py``) runs the whole transistor deck for ten
-  reference cycles, started in lock.
+- ``loop`` (``benches/loop.py``) is the settling run. The DCO and the dividers are behavioural
+  models fitted at the corner, and the TDC, its resistor tuning, the bias and the logic are the
+  design.
+- ``inlock`` (``benches/inlock.py``) runs the whole transistor deck for ten reference cycles,
+  started in lock with a preset phase error, and at tt a second run in lock for the reference
+  spur.
+- ``compare`` (``benches/compare.py``) measures the blocks for the model as the ``model`` bench
+  does, then gives the whole transistor deck, started in lock, a reference phase step and holds
+  its response to the model's over the same 30 cycles.
 
-Each bench measures the blocks it needs at its own corner and time step
-before its main run, so no figure is carried from another run or corner.
-The decks are in ``benches/loop_decks/`` and the shared code in
-``benches/loop_tools.py``.
+Each bench measures the blocks it needs at its own corner and time step before its main run, so
+no figure is carried from another run or corner. The decks are in ``benches/loop_decks/`` and the
+shared code is in ``benches/loop_tools.py``.
+
+Start-up
+--------
+
+The logic runs in forced mode (``mode=1`` of ``logic_cosim``). Its bus master writes BAND, FINE,
+GAIN and RAT and then CONTROL = RUN | FORCE through the register bus, and the wrapper shows the
+presets on the code pins from time zero until the filter's first update.
+
+- RSTN stays low until 0.5 ns after the first DIV edge, because the Verilated logic applies its
+  reset only on a clock edge (design note "Reset of the Verilated logic").
+- REF starts with a burst of edges every 0.5 ns, from 0.6 ns to 16 edges after RSTN rises. The
+  writes take the third to eighth of those edges and the sequencer's LOAD state runs to the
+  thirteenth, so all of it happens during the tank's start-up instead of 13 reference cycles.
+  The 125 MHz REF follows from 1 ns after the burst, placed as each run needs.
+- The DIV domain leaves reset on its third edge and the release of the datapath takes two more,
+  so the filter's first update comes on the sixth DIV edge, from the sample of the fifth (the
+  first tracked sample). The runs check this on the logic's ``released`` probe and check that
+  FINE holds the preset until then.
+- IREF starts at the level that the replica settles to at its preset code (design note "Replica
+  start and the DCO's bias").
 
 Presets and fits
 ----------------
 
-Every run below uses trapezoidal integration with a 5 ps step wherever the
-tank runs, the same as the in-lock run.
+Every run where the tank runs uses trapezoidal integration with a 5 ps step.
 
-- Oscillator. Every point is its own 21 ns run of ``pufloc_osc`` with the
-  bias, the 200 fF output load, a stand-in for the samplers' clock load and
-  the logic held in reset at the codes under test, so the codes are driven
-  as in the whole deck from time zero. The frequency is fitted to the
-  CLK_OUT edges of the last 8 ns. BAND 32 and 40 at FINE 256 give the band
-  step and the band that should hold 4 GHz. FINE 256 and 384 in that band
-  give the fine step and a first lock code, and the band is moved if that
-  code falls outside 32 to 480. Up to two more runs at the code itself
-  correct it until it is within half a code of 4 GHz.
-- Resistor search. The bias, ``tdc_rat`` and the logic with ``run_rat=1``
-  give the code that ``rat_ctrl`` keeps and the time it takes.
-- TDC. ``pufloc_tdc`` with RAT held at that code gives the delay of every
-  tap P0 to P31 from the reference source edge. The mean step is the slope
-  of a straight line through them, and the delay of P16 is where the word
-  turns from 16 to 17 ones.
-- Gain. The ``gain`` input of the logic is 64 x (150 kHz / K_fine) x
-  (step / 7 ps), so that G*Kp stays at its value for 150 kHz and 7 ps.
-
-The benches print the preset codes (``band_preset``, ``fine_preset``), the
-frequency measured at them (``preset_ghz``), the fine step, the TDC step and
-the gain.
+- Resistor search. The bias, ``tdc_rat`` with its clock gate and the logic in its own sequence
+  (``mode=0``) give the code that the search keeps and CALFAIL. The sequencer's bias count runs
+  on a 2 ns REF. The compare bench uses the code at which the model's TDC was measured instead.
+- Replica level. An operating point of the bias and the replica at that code gives IREF.
+- Oscillator. Every point is its own 24 ns run of ``pufloc_osc`` with the bias, the replica,
+  the 200 fF output load, a stand-in for the samplers' clock load and the logic held in reset
+  showing the codes under test, so the codes reach the banks as in the whole deck. The frequency
+  is fitted to the CLK_OUT edges of the last 8 ns. BAND 32 and 40 at FINE 256 give the band step,
+  FINE 256 and 384 give the fine step and a first lock code, and up to two more runs at the code
+  itself bring it within half a code of 4 GHz. The loop bench stops at the line, because its DCO
+  is a model anchored on the line (see below). The compare bench takes its first code and the fine
+  step from the model's DCO instead of the four survey runs, and checks and corrects the code
+  with the same runs at the code itself.
+- TDC. ``pufloc_tdc`` with RAT and REPLICA at the code and the logic held in reset gives the
+  delay of every tap P0 to P31 from the reference source edge, the mean step (slope of a line
+  through them) and the delay from the source edge to the REF pin.
+- Lock point. Two sweeps of REF and DIV pairs at 125 MHz on the same deck give the DIV-to-REF
+  interval, pin to pin, at which sampler 16 turns from 0 to 1 (design note "Lock point of the
+  samplers"). DIV replays the divider's own edge from the oscillator run at the preset code. The
+  loop bench uses the coarse sweep alone, which gives the point to about half a step, because its
+  start error of seven steps needs no more.
+- Gain. The ``gain`` preset is 64 x (150 kHz / K_fine) x (step / 7 ps), so that Kp*G stays at its
+  value for 150 kHz and 7 ps.
 
 Settling run
 ------------
 
-The behavioural DCO takes the fitted band step and fine step (16 of them for
-a thermometer unit), and is anchored so that it gives ``preset_ghz`` at the
-preset code. The fine cells' settling after a code change is not modelled. The
-divider model has the fitted DIV rise time. The reference is a pulse source
-with 50 ps edges, 100 ohm and a kit inverter.
+The behavioural DCO takes the fitted band step and fine step (16 of them for a thermometer
+unit) and is anchored on the line through FINE 256 and 384 of the preset band, so its preset
+code is the one nearest 4 GHz on that line. It runs at
+exactly 32 times the reference until 2 ns before the first tracked sample, so the loop meets the
+start phase that the bench places: DIV 7 TDC steps after the lock point. The resistor code comes
+from the bench's own search run and is written through the register block.
 
-- RSTN rises at 2 ns. ``rat_ctrl`` then tunes the interpolator while the
-  filter is held.
-- Until RATDONE rises the DCO model runs at exactly 32 times the reference,
-  so the loop meets the start phase that the deck sets, whatever the length
-  of the search. REF is placed so that the DIV edge falls 7 TDC steps after
-  P16. The first word after RATDONE reads 1 to 2 steps less than that
-  (``start_error``, in half codes), so the loop meets an error of at least
-  4.5 steps at every corner. The cause of the difference was not traced.
-- The run lasts the search time of the separate search run, plus 0.6 us,
-  plus 64.5 reference cycles.
-- ``locked`` is 1 when the error stays within 2 half codes (16 or 17 ones)
-  for at least the last 64 cycles, up to the end of the run.
-  ``settling_us`` runs from RATDONE to the first cycle of that final run.
+The run stops once the logic's LOCK has been high for 16 reference cycles, or at 2.5 us.
 
-No tank runs in this deck, so the step is capped at 1 ns only. With the
-trtol of 1 that ngspice sets for XSPICE devices, the TDC words of 37 cycles
-equalled those of a 5 ps run except one tie, and the run is about three
-times faster.
+=================  ============================================================================
+Figure             Definition
+=================  ============================================================================
+start_error        error of the first tracked sample, half codes
+settling_us        from the first tracked sample to the first of the final run of words within
+                   2 half codes
+lock_us            from the first tracked sample to the rise of LOCK
+held_cycles        reference cycles that LOCK was high at the end of the run
+locked             1 when LOCK is high at the end and has been for 16 cycles, every word of those
+                   cycles is within 2 half codes, LOL is low and the resistor search raised no
+                   CALFAIL
+=================  ============================================================================
+
+A failed resistor search leaves the TDC untuned and is judged by no row of its own, so the loop
+bench never reports lock after one.
 
 In-lock run
 -----------
 
-- The fit's run at the preset codes gives the DIV edges. It holds the
-  oscillator and divider with the logic in reset, the same bias, code drivers
-  and output load as the whole deck, and the samplers' entry inverter with
-  the clock routes as the DIV load. Its 21 ns always hold a DIV edge after
-  the 12 ns of start-up.
-- REF is placed so that the first DIV edge after 12 ns of start-up is 4 TDC
-  steps late.
-- The whole deck (``pufloc`` with the logic, ``run_rat=0`` and the searched
-  code) then runs 12 ns plus 10.6 reference cycles. RSTN rises at 0.5 ns and
-  the synchronisers let the filter act from about the fourth cycle.
+The oscillator run at the preset codes has the oscillator, divider and replica with the logic in
+reset. Its DIV edges are those of the whole deck until the filter's first update, which places REF.
+Carried on at its settled DIV period, which holds to 0.1 ps from 12 ns on at tt, they are the open
+loop against which the closed loop's correction is measured.
 
-The figures are read over the ten cycles from that first DIV edge.
+At ss and ff the first tracked sample is 4 TDC steps late, and the whole deck (``pufloc`` with the
+logic) runs to 0.6 cycles past the tenth DIV edge after it. At tt, where the spur is judged, the
+same run first holds the loop in lock for the spur and then gives it the phase error as a REF step:
 
-==================  ==============================================================
-Figure              Definition
-==================  ==============================================================
-divide_ratio        CLK_OUT rising edges between successive DIV edges; the count
-                    farthest from 32
-correction_sign     1 when the first move of FINE away from the preset has the sign
-                    of the first error, -1 against it, 0 when FINE never moves
-power_mw            mean current of VDD times VDD; the reference driver has its own
-                    supply
-ref_spur_dbc        larger sideband at 125 MHz from 4 GHz against the carrier,
-                    Hann window over the last 64 ns of CLK_OUT
-==================  ==============================================================
+- REF is placed half a step early, so that the words read 16 and 17 ones from the first tracked
+  sample on. The whole deck reads about a step later than the lock point of the sweeps, and a
+  placement half a step late read 18 ones for four cycles.
+- The spur window spans 40 ns, five reference cycles, the shortest that keeps the sidebands five
+  bins from a carrier that fills whole bins. It opens 1 ns before the filter's first update and
+  closes 1 ns before the sixth DIV edge after the first tracked sample, ahead of the stepped REF
+  edge. The bench fails if any word in it is outside 2 half codes.
+- The REF edge of that sixth DIV edge and every later one come 4.5 steps earlier, so that DIV is
+  4 steps late there. The ten cycles of the figures start on that edge and the run ends 0.6
+  cycles past the tenth DIV edge after it.
+
+=================  ============================================================================
+Figure             Definition
+=================  ============================================================================
+divide_ratio       CLK_OUT rising edges between successive DIV edges over the ten cycles; the
+                   count farthest from 32
+correction_sign    1 when FINE's first move from its code at the first of the ten cycles has the
+                   sign of DIV's lateness there, measured on the waveforms against the lock point,
+                   and DIV moves at least 1 ps earlier (for a late start) than the open loop over
+                   the ten cycles; -1 when either fails; 0 when FINE never moves
+lateness_ps        that lateness
+pull_ps            the closed loop's move against the open loop over the ten cycles
+power_mw           mean current of VDD times VDD over the ten cycles; the reference driver has
+                   its own supply
+ref_spur_dbc       larger sideband at 125 MHz from 4 GHz against the carrier, Hann window over
+                   the spur window, tt only
+=================  ============================================================================
+
+The sign is judged against the placed lateness and the waveforms, not against the word that the
+TDC reads. An inverted sampler output would read a late DIV as early, and a figure that compared
+FINE's first move with that word would still pass while the loop ran away.
+
+Compare run
+-----------
+
+The model's parameters come from ``measure_blocks`` of ``benches/model_bench.py``, in a folder of
+their own. The preset is the code nearest 4 GHz in the band of the model's DCO whose 4 GHz code lies
+nearest mid-range, checked and corrected on runs of the whole deck's oscillator. The transistor run starts in lock: the first tracked sample meets the lock point and FINE
+holds the preset. From the REF edge of that sample on, REF comes 8 TDC steps later, and the run
+ends 0.6 cycles past the 30th DIV edge from there.
+
+The response on transistors is the DIV-to-REF interval, measured on the waveforms at each of the
+30 edges, less the interval on the edge before the step. The model's is ``predict_step`` at the
+same codes and gain word, less its interval on the edge before its step. ``step_error_pct`` is the
+largest difference of the two over the 30 cycles, as a share of the step. The TDC word is not
+used, since its half-step quantisation alone would take half of the 20 % limit.
+
+The transistor loop starts with FINE on an integer code, up to half a code from 4 GHz, while the
+model's loop has settled for 512 cycles first. Half a code gives a phase error of about 2 ps
+before the integrator takes it up, about 4 % of the step at tt.
 
 Results
 -------
 
-Schematic runs of the sign-off run of ``.ci/run`` on a clean clone; ``signoff
-sim signoff/pufloc.toml BENCH --corner C`` runs the same benches. The figures
-of the ``loop`` bench come from the settling run (behavioural DCO and
-dividers, the rest transistors), and those of ``inlock`` from the whole
-transistor deck.
+Schematic runs of ``signoff sim signoff/pufloc.toml BENCH --corner C -j 1`` with the segmented
+coarse bank. The figures of ``loop`` come from the settling run (behavioural DCO and dividers, the
+rest transistors), those of ``inlock`` and ``compare`` from the whole transistor deck.
 
-======================  =======  =======  =======
-Figure                  tt       ss       ff
-======================  =======  =======  =======
-band_preset             39       54       22
-fine_preset             294      288      93
-fine_step_khz           113.3    127.0    95.1
-tdc_step_ps             6.69     8.54     4.69
-gain                    81       92       68
-loop.start_error        11       9        11
-loop.rat_code           7        1        15
-loop.calfail            0        0        0
-loop.settling_us        0.440    0.456    0.544
-loop.locked_cycles      84       82       71
-loop.locked             1        1        1
-inlock.start_error      7        5        7
-inlock.divide_ratio     32       32       32
-inlock.correction_sign  1        1        1
-inlock.power_mw         19.5     17.1     21.6
-inlock.ref_spur_dbc     -74.2    -76.4    -71.1
-======================  =======  =======  =======
+=======================  =====  ==========  =======
+Figure                   tt     ss          ff
+=======================  =====  ==========  =======
+inlock.band_preset       38     53          not run
+inlock.fine_preset       316    296         not run
+inlock.tdc_step_ps       6.70   8.54        not run
+inlock.lock_interval_ps  366.5  479.7       not run
+inlock.gain              81     92          not run
+inlock.start_error       9      9           not run
+inlock.lateness_ps       25.8   33.4        not run
+inlock.pull_ps           -13.7  -19.0       not run
+inlock.divide_ratio      32     32          not run
+inlock.correction_sign   1      1           not run
+inlock.power_mw          19.5   17.1        not run
+inlock.ref_spur_dbc      -78.0  not judged  not run
+loop.fine_preset         315    296         145
+loop.start_error         13     11          13  
+loop.settling_us         0.200  0.584       0.208
+loop.lock_us             0.728  1.112       0.736
+loop.locked              1      1           1   
+compare.step_error_pct   6.37   failed      not run
+=======================  =====  ==========  =======
 
-At every corner the error reaches the two middle codes 17 to 19 cycles after
-RATDONE. Between cycles 41 and 68 it undershoots to -3 half codes for about 11
-cycles, as the integral path gives back what it gathered during the start
-error, and then returns to the middle codes. ``locked`` needs 64 cycles after
-that undershoot. With 0.5 us after the search the run left 72 at tt, 67 at ss
-and only 58 at ff, so ``lock_corners`` was missed at ff. The run now allows
-0.6 us, which leaves 71 at ff. The plan's fourfold gains during acquisition
-would shorten the undershoot.
+In the in-lock run at tt the words of the spur window all read 16 ones. The first tracked sample
+read 17 with DIV 3.8 ps ahead of the lock point of the sweeps, which is the offset of about a step
+between the whole deck and the sweeps that the half-step early placement allows for.
+
+The compare bench fails at ss in the model measurement, before any transistor run of its own. The
+fine run of the model bench times three DCO periods in each window sized for 4 GHz, and at ss the
+band of the hop runs at 3.86 to 3.88 GHz from FINE 0 to 144. The window of FINE 96 held two
+rising edges, so no frequency came out.

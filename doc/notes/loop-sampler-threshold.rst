@@ -28,11 +28,16 @@ Fix
 
 - The TDC deck of the loop benches carries the logic, held in reset, so REF, DIV and Q have
   their loads from the whole deck. Every time is read pin to pin at half the supply.
-- The lock point is found with the samplers themselves. A coarse sweep of seven REF and DIV
-  pairs 4 steps apart gives it from the words to about half a step, and a fine sweep of 16 pairs
-  across 3 steps gives the interval at which sampler 16 turns from 0 to 1 to within a tenth of a
-  step. DIV in these sweeps replays the divider's own edge from the held run.
+- The lock point is found with the samplers themselves, at the loop's own 125 MHz cycle. A
+  coarse sweep of three REF and DIV pairs 3.75 steps apart gives it from the words to about a
+  third of a step, and a fine sweep of six pairs across 1.5 steps gives the interval at which
+  sampler 16 turns from 0 to 1 to within 0.15 steps. The fine sweep moves by its span and runs
+  again if the threshold lies outside it. DIV replays the divider's own edge from the oscillator
+  run at the preset code. The loop bench, whose start error is seven steps, stops after the
+  coarse sweep.
+- A sweep with REF every 3 ns put the threshold 9 ps early, because the line had not come back
+  to rest before the next edge, so the sweeps keep the 8 ns cycle.
 - REF is placed from that interval and from the source-to-pin delay of the same deck.
 
-The lock point at tt was 369.2 ps in that run and 366.5 ps in a later ``compare`` run with the
-resistor tuning's circuits as committed, which load REF differently.
+The lock point at tt was 369.2 ps in that run and 366.5 ps in later runs with the resistor
+tuning's circuits as committed, which load REF differently.
