@@ -17,13 +17,16 @@ Where the time goes
 (8.7 s a nanosecond), plain ``ngspice -b`` on one thread, trapezoidal integration with a 5 ps cap,
 KLU, while other runs shared the machine:
 
-========================  =============================================================  =============
-Bench    Runs                                                           Minutes alone
-=======  =============================================================  =============
-loop     preparation 460 s, settling at 0.77 s a ns until LOCK is held  about 19
-inlock   preparation 770 s, whole deck 167.8 ns at 7.9 s a ns           about 35
-compare  model about 420 s, preparation 430 s, whole deck 271 ns        about 54
-=======  =============================================================  =============
+==========================  =========================================
+Item                        Value
+==========================  =========================================
+transient analysis          260.6 s
+operating point             26 s
+accepted time points        6373 (613 rejected)
+Newton iterations           25036, 3.6 a point
+device evaluation           196 s, 75 % of the transient
+factor and solve            26 s
+==========================  =========================================
 
 The 5 ps cap, which the tank needs at 4 GHz, sets 200 points a nanosecond, and the run took 212.
 The shorter steps come evenly, about 50 a nanosecond, on the 4 GHz edges of the buffers and the
@@ -38,9 +41,9 @@ On the same 30 ns, each against the plain run:
 ===========================  ===============  ===============================================  ======
 Change                       Transient        Effect on the run                                Kept
 ===========================  ===============  ===============================================  ======
-``.option bypass=1``         234.5 s (-10 %)  tank start phase moved 28 ps; the held run then  no
+``.option bypass=1``         234.5 s (-10 % ) tank start phase moved 28 ps; the held run then  no
                                               matched the whole deck to 3 ps instead of 0.3
-``.option reltol=2e-3``      218.3 s (-16 %)  DIV edges 1.6 ps off after 30 ns and drifting,   no
+``.option reltol=2e-3``      218.3 s (-16 % ) DIV edges 1.6 ps off after 30 ns and drifting,   no
                                               half a fine code of frequency
 ``.save`` of the six traces  257.9 s (-1 %)   none; 838 MB instead of 1130 MB after 30 ns      yes
 coil current at the          no gain          full swing from the first cycle, but the         no
@@ -109,13 +112,13 @@ bank, of which 472 s are its fine run. Its length is set by the model bench and 
 Scaled by the runs' costs on a quiet machine, the benches after the cuts take about these
 lengths alone at tt:
 
-=========  ===============================================================  =============
-Bench      Runs                                                             Minutes alone
-=========  ===============================================================  =============
-loop       preparation 460 s, settling at 0.77 s a ns until LOCK is held   about 19
-inlock     preparation 770 s, whole deck 167.8 ns at 7.9 s a ns              about 35
-compare    model about 420 s, preparation 430 s, whole deck 271 ns           about 54
-=========  ===============================================================  =============
+=======  =============================================================  =============
+Bench    Runs                                                           Minutes alone
+=======  =============================================================  =============
+loop     preparation 460 s, settling at 0.77 s a ns until LOCK is held  about 19
+inlock   preparation 770 s, whole deck 167.8 ns at 7.9 s a ns           about 35
+compare  model about 420 s, preparation 430 s, whole deck 271 ns        about 54
+=======  =============================================================  =============
 
 The settling run ends once LOCK has been high for 16 cycles, so its length follows the lock time.
 It locked after 0.73 us in the run after the cuts and after 1.62 us in the run before them, at
