@@ -41,9 +41,9 @@ On the same 30 ns, each against the plain run:
 ===========================  ===============  ===============================================  ======
 Change                       Transient        Effect on the run                                Kept
 ===========================  ===============  ===============================================  ======
-``.option bypass=1``         234.5 s (-10 % ) tank start phase moved 28 ps; the held run then  no
+``.option bypass=1``         234.5 s (-10 %)  tank start phase moved 28 ps; the held run then  no
                                               matched the whole deck to 3 ps instead of 0.3
-``.option reltol=2e-3``      218.3 s (-16 % ) DIV edges 1.6 ps off after 30 ns and drifting,   no
+``.option reltol=2e-3``      218.3 s (-16 %)  DIV edges 1.6 ps off after 30 ns and drifting,   no
                                               half a fine code of frequency
 ``.save`` of the six traces  257.9 s (-1 %)   none; 838 MB instead of 1130 MB after 30 ns      yes
 coil current at the          no gain          full swing from the first cycle, but the         no
