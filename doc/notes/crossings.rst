@@ -23,7 +23,7 @@ that they set. Each run is one sample, with no mismatch.
 Results
 -------
 
-Schematic, made by ``make crossings`` with the design at this step. Every run folder is
+Schematic, made by ``make crossings`` with the binary coarse bank. Every run folder is
 build/crossings/POINT/BENCH, kept in /work/runs/bands/crossings. The whole target took 51 CPU minutes,
 28 minutes on two cores, the Verilated logic not counted.
 
@@ -45,20 +45,20 @@ hop latency_edges    1           1             1             1              1
 hop divide_error     7           1             4             1              0
 ===================  ==========  ============  ============  =============  ========
 
-The hop bench misses two rows:
+The hop bench missed two rows:
 
-- hop_divide at every point. At the 31 to 32 carry the divider buffer drops tank periods, as it
-  does at tt and ss (see the note on the band hop), and here even with fast devices.
-- hop_jump at slow_cold, where the hop down moves the later edges by -17.9 ps against 15 ps. The
-  switches that close lag the one that opens by more when cold, so the tank runs fast for longer.
+- hop_divide at every point. At the 31 to 32 carry the divider buffer dropped tank periods, as it
+  did at tt and ss with that bank (see the note on the band hop), and here even with fast devices.
+- hop_jump at slow_cold, where the hop down moved the later edges by -17.9 ps against 15 ps. The
+  switches that closed lagged the one that opened by more when cold, so the tank ran fast for longer.
 
-Both come from closing 31 or 32 units at once, and both stay listed as misses of the crossings. The
-proposed mend is a coarse bank whose three upper bits are seven thermometer segments, so that no hop
-closes more than 7 units. Every other row holds at every point.
+Both came from closing 31 or 32 units at once. The mend is the segmented coarse bank, whose three
+upper bits drive seven thermometer segments, so that a band step closes at most 8 units. Every other
+row held at every point.
 
-The hop results in the table predate the segmented bank, which is now in the design. We reran the
-hop bench at the four points with it, with the target's settings (runs cross_POINT_hop under
-/work/runs/bank). hop_jump now holds everywhere, and hop_divide misses only at slow_cold:
+The segmented bank is now in the design. We reran the hop bench at the four points with it, with
+the target's settings (runs cross_POINT_hop under /work/runs/bank). The other benches were not
+rerun. hop_jump now holds everywhere, and hop_divide misses only at slow_cold:
 
 =================  ==========  ============  ============  =============  ========
 Figure             slow_cold   fast_hot_low  passives_low  passives_high  Limit

@@ -153,16 +153,16 @@ Model
 -----
 
 The model bench with the segmented bank reads these at its own hop, which lies at the boundary of
-the ramp's bands that opens the largest coarse bit of BAND (runs model_tt_e, model_ss_e and
-model_ff_e). Every model row is met at the three corners.
+the ramp's bands that opens the largest coarse bit of BAND. The hop has a run of its own (runs tt_a,
+ss_a and ff_a under /work/runs/modelcost). Every model row is met at the three corners.
 
 ==================  ======  ======  ======  =====
 Figure              tt      ss      ff      Limit
 ==================  ======  ======  ======  =====
 hop_band            39      47      23
-hop_delay_up_ps     -0.16   0.34    -1.06
+hop_delay_up_ps     -0.16   0.34    -1.07
 hop_delay_down_ps   -6.54   -8.48   -5.78
-ramp_peak_error_ps  14.0    10.8    1.4     25
+ramp_peak_error_ps  13.9    10.8    1.5     25
 ==================  ======  ======  ======  =====
 
 At tt the binary bank gave -0.07 and -5.93 ps and a ramp peak error of 20.4 ps, read before the
@@ -177,5 +177,6 @@ retiming clock buffer, so the flip-flops take BAND on the falling DIV edge. The 
 patched copy reads latency_edges 0 and jump_ps 15.2, missing hop_latency and hop_jump (run
 fault_retime). circuit_model_pullup makes segment 4's pull-up resistors ten times longer, so that
 segment creeps long after the hop from 39 to 40 opens it. The model bench at tt on a patched copy
-reads band_step_mhz 0.99 against 15.2, step_up_codes 9 against 129 and a ramp peak error of
-132.8 ps, missing ramp_phase_error (run fault_pullup).
+read band_step_mhz 0.99 against 15.2, step_up_codes 9 against 129 and a ramp peak error of
+132.8 ps, missing ramp_phase_error (run fault_pullup under /work/runs/bank). With the hop in its
+own run the bench still misses that row, at 130.6 ps (run fault_tt under /work/runs/modelcost).

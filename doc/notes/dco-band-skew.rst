@@ -10,11 +10,11 @@ line carries 32 units and its inverter pulls it up through the weak hvt pfets. T
 edges moved by +27.5 ps at the hop up and -165 ps at the hop down, against 25 ps for the whole
 band hop budget.
 
-The bank inverters now have one finger for each unit (inv_1, inv_2, inv_4, inv_8, inv_16 and two
-inv_16 for bit 5), so every gate line has the same fan-out. The six retiming flip-flops are all
-dfxtp_4 and all carry the inputs of bit 5's two inverters, bits 0 to 4 making up the difference
-with gate capacitance of the same devices. Gate lines of the same direction now cross within
-2 ps of each other, and the skew left is the difference between a rising and a falling line.
+The bank inverters then got one finger for each unit (inv_1, inv_2, inv_4, inv_8, inv_16 and two
+inv_16 for bit 5), so every gate line had the same fan-out. The six retiming flip-flops were all
+dfxtp_4 and all carried the inputs of bit 5's two inverters, bits 0 to 4 making up the difference
+with gate capacitance of the same devices. Gate lines of the same direction then crossed within
+2 ps of each other, and the skew left was the difference between a rising and a falling line.
 
 A first try with four fingers for eight units (a fan-out near 20) still moved the edges by +24
 and +31 ps at tt. The closing bits' lines rose to about 1.2 V and then stalled for half a

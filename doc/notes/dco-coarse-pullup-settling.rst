@@ -21,10 +21,11 @@ and its on-resistance sets a time constant of about 1.5 ns on the switch nodes.
 
 Each node is now pulled up through 15 kohm of res_high_po behind a pfet switch of
 w=1, l=0.15. The poly sets the time constant and moves only with the resistor
-corner, and a band step settles to one fine step within 6.6 ns at ss, 6.2 ns at
-tt and 5.0 ns at ff (the hop bench, see the note on the band hop). Shorter
-resistors settle faster but load the tank whenever a bit is open. With 15 kohm
-the differential swing at band 63 is within 2 % of the first cut's.
+corner. With the segmented bank a band step settles to one fine step within
+5.2 ns at ss, 4.6 ns at tt and 4.0 ns at ff (the hop bench, see the note on the
+band hop). Shorter resistors settle faster but load the tank whenever a bit is
+open. With 15 kohm the differential swing at band 63 is within 2 % of the first
+cut's.
 
 The scratch runs are /work/runs/bands/scratch/runs/base_ss40 (first cut) and
-e_ss (the present bank).
+e_ss (the resistor pull-ups on the binary bank).

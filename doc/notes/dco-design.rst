@@ -151,7 +151,7 @@ At tt and 27 C the code for 4.000 GHz is BAND = 39, FINE = 297 (3.99996 GHz).
 It holds only for runs at 5 ps steps with trtol=50, because trapezoidal
 integration at 5 ps lowers the tank frequency by about 0.13 % and the step
 control moves that by a further 0.01 %. The two buffers and the 200 fF load draw
-6.0 mA at tt, more than the plan's 8 mW for buffers and load.
+6.0 mA at tt, more than the 8 mW budgeted for buffers and load.
 
 The largest fine step is 152 kHz (ss, -40 C), and the steps at each point lie
 within 3 to 14 kHz of each other, against noise floors of 0.2 to 4.3 kHz. The

@@ -30,9 +30,10 @@ Plants
 
 A die is a DCO whose 1/f^2 falls by equal weights for each band and each fine code, placed
 by one point (band, FINE, frequency) with its band and fine steps there. The corners use
-the model bench's figures on the schematic (Loop model note, Results), typed into
-``plants.py``. The lock delay and the lock codes come from the same runs, and the replica
-law is given the spread that keeps the replica code of those runs.
+the model bench's figures on the schematic from its runs with the binary coarse bank, typed
+into ``plants.py``, and they have not been updated for the segmented bank. The lock delay and
+the lock codes come from the same runs, and the replica law is given the spread that keeps
+the replica code of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +152,8 @@ Note the following about the cases:
   locks, because the learning hop goes down and tracking hops from the low threshold.
 - The search never leaves the acquired code much above FINE 208 plus one band, so the
   high-end learning cases reach about 300 and no higher.
-- The hop down carries the model's hop shift of -18.8 ps at tt, which is most of its peak
-  phase error.
+- The hop down carries the binary bank's hop shift of -18.8 ps at tt, which is most of its
+  peak phase error.
 
 Reset test
 ----------

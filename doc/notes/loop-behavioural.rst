@@ -34,7 +34,9 @@ Results
 -------
 
 The deck was run with plain ``ngspice -b`` after replacing ``$ROOT`` with
-the project's root, as ``tests/test_cosim.py`` does for the wrapper.
+the project's root, as ``tests/test_cosim.py`` does for the wrapper. The
+figures in this note come from the logic of the first loop, not the present
+one.
 
 =============================  ============  ================================
 Figure                         Value         Note
@@ -52,7 +54,7 @@ and the DCO model runs at BAND 0 and FINE 0 until then.
 
 Near lock the error rests at -1 and +1 half code. FINE dithers by one code
 (255, 256, 257) in a slow cycle of 8 to 64 reference periods. The integrator
-moves 1/64 code for each half code, so an error of one half code takes many
+moved 1/64 code for each half code, so an error of one half code takes many
 cycles to move FINE. That is the expected behaviour of the mid-rise error,
 and it stays inside one TDC step.
 
@@ -68,8 +70,8 @@ FINE were read at every cycle and fitted.
 - Latency: FINE changes on the DIV edge after the one whose sample it
   uses, one reference cycle. Regressing the change of FINE on the error
   gives Kp = 0.905 and Ki = 0.0153 with one cycle of latency (residual
-  0.2 codes rms), against 1.4 codes rms for no latency or two. The RTL
-  holds Kp = 0.875 and Ki = 1/64.
+  0.2 codes rms), against 1.4 codes rms for no latency or two. That RTL
+  held Kp = 0.875 and Ki = 1/64.
 - Loop gain: the change of the edge time per cycle against FINE gives
   G = 0.0429 TDC steps per code per cycle, against the hand value
   T_ref*K_fine/(f0*dt) = 0.0429.

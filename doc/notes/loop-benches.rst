@@ -193,7 +193,9 @@ In the in-lock run at tt the words of the spur window all read 16 ones. The firs
 read 17 with DIV 3.8 ps ahead of the lock point of the sweeps, which is the offset of about a step
 between the whole deck and the sweeps that the half-step early placement allows for.
 
-The compare bench fails at ss in the model measurement, before any transistor run of its own. The
-fine run of the model bench times three DCO periods in each window sized for 4 GHz, and at ss the
-band of the hop runs at 3.86 to 3.88 GHz from FINE 0 to 144. The window of FINE 96 held two
-rising edges, so no frequency came out.
+The compare bench failed at ss in the model measurement, before any transistor run of its own.
+The fine run of the model bench in that run timed three DCO periods in each window sized for
+4 GHz, and at ss the band of the hop runs at 3.86 to 3.88 GHz from FINE 0 to 144. The window of
+FINE 96 held two rising edges, so no frequency came out. The model bench has since sized its
+windows by the period of the hop band (design note "Band readings behind the retiming
+flip-flops"), and this note holds no compare run at ss with it.

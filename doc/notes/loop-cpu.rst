@@ -108,6 +108,9 @@ The cuts:
 
 The model measurement of the compare bench grew from 316 s to 593 s with the segmented coarse
 bank, of which 472 s are its fine run. Its length is set by the model bench and is not cut here.
+The model bench has since moved its fine codes and kicks to the directly driven bank and its hop
+to a run of its own (design note "Loop model", section Run time). The compare times in this
+note predate that change.
 
 Scaled by the runs' costs on a quiet machine, the benches after the cuts take about these
 lengths alone at tt:

@@ -11,7 +11,7 @@ The pull-down nfets empty the switch nodes within a nanosecond, but the frequenc
 for several more, longer the more units a bit holds. The band run now waits 1.0, 1.0, 1.25, 1.75,
 2.5 and 5.0 ns for bits 0 to 5, and the bench stops if the ramp's bands span more than 16.
 
-The hop that the bench measures at 4 GHz showed a related effect at tt. Going down from band 40
-to 39 (bit 3 closes, bits 0 to 2 open) the tank ran about 100 MHz fast for half a nanosecond as
-the bits switched, which puts the later edges 18.9 ps early. The hop up gave -2.9 ps. The model
-adds these shifts to every hop of that direction.
+The hop that the bench measures at 4 GHz showed a related effect at tt with the binary bank.
+Going down from band 40 to 39 (bit 3 closed, bits 0 to 2 opened) the tank ran about 100 MHz fast
+for half a nanosecond as the bits switched, which put the later edges 18.9 ps early. The hop up
+gave -2.9 ps. The model adds the measured shifts to every hop of that direction.

@@ -19,8 +19,10 @@ reference cycle more than before, and it stops if the band was held for less tha
 switch. Its tests are in tests/test_model_plant.py.
 
 At tt the ramp's peak phase error was 20.4 ps with the binary bank and the old reading
-(/work/runs/bands/model_tt) and is 14.0 ps with the segmented bank and this reading
+(/work/runs/bands/model_tt) and 14.0 ps with the segmented bank and this reading
 (/work/runs/bank/model_tt_e). Both changed between the runs, so we do not know the share of each.
+With the hop in a run of its own the bench reads 13.9 ps (design note "Loop model", section
+Results).
 
 Temperature run before the first DIV edge
 -----------------------------------------

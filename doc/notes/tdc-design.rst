@@ -24,7 +24,7 @@ the DIV edge and a late DIV edge gives more ones.
   0.77 V at tt), a kit inv_1 and a dfxtp_1. DIV enters through one inv_4 that
   drives four branch inv_4 of eight flip-flops each, with equal wire loads.
 - Segment (tdc_segment). The tuned segment of 10 kohm (code r gives
-  (0.823 + 0.025 r) x 10 kohm) is used by tdc_rat as the replica. Its legs have
+  (0.820 + 0.025 r) x 10 kohm) is used by tdc_rat as the replica. Its legs have
   CMOS bypass switches of lvt nfet and regular pfet, 2.83 um fingers, 16, 8, 4
   and 2 fingers for the 2.5, 5, 10 and 20 % legs.
 

@@ -71,6 +71,6 @@ What is still open
 - Not run: ss and ff, mismatch, the replica and its search, the tdc bench, a
   resized line, and the compact legs' whole code law (only 0000 and 1000).
 
-The change alters the plan's interpolator, replica and bias, so it goes
-through the design review before it is built. The plain strings stay in the
-meantime, and the item is on the pending list (rat_interpolator).
+The change alters the interpolator, replica and bias of the architecture, so
+it goes through the design review before it is built. The plain strings
+stay in the meantime, and the item is on the pending list (rat_interpolator).

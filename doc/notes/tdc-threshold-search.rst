@@ -193,10 +193,11 @@ decides which of them is reported.
 
 The edges move because a flip-flop decides within a fraction of a picosecond of
 its threshold, and there the decision depends on where the simulator's time
-steps fall. The design note "CI time" (section "Sweep trials not kept") found
-the vernier itself reproducible only to one to three points whenever its
-sequence of time steps changed, for example with a largest step of 1 ns. The
-search changes that sequence, because each cycle follows a different delay.
+steps fall. Earlier trials of the vernier itself found it reproducible only
+to one to three points whenever its sequence of time steps changed. A largest
+step of 1 ns in place of 200 ps, for example, moved code edges of three
+mismatch samples by up to three points. The search changes that sequence,
+because each cycle follows a different delay.
 We take the one-point moves as the resolution of either measurement rather than
 an error of the search, because they go both ways in nearly equal numbers and
 no edge moved by more than two points. Two DNL figures closer than about
