@@ -95,8 +95,29 @@ slowdown of a whole run. Core-minutes are runs times CPU minutes.
      - ``make cosim test`` in a clean clone
 
 The benches sum to about 690 core-minutes at the load of these runs, which is near 86 minutes of
-eight cores before the whole run's own slowdown, so the 70 minutes of this step are not met. The
-whole run's time is given in the pending list (row ci_time) with the run that measured it.
+eight cores before the whole run's own slowdown.
+
+Whole run
+---------
+
+A whole ``.ci/run`` on a clean clone of commit 9130acb, with an empty HOME, took 112 minutes
+(6730 s) and ended with SIGNOFF OPEN. The build and the project's tests took about 4 minutes, the
+specification rows 5863 s and the three faults 646 s. In that run the command benches took these
+CPU minutes:
+
+=========  =====  =====  =====
+Bench      tt     ss     ff
+=========  =====  =====  =====
+compare    57.6   51.3   70.9
+inlock     45.1   34.4   41.5
+loop       24.6   30.3   29.5
+model      7.2    5.6    7.9
+=========  =====  =====  =====
+
+The run is within the 120 minutes at which CI lands, but not within the 70 of this step, which
+stays on the pending list (row ci_time). Compare started about 25 minutes into the sign-off and
+inlock about 35, once every tdc and rat run had started, and the last compare run ended some 98
+minutes in, so these two benches set the run's length.
 
 Cuts made in this step
 ----------------------

@@ -1,6 +1,6 @@
 # PUFLOC
 
-PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a binary MIM coarse bank and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. The resistor tuning (RAT) holds a replica segment against an off-chip resistor; the strings themselves are not tuned yet. A proportional-integral filter in SystemVerilog closes the loop near 1.5 MHz. A duty-cycle corrector after the output buffer is later work.
+PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. The resistor tuning (RAT) holds a replica segment against an off-chip resistor; the strings themselves are not tuned yet. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer is later work.
 
 ```
  REF ──► TDC: line, RAT interpolator, 32 samplers ──Q[31:0]──► LOGIC ──BAND, FINE──► DCO ──► BUF ──► CLK_OUT
@@ -11,73 +11,99 @@ PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-r
 
 ## Results
 
-Every figure below is from a schematic simulation (kit devices with junction areas and
-estimated wire loads, no extracted layout) made by the benches of signoff/pufloc.toml in the
-`signoff run` of `.ci/run` on a clean clone; `signoff sim signoff/pufloc.toml BENCH --corner C`
-runs the same benches one at a time. No figure comes from the loop model, which is not built yet. The loop bench runs
-the TDC, resistor tuning, bias and logic as transistors and d_cosim, with a behavioural
-oscillator and dividers fitted at the same corner. The inlock bench runs every block as
-transistors. The corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and
-ff (1.89 V, -40 °C, res and cap low).
+The figures below come from the whole `signoff run` of `.ci/run` on a clean clone of commit
+9130acb, on the schematic design (kit devices with junction areas and estimated wire loads, no
+extracted layout). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at
+a time. Model rows are figures of the loop model, whose blocks the model bench measures on the
+schematic at the same corner, and the jitter is an estimate. The loop bench runs the TDC, resistor
+tuning, bias and logic as transistors and d_cosim, with a behavioural oscillator and dividers
+fitted at the same corner. The inlock and compare benches run every block as transistors. The
+logic bench runs the RTL in Icarus around the model's plants. The corners are tt (1.80 V, 27 °C),
+ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, -40 °C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| dco_range_low, GHz | ≤ 3.90 | 3.524 / 3.466 | 3.299 / 3.246 | 3.745 / 3.692 | dco at -40 / 125 °C |
-| dco_range_high, GHz | ≥ 4.10 | 4.502 / 4.379 | 4.318 / 4.203 | 4.686 / 4.570 | dco at -40 / 125 °C |
-| dco_band_overlap, % | ≥ 25 | 69.0 / 69.4 | 71.0 / 69.1 | 64.4 / 68.2 | dco at -40 / 125 °C |
-| dco_fine_step, kHz | ≤ 250 | 129.8 / 128.7 | 152.1 / 136.7 | 107.9 / 102.9 | dco at -40 / 125 °C |
+| dco_range_low, GHz | ≤ 3.90 | 3.524 / 3.466 | 3.299 / 3.246 | 3.746 / 3.693 | dco at -40 / 125 °C |
+| dco_range_high, GHz | ≥ 4.10 | 4.532 / 4.408 | 4.343 / 4.228 | 4.719 / 4.603 | dco at -40 / 125 °C |
+| dco_band_overlap, % | ≥ 25 | 70.5 / 70.8 | 72.1 / 69.3 | 67.6 / 69.1 | dco at -40 / 125 °C |
+| dco_fine_step, kHz | ≤ 250 | 132.7 / 125.1 | 154.8 / 141.2 | 107.8 / 103.1 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
-| tdc_step, ps | ≤ 14 | 6.69 | 8.55 | 4.64 | tdc |
-| tdc_dnl, LSB (stretch) | ≤ 0.5 | 0.31; 1.24 to 2.15 with mismatch | 0.17 | 0.35 | tdc; the mismatch figures are the eight samples of `signoff run` |
-| rat_range, % (-13 / +17 % spread) | ≤ 2 | 0.05 / 1.07 | | | rat |
+| tdc_step, ps | ≤ 14 | 6.69 | 8.55 | 4.68 | tdc |
+| tdc_dnl, LSB (stretch) | ≤ 0.5 | 1.04 to 2.10 | | | tdc, eight mismatch samples at tt read by the threshold search; the tap times from one edge without mismatch give 0.10, 0.11 and 0.12 at tt, ss and ff |
+| rat_range, % (-13 / +17 % spread) | ≤ 2 | 0.20 / 1.43 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
-| rat_corners, % | ≤ 2 | 0.07 / 0.46 | 0.87 / 0.88 | 0.97 / 1.24 | rat at -40 / 125 °C |
-| rat_in_range | 1 | 1 / 1 | 1 / 1 | 1 / 1 | rat at -40 / 125 °C |
-| lock_typical | 1 | 1 (settled in 0.44 us) | | | loop |
-| lock_corners | 1 | 1 | 1 (0.46 us) | 1 (0.54 us) | loop |
+| rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.81 | 1.79 | 0.64 | rat, 8 samples at -40 and 8 at 125 °C |
+| rat_in_range (16 mismatch samples) | 1 | 1 | 1 | 1 | rat, 8 samples at -40 and 8 at 125 °C |
+| lock_time, us | ≤ 20 | 17.15 | 16.02 | 17.74 | model |
+| loop_bandwidth, MHz | 0.6 to 3.0 | 1.49 | 1.46 | 1.46 | model |
+| loop_peaking, dB | ≤ 2 | 1.00 | 1.02 | 1.02 | model |
+| jitter, ps rms (estimate) | ≤ 1.5 | 0.20 | | | model |
+| ramp_lol | 0 | 0 | 0 | 0 | model |
+| ramp_phase_error, ps | ≤ 25 | 13.9 | 10.8 | 1.5 | model |
+| ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |
+| model_agreement, % | ≤ 20 | 6.67 | 3.70 | 4.69 | compare |
+| lock_typical | 1 | 1 (lock at 0.73 us) | | | loop |
+| lock_corners | 1 | 1 | 1 (1.11 us) | 1 (0.74 us) | loop |
 | inlock_count | 32 | 32 | 32 | 32 | inlock |
 | inlock_sign | 1 | 1 | 1 | 1 | inlock |
-| power, mW | ≤ 90 | 19.5 | 17.1 | 21.6 | inlock |
-| ref_spur, dBc (stretch) | ≤ -45 | -74.2 | -76.4 | -71.1 | inlock |
+| power, mW | ≤ 90 | 19.5 | | | inlock |
+| ref_spur, dBc (stretch) | ≤ -45 | -78.0 | | | inlock |
+| logic_bench, failures | 0 | 0 | | | logic |
+| logic_calfail | 1 | 1 | | | logic |
+| logic_reset, unknown outputs | 0 | 0 | | | logic |
+
+The project's own rows of the band hop (31 to 32 and back on the transistor DCO, schematic):
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| hop_latency, DIV edges | 1 | 1 | 1 | 1 | hop |
+| hop_skew, ps | ≤ 80 | 1.1 | 22.5 | 26.2 | hop |
+| hop_settle, ns | ≤ 8 | 4.63 | 5.20 | 4.03 | hop |
+| hop_divide, tank periods | 0 | 0 | 0 | 0 | hop |
+| hop_jump, ps | ≤ 15 | 5.66 | 7.29 | 5.51 | hop |
+
+The power figure is the supply of every transistor block in lock; it leaves out the logic, which
+runs in d_cosim, until the OpenROAD flow gives its power. `make crossings` runs each block's shortest bench at the
+crossings of the ranges that the corners leave out (design note "Crossings of the ranges"); every
+row holds there except hop_divide at ss, 1.71 V, -40 °C with res and cap high, which is on the
+pending list.
 
 ![Loop settling at tt](doc/plots/lock_transient_tt.png)
 
-The plot is generated by `doc/plots/lock_transient.py` from the settling run of the loop
-bench at tt in the sign-off run above (file `settling.txt` in its run folder; `make loop`
-writes the same file). It shows the TDC error and
-FINE from the schematic TDC, resistor tuning and logic, with the behavioural oscillator.
+![Model lock from reset at tt](doc/plots/model_lock_tt.png)
 
-The rows of the loop model (lock time, bandwidth, peaking, jitter, the temperature ramp and
-the model's agreement), the duty-cycle corrector, the logic's bench and its OpenROAD flow are
-not built yet. They stand in signoff/pending with every row that is missed.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The interpolating strings of the TDC are plain res_high_po for now. A string of switched
-segments lags by nanoseconds (design note "Switched segments cannot form the interpolator
-string"), so the resistor tuning holds only its replica, and a string that the tuning can
-hold is an open item of the pending list.
+![DCO tuning curves](doc/plots/dco_tuning.png)
 
-The whole transistor deck holds 1219 transistor instances (about 1870 transistors counting
-each parallel device). 20 ns of it at tt took 176 s of transient and 56 s of parse and
-operating point on one thread, so a 2 us settling run would take about 5 hours. The loop is
-therefore shown in the two runs above (design note "CPU cost of the transistor loop").
-A whole `.ci/run` took 92 minutes on eight cores, against the 30 minutes that CI aims at
-(design note "CI time").
+Each plot is made by the script beside it in doc/plots/ from the run that its design note names.
+The rows of the duty-cycle corrector and of the logic's OpenROAD flow, the drawn TDC core and the
+interpolator that the tuning holds are not built yet. They stand in signoff/pending with every row
+that is missed, and CI prints that list.
+
+A nanosecond of the whole transistor deck costs about 9.6 s of one core at tt, so the loop is shown
+in the benches above rather than in one settling run (design note "CPU cost of the transistor
+loop"). The CPU time of every bench is in the design note "CI time".
 
 ## Commands
-
-The loop at typical (behavioural oscillator and dividers, every other block as transistors, the logic through d_cosim):
-
-    make loop
 
 The project's tests, then sign-off of every configuration in signoff/, then the pending list:
 
     make check
 
-CI runs `.ci/run`, which checks the tools and calls `make check`.
+The loop at typical (behavioural oscillator and dividers, every other block as transistors, the
+logic through d_cosim), the logic bench around the model, and the crossings of the ranges:
+
+    make loop
+    make logic
+    make crossings
+
+CI runs `.ci/run`, which installs the Debian and Python packages that the project uses, checks the
+tools and calls `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, numba, cocotb and matplotlib, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
 
 ## Layout of the project
 
@@ -86,6 +112,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 | circuits/ | one subcircuit a file, kit devices only |
 | rtl/ | synthesisable SystemVerilog, one module a file |
 | benches/ | ngspice decks and the measurement scripts that read them |
+| model/ | the sampled loop model in Python and its twin of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests; cases/ holds inputs written here |
+| tests/ | the project's own tests; cases/ holds inputs written here, faults/ the planted test bugs |
 | doc/ | design review, logic interface, design notes |
