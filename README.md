@@ -64,9 +64,10 @@ The project's own rows of the band hop (31 to 32 and back on the transistor DCO,
 
 The power figure is the supply of every transistor block in lock; it leaves out the logic, which
 runs in d_cosim, until the OpenROAD flow gives its power. `make crossings` runs each block's shortest bench at the
-crossings of the ranges that the corners leave out (design note "Crossings of the ranges"); every
-row holds there except hop_divide at ss, 1.71 V, -40 °C with res and cap high, which is on the
-pending list.
+crossings of the ranges that the corners leave out (design note "Crossings of the ranges"). Those
+runs were made on the binary coarse bank, and the hop bench again on the segmented one. Every row
+held there except hop_divide at ss, 1.71 V, -40 °C with res and cap high, which is on the pending
+list.
 
 ![Loop settling at tt](doc/plots/lock_transient_tt.png)
 
