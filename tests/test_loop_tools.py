@@ -3,6 +3,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 import numpy as np
@@ -525,27 +526,33 @@ class Windows(unittest.TestCase):
             tools.divider_edge(table, 1.8, 50e-9)
 
 
+# OSCILLATOR RUNS OF A MADE-UP LAW
+
+def law_table(frequency, stop):
+    time = np.arange(0.0, stop, 2e-12)
+    clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+    div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)
+    return {"time": time, "clk_out": clk, "div": div}
+
+
+def runs_of_law(law, call):
+    """call() with every held oscillator run replaced by a table of law; returns its result and the
+    (band, fine) of each run."""
+    runs = []
+
+    def held_run(env, fields, name, band, fine, stop, rat, iref):
+        runs.append((band, fine))
+        return law_table(law(band, fine), stop)
+
+    with mock.patch.object(tools, "held_run", held_run):
+        return call(), runs
+
+
 class OscillatorFit(unittest.TestCase):
     """The fit against a made-up oscillator law, with runs replaced by tables of that law."""
 
     def fit(self, law):
-        runs = []
-
-        def held_run(env, fields, name, band, fine, stop, rat, iref):
-            runs.append((band, fine))
-            frequency = law(band, fine)
-            time = np.arange(0.0, stop, 2e-12)
-            clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
-            div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)
-            return {"time": time, "clk_out": clk, "div": div}
-
-        saved = tools.held_run
-        tools.held_run = held_run
-        try:
-            fit = tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9)
-        finally:
-            tools.held_run = saved
-        return fit, runs
+        return runs_of_law(law, lambda: tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9))
 
     def test_linear_law(self):
         fit, runs = self.fit(lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine)
@@ -562,33 +569,14 @@ class OscillatorFit(unittest.TestCase):
         frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
         self.assertAlmostEqual(frequency / law(fit["band"], fit["fine"]), 1.0, places=6)
 
-
     def test_line_alone_without_exact(self):
         law = lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine + 500 * (fine - 256) ** 2
-        runs = []
-
-        def held_run(env, fields, name, band, fine, stop, rat, iref):
-            runs.append((band, fine))
-            return OscillatorFit.table(law(band, fine), stop)
-
-        saved = tools.held_run
-        tools.held_run = held_run
-        try:
-            fit = tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9, exact=False)
-        finally:
-            tools.held_run = saved
+        fit, runs = runs_of_law(law, lambda: tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9, exact=False))
         self.assertEqual(len(runs), 4)
         self.assertEqual(runs[-2:], [(29, 256), (29, 384)])
         slope = (law(29, 384) - law(29, 256)) / 128
         self.assertEqual(fit["fine"], round(256 + (4e9 - law(29, 256)) / slope))
         self.assertAlmostEqual(fit["frequency"], law(29, 256) + slope * (fit["fine"] - 256), delta=1e3)
-
-    @staticmethod
-    def table(frequency, stop):
-        time = np.arange(0.0, stop, 2e-12)
-        clk = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
-        div = 0.9 + 0.9 * np.sin(2 * np.pi * frequency / 32 * time - np.pi / 2)
-        return {"time": time, "clk_out": clk, "div": div}
 
 
 class ModelPreset(unittest.TestCase):
@@ -614,19 +602,7 @@ class ModelPreset(unittest.TestCase):
             tools.model_preset(self.Dco(4.0e9 - 200 * 113e3, band_step=0.0, fine_step=-113e3))
 
     def near(self, law, code, slope):
-        runs = []
-
-        def held_run(env, fields, name, band, fine, stop, rat, iref):
-            runs.append((band, fine))
-            return OscillatorFit.table(law(band, fine), stop)
-
-        saved = tools.held_run
-        tools.held_run = held_run
-        try:
-            fit = tools.oscillator_near({"vdd": 1.8}, {}, 8, 0.9, 38, code, slope)
-        finally:
-            tools.held_run = saved
-        return fit, runs
+        return runs_of_law(law, lambda: tools.oscillator_near({"vdd": 1.8}, {}, 8, 0.9, 38, code, slope))
 
     def test_checked_and_corrected_on_the_deck(self):
         # the model is 12 codes off and its slope 20 % steep
