@@ -182,7 +182,9 @@ def temperature_run(env, fields, timer, band, fine, corner_temperature):
 
 
 def hop_band(dco_guess, temperatures, factors, corner_temperature):
-    """Lower band of the boundary that opens the largest coarse bit within the ramp's bands."""
+    """Lower band of the boundary within the ramp's bands that carries into the highest BAND bit. At
+    every multiple of 8 the three binary bits close and a segment opens, so this is one of the
+    boundaries that switch the most units."""
     guess = Dco(dco_guess.base, dco_guess.band_weights, dco_guess.unit_weights, dco_guess.bit_weights,
                 temperatures, factors, corner_temperature)
     ends = [int(np.argmin([abs(guess.frequency(b, 256, t) - c.F_TARGET) for b in range(c.BANDS)]))

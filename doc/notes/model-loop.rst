@@ -19,6 +19,8 @@ that started the TDC.
   31 thermometer units and the four binary fine bits. The 42 weights come from a least-squares fit
   of measured points, and the 512-entry fine table follows code by code. Temperature scales the
   frequency by a factor interpolated between runs at -40 C, the corner temperature and 125 C.
+  The seven segments of the bank are identical, so BAND5..3 add 8 units for each step of their
+  value, as binary bits of 8, 16 and 32 units would, and the fit keeps one weight a BAND bit.
 - Phase. ``x[n+1] = x[n] + 32/f[n] - T_ref``, with ``f[n]`` set by the FINE that the logic drives
   after edge ``n`` and the BAND that the retiming flops took at edge ``n``. The flops take the
   logic's BAND as it was before the edge, so a band reaches the bank one DIV edge after the logic
