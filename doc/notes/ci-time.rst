@@ -114,8 +114,11 @@ loop       24.6   30.3   29.5
 model      7.2    5.6    7.9
 =========  =====  =====  =====
 
-The run is within the 120 minutes at which CI lands, but not within the 70 of this step, which
-stays on the pending list (row ci_time). Compare started about 25 minutes into the sign-off and
+The run is within the 120 minutes at which CI lands. On this machine it was not within the 70 of
+the logic and model step. CI's own
+record of the submission of commit 923e361, which carries the same benches, gives 3449 s (57
+minutes) for the whole ``.ci/run``, within the 70, so the pending row ci_time was removed.
+Compare started about 25 minutes into the sign-off and
 inlock about 35, once every tdc and rat run had started, and the last compare run ended some 98
 minutes in, so these two benches set the run's length.
 
