@@ -580,9 +580,14 @@ def oscillator_near(env, fields, rat, iref, band, code, slope, tries=2):
             "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table}
 
 
+def tap_net(k):
+    """Net of tap k inside tdc_core: every eighth tap is a line node."""
+    return f"d{k // 8}" if k % 8 == 0 else f"p{k}"
+
+
 def tdc_run(env, fields, name, rises, highs, rat_code, divider, stop, taps=False):
     codes = code_sources([(0.0, dict(bits("rat", 4, rat_code), **bits("replica", 4, rat_code), search=0, cmpen=0))])
-    probes = " ".join(f"v(xtdc.p{k})" for k in range(32)) if taps else ""
+    probes = " ".join(f"v(xtdc.xcore.{tap_net(k)})" for k in range(32)) if taps else ""
     values = dict(fields, REFERENCE=reference_edges(rises, highs), CODES=codes, DIVIDER=divider, STOP=f"{stop:.6e}",
                   TAPS=probes, TABLE=f"{name}.txt")
     deck = write_deck(DECKS / "tdc.sp", env["folder"] / f"{name}.sp", values)

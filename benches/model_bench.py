@@ -338,7 +338,7 @@ def tdc_run(env, fields, timer, rat_code, replica_code):
     first_edge = 1e-9
     branches = sampler_branches()
     clocks = sorted(set(branches))
-    probes = ["v(ref)", "v(div)"] + [f"v(xtdc.xsampler.s{k})" for k in range(c.TAPS)] \
+    probes = ["v(ref)", "v(div)"] + [f"v(xtdc.s{k})" for k in range(c.TAPS)] \
         + [f"v(xtdc.xsampler.{name})" for name in clocks]
     divider = "\n".join([
         f"VDIVSOURCE divsource 0 pulse({{vdd}} 0 {first_edge + 1.2e-9:.6e} 50p 50p 2n 8n)",
@@ -366,7 +366,7 @@ def tdc_run(env, fields, timer, rat_code, replica_code):
 # MEASUREMENT AT THE CORNER
 
 def prepare(env):
-    circuits = [ROOT / "circuits" / name for name in ("dco.sp", "dco_fine.sp", "pufloc.sp", "tdc_interp.sp",
+    circuits = [ROOT / "circuits" / name for name in ("dco.sp", "dco_fine.sp", "pufloc.sp",
                                                       "tdc_rat.sp")]
     names = sorted(set(spice.kit_cell_names(circuits)) | {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"})
     kit = env["folder"] / "kitcells.spice"

@@ -6,7 +6,6 @@ PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vern
 * decisions moved by several picoseconds from one cycle to the next, and
 * equal taps gave code bins of 3 to 14 samples.
 .option trtol=1
-.include $ROOT/circuits/tdc_interp.sp
 
 * VERNIER
 * REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
@@ -43,11 +42,14 @@ VRAT0 RAT0 0 0
 VRAT1 RAT1 0 0
 VRAT2 RAT2 0 0
 VRAT3 RAT3 0 {vdd}
-XLINE START D0 D1 D2 D3 D4 VDD VSS tdc_line
-XINTERP D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15
-+ P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 RAT0 RAT1 RAT2 RAT3 VDD VSS tdc_interp
-XSAMPLER P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23
-+ P24 P25 P26 P27 P28 P29 P30 P31 DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+VRATB0 RATB0 0 {vdd}
+VRATB1 RATB1 0 {vdd}
+VRATB2 RATB2 0 {vdd}
+VRATB3 RATB3 0 0
+XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++ S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
+XSAMPLER S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31
++ DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
 
 * ALL-ONES OBSERVER
@@ -72,15 +74,15 @@ let trail = 90e-12
 * mismatch moved it by up to 10 ps at tt, so the code density needs the vernier.
 tran 1p 3n 0 5p
 let half = v(VDD)[0] / 2
-meas tran tcell0 when v(D0)=$&half rise=1
-meas tran tcell4 when v(D4)=$&half rise=1
+meas tran tcell0 when v(xcore.d0)=$&half rise=1
+meas tran tcell4 when v(xcore.d4)=$&half rise=1
 let cell = (tcell4 - tcell0) / 4 * 1e12
 echo "cell_ps = $&cell"
 echo "# tap data_ps clock_ps" > tdc_taps.txt
 let k = 0
 while k < 32
   let branch = floor(k / 8)
-  meas tran tdata when v(xsampler.s$&k)=$&half rise=1
+  meas tran tdata when v(s$&k)=$&half rise=1
   meas tran tclock when v(xsampler.ck$&branch)=$&half rise=1
   let data = (tdata - tstart) * 1e12
   let clock = (tclock - tstart) * 1e12

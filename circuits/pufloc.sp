@@ -102,12 +102,18 @@ CWFB3 FB3 VSS 10f       $ logic to the fine bank
 
 * TDC
 XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_4  $ drives the first line cell and its wire
-XLINE START D0 D1 D2 D3 D4 VDD VSS tdc_line
-XINTERP D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20
-+ P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 RAT0 RAT1 RAT2 RAT3 VDD VSS tdc_interp
-XSAMPLER P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23
-+ P24 P25 P26 P27 P28 P29 P30 P31 DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
-+ Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
+XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++ S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
+XSAMPLER S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31
++ DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
+
+* LEG SWITCH DRIVERS
+* A leg is on when its RAT bit is 0, so the nfet gates take the inverted bit.
+XRATB0 RAT0 VSS VSS VDD VDD RATB0 sky130_fd_sc_hd__inv_1   $ static level, seven nfet gates
+XRATB1 RAT1 VSS VSS VDD VDD RATB1 sky130_fd_sc_hd__inv_1   $ static level, seven nfet gates
+XRATB2 RAT2 VSS VSS VDD VDD RATB2 sky130_fd_sc_hd__inv_1   $ static level, seven nfet gates
+XRATB3 RAT3 VSS VSS VDD VDD RATB3 sky130_fd_sc_hd__inv_1   $ static level, seven nfet gates
 
 * RESISTOR TUNING
 * The comparator is clocked by the inverted reference, so it decides at the falling REF edge and
@@ -129,6 +135,10 @@ CWRAT0 RAT0 VSS 10f     $ logic to the interpolator
 CWRAT1 RAT1 VSS 10f     $ logic to the interpolator
 CWRAT2 RAT2 VSS 10f     $ logic to the interpolator
 CWRAT3 RAT3 VSS 10f     $ logic to the interpolator
+CWRATB0 RATB0 VSS 10f   $ driver to the seven strings
+CWRATB1 RATB1 VSS 10f   $ driver to the seven strings
+CWRATB2 RATB2 VSS 10f   $ driver to the seven strings
+CWRATB3 RATB3 VSS 10f   $ driver to the seven strings
 CWREPLICA0 REPLICA0 VSS 10f   $ logic to the replica
 CWREPLICA1 REPLICA1 VSS 10f   $ logic to the replica
 CWREPLICA2 REPLICA2 VSS 10f   $ logic to the replica

@@ -1,9 +1,8 @@
-.subckt tdc_interp D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 RAT0 RAT1 RAT2 RAT3 VDD VSS
+.subckt tdc_interp D0 D1 D2 D3 D4 P1 P2 P3 P4 P5 P6 P7 P9 P10 P11 P12 P13 P14 P15 P17 P18 P19 P20 P21 P22 P23 P25 P26 P27 P28 P29 P30 P31 RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 VDD VSS
 
-* The strings are plain res_high_po and RAT0 to RAT3 are not connected.
-* Switched legs in series put each segment's switch and leg capacitance
-* inside the string, which delays the middle taps by nanoseconds, so the
-* tuned segment is used only as the replica in tdc_rat.
+* The strings are plain res_high_po and RAT0 to RAT3, RATB0 to RATB3 are not
+* connected yet. The taps on the line nodes (P0, P8, P16, P24) are D0 to D3
+* themselves, joined in tdc_core.
 * The eight resistors of a string grow from D[j] toward D[j+1] because
 * the line's ramps are not straight. The widths equalise the tap spacing
 * at typical, and tdc_line repeats the same string on its dummy ends.
@@ -47,41 +46,5 @@ XR3_4 P28 P29 VSS sky130_fd_pr__res_high_po w=22.57 l=0.5         $ eighth 4, si
 XR3_5 P29 P30 VSS sky130_fd_pr__res_high_po w=18.89 l=0.5         $ eighth 5, sized for an even step
 XR3_6 P30 P31 VSS sky130_fd_pr__res_high_po w=17.08 l=0.5         $ eighth 6, sized for an even step
 XR3_7 P31 D4 VSS sky130_fd_pr__res_high_po w=16.55 l=0.5          $ eighth 7, sized for an even step
-
-* TAPS ON THE LINE NODES
-RL0 D0 P0 sky130_fd_pr__res_generic_m1 w=0.3 l=10                 $ route from the line node to its tap buffer
-RL1 D1 P8 sky130_fd_pr__res_generic_m1 w=0.3 l=10                 $ route from the line node to its tap buffer
-RL2 D2 P16 sky130_fd_pr__res_generic_m1 w=0.3 l=10                $ route from the line node to its tap buffer
-RL3 D3 P24 sky130_fd_pr__res_generic_m1 w=0.3 l=10                $ route from the line node to its tap buffer
-
-* TAP WIRING
-CWP1 P1 VSS 2f            $ tap route
-CWP2 P2 VSS 2f            $ tap route
-CWP3 P3 VSS 2f            $ tap route
-CWP4 P4 VSS 2f            $ tap route
-CWP5 P5 VSS 2f            $ tap route
-CWP6 P6 VSS 2f            $ tap route
-CWP7 P7 VSS 2f            $ tap route
-CWP9 P9 VSS 2f            $ tap route
-CWP10 P10 VSS 2f          $ tap route
-CWP11 P11 VSS 2f          $ tap route
-CWP12 P12 VSS 2f          $ tap route
-CWP13 P13 VSS 2f          $ tap route
-CWP14 P14 VSS 2f          $ tap route
-CWP15 P15 VSS 2f          $ tap route
-CWP17 P17 VSS 2f          $ tap route
-CWP18 P18 VSS 2f          $ tap route
-CWP19 P19 VSS 2f          $ tap route
-CWP20 P20 VSS 2f          $ tap route
-CWP21 P21 VSS 2f          $ tap route
-CWP22 P22 VSS 2f          $ tap route
-CWP23 P23 VSS 2f          $ tap route
-CWP25 P25 VSS 2f          $ tap route
-CWP26 P26 VSS 2f          $ tap route
-CWP27 P27 VSS 2f          $ tap route
-CWP28 P28 VSS 2f          $ tap route
-CWP29 P29 VSS 2f          $ tap route
-CWP30 P30 VSS 2f          $ tap route
-CWP31 P31 VSS 2f          $ tap route
 
 .ends tdc_interp

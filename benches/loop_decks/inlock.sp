@@ -5,7 +5,6 @@ PUFLOC in lock on transistors
 .include $KITCELLS
 .include $ROOT/circuits/dco.sp
 .include $ROOT/circuits/dco_fine.sp
-.include $ROOT/circuits/tdc_interp.sp
 .include $ROOT/circuits/tdc_rat.sp
 .include $ROOT/circuits/pufloc.sp
 .include logic_cosim.sp

@@ -4,7 +4,6 @@ PUFLOC loop settling on a behavioural oscillator and divider
 .include $HEADER
 .include $NETLIST
 .include $KITCELLS
-.include $ROOT/circuits/tdc_interp.sp
 .include $ROOT/circuits/tdc_rat.sp
 .include $ROOT/circuits/pufloc.sp
 .include $ROOT/benches/behavioural/dco_model.sp

@@ -3,7 +3,6 @@ PUFLOC TDC taps and samplers after reference edges
 .include $HEADER
 .include $NETLIST
 .include $KITCELLS
-.include $ROOT/circuits/tdc_interp.sp
 .include $ROOT/circuits/tdc_rat.sp
 .include $ROOT/circuits/pufloc.sp
 .include logic_cosim.sp

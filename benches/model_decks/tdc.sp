@@ -3,7 +3,6 @@ PUFLOC model bench: TDC taps after one reference edge
 .include $HEADER
 .include $NETLIST
 .include $KITCELLS
-.include $ROOT/circuits/tdc_interp.sp
 .include $ROOT/circuits/tdc_rat.sp
 .include $ROOT/circuits/pufloc.sp
 
