@@ -1,0 +1,87 @@
+PUFLOC drawn TDC core, tap spacing at S from one REF edge
+.option num_threads=1
+.option method=trap
+.option klu
+.option trtol=1
+
+.param tstart=1n
+
+* SUPPLY
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* REF DRIVER
+VREF REFS 0 pulse(0 {vdd} {tstart} 50p 50p 4n 8n)
+RREF REFS REFR 200
+XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
+XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
+XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_8
+
+* CODE
+* Held at 1000, the reset code, until the tuning's own search is included.
+.param rat_code=8
+.param rat0={floor(rat_code) - 2*floor(rat_code/2)}
+.param rat1={floor(rat_code/2) - 2*floor(rat_code/4)}
+.param rat2={floor(rat_code/4) - 2*floor(rat_code/8)}
+.param rat3={floor(rat_code/8) - 2*floor(rat_code/16)}
+VRAT0 RAT0 0 {vdd*rat0}
+VRAT1 RAT1 0 {vdd*rat1}
+VRAT2 RAT2 0 {vdd*rat2}
+VRAT3 RAT3 0 {vdd*rat3}
+VRATB0 RATB0 0 {vdd*(1-rat0)}
+VRATB1 RATB1 0 {vdd*(1-rat1)}
+VRATB2 RATB2 0 {vdd*(1-rat2)}
+VRATB3 RATB3 0 {vdd*(1-rat3)}
+
+* CORE
+XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++ S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
+
+* SAMPLER INPUTS
+* Each tap drives the D input of a held flip-flop, as in the sampler.
+XFF0 VSS S0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dfxtp_1
+XFF1 VSS S1 VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dfxtp_1
+XFF2 VSS S2 VSS VSS VDD VDD Q2 sky130_fd_sc_hd__dfxtp_1
+XFF3 VSS S3 VSS VSS VDD VDD Q3 sky130_fd_sc_hd__dfxtp_1
+XFF4 VSS S4 VSS VSS VDD VDD Q4 sky130_fd_sc_hd__dfxtp_1
+XFF5 VSS S5 VSS VSS VDD VDD Q5 sky130_fd_sc_hd__dfxtp_1
+XFF6 VSS S6 VSS VSS VDD VDD Q6 sky130_fd_sc_hd__dfxtp_1
+XFF7 VSS S7 VSS VSS VDD VDD Q7 sky130_fd_sc_hd__dfxtp_1
+XFF8 VSS S8 VSS VSS VDD VDD Q8 sky130_fd_sc_hd__dfxtp_1
+XFF9 VSS S9 VSS VSS VDD VDD Q9 sky130_fd_sc_hd__dfxtp_1
+XFF10 VSS S10 VSS VSS VDD VDD Q10 sky130_fd_sc_hd__dfxtp_1
+XFF11 VSS S11 VSS VSS VDD VDD Q11 sky130_fd_sc_hd__dfxtp_1
+XFF12 VSS S12 VSS VSS VDD VDD Q12 sky130_fd_sc_hd__dfxtp_1
+XFF13 VSS S13 VSS VSS VDD VDD Q13 sky130_fd_sc_hd__dfxtp_1
+XFF14 VSS S14 VSS VSS VDD VDD Q14 sky130_fd_sc_hd__dfxtp_1
+XFF15 VSS S15 VSS VSS VDD VDD Q15 sky130_fd_sc_hd__dfxtp_1
+XFF16 VSS S16 VSS VSS VDD VDD Q16 sky130_fd_sc_hd__dfxtp_1
+XFF17 VSS S17 VSS VSS VDD VDD Q17 sky130_fd_sc_hd__dfxtp_1
+XFF18 VSS S18 VSS VSS VDD VDD Q18 sky130_fd_sc_hd__dfxtp_1
+XFF19 VSS S19 VSS VSS VDD VDD Q19 sky130_fd_sc_hd__dfxtp_1
+XFF20 VSS S20 VSS VSS VDD VDD Q20 sky130_fd_sc_hd__dfxtp_1
+XFF21 VSS S21 VSS VSS VDD VDD Q21 sky130_fd_sc_hd__dfxtp_1
+XFF22 VSS S22 VSS VSS VDD VDD Q22 sky130_fd_sc_hd__dfxtp_1
+XFF23 VSS S23 VSS VSS VDD VDD Q23 sky130_fd_sc_hd__dfxtp_1
+XFF24 VSS S24 VSS VSS VDD VDD Q24 sky130_fd_sc_hd__dfxtp_1
+XFF25 VSS S25 VSS VSS VDD VDD Q25 sky130_fd_sc_hd__dfxtp_1
+XFF26 VSS S26 VSS VSS VDD VDD Q26 sky130_fd_sc_hd__dfxtp_1
+XFF27 VSS S27 VSS VSS VDD VDD Q27 sky130_fd_sc_hd__dfxtp_1
+XFF28 VSS S28 VSS VSS VDD VDD Q28 sky130_fd_sc_hd__dfxtp_1
+XFF29 VSS S29 VSS VSS VDD VDD Q29 sky130_fd_sc_hd__dfxtp_1
+XFF30 VSS S30 VSS VSS VDD VDD Q30 sky130_fd_sc_hd__dfxtp_1
+XFF31 VSS S31 VSS VSS VDD VDD Q31 sky130_fd_sc_hd__dfxtp_1
+
+.control
+tran 1p 3n 0 5p
+let half = v(VDD)[0] / 2
+meas tran tcell0 when v(xcore.d0)=$&half rise=1
+meas tran tcell4 when v(xcore.d4)=$&half rise=1
+meas tran tfirst when v(s0)=$&half rise=1
+meas tran tlast when v(s31)=$&half rise=1
+let cell = (tcell4 - tcell0) / 4 * 1e12
+let step = (tlast - tfirst) / 31 * 1e12
+echo "cell_ps = $&cell"
+echo "step_ps = $&step"
+.endc
+.end
