@@ -253,6 +253,9 @@ def build():
     widths = STRING_WIDTHS * STRINGS
     junctions = [i * pitch - RES_GAP / 2 for i in range(len(widths) + 1)]
     nodes = junctions[::FIRST_LINE_NODE]          # DM, D0 to D4, DP, DQ
+    # Each line node rises beside its junction and lands on the wide head there,
+    # which saves 18 um of m2 against landing on the bridge.
+    risers = [x + 0.6 for x in nodes[:-1]] + [nodes[-1] - 0.6]
     narrow = min(STRING_WIDTHS)
     wide = max(STRING_WIDTHS)
     track = 0.7
@@ -266,7 +269,7 @@ def build():
     height = Row(lay, 0.0, SWITCH_N[0], SWITCH_P[0], gap=1.6).top
     switches = Row(lay, rat_tracks[-1] - track - height, SWITCH_N[0], SWITCH_P[0], gap=1.6, lvt=True)
     ratb_tracks = [switches.y - track - i * track for i in range(len(LEGS))]
-    channel = ratb_tracks[-1] - track
+    channel = ratb_tracks[-1] - 3 * track     # kept off RATB3, which coupled 4 fF into every D node
     n_line = max(n[0] for n, p in LAUNCH + LINE_CELL)
     p_line = max(p[0] for n, p in LAUNCH + LINE_CELL)
     height = Row(lay, 0.0, n_line, p_line).top
@@ -295,8 +298,8 @@ def build():
 
     # legs and their switches, right-aligned ahead of each string's far node
     for j in range(STRINGS):
-        near, far = nodes[j], nodes[j + 1]
-        leg_end = far - 20.0
+        near, far = risers[j], risers[j + 1]
+        leg_end = nodes[j + 1] - 20.0
         x = leg_end + 1.5
         for i, (w, length, units) in enumerate(LEGS):
             start = leg_end - 2 * HEAD - length
@@ -330,7 +333,7 @@ def build():
     lay.rect("rpm", -0.2, rpm_bottom, end + 0.2, 0.2)
 
     # launch stage
-    stage2 = nodes[0] - 0.145 - FINGER
+    stage2 = risers[0] - 0.145 - FINGER
     stage1 = stage2 - (0.29 + FINGER * max(LAUNCH[0][0][1], LAUNCH[0][1][1]) + 1.57)
     first = line.inverter(stage1, *LAUNCH[0])
     second = line.inverter(stage2, *LAUNCH[1])
@@ -341,7 +344,7 @@ def build():
 
     # line cells, each driving the node eight junctions on
     for c in range(STRINGS):
-        stage_b = nodes[c + 1] - 0.145 - FINGER
+        stage_b = risers[c + 1] - 0.145 - FINGER
         stage_a = stage_b - (0.29 + FINGER * max(LINE_CELL[0][0][1], LINE_CELL[0][1][1]) + 1.57)
         a = line.inverter(stage_a, *LINE_CELL[0])
         b = line.inverter(stage_b, *LINE_CELL[1])
@@ -349,14 +352,14 @@ def build():
         lay.via(a["in"], line.jumper)
         lay.rect("m2", a["in"] - 0.15, line.jumper, a["in"] + 0.15, channel)
         lay.via2(a["in"], channel)
-        lay.via2(nodes[c], channel)
-        lay.rect("m3", nodes[c] - 0.165, channel - 0.165, a["in"] + 0.165, channel + 0.165)
+        lay.via2(risers[c], channel)
+        lay.rect("m3", risers[c] - 0.165, channel - 0.165, a["in"] + 0.165, channel + 0.165)
 
     # line nodes up to their junctions
-    for x in nodes:
+    for x, land in zip(risers, [-wide + 0.35] * (len(risers) - 1) + [-narrow + 0.35]):
         lay.via(x, line.jumper)
-        lay.via(x, -narrow + 0.35)
-        lay.rect("m2", x - 0.15, line.jumper, x + 0.15, -narrow + 0.35)
+        lay.via(x, land)
+        lay.rect("m2", x - 0.15, line.jumper, x + 0.15, land)
 
     # rails, straps and supply pins
     right = junctions[-1] + 4.0
