@@ -83,5 +83,27 @@ let cell = (tcell4 - tcell0) / 4 * 1e12
 let step = (tlast - tfirst) / 31 * 1e12
 echo "cell_ps = $&cell"
 echo "step_ps = $&step"
+
+* STEP SPREAD
+let shortest = 1
+let longest = 0
+let before = tfirst
+let k = 1
+while k < 32
+  meas tran tap when v(s$&k)=$&half rise=1
+  let gap = tap - before
+  if gap < shortest
+    let shortest = gap
+  end
+  if gap > longest
+    let longest = gap
+  end
+  let before = tap
+  let k = k + 1
+end
+let shortest = shortest * 1e12
+let longest = longest * 1e12
+echo "step_min_ps = $&shortest"
+echo "step_max_ps = $&longest"
 .endc
 .end
