@@ -24,7 +24,7 @@ LAYERS = {
 PINS = {"m1": (68, 16, 5), "m2": (69, 16, 5), "m3": (70, 16, 5)}
 GRID = 0.005
 
-# device pitch and clearances of the drawn rows
+# PITCHES
 FINGER = 0.48
 HEAD = 2.08
 RES_GAP = 0.48
@@ -50,26 +50,15 @@ class Layout:
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=pin))
         self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=textype))
 
-    def via(self, x, y, levels=("m1", "m2")):
-        # via1 at (x, y), optionally stacked up to m3
+    def via(self, x, y):
         self.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.rect("m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
         self.rect("m2", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-        if "m3" in levels:
-            self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            self.rect("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
     def via2(self, x, y):
         self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.rect("m2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
         self.rect("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-    def wire(self, layer, x0, y0, x1, y1, width=0.3):
-        # straight wire between two points on one axis
-        half = width / 2
-        if abs(x1 - x0) < 1e-9:
-            return self.rect(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        return self.rect(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
 
 
 # TRANSISTOR
@@ -150,8 +139,6 @@ class Row:
         self.top = self.p_top + gap + 0.85
         self.n_width = n_width
         self.p_width = p_width
-        self.x0 = None
-        self.x1 = None
 
     def inverter(self, x, n, p):
         (wn, nn), (wp, np_) = n, p
@@ -162,7 +149,6 @@ class Row:
         out_x = x + 0.145 + FINGER
         lay.rect("m1", out_x - 0.115, nmos["drain"][1], out_x + 0.115, pmos["drain"][3])
         right = max(nmos["right"], pmos["right"])
-        self.extend(x - 1.0, x + right + 0.4)
         return {"in": x - 0.435, "out": out_x, "next": x + right - 0.03 + 1.0}
 
     def switch(self, x, units):
@@ -174,22 +160,15 @@ class Row:
         lay.rect("m1", out_x - 0.115, nmos["drain"][1], out_x + 0.115, pmos["drain"][3])
         lay.rect("m1", out_x - 0.115, pmos["drain"][1], pmos["drain"][2], pmos["drain"][3])
         right = max(nmos["right"], pmos["right"])
-        self.extend(x - 1.0, x + right + 0.4)
         return {"n_gate": nmos["gate"], "p_gate": pmos["gate"], "out": out_x,
                 "n_source": nmos["source"], "p_source": pmos["source"], "next": x + right + 1.57}
-
-    def extend(self, x0, x1):
-        self.x0 = x0 if self.x0 is None else min(self.x0, x0)
-        self.x1 = x1 if self.x1 is None else max(self.x1, x1)
 
     def jump(self, x0, x1):
         self.lay.rect("m1", x0 - 0.115, self.jumper - 0.15, x1 + 0.165, self.jumper + 0.15)
 
-    def finish(self, x0=None, x1=None):
-        """Rails, taps, wells and implants from x0 to x1 (the row's extent by default)."""
+    def finish(self, x0, x1):
+        """Rails, taps, wells and implants from x0 to x1."""
         lay = self.lay
-        x0 = self.x0 if x0 is None else x0
-        x1 = self.x1 if x1 is None else x1
         y = self.y
         lay.rect("m1", x0, y, x1, y + 0.85)
         self.taps(x0, x1, y + 0.2, "psdm")
