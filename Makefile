@@ -3,9 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test test-python test-rtl signoff pending check loop logic crossings clean
+.PHONY: all cosim layout test test-python test-rtl signoff pending check loop logic crossings clean
 
-all: cosim
+all: cosim layout
 
 # LOGIC FOR D_COSIM
 # ngspice takes options before "--" as its own. vlnggen exits with 0 even when
@@ -16,6 +16,10 @@ cosim:
 	  && test -f .so || { tail -30 vlnggen.log; echo "cosim: no library built"; false; }
 	cp build/cosim/work/_obj_dir/inputs.h build/cosim/work/_obj_dir/outputs.h build/cosim/
 	mv -f build/cosim/work/.so build/cosim/pufloc_cosim.so
+
+# DRAWN TDC CORE
+layout:
+	$(PYTHON) layout/tdc_core.py build/gds/tdc_core.gds
 
 # OWN TESTS
 test: test-python test-rtl
@@ -39,7 +43,7 @@ test-rtl:
 	done; exit $$status
 
 # SIGN-OFF
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; exit $$status
 
 pending:
@@ -48,7 +52,7 @@ pending:
 check: cosim test signoff pending
 
 # LOOP AT TYPICAL
-loop: cosim
+loop: cosim layout
 	signoff sim signoff/pufloc.toml loop --corner tt
 
 # LOGIC AROUND THE MODEL
@@ -65,7 +69,7 @@ CROSSING_POINTS := slow_cold:ss:temp=-40 fast_hot_low:ff:temp=125+vdd=1.71 \
                    passives_low:ss_rc_low:temp=125 passives_high:ff_rc_high:temp=-40
 CROSSING_BENCHES := dco div rat hop tdc
 
-crossings: cosim
+crossings: cosim layout
 	@for bench in $(CROSSING_BENCHES); do for point in $(CROSSING_POINTS); do \
 	  echo "$$point" | tr ':+' '  ' | xargs echo $$bench; done; done \
 	| xargs -P 2 -L 1 sh -c 'bench=$$0 name=$$1 corner=$$2; shift 2; \
