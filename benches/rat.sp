@@ -7,8 +7,8 @@ PUFLOC resistor tuning search on the replica
 
 * CONDITIONS
 .param rspread=0
-.param r_target=10k              $ segment design value, 10 kohm between codes 0111 and 1000
-.param r_start=1.020             $ design value at the reset code 1000, over r_target
+.param r_target={10k*16/62}      $ 13 strings at 62/16 of the REXT current
+.param r_start=0.9852            $ 13 strings at the reset code 1000 at tt, over r_target
 .csparam rspread={rspread}
 .csparam r_target={r_target}
 .csparam r_start={r_start}
@@ -90,7 +90,7 @@ end
 
 * SEARCH
 * The logic's outputs start at 0000 and reach the reset code 1000 within 3 ns,
-* so the segment is read at 1000 over the last 8 ns before RSTN rises. CMPEN
+* so the replica is read at 1000 over the last 8 ns before RSTN rises. CMPEN
 * falls on the REF edge that ends the search, and the tuned replica (search
 * leg out) is read over the REF cycle from 24 to 32 ns after it.
 tran 50p 920n

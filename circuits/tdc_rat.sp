@@ -1,8 +1,8 @@
 .subckt tdc_rat IREF REXT REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CK CMP VDD VSS
 
 * CODE DRIVERS
-* Each bit is inverted once for the nfet gates and again for the pfet gates,
-* so the pass gates see the same levels as in the interpolator.
+* The nfet gates of the legs take the inverted bit and the pfet gates the
+* true bit, buffered once more, as in the interpolator.
 XIB0 REPLICA0 VSS VSS VDD VDD RB0 sky130_fd_sc_hd__inv_1  $ static level, smallest cell
 XIB1 REPLICA1 VSS VSS VDD VDD RB1 sky130_fd_sc_hd__inv_1  $ static level, smallest cell
 XIB2 REPLICA2 VSS VSS VDD VDD RB2 sky130_fd_sc_hd__inv_1  $ static level, smallest cell
@@ -14,34 +14,59 @@ XIT3 RB3 VSS VSS VDD VDD R3 sky130_fd_sc_hd__inv_1        $ static level, smalle
 XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, smallest cell
 
 * REPLICA
-* The main resistor is at the top, so the legs and their switches sit near
-* VSS, where the segment's switch sizing keeps the code law.
-XSEG IREF BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XRL BOTTOM VSS VSS sky130_fd_pr__res_high_po w=11.5 l=8.24 m=2 mult=2    $ two copies of leg 0 in parallel, 135 ohm
-XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=32 mult=32  $ 8 ohm at full drive, 6 % of the half-step leg
-XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ 0.25 pF, 8 ns with the replica and the preamplifier's gates
+* Thirteen copies of the tuned string in series carry 62/16 of the REXT
+* current, so the comparator balances at 198.5 ohm a string, between code
+* 0000 at a whole spread of +17 % and code 1111 with the search leg at -13 %.
+XS0 IREF C1 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS1 C1 C2 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS2 C2 C3 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS3 C3 C4 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS4 C4 C5 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS5 C5 C6 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS6 C6 C7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS7 C7 C8 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS8 C8 C9 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS9 C9 C10 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS10 C10 C11 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS11 C11 C12 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS12 C12 BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+
+* SEARCH LEG
+* A copy of the string's eighth 4 is 1.15 % of the replica, a little more than
+* half a code step, because the leg also decides the calibration failure at
+* code 1111.
+XRL BOTTOM VSS VSS sky130_fd_pr__res_high_po w=19.73 l=0.51   $ same as eighth 4 of the string
+XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=128 mult=128  $ 2 ohm, 0.08 % of the replica
+XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ 0.25 pF, balances the latch's kick against the pad
 
 * COMPARATOR
 * The replica is compared with the REXT pin itself, not with VREF, so the
 * offset of the bias OTA drops out. CMP is high when the replica is above REXT.
-* The latch still kicks both inputs a little through the preamplifier. Without
-* XCREP the replica node moved further than the pad and the comparator tripped
-* up to 4 mV off. The decision that the search uses is made 3.5 REF cycles after
-* a code change, so the node is kept small. With 2 pF on it the search ran on
-* past the nearest code in a quarter of the samples.
 XCMP IREF REXT CK CMP VDD VSS comparator
 
 * WIRING
-CWIREF IREF VSS 10f       $ IREF route from the bias block
+CWIREF IREF VSS 20f       $ IREF route from the bias block
 CWREXT REXT VSS 20f       $ route from the REXT pad
-CWBOT BOTTOM VSS 2f       $ strap to the search leg
-CWCODE0 R0 VSS 2f         $ local gate wire
-CWCODE1 R1 VSS 2f         $ local gate wire
-CWCODE2 R2 VSS 2f         $ local gate wire
-CWCODE3 R3 VSS 2f         $ local gate wire
-CWCODEB0 RB0 VSS 2f       $ local gate wire
-CWCODEB1 RB1 VSS 2f       $ local gate wire
-CWCODEB2 RB2 VSS 2f       $ local gate wire
-CWCODEB3 RB3 VSS 2f       $ local gate wire
-CWSEARCH SEARCHB VSS 3f   $ gate wire along the 32 fingers
+CWC1 C1 VSS 2f         $ strap between copies
+CWC2 C2 VSS 2f         $ strap between copies
+CWC3 C3 VSS 2f         $ strap between copies
+CWC4 C4 VSS 2f         $ strap between copies
+CWC5 C5 VSS 2f         $ strap between copies
+CWC6 C6 VSS 2f         $ strap between copies
+CWC7 C7 VSS 2f         $ strap between copies
+CWC8 C8 VSS 2f         $ strap between copies
+CWC9 C9 VSS 2f         $ strap between copies
+CWC10 C10 VSS 2f         $ strap between copies
+CWC11 C11 VSS 2f         $ strap between copies
+CWC12 C12 VSS 2f         $ strap between copies
+CWBOT BOTTOM VSS 5f       $ strap to the search leg
+CWCODE0 R0 VSS 10f        $ gate line along 13 copies
+CWCODE1 R1 VSS 10f        $ gate line along 13 copies
+CWCODE2 R2 VSS 10f        $ gate line along 13 copies
+CWCODE3 R3 VSS 10f        $ gate line along 13 copies
+CWCODEB0 RB0 VSS 10f       $ gate line along 13 copies
+CWCODEB1 RB1 VSS 10f       $ gate line along 13 copies
+CWCODEB2 RB2 VSS 10f       $ gate line along 13 copies
+CWCODEB3 RB3 VSS 10f       $ gate line along 13 copies
+CWSEARCH SEARCHB VSS 3f   $ gate wire along the 128 fingers
 .ends tdc_rat
