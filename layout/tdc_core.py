@@ -265,6 +265,8 @@ def build():
     outputs = []
     for x in junctions:
         first, second = tap_buffer(taps, x)
+        if second["next"] > x + pitch:
+            raise SystemExit("tap buffer wider than the string pitch")
         lay.via(x, -0.3)
         lay.via(x, taps.jumper)
         lay.rect("m2", x - 0.15, -0.3, x + 0.15, taps.jumper)
