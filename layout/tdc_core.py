@@ -8,7 +8,7 @@ LAUNCH = [((7.0, 6), (2.6, 3)), ((3.5, 6), (3.5, 24))]
 LINE_CELL = [((7.0, 2), (2.6, 1)), ((3.5, 2), (3.5, 8))]
 TAP = [((1.0, 1), (0.42, 1)), ((0.65, 1), (1.0, 1))]
 STRING_WIDTHS = [32.63, 32.05, 28.83, 24.16, 19.73, 16.51, 14.93, 14.47]
-LEGS = [(0.5, 10.31, 1), (0.5, 4.62, 2), (0.5, 1.77, 4), (0.63, 0.71, 8)]   # res_high_po w, l, switch units
+LEGS = [(0.69, 12.24, 1), (0.69, 5.55, 2), (1.41, 5.61, 4), (2.85, 5.63, 8)]   # res_high_po w, l, switch units
 SWITCH_N = (0.5, 0.15)  # lvt, per unit
 SWITCH_P = (1.5, 0.35)
 STRING_LENGTH = 0.51    # 0.5 leaves the body 0.34 um long in Magic, under its 0.35 um xhrpoly width
@@ -242,7 +242,9 @@ def build():
     # rows and tracks from the top down
     taps = Row(lay, 1.5, max(n[0] for n, p in TAP), max(p[0] for n, p in TAP))
     top = taps.top + 1.0
-    leg_tops = [-wide - 1.2 - i * 1.5 for i in range(len(LEGS))]
+    leg_tops = [-wide - 1.2]
+    for w, length, units in LEGS[:-1]:
+        leg_tops.append(leg_tops[-1] - w - 0.6)
     rpm_bottom = leg_tops[-1] - LEGS[-1][0] - 0.2
     rat_tracks = [rpm_bottom - 0.8 - i * track for i in range(len(LEGS))]
     height = Row(lay, 0.0, SWITCH_N[0], SWITCH_P[0], gap=1.6).top
