@@ -11,7 +11,7 @@ and its subcircuits, finger by finger, with m=N drawn as N fingers.
 Floorplan
 ---------
 
-The cell is 306 um wide and 85 um tall (25,976 um2). From the top down it
+The cell is 306 um wide and 87 um tall (26,683 um2). From the top down it
 contains:
 
 - the tap buffer row, one buffer above every string junction (57, of which 25
@@ -43,7 +43,7 @@ Results
 The drawn cell passes the whole sign-off of its own configuration
 (``signoff run signoff/tdc_core.toml``): drc finds no error in the kit's
 KLayout deck or in Magic's full rules, lvs matches the schematic, pex gives
-1,991 fF of wiring capacitance, core_step holds at tt, ss and ff, and the
+2,001 fF of wiring capacitance, core_step holds at tt, ss and ff, and the
 planted tap-route fault is caught by lvs.
 
 The core bench (benches/core.sp) starts the line from a kit buf_8 and loads
@@ -52,16 +52,16 @@ figures below come from one REF edge with ``signoff sim signoff/tdc_core.toml
 core --corner C``, on the extracted layout and, with ``--schematic``, on the
 schematic of the same cells, without mismatch.
 
-======  ===============  ===============  =======================  =======================
-Corner  Cell, extracted  Cell, schematic  Step, extracted (range)  Step, schematic (range)
-======  ===============  ===============  =======================  =======================
-tt      63.2 ps          49.7 ps          8.04 ps (7.42 to 8.53)   6.30 ps (5.59 to 6.69)
-ss      78.3 ps          62.9 ps          9.98 ps (9.36 to 10.64)  7.99 ps (7.31 to 8.41)
-ff      46.5 ps          35.5 ps          5.89 ps (5.38 to 6.31)   4.49 ps (3.84 to 4.77)
-======  ===============  ===============  =======================  =======================
+======  ===============  ===============  ========================  =======================
+Corner  Cell, extracted  Cell, schematic  Step, extracted (range)   Step, schematic (range)
+======  ===============  ===============  ========================  =======================
+tt      64.0 ps          50.3 ps          8.15 ps (7.55 to 8.58)    6.38 ps (5.71 to 6.81)
+ss      79.3 ps          63.7 ps          10.10 ps (9.42 to 10.82)  8.10 ps (7.45 to 8.59)
+ff      47.0 ps          36.0 ps          5.96 ps (5.42 to 6.42)    4.55 ps (3.88 to 4.82)
+======  ===============  ===============  ========================  =======================
 
 The drawn line is 25 to 31% slower than its schematic, and the step grows in
-the same proportion. The worst step, 9.98 ps at ss, stays under the 14 ps limit
+the same proportion. The worst step, 10.10 ps at ss, stays under the 14 ps limit
 of core_step. The spread of the steps is no wider than in the schematic.
 
 The capacitance of the signal nets in the extracted netlist (``signoff extract
@@ -70,10 +70,10 @@ signoff/tdc_core.toml tdc_core``), by group:
 ======================  =====  =================
 Nets                    Count  Mean (largest)
 ======================  =====  =================
-Line nodes D            8      42.3 fF (44.6 fF)
+Line nodes D            8      42.3 fF (44.5 fF)
 String taps             49     10.8 fF (13.9 fF)
 Line inner nodes        8      7.6 fF (16.2 fF)
-Leg nodes               28     4.6 fF (6.6 fF)
+Leg nodes               28     5.0 fF (7.2 fF)
 Tap buffer inner nodes  57     1.6 fF
 Tap outputs             57     1.3 fF
 ======================  =====  =================
