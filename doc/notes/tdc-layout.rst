@@ -110,3 +110,14 @@ In the first drawing the m3 channel ran next to the RATB3 track over the full
 41 um between line cells and coupled 4 fF into every line node. The channel
 was moved two tracks further down, which brought the line node load from 47
 to 45 fF.
+
+Legs at the kit's fixed widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The legs are drawn at w=0.69, 1.41 and 2.85 um. Magic extracts a res_high_po of
+exactly these widths as the kit's fixed-width devices (res_high_po_0p69, _1p41
+and _2p85), and lvs accepts them as the schematic's generic res_high_po. The
+extracted netlist therefore simulates the legs with the fixed-width models,
+whose heads spread by about 60% at the res corners, where the generic model's
+heads spread by 12.5%. This is still open: either the schematic names the
+fixed-width models for the legs, or the legs move off those widths.
