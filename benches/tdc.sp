@@ -1,4 +1,5 @@
-PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vernier
+PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vernier, after resistor tuning
+.include tdc_tuning.sp
 .option num_threads=1
 .option method=trap
 .option klu
@@ -10,9 +11,10 @@ PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vern
 * VERNIER
 * REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
 * to reset at ss. With a 4 ns period the next edge found the last cells still
-* high and the codes below 3 vanished. The control block replaces the DIV pulse
-* by a PWL with one edge a cycle, each at its own delay after REF.
-.param period=8n tstart=1n
+* high and the codes below 3 vanished. REF and DIV start only after the search,
+* when the control block sets their sources.
+.param period=8n
+.csparam supply={vdd}
 
 * MISMATCH
 * The kit's mismatch sections set MC_MM_SWITCH, which the search waits for.
@@ -23,12 +25,12 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * REF AND DIV DRIVERS
-VREF REFS 0 pulse(0 {vdd} {tstart} 50p 50p {period/2-50p} {period})
+VREF REFS 0 pulse(0 {vdd} 1 50p 50p {period/2-50p} {period})
 RREF REFS REFR 200
 XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
 XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_8
-VDIV DIVS 0 pulse(0 {vdd} {tstart} 50p 50p {period/2-50p} {period})
+VDIV DIVS 0 pwl(0 0 1 0)
 RDIV DIVS DIVR 200
 XDIV1 DIVR VSS VSS VDD VDD DIVB sky130_fd_sc_hd__inv_2
 XDIV2 DIVB VSS VSS VDD VDD DIV sky130_fd_sc_hd__inv_4
@@ -37,15 +39,7 @@ CWSTART START VSS 5f    $ buffer to the line
 CWDIVR DIV VSS 20f      $ divider output route
 
 * TDC CORE
-* RAT is held at 1000. The strings do not use it, and the RAT search has its own bench.
-VRAT0 RAT0 0 0
-VRAT1 RAT1 0 0
-VRAT2 RAT2 0 0
-VRAT3 RAT3 0 {vdd}
-VRATB0 RATB0 0 {vdd}
-VRATB1 RATB1 0 {vdd}
-VRATB2 RATB2 0 {vdd}
-VRATB3 RATB3 0 0
+* RAT0 to RAT3 and RATB0 to RATB3 come from the tuning.
 XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
 + S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
 XSAMPLER S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31
@@ -60,20 +54,89 @@ BQSUM qsum 0 v = (v(Q0) + v(Q1) + v(Q2) + v(Q3) + v(Q4) + v(Q5) + v(Q6) + v(Q7) 
 + + v(Q30) + v(Q31)) / {vdd}
 
 .control
-* Keep these equal to the .param line.
+* Keep period equal to the .param line.
 let period = 8e-9
 let step = 1.25e-12
-let tstart = 1e-9
 let trail = 90e-12
+let half = supply / 2
+set bound = 4u
+set maxstep = 100p
+
+* Clock branch of each flip-flop, as wired in tdc_sampler.
+let branch = vector(32) * 0
+let k = 0
+while k < 32
+  let branch[k] = floor(k / 8)
+  let k = k + 1
+end
+
+if tune_res_known = 0
+  echo "Error: the resistor corner is not one the spread lines know"
+  quit 1
+end
+
+* RESISTOR TUNING
+* Everything runs in one transient, stopped at each step and resumed once the
+* sources are set, because the logic's d_cosim library runs only once a deck.
+* A second tran left every logic output at 0.
+stop when v(cmpen) > $&half
+tran 1p $bound 0 $maxstep
+set edge = $curplot
+delete all
+let now = time[length(time) - 1]
+if now > 3e-6
+  echo "Error: the resistor search did not start"
+  quit 1
+end
+stop when v(cmpen) < $&half
+resume
+delete all
+setplot const
+let done = {$edge}.time[length({$edge}.time) - 1]
+let tune_ns = done * 1e9
+echo "tune_ns = $&tune_ns"
 
 * ONE EDGE
-* One edge gives the delay from the REF source to the D input of every
-* flip-flop and from the DIV source to its clock, from which dnl.py takes the
-* mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
-* input crosses. Without mismatch that lag is the same at every tap, but
-* mismatch moved it by up to 10 ps at tt, so the code density needs the vernier.
-tran 1p 3n 0 5p
-let half = v(VDD)[0] / 2
+* REF starts on the 8 ns grid at least 40 ns after the search, once the
+* interpolator's code has settled. The edge gives the delay from the REF
+* source to the D input of every flip-flop and from the DIV source to its
+* clock, from which dnl.py takes the mean step. A flip-flop reads 1 only 20 ps
+* (ff) to 45 ps (ss) after its D input crosses. Without mismatch that lag is
+* the same at every tap, but mismatch moved it by up to 10 ps at tt, so the
+* code density needs the vernier.
+let tstart = period * ceil((done + 40e-9) / period)
+let refwave = vector(7)
+let refwave[0] = 0
+let refwave[1] = supply
+let refwave[2] = tstart
+let refwave[3] = 50e-12
+let refwave[4] = 50e-12
+let refwave[5] = period / 2 - 50e-12
+let refwave[6] = period
+alter @vref[pulse] = refwave
+let divwave = vector(10) * 0
+let divwave[2] = tstart
+let divwave[4] = tstart + 50e-12
+let divwave[5] = supply
+let divwave[6] = tstart + period / 2
+let divwave[7] = supply
+let divwave[8] = tstart + period / 2 + 50e-12
+alter @vdiv[pwl] = divwave
+let tedge = tstart + 2.5e-9
+stop when time > $&tedge
+setplot $edge
+resume
+delete all
+
+meas tran bit0 find v(rat0) at=$&tstart
+meas tran bit1 find v(rat1) at=$&tstart
+meas tran bit2 find v(rat2) at=$&tstart
+meas tran bit3 find v(rat3) at=$&tstart
+meas tran flag find v(calfail) at=$&tstart
+let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half)
+let tune_fail = flag gt half
+echo "rat_code = $&code"
+echo "tune_fail = $&tune_fail"
 meas tran tcell0 when v(xcore.d0)=$&half rise=1
 meas tran tcell4 when v(xcore.d4)=$&half rise=1
 let cell = (tcell4 - tcell0) / 4 * 1e12
@@ -81,9 +144,9 @@ echo "cell_ps = $&cell"
 echo "# tap data_ps clock_ps" > tdc_taps.txt
 let k = 0
 while k < 32
-  let branch = floor(k / 8)
+  let clockbranch = const.branch[k]
   meas tran tdata when v(s$&k)=$&half rise=1
-  meas tran tclock when v(xsampler.ck$&branch)=$&half rise=1
+  meas tran tclock when v(xsampler.ck$&clockbranch)=$&half rise=1
   let data = (tdata - tstart) * 1e12
   let clock = (tclock - tstart) * 1e12
   echo "$&k $&data $&clock" >> tdc_taps.txt
@@ -103,12 +166,10 @@ end
 
 * GRID
 * Every DIV delay is a point n of a 1.25 ps grid, n * step - early, that starts
-* a tenth of a cell after the first D input crosses. Each tran opens a plot of
-* its own, so the values that the passes share are kept in the constants plot.
-set edge = $curplot
+* a tenth of a cell after the first D input crosses. The values that the passes
+* share are kept in the constants plot.
 setplot const
 let level = {$edge}.half
-let supply = 2 * level
 let early = {$edge}.tclockfirst - {$edge}.tfirst - {$edge}.cell * 1e-13
 let span = {$edge}.tlast - {$edge}.tfirst + trail
 let coarse = 4                      $ grid points a coarse step, 5 ps
@@ -117,20 +178,23 @@ let known = vector(last + 1) * 0 - 1
 let picks = vector(last + 1) * coarse
 let count = last / coarse + 1
 let spacing = coarse
+let now = {$edge}.time[length({$edge}.time) - 1]
 echo "# point delay_ps ones q0 to q31" > tdc_decisions.txt
 
 * PASSES
 * The coarse pass reads every fourth point until the first edge that finds
 * every flip-flop at one. Each later pass halves the spacing and reads the
 * middle of every interval whose two ends read different words, so every
-* decision that changes is pinned to two adjacent points.
+* decision that changes is pinned to two adjacent points. A pass starts on the
+* second REF cycle after the run stopped.
 while count > 0
 
   * DIV EDGES
+  let base = tstart + period * (floor((now - tstart) / period) + 2)
   let corners = vector(2 + 8 * count) * 0
   let m = 0
   while m < count
-    let rise = tstart + m * period + picks[m] * step - early
+    let rise = base + m * period + picks[m] * step - early
     let corner = 2 + 8 * m
     let corners[corner] = rise
     let corners[corner + 2] = rise + 50e-12
@@ -144,18 +208,20 @@ while count > 0
 
   * RUN
   * A later pass ends just after its last reading.
+  let tstop = rise + 2.1e-9
+  stop when time > $&tstop
   if spacing = coarse
-    let tstop = tstart + count * period
     stop when v(qsum) > 31.5
-  else
-    let tstop = rise + 2.1e-9
   end
-  set tstop = $&tstop
-  tran 20p $tstop 0 200p
+  setplot $edge
+  resume
 
-  * The stop condition is deleted, or it would end every later pass at once.
+  * The stop conditions are deleted, or they would end every later pass at once.
   delete all
   let tend = time[length(time) - 1]
+  setplot const
+  let now = {$edge}.tend
+  setplot $edge
 
   * WORDS
   let ones = 0 * time
@@ -167,7 +233,7 @@ while count > 0
     if k = 16
       let weight = 1
     end
-    let bit = v(Q$&k) gt level
+    let bit = v(Q$&k) gt const.level
     let ones = ones + bit
     if k < 16
       let low = low + weight * bit
@@ -181,9 +247,9 @@ while count > 0
   * READINGS
   * Each word is read 2 ns after its DIV edge, once the flip-flops have settled.
   let m = 0
-  while m < count
-    let n = picks[m]
-    let at = tstart + m * period + n * step - early + 2e-9
+  while m < const.count
+    let n = const.picks[m]
+    let at = const.base + m * const.period + n * const.step - const.early + 2e-9
     if at > tend
       break
     end
@@ -199,8 +265,8 @@ while count > 0
     end
     let lower = floor(lower + 0.5)
     let upper = floor(upper + 0.5)
-    let known[n] = lower + 65536 * upper
-    let delay = (n * step - early) * 1e12
+    let const.known[n] = lower + 65536 * upper
+    let delay = (n * const.step - const.early) * 1e12
     set line = "$&n $&delay $&reading"
     let k = 0
     while k < 32
@@ -218,10 +284,10 @@ while count > 0
   end
 
   * The edge that stopped the coarse pass read all ones.
-  if m < count
-    let n = picks[m]
-    let known[n] = 65536 * 65536 - 1
-    let delay = (n * step - early) * 1e12
+  if m < const.count
+    let n = const.picks[m]
+    let const.known[n] = 65536 * 65536 - 1
+    let delay = (n * const.step - const.early) * 1e12
     set line = "$&n $&delay 32"
     let k = 0
     while k < 32

@@ -1,25 +1,76 @@
 A string that the RAT can hold
 ==============================
 
-The interpolating strings are plain res_high_po, about 196 ohm from one line
-node to the next, and the RAT holds only its replica (see the note on switched
-segments). We compared ways of giving the strings a resistance that the 4-bit
-code can set. The figures below come from plain ngspice decks written for this
-comparison at tt, 27 C and 1.8 V, with the kit models and the samplers' front
-end on every tap. Those decks are not part of the project, and no figure here
-went through the sign-off command.
+Each interpolating string is a tapped string of eight res_high_po in parallel
+with four untapped binary legs. The legs join the tapped string only at the
+line nodes D(j) and D(j+1), so the taps sit on plain resistors and keep their
+ratios at every code. The code moves the conductance between every pair of line
+nodes by the same share.
 
-Candidates
-----------
+Arrangement
+-----------
 
-- Plain string, the reference.
-- Legs on every segment. Each of the eight resistors becomes a main resistor
-  in parallel with four binary legs, each leg a resistor and a pass gate.
-- Parallel strings. The tapped main string keeps its ratios, and four untapped
-  binary legs join it only at D(k) and D(k+1), each with one pass gate at the
-  D(k+1) end.
+- Tapped string. Eight res_high_po of l=0.51 um, w from 32.63 um next to D(j)
+  down to 14.47 um next to D(j+1). Alone it is 1.15 R_t, with R_t = 197 ohm.
+  The widths are the earlier plain string's, scaled for the higher resistance.
+- Legs. Leg i is a res_high_po from D(j) to its own node, then a CMOS pass gate
+  to D(j+1). Legs 0 and 1 are 0.69 um wide, legs 2 and 3 are 1.41 and 2.85 um
+  wide, so that their mismatch stays small against a step.
+- Pass gates. One unit is an lvt nfet of 0.5/0.15 um and an lvt pfet of
+  1.5/0.35 um. Leg i has 2^i units, so the switch takes the same share of every
+  leg and the law stays binary at any node voltage. The nfet gate is RATB[i] and
+  the pfet gate RAT[i], so leg i is on when RAT[i] is 0.
+- The gates sit at the D(j+1) end because that end stays below 0.9 V while
+  string j interpolates. The pfet is three times the nfet to fill the weak spot
+  near mid-supply. Regular-threshold devices of the same size reached 9.3 kohm
+  at 0.9 V, and the lvt pair peaks at 2.9 kohm near 1.1 V (1 um and 3 um).
+- tdc_line repeats the string, the legs and the switches on its three dummy
+  strings at the same code.
 
-With ideal 80 ps ramps 55 ps apart on the string ends:
+Law
+---
+
+G(code) = G_main + sum over i of (1 - RAT[i]) 2^i u, with G_main = 0.87/R_t
+and u = 0.023/R_t. The reset code is 1000. The leg lengths include the pass
+gate's resistance at 0.4 V on D(j+1).
+
+One string in a plain ngspice operating point at tt, 27 C, with circuits/
+tdc_interp.sp and no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - D(j+1)
+     - R(0000)
+     - R(0001)
+     - R(1000)
+     - R(1111)
+   * - 0 V
+     - 0.806 R_t
+     - 0.822 R_t
+     - 0.959 R_t
+     - 1.150 R_t
+   * - 0.4 V
+     - 0.823 R_t
+     - 0.839 R_t
+     - 0.970 R_t
+     - 1.150 R_t
+   * - 0.8 V
+     - 0.861 R_t
+     - 0.876 R_t
+     - 0.994 R_t
+     - 1.150 R_t
+
+At 0.4 V the code spans 0.823 to 1.150 R_t, so it covers a whole spread of
+-13 % to +21 %. The steps are equal in conductance, so the relative step grows
+from 2.0 % near 0000 to 2.4 % near 1111.
+
+Candidates we rejected
+----------------------
+
+The comparison decks below were plain ngspice decks at tt, 27 C and 1.8 V, with
+ideal 80 ps ramps 55 ps apart on the string ends. They are not part of the
+project.
 
 .. list-table::
    :header-rows: 1
@@ -27,50 +78,22 @@ With ideal 80 ps ramps 55 ps apart on the string ends:
    * - Candidate
      - Middle tap against the plain string
      - Taps in order
-     - String resistance, codes 0000 to 1111
    * - Legs on every segment, switch a tenth of the leg
      - 60 to 71 ps late
      - no
-     - 0.804 to 1.219 of plain
-   * - Parallel strings
+   * - Parallel legs joined only at the line nodes
      - 0.16 ps late
      - yes
-     - 0.804 to 1.219 of plain
 
-Legs on every segment fail for the reason of the earlier note, because the
-switch of a leg of conductance g must grow as g/(f R). Parallel strings keep the
-taps on plain resistors, so the tap times stay within 0.2 ps of the plain
-string. Their steps are equal in conductance, so the relative step grows from
-2.1 % at 0000 to 3.7 % at 1111, and the replica's search leg would have to be
-about 1.5 %.
+Legs on every segment fail for the reason of the note on switched segments,
+because the switch of a leg must grow as the leg's conductance over its share.
 
-In the line
------------
+Cost in the line
+----------------
 
-The parallel strings move the cost to the line, because their poly and
-switches load D(k). In a deck with the project's tdc_line and four such
-strings, the cell went from 63.0 ps (plain) to 83.7 ps at code 1000, and to
-80.7 ps with every leg off, so most of the load is the legs' poly (the kit
-charges each l=0.5 resistor for 4.7 um of poly). Legs of 6, 3, 2 and 1 narrow
-units (w 0.47 to 0.63 um) brought the cell back to 71.3 ps at 1000 and 67.9 ps
-at 1111, with the taps in order. The line would then need about 13 % more
-drive.
-
-What is still open
-------------------
-
-- The replica would be three copies of the tuned string in series (625 ohm)
-  fed by 16 times IREF during the search, so the bias block needs a 1:16
-  mirror (1.44 mA while searching).
-- A leg is on when its RAT bit is 0. The nfet gates need the inverted bit and
-  the pfet gates the true bit, so each bit needs two kit inverters, shared by
-  the four strings.
-- A pass gate of equal widths is weak near 1.0 V. Its end at D(k+1) is below
-  0.9 V while string k interpolates, and a pfet three times the nfet width
-  halves the weak spot.
-- Not run: ss and ff, mismatch, the replica and its search, the tdc bench, a
-  resized line, and the compact legs' whole code law (only 0000 and 1000).
-
-The change alters the interpolator, replica and bias of the architecture, so
-it goes through the design review before it is built. The plain strings
-stay in the meantime, and the item is on the pending list (rat_interpolator).
+The legs' poly and the switches' junctions load every line node. In the tdc
+bench on the schematic at tt, the first narrow legs (w 0.5 to 0.63 um) took the
+cell from 48.3 ps (plain string) to 58.5 ps at code 1000, 64.6 ps at 0000 and
+53.2 ps at 1111. We raised the line's pull-up from 21 to 28 um and its first
+nfet from 12 to 14 um, which brought the cell to 49.5 ps at 1000. The figures
+of the final legs are in the TDC design note.

@@ -17,8 +17,8 @@ mid-supply, R C comes to hundreds of picoseconds a segment. Even without
 switches, the drawn legs alone gave 160 ps of lag at mid-string (R of 250 ohm
 and of 1 kohm gave the same).
 
-We therefore build the strings of plain res_high_po and leave RAT0 to RAT3
-unconnected in tdc_interp. The tap positions depend only on resistor ratios,
-which need no tuning. tdc_segment stays as it is and is used only as the
-replica in tdc_rat. Holding the interpolator with the RAT needs a different
-arrangement, which has not been chosen.
+We therefore keep every switch off the tapped string. The taps sit on plain
+res_high_po, and the code switches four untapped legs that join the string
+only at the line nodes, where the line drives them (note "A string that the RAT
+can hold"). tdc_segment stays as it was and is no longer part of the
+interpolator.
