@@ -1,39 +1,30 @@
-PUFLOC drawn TDC core, tap spacing at S from one REF edge
+PUFLOC drawn TDC core, tap spacing at S from one REF edge after resistor tuning
+.include tdc_tuning.sp
+.include ../circuits/tdc_segment.sp
+.include ../circuits/comparator.sp
+.include ../circuits/bias.sp
 .option num_threads=1
 .option method=trap
 .option klu
 .option trtol=1
 
-.param tstart=1n
+* REF starts only after the search, when the control block sets its source.
+.param period=8n
+.csparam supply={vdd}
 
 * SUPPLY
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * REF DRIVER
-VREF REFS 0 pulse(0 {vdd} {tstart} 50p 50p 4n 8n)
+VREF REFS 0 pulse(0 {vdd} 1 50p 50p {period/2-50p} {period})
 RREF REFS REFR 200
 XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
 XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_8
 
-* CODE
-* Held at 1000, the reset code, until the tuning's own search is included.
-.param rat_code=8
-.param rat0={floor(rat_code) - 2*floor(rat_code/2)}
-.param rat1={floor(rat_code/2) - 2*floor(rat_code/4)}
-.param rat2={floor(rat_code/4) - 2*floor(rat_code/8)}
-.param rat3={floor(rat_code/8) - 2*floor(rat_code/16)}
-VRAT0 RAT0 0 {vdd*rat0}
-VRAT1 RAT1 0 {vdd*rat1}
-VRAT2 RAT2 0 {vdd*rat2}
-VRAT3 RAT3 0 {vdd*rat3}
-VRATB0 RATB0 0 {vdd*(1-rat0)}
-VRATB1 RATB1 0 {vdd*(1-rat1)}
-VRATB2 RATB2 0 {vdd*(1-rat2)}
-VRATB3 RATB3 0 {vdd*(1-rat3)}
-
 * CORE
+* RAT0 to RAT3 and RATB0 to RATB3 come from the tuning.
 XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
 + S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
 
@@ -73,8 +64,63 @@ XFF30 VSS S30 VSS VSS VDD VDD Q30 sky130_fd_sc_hd__dfxtp_1
 XFF31 VSS S31 VSS VSS VDD VDD Q31 sky130_fd_sc_hd__dfxtp_1
 
 .control
-tran 1p 3n 0 5p
-let half = v(VDD)[0] / 2
+* Keep period equal to the .param line.
+let period = 8e-9
+let half = supply / 2
+
+if tune_res_known = 0
+  echo "Error: the resistor corner is not one the spread lines know"
+  quit 1
+end
+
+* RESISTOR TUNING
+* One transient, stopped at each step and resumed, because the logic's d_cosim
+* library runs only once a deck.
+stop when v(cmpen) > $&half
+tran 1p 4u 0 100p
+set edge = $curplot
+delete all
+let now = time[length(time) - 1]
+if now > 3e-6
+  echo "Error: the resistor search did not start"
+  quit 1
+end
+stop when v(cmpen) < $&half
+resume
+delete all
+setplot const
+let done = {$edge}.time[length({$edge}.time) - 1]
+
+* ONE EDGE
+* REF starts on the 8 ns grid at least 40 ns after the search.
+let tstart = period * ceil((done + 40e-9) / period)
+let refwave = vector(7)
+let refwave[0] = 0
+let refwave[1] = supply
+let refwave[2] = tstart
+let refwave[3] = 50e-12
+let refwave[4] = 50e-12
+let refwave[5] = period / 2 - 50e-12
+let refwave[6] = period
+alter @vref[pulse] = refwave
+let tedge = tstart + 2.5e-9
+stop when time > $&tedge
+setplot $edge
+resume
+delete all
+
+* CODE
+meas tran bit0 find v(rat0) at=$&tstart
+meas tran bit1 find v(rat1) at=$&tstart
+meas tran bit2 find v(rat2) at=$&tstart
+meas tran bit3 find v(rat3) at=$&tstart
+meas tran flag find v(calfail) at=$&tstart
+let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half)
+let tune_fail = flag gt half
+echo "rat_code = $&code"
+echo "tune_fail = $&tune_fail"
+
+* CELL AND STEP
 meas tran tcell0 when v(xcore.d0)=$&half rise=1
 meas tran tcell4 when v(xcore.d4)=$&half rise=1
 meas tran tfirst when v(s0)=$&half rise=1
