@@ -6,7 +6,7 @@ import gdstk
 # SIZES (finger width in um, fingers)
 LAUNCH = [((7.0, 6), (2.6, 3)), ((3.5, 6), (3.5, 24))]
 LINE_CELL = [((7.0, 2), (2.6, 1)), ((3.5, 2), (3.5, 8))]
-TAP = [((1.0, 1), (0.42, 1)), ((0.65, 1), (1.0, 1))]
+TAP = [((2.0, 1), (1.0, 1), 0.3), ((1.3, 1), (2.0, 1), 0.15)]    # each stage: n, p, gate length
 STRING_WIDTHS = [32.63, 32.05, 28.83, 24.16, 19.73, 16.51, 14.93, 14.47]
 LEGS = [(0.69, 12.24, 1), (0.69, 5.55, 2), (1.41, 5.61, 4), (2.85, 5.63, 8)]   # res_high_po w, l, switch units
 SWITCH_N = (0.5, 0.15)  # lvt, per unit
@@ -140,13 +140,13 @@ class Row:
         self.n_width = n_width
         self.p_width = p_width
 
-    def inverter(self, x, n, p):
+    def inverter(self, x, n, p, length=0.15):
         (wn, nn), (wp, np_) = n, p
         lay = self.lay
-        nmos = mos(lay, x, self.n_base, wn, nn, False, self.gap + 0.05)
-        pmos = mos(lay, x, self.p_top, wp, np_, True, self.gap + 0.05)
+        nmos = mos(lay, x, self.n_base, wn, nn, False, self.gap + 0.05, length)
+        pmos = mos(lay, x, self.p_top, wp, np_, True, self.gap + 0.05, length)
         lay.rect("m1", x - 0.6, nmos["gate"][1], x - 0.27, pmos["gate"][3])
-        out_x = x + 0.145 + FINGER
+        out_x = x + 0.145 + 0.33 + length
         lay.rect("m1", out_x - 0.115, nmos["drain"][1], out_x + 0.115, pmos["drain"][3])
         right = max(nmos["right"], pmos["right"])
         return {"in": x - 0.435, "out": out_x, "next": x + right - 0.03 + 1.0}
@@ -240,7 +240,7 @@ def build():
     track = 0.7
 
     # rows and tracks from the top down
-    taps = Row(lay, 1.5, max(n[0] for n, p in TAP), max(p[0] for n, p in TAP))
+    taps = Row(lay, 1.5, max(n[0] for n, p, length in TAP), max(p[0] for n, p, length in TAP))
     top = taps.top + 1.0
     leg_tops = [-wide - 1.2]
     for w, length, units in LEGS[:-1]:
