@@ -6,31 +6,28 @@ Design
 
 The bias block forces VREF across the off-chip REXT with an OTA and a PMOS
 stage, and copies the REXT current to IREF and to the DCO. VREF is half the
-supply from a divider of two equal res_high_po halves. The replica is one
-tdc_segment with a search leg of half a code step below it, fed by IREF and
-compared with the REXT pin itself by a clocked comparator. IREF is a 1:1 copy
-of the REXT current, so the comparator balances when the replica equals REXT
-(10 kohm), whatever VREF and the OTA's offset are. The segment's design value
-is also 10 kohm.
+supply from a divider of two equal res_high_po halves. The replica is 17
+copies in series of one interpolator string with its legs (tdc_segment), with
+a search leg of about half a code step below them, fed by IREF and compared
+with the REXT pin itself by a clocked comparator. IREF is three times the REXT
+current, so the comparator balances when the replica is a third of REXT
+(3.33 kohm, or 196.1 ohm a string), whatever VREF and the OTA's offset are.
+The note on the string replica gives its design and figures.
 
 - Bias. An nfet_01v8_lvt pair with a pfet_01v8_lvt load drives the gate line
-  of three pfet_01v8_lvt mirrors of sixteen w=5 l=8 units each. One mirror
-  feeds REXT, one is IREF (1:1) and one feeds an nfet mirror of 9:10 that
+  of pfet_01v8_lvt mirrors of w=5 l=8 units. Sixteen units feed REXT, 48
+  make IREF and sixteen feed an nfet mirror of 9:10 that
   sinks IBIAS from the DCO's diode. The units are long because the error of
   the 1:1 pair falls with length. A 1 pF MIM across the REXT stage compensates
   the loop, a res_high_po sets the OTA tail, and a weak pull-down drags the
   gate line at start-up while REXT is below an lvt threshold.
-- Replica. The segment's main resistor is at the top (IREF) and its legs near
-  VSS, where its pass gates have full drive. RAT code r gives
-  (0.820 + 0.025 r) x 10 kohm, so 10 kohm lies between 0111 and 1000 and the
-  reset code 1000 gives 10.20 kohm. The range sits below nominal because the
-  kit's spread is wider upward than downward (see the note on the RAT code
-  range). The search leg is two copies in parallel of the segment's leg 0
-  (135 ohm), bypassed by an nfet_01v8_lvt of 8 ohm when SEARCH is low, so its
-  step is 1.27 % of 10 kohm, half a code step. Every resistor is res_high_po.
-  Each code bit passes through one kit inverter (RB, for the nfet gates) and a
-  second one (R, for the pfet gates). The replica node carries 0.25 pF of MIM,
-  which balances the latch's kickback against the pad.
+- Replica. Each copy holds the eight tapped res_high_po of a string and its
+  four binary legs with their lvt pass gates, exactly as in tdc_interp, at the
+  replica's own code. The search leg is a copy of the string's eighth 6
+  (1.17 % of the replica), bypassed by an nfet_01v8_lvt of about 2 ohm when
+  SEARCH is low. Each code bit passes through one kit inverter (RB, for the
+  nfet gates) and a second one (R, for the pfet gates). The replica node
+  carries 0.25 pF of MIM, which balances the latch's kickback against the pad.
 - Comparator. A static preamplifier (nfet_01v8_lvt pair of four w=10 l=2
   units, 45 kohm res_high_po loads, gain 11 to 15, output near 0.95 V) feeds a
   StrongARM with a pfet_01v8_lvt input pair, reset low while CK is low, and a
@@ -56,7 +53,7 @@ Interfaces
        reference
    * - bias IREF
      - current out
-     - 90 uA sourced at tt (85 at ss, 95 at ff), for a load near the REXT
+     - three times the REXT current, 270 uA sourced at tt, for a load near the REXT
        voltage
    * - bias VREF
      - voltage out
@@ -92,8 +89,8 @@ start-up sequence: reset, the bias count of 128 REF cycles, then the search.
 REF runs at 2 ns for most of the bias count, because the logic only counts
 edges then, the comparator's clock is gated off and the bias starts settled
 from the operating point. The search itself runs on the 8 ns REF. The bench
-reads the segment at the reset code 1000 before RSTN rises, and reads the tuned
-replica (segment alone, search leg off) over the REF cycle from 24 to 32 ns
+reads the replica at the reset code 1000 before RSTN rises, and reads the tuned
+replica (strings alone, search leg off) over the REF cycle from 24 to 32 ns
 after CMPEN falls. It raises an error when the replica's start point is not a
 physical one, when the search ends too late to be read before the run stops
 at 920 ns, when the search leg is
@@ -107,7 +104,7 @@ read. The figures are:
      - Meaning
    * - kit_error_pct, tuned_error_pct
      - abs(R_replica/R_target - 1) in %, with the kit's spread or a whole
-       spread, where R_target is the segment's design value of 10 kohm
+       spread, where R_target is a third of 10 kohm
    * - kit_sign_change, spread_sign_change
      - 1 when CALFAIL stayed low
    * - tuned_code, interp_code
@@ -116,7 +113,7 @@ read. The figures are:
    * - search_ns
      - time from CMPEN rising to CMPEN falling
    * - leg_spread_pct
-     - segment at code 1000 against its design value of 1.020 x 10 kohm, in %
+     - replica at code 1000 against its value at tt (0.9773 R_target), in %
    * - replica_ohm
      - tuned replica resistance
 
@@ -129,8 +126,10 @@ replica's own mismatch.
 Results
 -------
 
-Schematic runs of ``signoff sim signoff/pufloc.toml rat --corner tt,ss,ff -j 2``
-with the locked mismatch samples, eight at each corner and temperature end.
+The figures of the string replica are in its own note. The results below
+were taken on the earlier replica, a 10 kohm tdc_segment of long res_high_po
+with bypassed legs in series, from schematic runs of ``signoff sim
+signoff/pufloc.toml rat --corner tt,ss,ff -j 2`` with the locked mismatch samples, eight at each corner and temperature end.
 Each cell gives the tuned code and kit_error_pct in %. No sample raised the
 calibration failure, and interp_code equalled tuned_code in every run. Run
 folder /work/runs/rat/mm_v5.
@@ -221,10 +220,6 @@ CPU-minutes.
 Not covered
 -----------
 
-- The replica's resistors are long res_high_po, mostly body, while each string
-  of the interpolator is short res_high_po, mostly contact heads. Their
-  temperature and corner behaviour differ, so holding the replica does not
-  yet hold the strings.
 - The bias start-up was simulated on the bias block alone, not with the logic's
   reset and bias count.
 - No extracted layout exists for these blocks.

@@ -1,8 +1,11 @@
 RAT code range against the kit's spread
 =======================================
 
-The RAT replica is a tdc_segment whose four legs of 20, 10, 5 and 2.5 % of
-nominal are bypassed by pass gates, below a main resistor that sets code 0000
+This note covers the earlier replica, a 10 kohm segment of long res_high_po.
+The replica built of the interpolator's strings has its own note.
+
+That replica was a tdc_segment whose four legs of 20, 10, 5 and 2.5 % of
+nominal were bypassed by pass gates, below a main resistor that set code 0000
 to 0.820 of nominal. The search leg in tdc_rat adds 1.27 %, half a step. Code
 0000 therefore takes back a spread of +22.0 %, and code 1111 with the search
 leg in reaches -17.2 %. Every resistor is res_high_po.
