@@ -11,22 +11,23 @@ the DIV edge and a late DIV edge gives more ones.
 
 - Line (tdc_line). A launch stage three cells wide, a leading cell, the four
   measured cells (D0 to D4) and two trailing cells. The first inverter of a
-  cell (nfet 12 um, pfet 2.6 um) trips at about 0.7 V and the second (nfet
-  7 um, pfet 21 um) sets a rising ramp that lasts about two cell delays. The
-  lead and trailing cells carry copies of the string and of the tap loads, so
-  D0 and D4 are loaded like D1 to D3.
-- Interpolator (tdc_interp). Eight res_high_po resistors (l=0.5 um) between
-  D[j] and D[j+1], 197 ohm in all, from 16 ohm next to D[j] to 35 ohm
-  next to D[j+1]. The widths equalise the tap times at tt, because the line's
-  ramps bend. P[8j] is D[j] through a short metal route. RAT0 to RAT3 are
-  ports only (see the note on switched segments).
-- Samplers (tdc_sampler). Tap buffer nfet 1 um, pfet 0.42 um (trip point about
-  0.77 V at tt), a kit inv_1 and a dfxtp_1. DIV enters through one inv_4 that
-  drives four branch inv_4 of eight flip-flops each, with equal wire loads.
-- Segment (tdc_segment). The tuned segment of 10 kohm (code r gives
-  (0.820 + 0.025 r) x 10 kohm) is used by tdc_rat as the replica. Its legs have
-  CMOS bypass switches of lvt nfet and regular pfet, 2.83 um fingers, 16, 8, 4
-  and 2 fingers for the 2.5, 5, 10 and 20 % legs.
+  cell (nfet 14 um, pfet 2.6 um) trips at about 0.7 V and the second (nfet
+  7 um, pfet 28 um) sets a rising ramp that lasts about two cell delays. The
+  lead and trailing cells carry copies of the string, its legs and the tap
+  buffers, so D0 and D4 are loaded like D1 to D3.
+- Interpolator (tdc_interp). Between D[j] and D[j+1] a tapped string of eight
+  res_high_po (l=0.51 um, 1.15 R_t in all, R_t = 197 ohm) sits in parallel with
+  four untapped binary legs, each with a CMOS pass gate at the D[j+1] end. The
+  tapped widths run from 32.63 um next to D[j] to 14.47 um next to D[j+1] and
+  equalise the tap times at tt, because the line's ramps bend. The code sets
+  G = 0.87/R_t + sum (1 - RAT[i]) 2^i 0.023/R_t, so the string is 0.823 R_t
+  at 0000, 0.970 R_t at the reset code 1000 and 1.150 R_t at 1111 (note "A
+  string that the RAT can hold"). The taps on the line nodes are D0 to D3.
+- Tap buffers (tdc_tap) and samplers (tdc_sampler). Each tap drives a
+  two-inverter buffer inside tdc_core, and each buffer output a kit dfxtp_1
+  clocked by DIV through a tree of kit inverters.
+- Replica (tdc_rat). Copies of the tuned string in series, fed by a multiple of
+  IREF and compared with REXT (RAT design note).
 
 Ports and loads
 ---------------
@@ -37,27 +38,26 @@ Ports and loads
    * - Block
      - Ports
      - Notes
+   * - tdc_core
+     - START, RAT0 to RAT3, RATB0 to RATB3, S0 to S31, VDD, VSS
+     - The drawn cell (line, strings and tap buffers). Drive START from a
+       kit buf_8
    * - tdc_line
-     - START D0 D1 D2 D3 D4 VDD VSS
-     - START is 67 fF (launch gates and route); drive it from a kit buf_8.
-       The line resets within 4 ns of REF low at ss but not within 2 ns
+     - START, D0 to D4, RAT0 to RAT3, RATB0 to RATB3, VDD, VSS
+     - The line resets within 4 ns of REF low at ss but not within 2 ns
    * - tdc_interp
-     - D0 to D4, P0 to P31, RAT0 to RAT3, VDD VSS
-     - RAT0 to RAT3 not connected inside
+     - D0 to D4, the 28 inner taps, RAT0 to RAT3, RATB0 to RATB3, VDD, VSS
+     - Leg i is on when RAT[i] is 0. RATB[i] must be its complement
    * - tdc_sampler
-     - P0 to P31, DIV, Q0 to Q31, VDD VSS
-     - DIV is 13 fF (inv_4 input and route); Q has 5 fF of route each
-   * - tdc_segment
-     - A B R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS
-     - R[i] high puts leg i in series, RB[i] is its complement
+     - S0 to S31, DIV, Q0 to Q31, VDD, VSS
+     - Flip-flops and the DIV clock tree
 
 Results
 -------
 
-Schematic with estimated wire loads and no mismatch. The first three rows come
-from the plain runs of ``signoff sim signoff/pufloc.toml tdc --corner C
---samples 0``, which time one edge. The code-density rows come from the earlier
-sweeps of the plain runs, before only the mismatch samples swept.
+Schematic of the tuned strings (commit 6266c02), no mismatch, after the
+resistor search. Each column is a plain run of ``signoff sim signoff/pufloc.toml
+tdc --corner C --samples 0 --schematic``, which times one edge.
 
 .. list-table::
    :header-rows: 1
@@ -66,18 +66,104 @@ sweeps of the plain runs, before only the mismatch samples swept.
      - tt
      - ss
      - ff
-   * - cell_ps (tdc bench)
+   * - rat_code (search result)
+     - 1001
+     - 0000
+     - 1111
+   * - tune_ns (end of the search)
+     - 466
+     - 850
+     - 754
+   * - cell_ps
+     - 49.5
+     - 67.3
+     - 32.9
+   * - step_ps
+     - 6.29
+     - 8.56
+     - 4.18
+   * - tap_dnl_lsb
+     - 0.13
+     - 0.14
+     - 0.16
+   * - cell_ps, plain strings with estimated wire loads
      - 52.5
      - 67.0
      - 36.9
-   * - step_ps (tdc bench, one edge)
+   * - step_ps, plain strings with estimated wire loads
      - 6.69
      - 8.55
      - 4.68
-   * - tap_dnl_lsb (tdc bench, one edge)
-     - 0.10
-     - 0.11
+
+The search ends at the bottom code at ss and at the top code at ff, where the
+kit's strings lie at the edges of the code's cover. The first legs slowed the
+line by about a fifth at code 1000, and the pull-up of 28 um (21 um before)
+brings the cell back to the plain string's.
+With narrower legs (w 0.5 to 0.63 um) on the extracted core at tt the cell
+was 62.6 ps and the step 7.95 ps (code 1001), and at ss 81.5 ps and 10.4 ps
+(code 0000), against the plan's 88 ps.
+
+Resistor spread
+---------------
+
+A whole resistor spread at tt, on the schematic, with the search's code and
+with the code held at 1000 (``--at rspread=S --at rat_hold=H``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread
+     - Code
+     - cell_ps
+     - step_ps
+     - tap_dnl_lsb
+   * - -13 %, searched
+     - 1111
+     - 46.6
+     - 5.92
+     - 0.14
+   * - -13 %, held
+     - 1000
+     - 50.1
+     - 6.37
+     - 0.15
+   * - 0, searched
+     - 1001
+     - 49.5
+     - 6.29
+     - 0.13
+   * - +17 %, searched
+     - 0010
+     - 52.1
+     - 6.62
      - 0.12
+   * - +17 %, held
+     - 1000
+     - 55.4
+     - 7.05
+     - 0.11
+
+The search moves the code the right way and raised no calibration failure at
+either spread. The step still follows the code more than the resistance it
+restores, because a leg that is switched on adds its switch junctions and its
+node to the line's load. Going from 1000 to 1111 at -13 % took the step from
+6.37 to 5.92 ps, past the 6.29 ps of the nominal spread, and going to 0010 at
++17 % took it from 7.05 to 6.62 ps. Over the two spreads the step spans 0.68 ps
+held and 0.70 ps searched, so the tuning does not narrow it yet.
+
+Code density
+------------
+
+The figures below are from the earlier plain strings with estimated wire
+loads, in the sweeps of the plain runs before only the mismatch samples swept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
    * - Mean step, code density
      - 6.69
      - 8.55
@@ -98,23 +184,46 @@ density to 0.01 ps at tt and ss. At ff it is 0.04 ps larger, which is one
 sample over the 31 codes. The four flip-flop clock branches arrive within
 0.01 ps.
 
-The line, strings and samplers draw about 2.2 mW at 125 MHz at tt (one REF
-and one DIV cycle in a plain ngspice run, START buffer not included).
+One mismatch sample on the tuned strings ran as a copy of the plain tt deck
+with the kit's mismatch switched on (seed 11, ngspice outside the sign-off
+command). The search chose 1000, and the threshold search took 103 readings
+and gave a step of 6.49 ps and a DNL of 1.50 LSB, with no flip-flop going back
+to zero. It took 13.8 CPU minutes.
+
+With the plain strings, the line, strings and samplers drew about 2.2 mW at
+125 MHz at tt (one REF and one DIV cycle in a plain ngspice run, START buffer
+not included).
 
 Bench
 -----
 
-benches/tdc.sp first runs one edge and writes the time at which each
-flip-flop's D input and clock cross half supply to tdc_taps.txt. benches/dnl.py
-takes each flip-flop's code edge as its data time less its clock time and
-prints step_ps, the mean width of codes 1 to 31, and tap_dnl_lsb. A plain run
-ends there.
+benches/tdc.sp first runs the resistor search through benches/tdc_tuning.sp,
+which holds the bias, the replica, the comparator and the logic in d_cosim on a
+REF of its own, and leaves the code on RAT0 to RAT3 and RATB0 to RATB3. The
+TDC's REF and DIV start on the 8 ns grid at least 40 ns after CMPEN falls. The
+bench then runs one edge and writes the time at which each flip-flop's D input
+and clock cross half supply to tdc_taps.txt, and prints rat_code and tune_ns
+(the end of the search). benches/dnl.py takes each flip-flop's code edge as its
+data time less its clock time and prints step_ps, the mean width of codes 1 to
+31, and tap_dnl_lsb. A plain run ends there.
+
+The whole bench is one transient, stopped and resumed at each step, because
+the logic's d_cosim library runs only once a deck (note "The logic runs in one
+transient a deck"). With rat_hold = 1 the interpolator stays at 1000 while the
+search still runs, and rspread sets a whole resistor spread, as in the rat
+bench.
+
+The search costs most of a plain run. The single edge took 8 s of CPU time on
+its own, and a plain run with the search took 3.1 minutes at tt, 4.6 at ss and
+4.6 at ff, because the idle core is in every time step of the 466 to 850 ns
+before the TDC starts.
 
 A mismatch sample then reads the code density on a grid of DIV delays
 1.25 ps apart, which starts a tenth of a line cell after the first D input
 crosses. REF stays at 125 MHz, and every REF cycle takes one reading, with its
 DIV edge placed at a chosen point of the grid. The 32 decisions are read 2 ns
-after the DIV edge. The readings are taken in passes, each one transient:
+after the DIV edge. The readings are taken in passes, and each pass starts on
+the second REF cycle after the run stopped:
 
 - The coarse pass reads every fourth point and stops at the first edge that
   finds every flip-flop at one.
@@ -136,6 +245,5 @@ A sample takes 96 to 108 readings where the full vernier took 179 to 191
 cycles, and about three quarters of the vernier's CPU time (design note "TDC
 code density by threshold search").
 
-The RAT inputs are held at 1000 in the bench, because the strings do not use
-them. The eight mismatch samples of the tdc_dnl row run in ``signoff run``
+The eight mismatch samples of the tdc_dnl row run in ``signoff run``
 (design note "TDC DNL with mismatch").
