@@ -9,14 +9,17 @@ nominal spread gives 6.29 ps (code 1001). The plain runs are in the TDC design
 note.
 
 The cause is the load of the legs. A leg that is switched on joins its own node
-and its pass gate's junctions to D(j+1), and its poly to both line nodes. With
-the first legs at a fixed spread, the cell went from 45.7 ps at 1111 to 53.9 ps
-at 0000, a change several times larger than the resistance alone gives. So the
-code that restores the resistance at -13 % (legs off) also unloads the line,
-and the step falls below nominal.
+and its pass gate's junctions to D(j+1), and its poly to both line nodes. At a
+fixed spread a lower resistance from the code made the cell slower (with the
+first legs, 45.7 ps at 1111 and 53.9 ps at 0000), while at a fixed code a
+higher spread made it slower too (50.1 ps at -13 % and 55.4 ps at +17 %). The
+code therefore acts on the line mainly through the legs' load. The code that
+restores the resistance at -13 % turns the legs off, which also unloads the
+line, and the step falls below nominal.
 
-Not fixed yet. Smaller switches, or legs whose switch sits at a node that the
-line does not drive, would cut the code's load. Another way is to size the law
+Not fixed yet. Smaller switches, or a switch in the middle of its leg so that
+its junctions hang on leg nodes rather than on D(j+1), would cut the code's
+load. Another way is to size the law
 so that the searched code at the nominal spread sits where the load's slope and
 the resistance's slope cancel. Every one of these needs its own run at both
 spreads.
