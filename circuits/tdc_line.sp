@@ -62,16 +62,16 @@ XRM_5 TM5 TM6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ 
 XRM_6 TM6 TM7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
 XRM_7 TM7 D0 VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
 
-XLM_0 DM LM0 VSS sky130_fd_pr__res_high_po w=0.69 l=12.24                     $ leg 0, 2.3 % of 1/R_t with its switch, w for matching
+XLM_0 DM LM0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
 XNM_0 D0 RATB0 LM0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
 XPM_0 D0 RAT0 LM0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLM_1 DM LM1 VSS sky130_fd_pr__res_high_po w=0.69 l=5.55                      $ leg 1, 4.6 %
+XLM_1 DM LM1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
 XNM_1 D0 RATB1 LM1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
 XPM_1 D0 RAT1 LM1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLM_2 DM LM2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.61                      $ leg 2, 9.2 %, w for matching
+XLM_2 DM LM2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
 XNM_2 D0 RATB2 LM2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
 XPM_2 D0 RAT2 LM2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLM_3 DM LM3 VSS sky130_fd_pr__res_high_po w=2.85 l=5.63                      $ leg 3, 18.4 %, w for matching
+XLM_3 DM LM3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
 XNM_3 D0 RATB3 LM3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
 XPM_3 D0 RAT3 LM3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
 
@@ -85,16 +85,16 @@ XRP_5 TP5 TP6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ 
 XRP_6 TP6 TP7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
 XRP_7 TP7 DP VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
 
-XLP_0 D4 LP0 VSS sky130_fd_pr__res_high_po w=0.69 l=12.24                     $ leg 0, 2.3 % of 1/R_t with its switch, w for matching
+XLP_0 D4 LP0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
 XNP_0 DP RATB0 LP0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
 XPP_0 DP RAT0 LP0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLP_1 D4 LP1 VSS sky130_fd_pr__res_high_po w=0.69 l=5.55                      $ leg 1, 4.6 %
+XLP_1 D4 LP1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
 XNP_1 DP RATB1 LP1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
 XPP_1 DP RAT1 LP1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLP_2 D4 LP2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.61                      $ leg 2, 9.2 %, w for matching
+XLP_2 D4 LP2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
 XNP_2 DP RATB2 LP2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
 XPP_2 DP RAT2 LP2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLP_3 D4 LP3 VSS sky130_fd_pr__res_high_po w=2.85 l=5.63                      $ leg 3, 18.4 %, w for matching
+XLP_3 D4 LP3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
 XNP_3 DP RATB3 LP3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
 XPP_3 DP RAT3 LP3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
 
@@ -108,16 +108,16 @@ XRQ_5 TQ5 TQ6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ 
 XRQ_6 TQ6 TQ7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
 XRQ_7 TQ7 DQ VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
 
-XLQ_0 DP LQ0 VSS sky130_fd_pr__res_high_po w=0.69 l=12.24                     $ leg 0, 2.3 % of 1/R_t with its switch, w for matching
+XLQ_0 DP LQ0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
 XNQ_0 DQ RATB0 LQ0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
 XPQ_0 DQ RAT0 LQ0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLQ_1 DP LQ1 VSS sky130_fd_pr__res_high_po w=0.69 l=5.55                      $ leg 1, 4.6 %
+XLQ_1 DP LQ1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
 XNQ_1 DQ RATB1 LQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
 XPQ_1 DQ RAT1 LQ1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLQ_2 DP LQ2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.61                      $ leg 2, 9.2 %, w for matching
+XLQ_2 DP LQ2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
 XNQ_2 DQ RATB2 LQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
 XPQ_2 DQ RAT2 LQ2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLQ_3 DP LQ3 VSS sky130_fd_pr__res_high_po w=2.85 l=5.63                      $ leg 3, 18.4 %, w for matching
+XLQ_3 DP LQ3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
 XNQ_3 DQ RATB3 LQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
 XPQ_3 DQ RAT3 LQ3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
 
