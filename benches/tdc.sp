@@ -62,13 +62,9 @@ let half = supply / 2
 set bound = 4u
 set maxstep = 100p
 
-* Clock branch of each flip-flop, as wired in tdc_sampler.
-let branch = vector(32) * 0
-let k = 0
-while k < 32
-  let branch[k] = floor(k / 8)
-  let k = k + 1
-end
+* Clock branch of each flip-flop, taps 0 to 31. It must match the CK net of
+* every XFF in tdc_sampler, which tests/test_dnl.py checks.
+compose branch values 0 0 0 0 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 4 4 4 4
 
 if tune_res_known = 0
   echo "Error: the resistor corner is not one the spread lines know"

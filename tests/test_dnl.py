@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -623,6 +624,61 @@ class BadTaps(unittest.TestCase):
         lines = self.lines()
         lines[20] = "20 nan 80.0"
         self.assert_fails("\n".join(lines) + "\n")
+
+
+def sampler_branches(text):
+    """Clock branch of flip-flops 0 to 31 from the XFF lines of tdc_sampler."""
+    branches = {}
+    for line in text.splitlines():
+        if line.upper().startswith("XFF"):
+            match = re.match(r"XFF(\d+) CK(\d+) S(\d+) ", line, re.IGNORECASE)
+            if not match or match.group(1) != match.group(3):
+                raise ValueError(f"unparsed flip-flop line: {line}")
+            branches[int(match.group(1))] = int(match.group(2))
+    if sorted(branches) != list(range(32)):
+        raise ValueError(f"flip-flops found: {sorted(branches)}")
+    return [branches[tap] for tap in range(32)]
+
+
+def bench_branches(text):
+    """The branch vector composed in the tdc bench's control block."""
+    found = re.findall(r"^compose branch values((?: +\d+)+) *$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} branch lines")
+    branches = [int(value) for value in found[0].split()]
+    if len(branches) != 32:
+        raise ValueError(f"{len(branches)} branches")
+    return branches
+
+
+class ClockBranches(unittest.TestCase):
+    # The bench reads each tap's clock from the branch that drives its flip-flop.
+
+    SAMPLER = ROOT / "circuits" / "tdc_sampler.sp"
+    BENCH = ROOT / "benches" / "tdc.sp"
+
+    def test_bench_matches_sampler(self):
+        self.assertEqual(bench_branches(self.BENCH.read_text()), sampler_branches(self.SAMPLER.read_text()))
+
+    def test_known_grouping(self):
+        self.assertEqual(sampler_branches(self.SAMPLER.read_text()),
+                         [0] * 4 + [1] * 8 + [2] * 8 + [3] * 8 + [4] * 4)
+
+    def test_swapped_branch_differs(self):
+        text = self.SAMPLER.read_text().replace("XFF12 CK2 ", "XFF12 CK1 ")
+        self.assertNotEqual(bench_branches(self.BENCH.read_text()), sampler_branches(text))
+
+    def test_bad_input_fails(self):
+        sampler = self.SAMPLER.read_text()
+        bench = self.BENCH.read_text()
+        for broken in (sampler.replace("XFF7 ", "* XFF7 "), sampler.replace("XFF5 CK1 S5", "XFF5 CK1 S6"),
+                       sampler.replace("XFF3 CK0", "XFF3 CLK0")):
+            with self.assertRaises(ValueError):
+                sampler_branches(broken)
+        line = re.search(r"^compose branch values.*$", bench, re.MULTILINE).group(0)
+        for broken in (bench.replace(line, ""), bench.replace(line, line + " 4"), bench + line + "\n"):
+            with self.assertRaises(ValueError):
+                bench_branches(broken)
 
 
 class MismatchCases(unittest.TestCase):
