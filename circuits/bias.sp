@@ -41,11 +41,11 @@ CWSU NSU VSS 1f                                           $ local wire
 * at l=1 and about 0.15 % at l=8. Longer units would take the gate line below
 * the OTA's output range at ss and -40 C.
 XMPR REXT NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16  $ 16 units of 5.6 uA carry VREF/REXT
-* IREF is three times the REXT current, built of the same units so that the
-* ratio rests on unit matching. Against a 1:1 copy it costs 32 more units
-* (1,280 um2 of gate, about 6 pF more on the gate line) and 180 uA more
+* IREF is 63/16 of the REXT current, built of the same units so that the
+* ratio rests on unit matching. Against a 1:1 copy it costs 47 more units
+* (1,880 um2 of gate, about 9 pF more on the gate line) and 260 uA more
 * supply current at tt.
-XMPI IREF NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 mult=48  $ 270 uA into the replica at tt
+XMPI IREF NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=63 mult=63  $ 350 uA into the replica at tt
 XMPD NDCO NGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16  $ feeds the DCO sink mirror
 CWGATE NGATE VSS 20f                                      $ gate line along the mirror row
 CWREXT REXT VSS 20f                                       $ route to the pad

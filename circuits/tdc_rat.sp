@@ -14,11 +14,11 @@ XIT3 RB3 VSS VSS VDD VDD R3 sky130_fd_sc_hd__inv_1        $ static level, smalle
 XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, smallest cell
 
 * REPLICA
-* Seventeen copies of the tuned string in series carry three times the REXT
-* current, so the comparator balances at 196.1 ohm a string. Code 0000 at ss
-* and 125 C and code 1111 with the search leg at ff and -40 C do not both
-* reach that far, so the target sits between them, where the tuned error is
-* smallest at both ends. Each copy has its pass gates at its lower end.
+* Thirteen copies of the tuned string in series carry 63/16 of the REXT
+* current, so the comparator balances at 195.4 ohm a string. The target sits
+* midway between code 0000 at ss and 125 C and code 1111 with the search leg
+* at ff and -40 C, the two ends of the kit's spread. Each copy has its pass
+* gates at its lower end.
 XS0 IREF C1 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS1 C1 C2 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS2 C2 C3 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
@@ -31,17 +31,14 @@ XS8 C8 C9 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS9 C9 C10 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS10 C10 C11 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS11 C11 C12 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS12 C12 C13 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS13 C13 C14 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS14 C14 C15 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS15 C15 C16 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS16 C16 BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS12 C12 BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 
 * SEARCH LEG
-* A copy of the string's eighth 6 is 1.17 % of the replica, half of the
-* largest code step.
-XRL BOTTOM VSS VSS sky130_fd_pr__res_high_po w=14.93 l=0.51   $ same as eighth 6 of the string
-XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=128 mult=128  $ 2 ohm, 0.06 % of the replica
+* A copy of the string's eighth 4 is 1.17 % of the replica at tt. It acts
+* larger, because lifting the stack by its drop also raises the pass gates'
+* resistance, up to 1.9 % of the replica at ss and -40 C for a 1.44 % leg.
+XRL BOTTOM VSS VSS sky130_fd_pr__res_high_po w=19.73 l=0.51   $ same as eighth 4 of the string
+XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=128 mult=128  $ 2 ohm, 0.08 % of the replica
 XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ 0.25 pF, balances the latch's kick against the pad
 
 * COMPARATOR
@@ -64,18 +61,14 @@ CWC9 C9 VSS 2f         $ strap between copies
 CWC10 C10 VSS 2f         $ strap between copies
 CWC11 C11 VSS 2f         $ strap between copies
 CWC12 C12 VSS 2f         $ strap between copies
-CWC13 C13 VSS 2f         $ strap between copies
-CWC14 C14 VSS 2f         $ strap between copies
-CWC15 C15 VSS 2f         $ strap between copies
-CWC16 C16 VSS 2f         $ strap between copies
 CWBOT BOTTOM VSS 5f       $ strap to the search leg
-CWCODE0 R0 VSS 10f        $ gate line along 17 copies
-CWCODE1 R1 VSS 10f        $ gate line along 17 copies
-CWCODE2 R2 VSS 10f        $ gate line along 17 copies
-CWCODE3 R3 VSS 10f        $ gate line along 17 copies
-CWCODEB0 RB0 VSS 10f       $ gate line along 17 copies
-CWCODEB1 RB1 VSS 10f       $ gate line along 17 copies
-CWCODEB2 RB2 VSS 10f       $ gate line along 17 copies
-CWCODEB3 RB3 VSS 10f       $ gate line along 17 copies
+CWCODE0 R0 VSS 10f        $ gate line along 13 copies
+CWCODE1 R1 VSS 10f        $ gate line along 13 copies
+CWCODE2 R2 VSS 10f        $ gate line along 13 copies
+CWCODE3 R3 VSS 10f        $ gate line along 13 copies
+CWCODEB0 RB0 VSS 10f       $ gate line along 13 copies
+CWCODEB1 RB1 VSS 10f       $ gate line along 13 copies
+CWCODEB2 RB2 VSS 10f       $ gate line along 13 copies
+CWCODEB3 RB3 VSS 10f       $ gate line along 13 copies
 CWSEARCH SEARCHB VSS 3f   $ gate wire along the 128 fingers
 .ends tdc_rat
