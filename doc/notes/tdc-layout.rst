@@ -11,7 +11,7 @@ and its subcircuits, finger by finger, with m=N drawn as N fingers.
 Floorplan
 ---------
 
-The cell is 306 um wide and 87 um tall (26,683 um2). From the top down it
+The cell is 306 um wide and 89 um tall (27,332 um2). From the top down it
 contains:
 
 - the tap buffer row, one buffer above every string junction (57, of which 25
@@ -29,8 +29,9 @@ contains:
 
 Every junction has the same m1 bridge (as tall as the narrowest resistor) and
 the same straight m2 route up to its tap buffer, so the 32 taps see equal
-wiring, and the four interpolator strings are drawn alike. Each line node rises
-on m2 beside its junction and lands on the wide head of the string that starts there.
+wiring, and the four interpolator strings are drawn alike. Each line node
+rises on m2 beside its junction and lands on the wide head of the string that
+starts there.
 Every row has a substrate tap strip under its VSS rail and an n-well tap strip
 under its VDD rail. The VSS rails meet an m2 strap at the left edge and the VDD
 rails one at the right edge, where the supply pins are. START is on m1 at the
@@ -43,26 +44,34 @@ Results
 The drawn cell passes the whole sign-off of its own configuration
 (``signoff run signoff/tdc_core.toml``): drc finds no error in the kit's
 KLayout deck or in Magic's full rules, lvs matches the schematic, pex gives
-2,001 fF of wiring capacitance, core_step holds at tt, ss and ff, and the
+2,098 fF of wiring capacitance, core_step holds at tt, ss and ff, and the
 planted tap-route fault is caught by lvs.
 
-The core bench (benches/core.sp) starts the line from a kit buf_8 and loads
-each tap with the D input of a kit dfxtp_1. It holds the code at 1000. The
-figures below come from one REF edge with ``signoff sim signoff/tdc_core.toml
-core --corner C``, on the extracted layout and, with ``--schematic``, on the
-schematic of the same cells, without mismatch.
+The core bench (benches/core.sp) first runs the resistor search of
+benches/tdc_tuning.sp, which sets RAT0 to RAT3 and RATB0 to RATB3. REF starts
+40 ns after the search, the line is started from a kit buf_8, and each tap is
+loaded by the D input of a kit dfxtp_1. The replica, the comparator and the
+logic stay schematic, so the search picks the same code on the extracted and
+on the schematic core. The figures below come from one REF edge with
+``signoff sim signoff/tdc_core.toml core --corner C``, on the extracted layout
+and, with ``--schematic``, on the schematic of the same cells, without
+mismatch.
 
-======  ===============  ===============  ========================  =======================
-Corner  Cell, extracted  Cell, schematic  Step, extracted (range)   Step, schematic (range)
-======  ===============  ===============  ========================  =======================
-tt      64.0 ps          50.3 ps          8.15 ps (7.55 to 8.58)    6.38 ps (5.71 to 6.81)
-ss      79.3 ps          63.7 ps          10.10 ps (9.42 to 10.82)  8.10 ps (7.45 to 8.59)
-ff      47.0 ps          36.0 ps          5.96 ps (5.42 to 6.42)    4.55 ps (3.88 to 4.82)
-======  ===============  ===============  ========================  =======================
+======  ====  ===============  ===============  =======================  =======================
+Corner  Code  Cell, extracted  Cell, schematic  Step, extracted (range)  Step, schematic (range)
+======  ====  ===============  ===============  =======================  =======================
+tt      1001  69.3 ps          54.9 ps          8.81 ps (8.1 to 9.4)     6.97 ps (6.4 to 7.8)
+ss      0000  89.3 ps          73.7 ps          11.35 ps (10.0 to 12.7)  9.35 ps (8.3 to 10.4)
+ff      1111  49.0 ps          37.2 ps          6.24 ps (5.7 to 6.7)     4.73 ps (4.5 to 5.0)
+======  ====  ===============  ===============  =======================  =======================
 
-The drawn line is 25 to 31% slower than its schematic, and the step grows in
-the same proportion. The worst step, 10.10 ps at ss, stays under the 14 ps limit
-of core_step. The spread of the steps is no wider than in the schematic.
+The drawn line is 21 to 32% slower than its schematic, and the step grows in
+the same proportion. The worst step, 11.35 ps at ss, stays under the 14 ps
+limit of core_step. The range from the shortest to the longest step is 15 to
+24% of the mean step on the extracted core and 11 to 23% on the schematic.
+At ss the search ends at code 0000, the end of its range. On the extracted run
+it also sets CAL_FAIL, on the schematic run it does not, and we have not traced
+the difference. The step is measured at that code all the same.
 
 The capacitance of the signal nets in the extracted netlist (``signoff extract
 signoff/tdc_core.toml tdc_core``), by group:
@@ -70,12 +79,12 @@ signoff/tdc_core.toml tdc_core``), by group:
 ======================  =====  =================
 Nets                    Count  Mean (largest)
 ======================  =====  =================
-Line nodes D            8      42.3 fF (44.5 fF)
-String taps             49     10.8 fF (13.9 fF)
+Line nodes D            8      42.8 fF (45.0 fF)
+String taps             49     11.1 fF (14.2 fF)
 Line inner nodes        8      7.6 fF (16.2 fF)
-Leg nodes               28     5.0 fF (7.2 fF)
-Tap buffer inner nodes  57     1.6 fF
-Tap outputs             57     1.3 fF
+Leg nodes               28     5.1 fF (7.2 fF)
+Tap buffer inner nodes  57     2.0 fF
+Tap outputs             57     1.8 fF
 ======================  =====  =================
 
 Design failures
@@ -98,10 +107,10 @@ poly plates. Each tap carries 8 to 14 fF after extraction, and each line node
 42 to 45 fF, where the schematic had estimated 2 fF for a tap route and 5 fF
 for a line node. The line nodes carry two heads, the m2 riser, the m3 channel
 to the next cell, the legs' leads and the switches' source buses. This load
-makes the extracted line 25 to 31% slower than the schematic. Because the
-extra load is alike on every node, the step stays even. A faster line needs
-narrower string resistors (a higher R_t) or stronger line cells, both of which
-are changes to the schematic.
+makes the extracted line 21 to 32% slower than the schematic. The extra load
+falls alike on every line node, so it slows the whole line rather than one
+string. A faster line would need narrower string resistors (a higher R_t) or
+stronger line cells, both of which are changes to the schematic.
 
 Channel beside the RATB3 track
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -114,10 +123,12 @@ to 45 fF.
 Legs at the kit's fixed widths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The legs are drawn at w=0.69, 1.41 and 2.85 um. Magic extracts a res_high_po of
-exactly these widths as the kit's fixed-width devices (res_high_po_0p69, _1p41
-and _2p85), and lvs accepts them as the schematic's generic res_high_po. The
-extracted netlist therefore simulates the legs with the fixed-width models,
-whose heads spread by about 60% at the res corners, where the generic model's
-heads spread by 12.5%. This is still open: either the schematic names the
-fixed-width models for the legs, or the legs move off those widths.
+The legs were first drawn at w=0.69, 1.41 and 2.85 um. Magic extracts a
+res_high_po of exactly these widths as the kit's fixed-width devices
+(res_high_po_0p69, _1p41 and _2p85), and lvs accepted them as the schematic's
+generic res_high_po, so the extracted legs simulated with models whose heads
+spread by about 60% at the res corners instead of 12.5%. The legs now use
+w=0.72, 1.44 and 2.88 um, which Magic extracts as the generic device with the
+schematic's w and l. Because lvs does not compare resistor bodies, we count
+the w and l of the extracted resistors against the schematic's after each
+change of the legs.
