@@ -6,16 +6,16 @@ Design
 
 The bias block forces VREF across the off-chip REXT with an OTA and a PMOS
 stage, and copies the REXT current to IREF and to the DCO. VREF is half the
-supply from a divider of two equal res_high_po halves. The replica is 17
+supply from a divider of two equal res_high_po halves. The replica is 13
 copies in series of one interpolator string with its legs (tdc_segment), with
-a search leg of about half a code step below them, fed by IREF and compared
-with the REXT pin itself by a clocked comparator. IREF is three times the REXT
-current, so the comparator balances when the replica is a third of REXT
-(3.33 kohm, or 196.1 ohm a string), whatever VREF and the OTA's offset are.
+a search leg of 1.17 % below them, fed by IREF and compared
+with the REXT pin itself by a clocked comparator. IREF is 63/16 of the REXT
+current, so the comparator balances when the replica is 16/63 of REXT
+(2.54 kohm, or 195.4 ohm a string), whatever VREF and the OTA's offset are.
 The note on the string replica gives its design and figures.
 
 - Bias. An nfet_01v8_lvt pair with a pfet_01v8_lvt load drives the gate line
-  of pfet_01v8_lvt mirrors of w=5 l=8 units. Sixteen units feed REXT, 48
+  of pfet_01v8_lvt mirrors of w=5 l=8 units. Sixteen units feed REXT, 63
   make IREF and sixteen feed an nfet mirror of 9:10 that
   sinks IBIAS from the DCO's diode. The units are long because the error of
   the 1:1 pair falls with length. A 1 pF MIM across the REXT stage compensates
@@ -23,11 +23,13 @@ The note on the string replica gives its design and figures.
   gate line at start-up while REXT is below an lvt threshold.
 - Replica. Each copy holds the eight tapped res_high_po of a string and its
   four binary legs with their lvt pass gates, exactly as in tdc_interp, at the
-  replica's own code. The search leg is a copy of the string's eighth 6
+  replica's own code. The search leg is a copy of the string's eighth 4
   (1.17 % of the replica), bypassed by an nfet_01v8_lvt of about 2 ohm when
   SEARCH is low. Each code bit passes through one kit inverter (RB, for the
   nfet gates) and a second one (R, for the pfet gates). The replica node
-  carries 0.25 pF of MIM, which balances the latch's kickback against the pad.
+  carries 0.25 pF of MIM against the latch's kickback. That value was set on
+  the earlier 10 kohm replica and has not been revisited for the 2.54 kohm
+  stack.
 - Comparator. A static preamplifier (nfet_01v8_lvt pair of four w=10 l=2
   units, 45 kohm res_high_po loads, gain 11 to 15, output near 0.95 V) feeds a
   StrongARM with a pfet_01v8_lvt input pair, reset low while CK is low, and a
@@ -53,7 +55,7 @@ Interfaces
        reference
    * - bias IREF
      - current out
-     - three times the REXT current, 270 uA sourced at tt, for a load near the REXT
+     - 63/16 of the REXT current, 350 uA sourced at tt, for a load near the REXT
        voltage
    * - bias VREF
      - voltage out
@@ -104,7 +106,7 @@ read. The figures are:
      - Meaning
    * - kit_error_pct, tuned_error_pct
      - abs(R_replica/R_target - 1) in %, with the kit's spread or a whole
-       spread, where R_target is a third of 10 kohm
+       spread, where R_target is 16/63 of 10 kohm
    * - kit_sign_change, spread_sign_change
      - 1 when CALFAIL stayed low
    * - tuned_code, interp_code
@@ -113,7 +115,7 @@ read. The figures are:
    * - search_ns
      - time from CMPEN rising to CMPEN falling
    * - leg_spread_pct
-     - replica at code 1000 against its value at tt (0.9773 R_target), in %
+     - replica at code 1000 against its value at tt (0.9677 R_target), in %
    * - replica_ohm
      - tuned replica resistance
 

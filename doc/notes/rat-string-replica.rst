@@ -4,38 +4,37 @@ Replica built of the tuned string
 Design
 ------
 
-The replica in tdc_rat is 17 copies in series of one interpolator string.
+The replica in tdc_rat is 13 copies in series of one interpolator string.
 Each copy (tdc_segment) holds the eight tapped res_high_po of a string with
 the widths and the 0.51 um length of tdc_interp, in parallel with the four
 binary legs and their lvt pass gates, and its taps are left open. The copies
 take the replica's own code (REPLICA0 to REPLICA3), so the in-lock rerun can
 walk it without touching the interpolator. A leg is on when its bit is 0, as
 in the strings. Every copy has its pass gates at its lower end, so the gates
-of the stack see the same spread of source levels (0 to 0.9 V) as the D(j+1)
-end of a string while it interpolates.
+of the stack see source levels from 0 to 0.9 V, around the 0.4 V at which the
+strings' law is set.
 
-IREF is three times the REXT current. The bias block makes it from 48 units of
+IREF is 63/16 of the REXT current. The bias block makes it from 63 units of
 the same pfet_01v8_lvt (w=5 l=8) of which 16 carry the REXT current, so the
-ratio rests on unit matching. The comparator still compares the top of the
-stack with the REXT pin, so VREF and the OTA's offset drop out. It balances
-when the stack is a third of REXT, which is 196.1 ohm a string, close to the
-strings' R_t of 197.3 ohm.
+ratio rests on unit matching. Plain operating points of the bias block with
+a resistive load give the ratio exactly (tt at 27 and 125 C, ss at both
+temperature ends, ff at -40 C). The comparator still compares the top of the stack with the REXT pin, so
+VREF and the OTA's offset drop out. It balances when the stack is 16/63 of
+REXT, which is 195.4 ohm a string (0.990 of the strings' R_t of 197.3 ohm).
 
-Below the stack sits the search leg, a copy of the string's eighth 6
-(res_high_po w=14.93 l=0.51, 39 ohm, 1.17 % of the replica), half of the
-largest code step. It is bypassed by an nfet_01v8_lvt of 128 fingers (about
-2 ohm) while SEARCH is low. The former tdc_segment, a 10 kohm resistor of long
-res_high_po with legs in series, is gone, and the cell name now holds the
-string copy.
+Below the stack sits the search leg, a copy of the string's eighth 4
+(res_high_po w=19.73 l=0.51, 29.6 ohm at tt, 1.17 % of the replica). It is
+bypassed by an nfet_01v8_lvt of 128 fingers (about 2 ohm) while SEARCH is low.
+The former tdc_segment, a 10 kohm resistor of long res_high_po with legs in
+series, is gone, and the cell name now holds the string copy.
 
 Copies and current
 ------------------
 
 The target a string is T = 10 kohm x 16 / (N k), where N is the number of
-copies and k the number of mirror units in IREF. The kit's own spread fixes
-where T must lie (see below). The spread of the specification at tt leaves
-room from 189.4 to 199.6 ohm, from plain operating points of five copies in a
-scratch deck. Pairs that give T near 196 ohm:
+copies and k the number of mirror units in IREF. T must lie between code 0000
+at ss and 125 C (193.7 ohm in the rat bench) and code 1111 with the search
+leg at ff and -40 C (about 196.1 ohm). Pairs that give T near the middle:
 
 .. list-table::
    :header-rows: 1
@@ -46,48 +45,53 @@ scratch deck. Pairs that give T near 196 ohm:
      - Units added to the gate line
      - T (ohm)
    * - 5
-     - 163
+     - 164
      - 920
-     - 147
-     - 196.3
+     - 148
+     - 195.1
    * - 10
      - 82
      - 460
      - 66
      - 195.1
-   * - 17
-     - 48
-     - 270
-     - 32
-     - 196.1
-   * - 24
-     - 34
-     - 190
-     - 18
-     - 196.1
+   * - 13
+     - 63
+     - 350
+     - 47
+     - 195.4
+   * - 21
+     - 39
+     - 220
+     - 23
+     - 195.4
 
-We chose 17 copies at three times IREF. The mirror's gate line carries about
-9 pF with the three 16-unit mirrors, and every added unit adds about 0.19 pF,
-so five copies at ten times IREF would have nearly quadrupled the line that
-the OTA's 5 uA tail slews at start-up. Seventeen copies also average the
-strings' own mismatch. The resistor area grows with N while the mirror area
-falls with it, and a copy (about 1,000 um2 with its legs, an estimate without
-a layout) is worth about 19 mirror units, so the total is nearly flat from 7
-to 17 copies. With 24 copies each mirror unit would move T by 3 %, which
-leaves too little choice of T.
+We chose 13 copies at 63/16 of the REXT current. The mirror's gate line
+carries about 9 pF with its three 16-unit mirrors, and every added unit adds
+about 0.19 pF, so five copies at ten times IREF would have nearly quadrupled
+the line that the OTA's 5 uA tail slews at start-up. More copies also average
+the strings' own mismatch, but each costs simulation time in every rat run
+(a run with 17 copies took 45 CPU-seconds against 23 for the old replica).
+The resistor area grows with N while the mirror area falls with it. A copy
+(about 1,000 um2 with its legs, an estimate without a layout) is worth about
+19 mirror units, so the total is nearly flat from 7 to 17 copies.
 
-The replica's 270 uA stays on outside the search. Stopping it would step the
+The replica's 350 uA stays on outside the search. Stopping it would step the
 gate line, which also sets the DCO's bias current, at every rerun in lock. It
-costs 0.49 mW at tt. This was not simulated.
+costs 0.64 mW at tt, 0.47 mW more than a 1:1 copy. This was not simulated.
+
+The search leg acts larger than its own resistance. With the leg in, the
+whole stack sits higher by the leg's drop, and the pass gates' resistance
+rises with their source level. At ss and -40 C a leg of 1.44 % of the replica
+moved the balance by 1.95 %. The leg is therefore drawn at 1.17 %.
 
 Figures
 -------
 
 Schematic runs of the rat bench. The first table uses no mismatch:
 ``signoff sim signoff/pufloc.toml rat --corner tt --samples 0 -j 2`` for the
-whole spreads at tt (/work/runs/replica/n17_tt), and ``--corner tt,ss,ff
+whole spreads at tt (/work/runs/replica/u25b_tt), and ``--corner tt,ss,ff
 --samples 0 --at rspread=0 --at temp=-40,125 -j 2`` for the kit's own spread
-(/work/runs/replica/n17_kit). The error is tuned_error_pct or kit_error_pct,
+(/work/runs/replica/u25b_kit). The error is tuned_error_pct or kit_error_pct,
 and the flag column is 1 when no calibration failure was raised.
 
 .. list-table::
@@ -100,48 +104,48 @@ and the flag column is 1 when no calibration failure was raised.
      - leg_spread_pct
    * - tt, rspread -13
      - 1111
-     - 0.63
+     - 1.00
      - 1
-     - -12.53
+     - -12.48
    * - tt, rspread +17
-     - 0010
-     - 0.32
+     - 0011
+     - 0.52
      - 1
-     - 16.96
+     - 16.91
    * - tt, -40 C
      - 1010
-     - 0.70
+     - 0.04
      - 1
-     - -1.84
+     - -1.96
    * - tt, 125 C
-     - 0111
-     - 0.59
+     - 1000
+     - 0.66
      - 1
-     - 3.87
+     - 4.01
    * - ss, -40 C
-     - 0011
-     - 0.12
+     - 0100
+     - 0.36
      - 1
-     - 13.59
+     - 13.75
    * - ss, 125 C
      - 0000
-     - 0.79
-     - 0
-     - 19.32
+     - 0.86
+     - 1
+     - 19.78
    * - ff, -40 C
      - 1111
-     - 1.00
-     - 0
-     - -15.70
+     - 0.64
+     - 1
+     - -15.91
    * - ff, 125 C
      - 1110
-     - 0.18
+     - 0.33
      - 1
-     - -10.91
+     - -10.90
 
 With the kit's mismatch, eight samples at each corner and temperature end
 (``--corner tt,ss,ff --samples 8 --at rspread=0 --at temp=-40,125 -j 2``,
-/work/runs/replica/n17_mm), each cell gives the tuned code and kit_error_pct
+/work/runs/replica/u25b_mm), each cell gives the tuned code and kit_error_pct
 in %, and a flag marks a calibration failure. interp_code equalled tuned_code
 in every sample.
 
@@ -158,106 +162,117 @@ in every sample.
      - 7
      - 8
    * - tt, -40 C
-     - 1010 0.69
-     - 1010 0.71
-     - 1010 0.87
-     - 1010 0.58
-     - 1010 0.67
-     - 1010 0.73
-     - 1010 0.78
-     - 1010 0.85
+     - 1010 0.03
+     - 1010 0.03
+     - 1010 0.09
+     - 1010 0.19
+     - 1010 0.01
+     - 1010 0.02
+     - 1010 0.13
+     - 1010 0.16
    * - tt, 125 C
-     - 0111 0.62
-     - 0111 0.62
-     - 0111 0.44
-     - 0111 0.71
-     - 0111 0.65
-     - 0111 0.51
-     - 0111 0.48
-     - 0111 0.45
+     - 1000 0.72
+     - 1000 0.68
+     - 1000 0.77
+     - 1000 0.53
+     - 0111 1.55
+     - 0111 1.48
+     - 1000 0.79
+     - 1000 0.84
    * - ss, -40 C
-     - 0011 0.36
-     - 0011 0.19
-     - 0011 0.04
-     - 0011 0.19
-     - 0011 0.07
-     - 0011 0.20
-     - 0011 0.05
-     - 0011 0.04
+     - 0100 0.19
+     - 0100 0.32
+     - 0100 0.44
+     - 0100 0.33
+     - 0011 1.74
+     - 0100 0.38
+     - 0100 0.63
+     - 0011 1.76
    * - ss, 125 C
-     - 0000 0.70 flag
-     - 0000 0.77 flag
-     - 0000 0.92 flag
-     - 0000 0.71 flag
-     - 0000 0.78 flag
-     - 0000 0.79 flag
-     - 0000 0.88 flag
-     - 0000 0.88 flag
+     - 0000 0.91
+     - 0000 0.87
+     - 0000 0.78
+     - 0000 0.96
+     - 0000 0.77
+     - 0000 0.84
+     - 0000 0.71
+     - 0000 0.71
    * - ff, -40 C
-     - 1111 0.97 flag
-     - 1111 1.01 flag
-     - 1111 0.81
-     - 1111 1.16 flag
-     - 1111 1.08 flag
-     - 1111 0.88
-     - 1111 0.89 flag
-     - 1111 0.81 flag
+     - 1111 0.52 flag
+     - 1111 0.66 flag
+     - 1111 0.48
+     - 1111 0.84
+     - 1111 0.64
+     - 1111 0.47
+     - 1111 0.44
+     - 1111 0.38
    * - ff, 125 C
-     - 1110 0.21
-     - 1110 0.17
-     - 1110 0.36
-     - 1110 0.03
-     - 1110 0.10
-     - 1110 0.29
-     - 1110 0.28
-     - 1110 0.36
+     - 1110 0.45
+     - 1110 0.31
+     - 1110 0.46
+     - 1110 0.14
+     - 1110 0.33
+     - 1110 0.49
+     - 1110 0.51
+     - 1110 0.57
 
-The worst error is 1.16 % (ff, -40 C, sample 4), so rat_corners is met.
-rat_in_range is missed in 14 of the 48 samples, every sample at ss and 125 C
-and six at ff and -40 C, for the reason below.
+The worst error is 1.76 % (ss, -40 C, sample 8), so rat_corners is met.
+rat_in_range is missed in two samples at ff and -40 C, where code 1111 with the
+search leg did not reach the target. Two samples at tt and 125 C and two at ss
+and -40 C stopped one code low, the search leg's lift again, with errors up to
+1.76 %.
+
+Failures
+--------
 
 Code range short of the kit's spread
-------------------------------------
+''''''''''''''''''''''''''''''''''''
 
-The string at code 0000 reads 197.6 ohm at ss and 125 C, and at code 1111
-194.1 ohm at ff and -40 C (196.1 ohm with the search leg, which drifts with
-the corner too). No target lies between them, so at least one of the two
-ends raises the calibration failure whatever N and k are. We set T between
-them, where the tuned code is still the nearest one and the error stays
-within 1 % at both ends without mismatch. rat_range is met, and rat_corners
-holds without mismatch, but rat_in_range cannot be met at ss and 125 C and at
-ff and -40 C.
+The first strings had legs for a unit of u = 0.0205/R_t, so the code ran from
+0.854 to 1.150 R_t. With those legs one string read 202.1 ohm at code 0000 at
+ss and 125 C and 194.1 ohm at code 1111 at ff and -40 C (plain operating
+points of five copies at 900 uA in a scratch deck). No target lay between
+them, so one of the two kit ends raised the calibration failure whatever N
+and k were. The code 0000 at ss and 125 C moves +22 % against tt while the
+plain string moves +16 %, because the pass gates' resistance rises far more
+than the resistors' at ss, 125 C and 1.71 V.
 
-The spread of code 0000 at ss and 125 C is +22 % against tt, while the plain
-string moves +16 %. The pass gates carry the rest, because at ss, 125 C and
-1.71 V their resistance rises far more than the legs'. On the first legs of
-the strings (law u = 0.0205/R_t) the gap was 3 %. The law then moved to
-u = 0.023/R_t, which left 0.8 %. Closing it with about 0.5 % to spare at each
-end needs code 0000 near 0.808 R_t (u near 0.0245/R_t with G_main kept) or
-pass gates that drift less at ss. Both change the interpolator, so the
-replica is left between the two ends until they do.
+The legs were resized for u = 0.023/R_t. The rat bench then read 197.6 ohm
+and 194.1 ohm (196.1 with the search leg) at the two ends. With 17 copies at
+three times the REXT current between them, both ends still raised the
+failure, in every sample at ss and 125 C and in six of eight at ff and -40 C,
+with errors up to 1.16 % (/work/runs/replica/n17_kit and n17_mm). The unit
+then moved to u = 0.025/R_t (code 0000 at 0.803 R_t). With the target of
+195.4 ohm this leaves 0.9 % at ss and 125 C and about 0.3 % at ff and -40 C.
 
-Failures on the way
--------------------
+Search leg too large
+''''''''''''''''''''
 
-- On the interpolator's earlier widths, nine copies at 105/16 of the REXT
-  current set the target 0.05 % above code 0000 at ss and 125 C. That run
-  raised the calibration failure there with an error of 0.27 %, because the
-  search leg's bypass switch (4 ohm, more at ss) adds to the replica in the
-  last comparison. We moved the target and gave the bypass 128 fingers (2 ohm).
-  Those runs are in /work/runs/replica/t4 and t5.
-- The first build on the posted strings (13 copies at 62/16) put the target
-  in the middle of the specification's whole spread. Both kit ends raised the
-  failure, and ff and -40 C missed rat_corners with 2.22 %
-  (/work/runs/replica/n13_kit). The target now sits between the kit ends.
+With the leg at 1.44 % of the replica, half of the largest code step, the
+search ran one code too far down at ss and -40 C (error 1.90 %), at tt and
+125 C (1.58 %) and at a whole spread of +17 % (1.71 %), in
+/work/runs/replica/u25_kit and u25_tt. A transient of the ss, -40 C deck
+showed the stack 1.0 mV above REXT at code 0011 with the leg in, where the
+leg's own resistance would have left it about 2 mV below. The pass gates' lift
+described above is the cause. The leg is now 1.17 %, and the same points
+read 0.36 %, 0.66 % and 0.52 %.
+
+Bypass switch against a tight target
+''''''''''''''''''''''''''''''''''''
+
+On the interpolator's earlier widths, nine copies at 105/16 of the REXT
+current set the target 0.27 % above code 0000 at ss and 125 C. The search
+raised the calibration failure there, because the
+bypass switch (4 ohm, more at ss) adds to the replica in the last comparison
+(/work/runs/replica/t4). The bypass now has 128 fingers (2 ohm).
 
 Not covered
 -----------
 
-- The start-up of the bias with 32 more units on the gate line was not run.
+- The start-up of the bias with 47 more units on the gate line was not run.
   The rat bench starts the bias settled from the operating point.
 - The benches that put a plain 10 kohm resistor on IREF in place of the
   replica (dco, hop and the model's oscillator and noise decks) now drive its
   mirror into triode. The DCO's current comes from its own mirror, so this
-  was not expected to move their figures, but it was not checked.
+  is not expected to move their figures, but it was not checked.
 - No layout of the replica exists.
