@@ -44,8 +44,9 @@ Results
 The drawn cell passes the whole sign-off of its own configuration
 (``signoff run signoff/tdc_core.toml``): drc finds no error in the kit's
 KLayout deck or in Magic's full rules, lvs matches the schematic, pex gives
-2,098 fF of wiring capacitance, core_step holds at tt, ss and ff, and the
-planted tap-route fault is caught by lvs.
+2,098 fF of wiring capacitance, core_step holds at tt, ss and ff (11.36 ps at
+ss, the worst), and the planted tap-route fault is caught by lvs. The whole run
+takes about 17 CPU minutes, nearly all of it in the three core runs.
 
 The core bench (benches/core.sp) first runs the resistor search of
 benches/tdc_tuning.sp, which sets RAT0 to RAT3 and RATB0 to RATB3. REF starts
