@@ -1,25 +1,55 @@
 The TDC step follows the interpolator code
 ==========================================
 
-The resistor search restores the strings' resistance, but on the schematic the
-step moved more with the code than with the resistance. At tt with the search's
-code, a whole spread of -13 % gave 5.92 ps (code 1111) against 6.37 ps with
-the code held at 1000, and +17 % gave 6.62 ps (code 0010) against 7.05 ps. The
-nominal spread gives 6.29 ps (code 1001). The plain runs are in the TDC design
-note.
+The resistor search restores the strings' resistance, but the step moves with
+the code and hardly at all with the resistance. On the extracted core at tt,
+with the legs for a unit of 0.025/R_t (layout commit 56b80d5), each figure a
+plain run of ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 0
+--at rspread=S --at rat_hold=H``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread
+     - Code
+     - cell_ps
+     - step_ps
+   * - -13 %, searched
+     - 1111
+     - 66.4
+     - 8.44
+   * - -13 %, held
+     - 1000
+     - 69.5
+     - 8.84
+   * - 0, searched
+     - 1001
+     - 69.1
+     - 8.80
+   * - +17 %, searched
+     - 0011
+     - 71.0
+     - 9.06
+   * - +17 %, held
+     - 1000
+     - 69.6
+     - 8.88
+
+With the code held at 1000 the two spreads differ by 0.04 ps in step. With
+the searched code they differ by 0.62 ps, so on the extracted core the
+tuning widens the step's spread instead of narrowing it. The schematic
+showed the same sign with the earlier legs (0.68 ps held and 0.70 ps
+searched over the same spreads).
 
 The cause is the load of the legs. A leg that is switched on joins its own node
-and its pass gate's junctions to D(j+1), and its poly to both line nodes. At a
-fixed spread a lower resistance from the code made the cell slower (with the
-first legs, 45.7 ps at 1111 and 53.9 ps at 0000), while at a fixed code a
-higher spread made it slower too (50.1 ps at -13 % and 55.4 ps at +17 %). The
-code therefore acts on the line mainly through the legs' load. The code that
-restores the resistance at -13 % turns the legs off, which also unloads the
-line, and the step falls below nominal.
+and its pass gate's junctions to D(j+1), and its poly to both line nodes. The
+code that restores the resistance at -13 % turns the legs off, which unloads
+the line, and the code at +17 % turns them on and loads it. In the extracted
+core the leg wiring adds to that load, while the string's resistance itself
+moves the cell by less than a picosecond over the whole spread.
 
 Not fixed yet. Smaller switches, or a switch in the middle of its leg so that
 its junctions hang on leg nodes rather than on D(j+1), would cut the code's
-load. Another way is to size the law
-so that the searched code at the nominal spread sits where the load's slope and
-the resistance's slope cancel. Every one of these needs its own run at both
-spreads.
+load. Note that the replica pulls the other way, because wider pass gates
+drift less at ss and widen the gap between the kit's two ends (note "A string
+that the RAT can hold"). Every change needs its own run at both spreads.
