@@ -20,9 +20,11 @@ the DIV edge and a late DIV edge gives more ones.
   four untapped binary legs, each with a CMOS pass gate at the D[j+1] end. The
   tapped widths run from 32.63 um next to D[j] to 14.47 um next to D[j+1] and
   equalise the tap times at tt, because the line's ramps bend. The code sets
-  G = 0.87/R_t + sum (1 - RAT[i]) 2^i 0.023/R_t, so the string is 0.823 R_t
-  at 0000, 0.970 R_t at the reset code 1000 and 1.150 R_t at 1111 (note "A
-  string that the RAT can hold"). The taps on the line nodes are D0 to D3.
+  G = 0.87/R_t + sum (1 - RAT[i]) 2^i 0.025/R_t, so the string is 0.803 R_t
+  at 0000, 0.957 R_t at the reset code 1000 and 1.150 R_t at 1111 (note "A
+  string that the RAT can hold"). The legs are 0.72, 0.72, 1.44 and 2.88 um
+  wide and 11.27, 5.07, 4.99 and 4.94 um long, with their pass gates included
+  in the law. The taps on the line nodes are D0 to D3.
 - Tap buffers (tdc_tap) and samplers (tdc_sampler). Each tap drives a
   two-inverter buffer inside tdc_core, and each buffer output a kit dfxtp_1
   clocked by DIV through a tree of kit inverters.
@@ -55,9 +57,14 @@ Ports and loads
 Results
 -------
 
-Schematic of the tuned strings (commit 6266c02), no mismatch, after the
-resistor search. Each column is a plain run of ``signoff sim signoff/pufloc.toml
-tdc --corner C --samples 0 --schematic``, which times one edge.
+Extracted core of layout commit 56b80d5, which draws the legs of commit
+d2d09f3, with no mismatch and after the resistor search. Each column is a
+plain run of ``signoff sim signoff/pufloc.toml tdc --corner C --samples 0 -j 1``,
+which times one edge. The schematic rows are the same run with
+``--schematic``. The extracted runs at ss and ff used the replica of commit
+cf67baf. The extracted run at tt and the schematic runs used a later working
+copy of it, which adds a trim of two resistors under the replica and moves
+the search leg below them.
 
 .. list-table::
    :header-rows: 1
@@ -70,86 +77,58 @@ tdc --corner C --samples 0 --schematic``, which times one edge.
      - 1001
      - 0000
      - 1111
+   * - tune_fail
+     - 0
+     - 0
+     - 0
    * - tune_ns (end of the search)
      - 466
      - 850
      - 754
-   * - cell_ps
-     - 49.5
-     - 67.3
-     - 32.9
-   * - step_ps
-     - 6.29
-     - 8.56
-     - 4.18
-   * - tap_dnl_lsb
-     - 0.13
-     - 0.14
-     - 0.16
-   * - cell_ps, plain strings with estimated wire loads
-     - 52.5
-     - 67.0
-     - 36.9
-   * - step_ps, plain strings with estimated wire loads
-     - 6.69
-     - 8.55
-     - 4.68
+   * - cell_ps, extracted
+     - 69.2
+     - 89.3
+     - 49.0
+   * - step_ps, extracted
+     - 8.80
+     - 11.35
+     - 6.23
+   * - tap_dnl_lsb, extracted
+     - 0.07
+     - 0.11
+     - 0.08
+   * - cell_ps, schematic
+     - 55.0
+     - 73.6
+     - 37.2
+   * - step_ps, schematic
+     - 6.98
+     - 9.36
+     - 4.74
+   * - CPU minutes, extracted run
+     - 4.1
+     - 6.4
+     - 5.9
+   * - CPU minutes, schematic run
+     - 2.1
+     - 3.9
+     - 3.9
 
 The search ends at the bottom code at ss and at the top code at ff, where the
-kit's strings lie at the edges of the code's cover. The first legs slowed the
-line by about a fifth at code 1000, and the pull-up of 28 um (21 um before)
-brings the cell back to the plain string's.
-With narrower legs (w 0.5 to 0.63 um) on the extracted core at tt the cell
-was 62.6 ps and the step 7.95 ps (code 1001), and at ss 81.5 ps and 10.4 ps
-(code 0000), against the plan's 88 ps.
+kit's strings lie at the edges of the code's cover, and raises no calibration
+failure at either. The extracted cell is about a quarter slower than the
+schematic's, because the layout adds the wiring of the strings, legs and tap
+buffers to every line node and the schematic of tdc_core carries no estimate
+of it. The schematic runs pick the same codes and raise no calibration failure.
 
 Resistor spread
 ---------------
 
-A whole resistor spread at tt, on the schematic, with the search's code and
-with the code held at 1000 (``--at rspread=S --at rat_hold=H``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Spread
-     - Code
-     - cell_ps
-     - step_ps
-     - tap_dnl_lsb
-   * - -13 %, searched
-     - 1111
-     - 46.6
-     - 5.92
-     - 0.14
-   * - -13 %, held
-     - 1000
-     - 50.1
-     - 6.37
-     - 0.15
-   * - 0, searched
-     - 1001
-     - 49.5
-     - 6.29
-     - 0.13
-   * - +17 %, searched
-     - 0010
-     - 52.1
-     - 6.62
-     - 0.12
-   * - +17 %, held
-     - 1000
-     - 55.4
-     - 7.05
-     - 0.11
-
-The search moves the code the right way and raised no calibration failure at
-either spread. The step still follows the code more than the resistance it
-restores, because a leg that is switched on adds its switch junctions and its
-node to the line's load. Going from 1000 to 1111 at -13 % took the step from
-6.37 to 5.92 ps, past the 6.29 ps of the nominal spread, and going to 0010 at
-+17 % took it from 7.05 to 6.62 ps. Over the two spreads the step spans 0.68 ps
-held and 0.70 ps searched, so the tuning does not narrow it yet.
+A whole resistor spread of -13 % or +17 % at tt leaves the search inside its
+range, with codes 1111 and 0011 on the extracted core (replica of commit
+cf67baf). The step then follows
+the code more than the resistance, and the searched code widens the step's
+spread (note "The TDC step follows the interpolator code").
 
 Code density
 ------------
@@ -181,7 +160,7 @@ With 1.25 ps a cycle a code holds only four to seven samples, so one sample
 more or less moves the code-density DNL by 0.15 to 0.27 LSB, and those DNL
 figures are mostly that quantisation. The one-edge step agrees with the code
 density to 0.01 ps at tt and ss. At ff it is 0.04 ps larger, which is one
-sample over the 31 codes. The four flip-flop clock branches arrive within
+sample over the 31 codes. The clock branches of that sampler arrived within
 0.01 ps.
 
 One mismatch sample on the tuned strings ran as a copy of the plain tt deck
@@ -202,8 +181,11 @@ which holds the bias, the replica, the comparator and the logic in d_cosim on a
 REF of its own, and leaves the code on RAT0 to RAT3 and RATB0 to RATB3. The
 TDC's REF and DIV start on the 8 ns grid at least 40 ns after CMPEN falls. The
 bench then runs one edge and writes the time at which each flip-flop's D input
-and clock cross half supply to tdc_taps.txt, and prints rat_code and tune_ns
-(the end of the search). benches/dnl.py takes each flip-flop's code edge as its
+and clock cross half supply to tdc_taps.txt, and prints rat_code, tune_fail and tune_ns
+(the end of the search). The clock of each flip-flop is read on its own
+branch of the sampler's clock tree, from a vector in the deck that must match
+tdc_sampler (taps 0 to 3 on CK0, 4 to 11 on CK1, 12 to 19 on CK2, 20 to 27 on
+CK3 and 28 to 31 on CK4), and tests/test_dnl.py fails when the two disagree. benches/dnl.py takes each flip-flop's code edge as its
 data time less its clock time and prints step_ps, the mean width of codes 1 to
 31, and tap_dnl_lsb. A plain run ends there.
 
@@ -213,10 +195,10 @@ transient a deck"). With rat_hold = 1 the interpolator stays at 1000 while the
 search still runs, and rspread sets a whole resistor spread, as in the rat
 bench.
 
-The search costs most of a plain run. The single edge took 8 s of CPU time on
-its own, and a plain run with the search took 3.1 minutes at tt, 4.6 at ss and
-4.6 at ff, because the idle core is in every time step of the 466 to 850 ns
-before the TDC starts.
+The search costs most of a plain run, because the idle core is in every time
+step of the 466 to 850 ns before the TDC starts. On the extracted core a plain
+run took 4.1 CPU minutes at tt, 6.4 at ss and 5.9 at ff, and a whole-spread run
+at tt 5.4 to 6.0 minutes.
 
 A mismatch sample then reads the code density on a grid of DIV delays
 1.25 ps apart, which starts a tenth of a line cell after the first D input
