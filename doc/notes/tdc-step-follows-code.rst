@@ -5,7 +5,8 @@ The resistor search restores the strings' resistance, but the step moves with
 the code and hardly at all with the resistance. On the extracted core at tt,
 with the legs for a unit of 0.025/R_t (layout commit 56b80d5), each figure a
 plain run of ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 0
---at rspread=S --at rat_hold=H``:
+--at rspread=S --at rat_hold=H`` with the replica of commit cf67baf (the row
+at 0 % is the tt run of the TDC design note):
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ plain run of ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 0
      - 8.84
    * - 0, searched
      - 1001
-     - 69.1
+     - 69.2
      - 8.80
    * - +17 %, searched
      - 0011
