@@ -201,3 +201,76 @@ inv_4, so DIV sees the same load as before. The delay from DIV to the flip-flop
 clocks grew from 154 to 173 ps and the 20 to 80 % rise at the flip-flops fell
 from 65 to 47 ps. The sampler takes 1.77 pJ a DIV cycle with S held low,
 against 1.63 pJ before, or 18 uW more at 125 MHz.
+
+DNL with mismatch
+-----------------
+
+We ran the fixed-seed mismatch samples of the tdc bench once at tt with the
+chosen buffers and the five-branch sampler,
+``signoff sim signoff/pufloc.toml tdc --corner tt --samples 8 -j 2 --schematic``.
+The run used the schematics, so that its result did not depend on the state of
+the drawn core's extraction. Samples 5, 6, 7, 8 did not finish before the run was stopped. The kit draws its offsets in netlist
+order, and the netlist changed, so these samples are not the same dies as those
+of the design note "TDC DNL with mismatch".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - step_ps
+     - dnl_max_lsb
+     - Worst code
+     - tap_dnl_lsb
+     - Its worst code
+     - Non-monotonic flip-flops
+   * - 1
+     - 6.86
+     - 1.92
+     - 21
+     - 0.26
+     - 13
+     - 0
+   * - 2
+     - 7.30
+     - 1.91
+     - 5
+     - 0.48
+     - 28
+     - 4
+   * - 3
+     - 7.06
+     - 2.19
+     - 22
+     - 0.47
+     - 15
+     - 2
+   * - 4
+     - 7.22
+     - 1.60
+     - 3
+     - 0.39
+     - 13
+     - 2
+
+The DNL of the tap times at the sampler inputs fell from 0.97 to 1.36 LSB with
+the minimum buffers to 0.26 to 0.48 LSB, in line with the 0.7 ps rms of the scratch deck.
+The code-density DNL stayed at 1.60 to 2.19 LSB, so the flip-flops now set
+it. A spread of 4.4 to 6.0 ps rms, 0.65 to 0.85 LSB, at every tap is enough to
+give the largest of 32 code widths an error near 2 LSB. The stretch limit of
+0.5 LSB needs a sampler whose own spread is near 1 ps rms. The bench also
+reported flip-flops that read 1, 0 and 1 again at three adjacent points of its
+1.25 ps grid, which we take as numerical noise at the decision, and counted
+them as read.
+
+Open points
+-----------
+
+- A sampler with a smaller offset in time. A flip-flop of kit devices with its
+  input inverter and clock inverters four times wider would, by the kit's
+  area law, halve their share and leave about 2.3 ps for the flip-flop. A sense amplifier that compares the sharp
+  S edge with half the supply would turn an offset of a few millivolts into a
+  fraction of a picosecond. Neither was tried.
+- The string widths were tuned with the minimum buffer, so the strings must be
+  tuned again for the 6.6 fF load and the 0.71 V trip point.
+- These figures are from the schematic. The extracted core adds its own wire
+  loads to the taps.
