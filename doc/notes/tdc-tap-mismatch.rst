@@ -53,15 +53,16 @@ Where the spread comes from
 
 We measured the spread in a scratch deck that was not kept in the repository.
 It holds 32 copies of one tap chain (buffer, 3 or 5 fF of S route, dfxtp_1),
-each fed through 50 ohm by the same ramp, with the clock from a copy of the
-sampler's tree. The ramp is the waveform of tap P12 of the earlier core at tt
-without mismatch, one of the slowest taps at 8.5 mV/ps near 0.77 V. A
-bisection of each copy's data delay, nine steps over 120 or 160 ps, finds the
-delay at which its flip-flop just reads 1. The kit draws only a threshold
-offset, scaled by 1/sqrt(l·w·mult), so a device is taken out of the draw by
-giving it a very large mult in the scratch deck, which changes nothing else in
-its model. All figures are schematic, tt, seed 1 and the P12 ramp unless the
-run says otherwise.
+each fed through 50 ohm by the same ramp, and clocked by an inv_4 entry
+inverter and four branches of eight flip-flops as in the sampler. The ramp is
+the waveform of tap P12 of the earlier core at tt without mismatch, one of the
+slowest taps at 8.5 mV/ps near 0.77 V. A bisection of each copy's data delay,
+nine steps over 120 or 160 ps, finds the delay at which its flip-flop just
+reads 1. The kit draws a threshold offset for each device, scaled by
+1/sqrt(l·w·mult), so a device is taken out of the draw by giving it a very
+large mult in the scratch deck, which changes nothing else in its model. All
+figures are schematic, tt, seed 1 and the P12 ramp unless the run says
+otherwise.
 
 The stage columns give the rms spread of each inverter's delay (P at 0.77 V to
 T at 0.9 V, then T to S at 0.9 V). The last column is the rms spread of the
