@@ -210,7 +210,7 @@ We ran the fixed-seed mismatch samples of the tdc bench once at tt with the
 chosen buffers and the five-branch sampler,
 ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 8 -j 2 --schematic``.
 The run used the schematics, so that its result did not depend on the state of
-the drawn core's extraction. Samples 5, 6, 7, 8 did not finish before the run was stopped. The kit draws its offsets in netlist
+the drawn core's extraction. Samples 7, 8 did not finish before the run was stopped. The kit draws its offsets in netlist
 order, and the netlist changed, so these samples are not the same dies as those
 of the design note "TDC DNL with mismatch".
 
@@ -252,10 +252,24 @@ of the design note "TDC DNL with mismatch".
      - 0.39
      - 13
      - 2
+   * - 5
+     - 7.54
+     - 1.82
+     - 1
+     - 0.27
+     - 19
+     - 1
+   * - 6
+     - 6.86
+     - 2.28
+     - 21
+     - 0.41
+     - 1
+     - 0
 
 The DNL of the tap times at the sampler inputs fell from 0.97 to 1.36 LSB with
 the minimum buffers to 0.26 to 0.48 LSB, in line with the 0.7 ps rms of the scratch deck.
-The code-density DNL stayed at 1.60 to 2.19 LSB, so the flip-flops now set
+The code-density DNL stayed at 1.60 to 2.28 LSB, so the flip-flops now set
 it. A spread of 4.4 to 6.0 ps rms, 0.65 to 0.85 LSB, at every tap is enough to
 give the largest of 32 code widths an error near 2 LSB. The stretch limit of
 0.5 LSB needs a sampler whose own spread is near 1 ps rms. The bench also
