@@ -7,8 +7,8 @@ PUFLOC resistor tuning search on the replica
 
 * CONDITIONS
 .param rspread=0
-.param r_target={10k*16/63}      $ 13 strings at 63/16 of the REXT current
-.param r_start=0.9677            $ 13 strings at the reset code 1000 at tt, over r_target
+.param r_target=2535.2           $ 13 strings at 63/16 of the REXT current, less the trim at tt
+.param r_start=0.9694            $ 13 strings at the reset code 1000 at tt, over r_target
 .csparam rspread={rspread}
 .csparam r_target={r_target}
 .csparam r_start={r_start}

@@ -15,10 +15,9 @@ XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, sm
 
 * REPLICA
 * Thirteen copies of the tuned string in series carry 63/16 of the REXT
-* current, so the comparator balances at 195.4 ohm a string. The target sits
-* midway between code 0000 at ss and 125 C and code 1111 with the search leg
-* at ff and -40 C, the two ends of the kit's spread. Each copy has its pass
-* gates at its lower end.
+* current. The target sits between code 0000 at ss and 125 C and code 1111
+* with the search leg at ff and -40 C, the two ends of the kit's spread.
+* Each copy has its pass gates at its lower end.
 XS0 IREF C1 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS1 C1 C2 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS2 C2 C3 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
@@ -33,13 +32,22 @@ XS10 C10 C11 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS11 C11 C12 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 XS12 C12 BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 
+* TARGET TRIM
+* Four copies of eighth 0 in parallel (0.18 % of the replica) stay below the
+* stack in every comparison, which lowers its target to 195.0 ohm a string,
+* between two steps of the mirror's units.
+XRT0 BOTTOM LEG VSS sky130_fd_pr__res_high_po w=32.63 l=0.51   $ same as eighth 0 of the string
+XRT1 BOTTOM LEG VSS sky130_fd_pr__res_high_po w=32.63 l=0.51   $ same as eighth 0 of the string
+XRT2 BOTTOM LEG VSS sky130_fd_pr__res_high_po w=32.63 l=0.51   $ same as eighth 0 of the string
+XRT3 BOTTOM LEG VSS sky130_fd_pr__res_high_po w=32.63 l=0.51   $ same as eighth 0 of the string
+
 * SEARCH LEG
 * A copy of the string's eighth 4 is 1.17 % of the replica at tt. It acts
 * larger, because lifting the stack by its drop also raises the pass gates'
 * resistance, up to 1.9 % of the replica at ss and -40 C for a 1.44 % leg.
-XRL BOTTOM VSS VSS sky130_fd_pr__res_high_po w=19.73 l=0.51   $ same as eighth 4 of the string
-XNL BOTTOM SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=128 mult=128  $ 2 ohm, 0.08 % of the replica
-XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ 0.25 pF, balances the latch's kick against the pad
+XRL LEG VSS VSS sky130_fd_pr__res_high_po w=19.73 l=0.51   $ same as eighth 4 of the string
+XNL LEG SEARCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.83 l=0.15 ad=0.82 as=0.82 pd=6.24 ps=6.24 m=128 mult=128  $ 2 ohm, 0.08 % of the replica
+XCREP IREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11    $ 0.25 pF against the latch's kick
 
 * COMPARATOR
 * The replica is compared with the REXT pin itself, not with VREF, so the
@@ -61,7 +69,8 @@ CWC9 C9 VSS 2f         $ strap between copies
 CWC10 C10 VSS 2f         $ strap between copies
 CWC11 C11 VSS 2f         $ strap between copies
 CWC12 C12 VSS 2f         $ strap between copies
-CWBOT BOTTOM VSS 5f       $ strap to the search leg
+CWBOT BOTTOM VSS 5f       $ strap to the trim
+CWLEG LEG VSS 5f          $ strap to the search leg
 CWCODE0 R0 VSS 10f        $ gate line along 13 copies
 CWCODE1 R1 VSS 10f        $ gate line along 13 copies
 CWCODE2 R2 VSS 10f        $ gate line along 13 copies

@@ -10,8 +10,9 @@ supply from a divider of two equal res_high_po halves. The replica is 13
 copies in series of one interpolator string with its legs (tdc_segment), with
 a search leg of 1.17 % below them, fed by IREF and compared
 with the REXT pin itself by a clocked comparator. IREF is 63/16 of the REXT
-current, so the comparator balances when the replica is 16/63 of REXT
-(2.54 kohm, or 195.4 ohm a string), whatever VREF and the OTA's offset are.
+current, so the comparator balances when the replica and a trim of 0.18 %
+below it are 16/63 of REXT (195.0 ohm a string), whatever VREF and the OTA's
+offset are.
 The note on the string replica gives its design and figures.
 
 - Bias. An nfet_01v8_lvt pair with a pfet_01v8_lvt load drives the gate line
@@ -106,7 +107,7 @@ read. The figures are:
      - Meaning
    * - kit_error_pct, tuned_error_pct
      - abs(R_replica/R_target - 1) in %, with the kit's spread or a whole
-       spread, where R_target is 16/63 of 10 kohm
+       spread, where R_target is 16/63 of 10 kohm less the trim (2535.2 ohm)
    * - kit_sign_change, spread_sign_change
      - 1 when CALFAIL stayed low
    * - tuned_code, interp_code
@@ -115,7 +116,7 @@ read. The figures are:
    * - search_ns
      - time from CMPEN rising to CMPEN falling
    * - leg_spread_pct
-     - replica at code 1000 against its value at tt (0.9677 R_target), in %
+     - replica at code 1000 against its value at tt (0.9694 R_target), in %
    * - replica_ohm
      - tuned replica resistance
 

@@ -19,10 +19,12 @@ the same pfet_01v8_lvt (w=5 l=8) of which 16 carry the REXT current, so the
 ratio rests on unit matching. Plain operating points of the bias block with
 a resistive load give the ratio exactly (tt at 27 and 125 C, ss at both
 temperature ends, ff at -40 C). The comparator still compares the top of the stack with the REXT pin, so
-VREF and the OTA's offset drop out. It balances when the stack is 16/63 of
-REXT, which is 195.4 ohm a string (0.990 of the strings' R_t of 197.3 ohm).
+VREF and the OTA's offset drop out. Four copies of eighth 0 in parallel
+(4.5 ohm, 0.18 % of the replica) sit below the stack in every comparison, so
+the comparator balances when the stack is 16/63 of REXT less that trim, which
+is 195.0 ohm a string (0.988 of the strings' R_t of 197.3 ohm).
 
-Below the stack sits the search leg, a copy of the string's eighth 4
+Below the trim sits the search leg, a copy of the string's eighth 4
 (res_high_po w=19.73 l=0.51, 29.6 ohm at tt, 1.17 % of the replica). It is
 bypassed by an nfet_01v8_lvt of 128 fingers (about 2 ohm) while SEARCH is low.
 The former tdc_segment, a 10 kohm resistor of long res_high_po with legs in
@@ -31,8 +33,8 @@ series, is gone, and the cell name now holds the string copy.
 Copies and current
 ------------------
 
-The target a string is T = 10 kohm x 16 / (N k), where N is the number of
-copies and k the number of mirror units in IREF. T must lie between code 0000
+Without the trim, the target a string is T = 10 kohm x 16 / (N k), where N
+is the number of copies and k the number of mirror units in IREF. T must lie between code 0000
 at ss and 125 C (193.7 ohm in the rat bench) and code 1111 with the search
 leg at ff and -40 C (about 196.1 ohm). Pairs that give T near the middle:
 
@@ -65,7 +67,8 @@ leg at ff and -40 C (about 196.1 ohm). Pairs that give T near the middle:
      - 23
      - 195.4
 
-We chose 13 copies at 63/16 of the REXT current. The mirror's gate line
+We chose 13 copies at 63/16 of the REXT current, and the trim moves the
+target between two steps of k. The mirror's gate line
 carries about 9 pF with its three 16-unit mirrors, and every added unit adds
 about 0.19 pF, so five copies at ten times IREF would have nearly quadrupled
 the line that the OTA's 5 uA tail slews at start-up. More copies also average
@@ -89,9 +92,8 @@ Figures
 
 Schematic runs of the rat bench. The first table uses no mismatch:
 ``signoff sim signoff/pufloc.toml rat --corner tt --samples 0 -j 2`` for the
-whole spreads at tt (/work/runs/replica/u25b_tt), and ``--corner tt,ss,ff
---samples 0 --at rspread=0 --at temp=-40,125 -j 2`` for the kit's own spread
-(/work/runs/replica/u25b_kit). The error is tuned_error_pct or kit_error_pct,
+whole spreads at tt (/work/runs/replica/trim2_tt), and the nominal points of
+the mismatch run below for the kit's own spread. The error is tuned_error_pct or kit_error_pct,
 and the flag column is 1 when no calibration failure was raised.
 
 .. list-table::
@@ -104,48 +106,48 @@ and the flag column is 1 when no calibration failure was raised.
      - leg_spread_pct
    * - tt, rspread -13
      - 1111
-     - 1.00
+     - 1.18
      - 1
-     - -12.48
+     - -12.47
    * - tt, rspread +17
-     - 0011
-     - 0.52
+     - 0010
+     - 1.52
      - 1
-     - 16.91
+     - 16.93
    * - tt, -40 C
      - 1010
-     - 0.04
+     - 0.15
      - 1
-     - -1.96
+     - -1.95
    * - tt, 125 C
      - 1000
-     - 0.66
+     - 0.85
      - 1
-     - 4.01
+     - 4.02
    * - ss, -40 C
-     - 0100
-     - 0.36
+     - 0011
+     - 1.69
      - 1
-     - 13.75
+     - 13.77
    * - ss, 125 C
      - 0000
-     - 0.86
+     - 0.66
      - 1
-     - 19.78
+     - 19.80
    * - ff, -40 C
      - 1111
-     - 0.64
+     - 0.46
      - 1
-     - -15.91
+     - -15.90
    * - ff, 125 C
      - 1110
-     - 0.33
+     - 0.50
      - 1
      - -10.90
 
 With the kit's mismatch, eight samples at each corner and temperature end
 (``--corner tt,ss,ff --samples 8 --at rspread=0 --at temp=-40,125 -j 2``,
-/work/runs/replica/u25b_mm), each cell gives the tuned code and kit_error_pct
+/work/runs/replica/trim2_mm), each cell gives the tuned code and kit_error_pct
 in %, and a flag marks a calibration failure. interp_code equalled tuned_code
 in every sample.
 
@@ -162,65 +164,68 @@ in every sample.
      - 7
      - 8
    * - tt, -40 C
-     - 1010 0.03
-     - 1010 0.03
-     - 1010 0.09
-     - 1010 0.19
+     - 1010 0.22
+     - 1010 0.15
+     - 1010 0.28
      - 1010 0.01
-     - 1010 0.02
-     - 1010 0.13
-     - 1010 0.16
+     - 1010 0.20
+     - 1010 0.21
+     - 1010 0.32
+     - 1010 0.34
    * - tt, 125 C
-     - 1000 0.72
-     - 1000 0.68
-     - 1000 0.77
-     - 1000 0.53
-     - 0111 1.55
-     - 0111 1.48
-     - 1000 0.79
-     - 1000 0.84
+     - 1000 0.91
+     - 1000 0.86
+     - 0111 1.30
+     - 1000 0.71
+     - 1000 0.89
+     - 0111 1.30
+     - 0111 1.24
+     - 0111 1.20
    * - ss, -40 C
-     - 0100 0.19
-     - 0100 0.32
-     - 0100 0.44
-     - 0100 0.33
-     - 0011 1.74
-     - 0100 0.38
-     - 0100 0.63
+     - 0100 0.41
+     - 0100 0.54
+     - 0011 1.60
+     - 0011 1.79
+     - 0011 1.53
      - 0011 1.76
+     - 0011 1.45
+     - 0011 1.55
    * - ss, 125 C
-     - 0000 0.91
-     - 0000 0.87
-     - 0000 0.78
-     - 0000 0.96
-     - 0000 0.77
-     - 0000 0.84
      - 0000 0.71
-     - 0000 0.71
+     - 0000 0.67
+     - 0000 0.58
+     - 0000 0.76
+     - 0000 0.57
+     - 0000 0.64
+     - 0000 0.51
+     - 0000 0.51
    * - ff, -40 C
-     - 1111 0.52 flag
-     - 1111 0.66 flag
-     - 1111 0.48
-     - 1111 0.84
-     - 1111 0.64
-     - 1111 0.47
-     - 1111 0.44
-     - 1111 0.38
+     - 1111 0.34
+     - 1111 0.49
+     - 1111 0.31
+     - 1111 0.67
+     - 1111 0.46
+     - 1111 0.29
+     - 1111 0.26
+     - 1111 0.21
    * - ff, 125 C
-     - 1110 0.45
-     - 1110 0.31
-     - 1110 0.46
-     - 1110 0.14
-     - 1110 0.33
+     - 1110 0.63
      - 1110 0.49
-     - 1110 0.51
-     - 1110 0.57
+     - 1110 0.64
+     - 1110 0.32
+     - 1110 0.50
+     - 1110 0.66
+     - 1110 0.69
+     - 1110 0.75
 
-The worst error is 1.76 % (ss, -40 C, sample 8), so rat_corners is met.
-rat_in_range is missed in two samples at ff and -40 C, where code 1111 with the
-search leg did not reach the target. Two samples at tt and 125 C and two at ss
-and -40 C stopped one code low, the search leg's lift again, with errors up to
-1.76 %.
+No sample raised the calibration failure, so rat_in_range is met. The
+worst error is 1.79 % (ss, -40 C, sample 4), so rat_corners is met, with
+little to spare. At ss and -40 C six samples and the nominal run stop one code
+low, where the search leg's lift (see below) leaves the error near 1.5 to
+1.8 %. The whole spreads at tt give 1.18 % and 1.52 %, so rat_range is met.
+
+The mismatch run of 54 decks took 29.8 CPU-minutes, about 33 CPU-seconds a
+run.
 
 Failures
 --------
@@ -243,7 +248,8 @@ three times the REXT current between them, both ends still raised the
 failure, in every sample at ss and 125 C and in six of eight at ff and -40 C,
 with errors up to 1.16 % (/work/runs/replica/n17_kit and n17_mm). The unit
 then moved to u = 0.025/R_t (code 0000 at 0.803 R_t). With the target of
-195.4 ohm this leaves 0.9 % at ss and 125 C and about 0.3 % at ff and -40 C.
+195.0 ohm this leaves about 0.7 % at ss and 125 C and 0.5 % at ff and -40 C
+without mismatch.
 
 Search leg too large
 ''''''''''''''''''''
@@ -254,8 +260,19 @@ search ran one code too far down at ss and -40 C (error 1.90 %), at tt and
 /work/runs/replica/u25_kit and u25_tt. A transient of the ss, -40 C deck
 showed the stack 1.0 mV above REXT at code 0011 with the leg in, where the
 leg's own resistance would have left it about 2 mV below. The pass gates' lift
-described above is the cause. The leg is now 1.17 %, and the same points
-read 0.36 %, 0.66 % and 0.52 %.
+described above is the cause. With the leg at 1.17 %, and before the trim,
+the same points read 0.36 %, 0.66 % and 0.52 % (u25b_kit and u25b_tt).
+
+Flags at the kit's ends with mismatch
+'''''''''''''''''''''''''''''''''''''
+
+Without the trim (target 195.4 ohm) every nominal point was in range, with a
+worst error of 1.00 %, but two of eight mismatch samples at ff and -40 C
+raised the calibration failure (errors 0.52 % and 0.66 %,
+/work/runs/replica/u25b_mm). A trim of 0.35 % moved the flag to one sample at
+ss and 125 C (error 0.31 %, /work/runs/replica/trim_mm). The comparator chain
+and the replica's own mismatch need about 0.4 % at each end, so the trim is
+now 0.18 %, which cleared both ends in the run above.
 
 Bypass switch against a tight target
 ''''''''''''''''''''''''''''''''''''
