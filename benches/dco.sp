@@ -25,9 +25,9 @@ VIBIAS ibias ibiasout 0                                 $ reads the DCO's bias c
 
 * RAT REPLICA LOAD
 * A plain resistor stands in for tdc_rat, because the search tunes the replica
-* to 10 kohm and the DCO only sees IREF through the bias mirror.
-XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=30      $ 10 kohm at tt
-XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ the replica's 1 pF
+* stack to 2.54 kohm and the DCO only sees IREF through the bias mirror.
+XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=6.8      $ 2.54 kohm at tt
+XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11       $ the replica's 0.25 pF
 CIREF iref 0 10f                                        $ route to the replica
 CVREF vref 0 12f                                        $ route and comparator gate
 

@@ -18,10 +18,10 @@ XBIAS rext iref vref ibias vdd 0 bias
 CWIBIAS ibias 0 20f              $ bias block to the DCO
 
 * RAT REPLICA LOAD
-* The search tunes the replica to 10 kohm, and the DCO sees IREF only through
+* The search tunes the replica stack to 2.54 kohm, and the DCO sees IREF only through
 * the bias mirror, so a plain resistor stands in for tdc_rat.
-XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=30
-XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=6.8   $ 2.54 kohm at tt
+XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ the replica's 0.25 pF
 CIREF iref 0 10f                 $ route to the replica
 CVREF vref 0 12f                 $ route and comparator gate
 

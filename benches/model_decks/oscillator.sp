@@ -18,8 +18,8 @@ RREXT rext 0 10k                 $ 0.1 % off-chip part
 CREXT rext 0 2p                  $ pad, ESD and board
 XBIAS rext iref vref ibias vdd 0 bias
 CWIBIAS ibias 0 20f              $ bias block to the DCO
-XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=30      $ the replica that the search tunes to 10 kohm
-XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ the replica's 1 pF
+XRREP iref 0 0 sky130_fd_pr__res_high_po w=1 l=6.8      $ the replica stack that the search tunes to 2.54 kohm
+XCREP iref 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11       $ the replica's 0.25 pF
 
 * OSCILLATOR
 $OSCILLATOR
