@@ -121,6 +121,24 @@ schematic's, because the layout adds the wiring of the strings, legs and tap
 buffers to every line node and the schematic of tdc_core carries no estimate
 of it. The schematic runs pick the same codes and raise no calibration failure.
 
+Power
+-----
+
+The core alone (line, strings and tap buffers on their own supply, START from a
+kit buf_8 on another, each tap loaded by a held dfxtp_1) draws 3.44 mW
+extracted against 2.90 mW on the schematic, averaged over one 8 ns REF cycle at
+tt with the code held at 1001, the code that the search picks there. These two
+figures come from a plain ngspice deck written for them with the cells of the
+tdc runs above, which is not part of the project.
+
+Conditions of use
+-----------------
+
+The line resets only while REF is low. At ss it needs more than 2 ns of REF low:
+on the earlier schematic line it reset within 4 ns but not within 2 ns. The
+drawn line is slower, and its reset time at ss has not been measured on its own.
+The datasheet will state the condition of use.
+
 Resistor spread
 ---------------
 
