@@ -6,7 +6,10 @@ requirements and the plan. They worked concrete cases by hand and ran no simulat
 reading of the plan added four cases (R1 to R4 below), and R5 was found in the first TDC runs.
 Rows 11 to 16 come from a reading of the first loop as it landed, and rows 17 to 24 from a reading
 of the changed design (logic, registers and top netlist) before it was built, each by one reviewer
-who had no part in it and ran no simulation. Row 25 was found in the band hop runs. Each serious
+who had no part in it and ran no simulation. Row 25 was found in the band hop runs. Rows 26 to 33 come from a reading of the changed TDC
+(strings held by the tuning, a replica built of the strings, the drawn core) before it was built, by
+one reviewer who had no part in it and ran small scratch decks on the kit, and rows 34 to 36 were
+found while drawing and running it. Each serious
 finding has a test or a run that covers it, or names the step that will.
 
 .. list-table::
@@ -177,9 +180,11 @@ finding has a test or a run that covers it, or names the step that will.
      - The replica is a 10 kohm segment of mostly body resistance, while each string is about
        198 ohm with some 60 % in contact heads, so holding the replica does not hold the strings.
      - serious
-     - Open. The replica is to be built of the strings' own resistors with the interpolator that
-       the tuning holds, in the step of the drawn TDC core.
-     - Pending row rat_interpolator
+     - The replica is 13 copies in series of the tuned string (its tapped resistors, legs and
+       pass gates, same widths, lengths and heads) at the replica's code, fed by 63/16 of the
+       REXT current, and every string of the interpolator carries the legs that the code sets.
+     - rat bench (rows rat_range, rat_corners, rat_in_range); tdc bench, which runs the search
+       before the edge
    * - 16
      - Minor items: the pull-ups of the coarse bank crept for 15 ns at ss; ref_spur's window
        spanned the correction of the start error; the power figure leaves out the logic; a failed
@@ -260,3 +265,90 @@ finding has a test or a run that covers it, or names the step that will.
        4 periods, because the divider buffer stops while the swing sags by 8 %.
      - hop bench at every corner (row hop_divide); ``make crossings``; the slow and cold case is
        pending (hop_divide_slow_cold)
+   * - 26
+     - The tapped string reaches +19.7 % at ss, 125 C with res high, and code 0000 of the planned
+       law (legs of 0.0205/R_t beside 0.87/R_t) covered only +17.75 %, so the search would rail and
+       flag a calibration failure at the corner where tdc_step is judged. The lvt pass gates add
+       about 6 % more there.
+     - serious
+     - The leg unit is 0.025/R_t, so the code spans 0.803 to 1.150 R_t, and the replica's target
+       sits between the two kit ends with a trim of 0.18 %. The gap between the ends is 0.7 % at
+       the corners' own supplies.
+     - rat bench, rows rat_corners and rat_in_range (48 mismatch samples, no flag, worst 1.79 %);
+       tdc bench at tt, ss and ff (search ends at 1001, 0000 and 1111 with no flag); rows
+       rat_spread_no_flag and tdc_spread_no_flag
+   * - 27
+     - A pass gate's resistance depends on the voltage of its node: regular-Vt gates reached
+       9 to 24 kohm near mid-supply, and a string whose switch node sits at 0.8 V reads up to
+       10 % above a replica whose switches sit near VSS.
+     - serious
+     - lvt nfet and pfet gates (the pfet three times the nfet at l 0.35 um), and every copy of
+       the replica has its switches at its lower end. Gates twice as wide would widen the gap
+       between the kit ends to 3.0 %, but they double the switches' load on the line node, which
+       already sets how the step follows the code; they were not adopted.
+     - rat bench (rows above); tdc bench with the search at every corner
+   * - 28
+     - Legs 0.5 to 0.63 um wide gave 0.85 % sigma of the string's resistance at code 0111.
+     - serious
+     - Legs 0.72, 0.72, 1.44 and 2.88 um wide. These widths avoid the kit's fixed-width devices,
+       which Magic would extract with heads that spread by about 60 % at the res corners.
+     - rat bench mismatch samples (rows rat_corners, rat_in_range); extracted netlist checked for
+       the generic device
+   * - 29
+     - The half-step search leg, the bypass switch's resistance and the drift between reruns eat
+       the 2 % of the tuned error.
+     - minor
+     - The search leg is 1.17 % of the stack, sized for the lift that it gives the pass gates, and
+       the bypass has 128 lvt fingers. The rerun interval stays 2^17 reference cycles; the drift
+       between reruns (about 0.5 to 0.7 %) is not in the rat rows' figures.
+     - rat bench at ss, -40 C
+   * - 30
+     - The legs and switches load every line node, so the slow corner's step grows beyond the
+       plan's 11 ps once extracted.
+     - minor
+     - None needed for the limit: the extracted step at ss is 11.35 ps at code 0000, under the
+       14 ps of tdc_step and core_step; it is 0.35 ps over the plan's budget.
+     - Rows tdc_step and core_step on the extracted core
+   * - 31
+     - The tapped resistors are not switched, so the code holds only the conductance between two
+       line nodes, not the tap impedance.
+     - minor
+     - Stated in the TDC design note. On the extracted core the step follows the code through the
+       legs' load more than the resistance: at whole spreads of -13 and +17 % the searched codes
+       give 8.44 and 9.06 ps, the code held at 1000 gives 8.84 and 8.88 ps.
+     - Row tdc_step_spread; design note "The TDC step follows the interpolator code"
+   * - 32
+     - The extraction is capacitance only, so the straps and routes of the strings (a few ohms,
+       about a code step) and the replica, which is not drawn, are not compared.
+     - minor
+     - None in this step. A resistive extraction of the strings and a drawn replica beside them
+       are later work.
+     - None yet
+   * - 33
+     - The conductance law departs from the specification's series legs of 16, 8, 4 and 2 % with a
+       main resistor of 85 %: its steps run from 2.0 to 2.9 % and code 1000 gives 0.957 R_t.
+     - minor
+     - Series legs inside a string lag by nanoseconds (row R5), so the legs are in parallel. The
+       cover of -13 to +17 % and the reset code 1000 are kept, and the departure is written in
+       the TDC design note.
+     - rat bench, row rat_range
+   * - 34
+     - A res_high_po drawn at l 0.5 um fails Magic's 0.35 um poly-resistor width, because each
+       head takes 0.08 um of the body.
+     - minor
+     - The string resistors are 0.51 um long in the schematic and the layout.
+     - drc of signoff/tdc_core.toml
+   * - 35
+     - The wide string resistors' heads add 8 to 14 fF to every tap and the line nodes carry 42 to
+       45 fF, so the drawn line is 21 to 32 % slower than its schematic.
+     - minor
+     - Kept, because the step stays under 14 ps at ss; narrower strings or stronger line cells
+       would be the mend.
+     - Rows core_step and tdc_step on the extracted core
+   * - 36
+     - The samplers' flip-flops set most of the tap-time spread: 4.4 to 6.0 ps rms from the
+       dfxtp_1 alone, against 0.7 ps from the resized tap buffer.
+     - serious
+     - The tap buffer is sized for mismatch (first stage 2/0.3 and 1/0.3 um); the kit's larger
+       flip-flops share the same latches, so the stretch row tdc_dnl stays unmet.
+     - Row tdc_dnl (eight mismatch samples on the extracted core); pending row tdc_dnl_mismatch
