@@ -15,32 +15,41 @@ at 0 % is the tt run of the TDC design note):
      - Code
      - cell_ps
      - step_ps
+     - tap_dnl_lsb
    * - -13 %, searched
      - 1111
      - 66.4
      - 8.44
+     - 0.08
    * - -13 %, held
      - 1000
      - 69.5
      - 8.84
+     - 0.12
    * - 0, searched
      - 1001
      - 69.2
      - 8.80
+     - 0.07
    * - +17 %, searched
      - 0011
      - 71.0
      - 9.06
+     - 0.09
    * - +17 %, held
      - 1000
      - 69.6
      - 8.88
+     - 0.09
 
 With the code held at 1000 the two spreads differ by 0.04 ps in step. With
 the searched code they differ by 0.62 ps, so on the extracted core the
 tuning widens the step's spread instead of narrowing it. The schematic
 showed the same sign with the earlier legs (0.68 ps held and 0.70 ps
 searched over the same spreads).
+
+The DNL of the tap times from that one edge (no mismatch) stays at 0.07 to
+0.12 LSB in every case, so the code moves the step but not the taps' evenness.
 
 The cause is the load of the legs. A leg that is switched on joins its own node
 and its pass gate's junctions to D(j+1), and its poly to both line nodes. The
