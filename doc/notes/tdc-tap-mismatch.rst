@@ -210,7 +210,7 @@ We ran the fixed-seed mismatch samples of the tdc bench once at tt with the
 chosen buffers and the five-branch sampler,
 ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 8 -j 2 --schematic``.
 The run used the schematics, so that its result did not depend on the state of
-the drawn core's extraction. Samples 7, 8 did not finish before the run was stopped. The kit draws its offsets in netlist
+the drawn core's extraction. All eight samples finished. The kit draws its offsets in netlist
 order, and the netlist changed, so these samples are not the same dies as those
 of the design note "TDC DNL with mismatch".
 
@@ -266,6 +266,20 @@ of the design note "TDC DNL with mismatch".
      - 0.41
      - 1
      - 0
+   * - 7
+     - 7.06
+     - 2.19
+     - 2
+     - 0.45
+     - 14
+     - 1
+   * - 8
+     - 6.93
+     - 1.88
+     - 14
+     - 0.45
+     - 10
+     - 11
 
 The DNL of the tap times at the sampler inputs fell from 0.97 to 1.36 LSB with
 the minimum buffers to 0.26 to 0.48 LSB, in line with the 0.7 ps rms of the scratch deck.
