@@ -207,12 +207,12 @@ DNL with mismatch
 -----------------
 
 We ran the fixed-seed mismatch samples of the tdc bench once at tt with the
-chosen buffers and the five-branch sampler,
-``signoff sim signoff/pufloc.toml tdc --corner tt --samples 8 -j 2 --schematic``.
-The run used the schematics, so that its result did not depend on the state of
-the drawn core's extraction. All eight samples finished. The kit draws its offsets in netlist
-order, and the netlist changed, so these samples are not the same dies as those
-of the design note "TDC DNL with mismatch".
+chosen buffers and the five-branch sampler, ``signoff sim signoff/pufloc.toml
+tdc --corner tt --samples 8 -j 2 --schematic``. The run used the schematics, so
+that its result did not depend on the state of the drawn core's extraction. All
+eight samples finished. The kit draws its offsets in netlist order, and the
+netlist changed, so these samples are not the same dies as those of the design
+note "TDC DNL with mismatch".
 
 .. list-table::
    :header-rows: 1
