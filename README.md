@@ -1,6 +1,6 @@
 # PUFLOC
 
-PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. The resistor tuning (RAT) holds a replica segment against an off-chip resistor; the strings themselves are not tuned yet. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer is later work.
+PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. Each string carries four binary legs beside its tapped resistors, and the resistor tuning (RAT) sets them: it searches the code of a replica built of thirteen copies of the same string against an off-chip resistor and hands that code to the strings. The line, the strings and the tap buffers are one drawn cell, tdc_core, which every bench that holds the TDC simulates as its extracted layout. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer is later work.
 
 ```
  REF ──► TDC: line, RAT interpolator, 32 samplers ──Q[31:0]──► LOGIC ──BAND, FINE──► DCO ──► BUF ──► CLK_OUT
@@ -78,8 +78,7 @@ list.
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 Each plot is made by the script beside it in doc/plots/ from the run that its design note names.
-The rows of the duty-cycle corrector and of the logic's OpenROAD flow, the drawn TDC core and the
-interpolator that the tuning holds are not built yet. They stand in signoff/pending with every row
+The rows of the duty-cycle corrector and of the logic's OpenROAD flow are not built yet. They stand in signoff/pending with every row
 that is missed, and CI prints that list.
 
 A nanosecond of the whole transistor deck costs about 9.6 s of one core at tt, so the loop is shown
@@ -88,7 +87,7 @@ loop"). The CPU time of every bench is in the design note "CI time".
 
 ## Commands
 
-The project's tests, then sign-off of every configuration in signoff/, then the pending list:
+The project's tests, then the drawn TDC core (`make layout`, which writes build/gds/tdc_core.gds), then sign-off of every configuration in signoff/ (signoff/pufloc.toml and signoff/tdc_core.toml), then the pending list:
 
     make check
 
@@ -104,7 +103,7 @@ tools and calls `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, numba, cocotb and matplotlib, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, numba, cocotb, matplotlib and gdstk, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
 
 ## Layout of the project
 
@@ -112,6 +111,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 |---|---|
 | circuits/ | one subcircuit a file, kit devices only |
 | rtl/ | synthesisable SystemVerilog, one module a file |
+| layout/ | the gdstk script that draws the TDC core into build/gds/, and its plot |
 | benches/ | ngspice decks and the measurement scripts that read them |
 | model/ | the sampled loop model in Python and its twin of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
