@@ -122,6 +122,48 @@ Compare started about 25 minutes into the sign-off and
 inlock about 35, once every tdc and rat run had started, and the last compare run ended some 98
 minutes in, so these two benches set the run's length.
 
+Drawn TDC core
+--------------
+
+The drawn core step adds the extracted core to every bench that holds the TDC, the resistor search
+to every tdc run, the string replica of 13 copies to every deck with tdc_rat, and its own
+configuration signoff/tdc_core.toml. A whole ``.ci/run`` on a clean clone of commit 2468dd0, with an
+empty HOME, took WHOLE_MIN minutes on this machine. The costs in that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU minutes a run
+     - Before the drawn core
+   * - tdc, mismatch sample
+     - about 26 (wall time of a run with eight at once)
+     - 12 to 18
+   * - tdc, plain run with the search
+     - 4.1 to 6.4 (runs of the TDC design note)
+     - 0.3
+   * - rat
+     - 0.55 (30 CPU minutes for the 54 runs of the string replica note)
+     - 0.4
+   * - compare
+     - 53.0 at tt, 46.6 at ss, CMPFF_CPU at ff
+     - 57.6, 51.3, 70.9
+   * - inlock
+     - 42.3 at tt, 31.8 at ss, INLFF_CPU at ff
+     - 45.1, 34.4, 41.5
+   * - loop
+     - 31.0 at tt, 29.7 at ss, 36.0 at ff
+     - 24.6, 30.3, 29.5
+   * - signoff/tdc_core.toml
+     - 16.6 in all, mostly its three core runs (design note "TDC core layout")
+     -
+
+The compare and inlock figures are the benches' own cpu_total_s prints. The tdc samples now set
+the start of the run: the eight of them fill the machine for some 26 minutes before compare, loop
+and inlock start, so those three form the tail as before. In that run three of the eight tdc
+samples were killed when the machine's memory ran out (design note "TDC samples out of memory");
+the deck now keeps only the nodes that it reads, and a sample's memory stays near 1 GB.
+
 Cuts made in this step
 ----------------------
 

@@ -12,14 +12,15 @@ PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-r
 ## Results
 
 The figures below come from the whole `signoff run` of `.ci/run` on a clean clone of commit
-9130acb, on the schematic design (kit devices with junction areas and estimated wire loads, no
-extracted layout). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at
-a time. Model rows are figures of the loop model, whose blocks the model bench measures on the
-schematic at the same corner, and the jitter is an estimate. The loop bench runs the TDC, resistor
-tuning, bias and logic as transistors and d_cosim, with a behavioural oscillator and dividers
-fitted at the same corner. The inlock and compare benches run every block as transistors. The
-logic bench runs the RTL in Icarus around the model's plants. The corners are tt (1.80 V, 27 °C),
-ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, -40 °C, res and cap low).
+2468dd0. The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
+holds it; the other blocks are schematic (kit devices with junction areas and estimated wire
+loads). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at a time.
+Model rows are figures of the loop model, whose blocks the model bench measures at the same
+corner, and the jitter is an estimate. The loop bench runs the TDC, resistor tuning, bias and logic
+as transistors and d_cosim, with a behavioural oscillator and dividers fitted at the same corner.
+The inlock and compare benches run every block as transistors. The logic bench runs the RTL in
+Icarus around the model's plants. The corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and
+cap high) and ff (1.89 V, -40 °C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -28,31 +29,32 @@ ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, -40 °C, res and cap low)
 | dco_band_overlap, % | ≥ 25 | 70.5 / 70.8 | 72.1 / 69.3 | 67.6 / 69.1 | dco at -40 / 125 °C |
 | dco_fine_step, kHz | ≤ 250 | 132.7 / 125.1 | 154.8 / 141.2 | 107.8 / 103.1 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
-| tdc_step, ps | ≤ 14 | 6.69 | 8.55 | 4.68 | tdc |
-| tdc_dnl, LSB (stretch) | ≤ 0.5 | 1.04 to 2.10 | | | tdc, eight mismatch samples at tt read by the threshold search; the tap times from one edge without mismatch give 0.10, 0.11 and 0.12 at tt, ss and ff |
-| rat_range, % (-13 / +17 % spread) | ≤ 2 | 0.20 / 1.43 | | | rat |
+| tdc_step, ps (extracted core) | ≤ 14 | 8.80 | 11.37 | 6.24 | tdc, after the resistor search (codes 1001, 0000, 1111) |
+| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.27 to 1.92 (five of eight samples) | | | tdc, mismatch samples at tt read by the threshold search; samples 2, 3 and 7 ran out of memory (design note "TDC samples out of memory") |
+| rat_range, % (-13 / +17 % spread) | ≤ 2 | 1.18 / 1.52 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
-| rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.81 | 1.79 | 0.64 | rat, 8 samples at -40 and 8 at 125 °C |
+| rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.30 | 1.79 | 0.75 | rat, 8 samples at -40 and 8 at 125 °C |
 | rat_in_range (16 mismatch samples) | 1 | 1 | 1 | 1 | rat, 8 samples at -40 and 8 at 125 °C |
-| lock_time, us | ≤ 20 | 17.15 | 16.02 | 17.74 | model |
-| loop_bandwidth, MHz | 0.6 to 3.0 | 1.49 | 1.46 | 1.46 | model |
-| loop_peaking, dB | ≤ 2 | 1.00 | 1.02 | 1.02 | model |
-| jitter, ps rms (estimate) | ≤ 1.5 | 0.20 | | | model |
+| lock_time, us | ≤ 20 | 17.35 | 16.26 | 17.92 | model |
+| loop_bandwidth, MHz | 0.6 to 3.0 | 1.50 | 1.49 | 1.49 | model |
+| loop_peaking, dB | ≤ 2 | 1.00 | 1.00 | 1.00 | model |
+| jitter, ps rms (estimate) | ≤ 1.5 | 0.21 | | | model |
 | ramp_lol | 0 | 0 | 0 | 0 | model |
-| ramp_phase_error, ps | ≤ 25 | 13.9 | 10.8 | 1.5 | model |
+| ramp_phase_error, ps | ≤ 25 | 13.0 | 11.6 | 1.8 | model |
 | ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |
-| model_agreement, % | ≤ 20 | 6.67 | 3.70 | 4.69 | compare |
-| lock_typical | 1 | 1 (lock at 0.73 us) | | | loop |
-| lock_corners | 1 | 1 | 1 (1.11 us) | 1 (0.74 us) | loop |
-| inlock_count | 32 | 32 | 32 | 32 | inlock |
-| inlock_sign | 1 | 1 | 1 | 1 | inlock |
-| power, mW | ≤ 90 | 19.5 | | | inlock |
-| ref_spur, dBc (stretch) | ≤ -45 | -78.0 | | | inlock |
+| model_agreement, % | ≤ 20 | 2.29 | 6.89 | not finished (see below) | compare |
+| lock_typical | 1 | 1 (lock at 0.74 us) | | | loop |
+| lock_corners | 1 | 1 | 1 (0.72 us) | 1 (0.74 us) | loop |
+| inlock_count | 32 | 32 | 32 | not finished (see below) | inlock |
+| inlock_sign | 1 | 1 | 1 | not finished (see below) | inlock |
+| power, mW | ≤ 90 | 21.5 | | | inlock |
+| ref_spur, dBc (stretch) | ≤ -45 | -85.2 | | | inlock |
 | logic_bench, failures | 0 | 0 | | | logic |
 | logic_calfail | 1 | 1 | | | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | logic |
 
-The project's own rows of the band hop (31 to 32 and back on the transistor DCO, schematic):
+The project's own rows of the band hop (31 to 32 and back on the transistor DCO, schematic) and
+of the tuned TDC at whole resistor spreads (extracted core):
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -61,6 +63,22 @@ The project's own rows of the band hop (31 to 32 and back on the transistor DCO,
 | hop_settle, ns | ≤ 8 | 4.63 | 5.20 | 4.03 | hop |
 | hop_divide, tank periods | 0 | 0 | 0 | 0 | hop |
 | hop_jump, ps | ≤ 15 | 5.66 | 7.29 | 5.51 | hop |
+| tdc_step_spread, ps (-13 / +17 %) | ≤ 14 | 8.43 / 9.12 | | | tdc, codes 1111 and 0010 |
+| tdc_spread_no_flag (-13 / +17 %) | 0 | 0 / 0 | | | tdc |
+
+At ff the compare and inlock runs on the extracted core had not finished when this table was
+written: their whole-deck runs had taken over 88 and 55 CPU minutes, against 70.9 and 41.5 for the
+whole benches on the schematic core. The figures of the rest of that run are given above.
+
+The drawn TDC core has its own configuration, signoff/tdc_core.toml (kind analog): drc, lvs and
+pex of the layout that `make layout` draws (layout/tdc_core.py), and the row core_step, the mean
+tap step of the core alone after the resistor search.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| core_step, ps (extracted) | ≤ 14 | 8.81 | 11.36 | 6.24 | core, in `signoff run signoff/tdc_core.toml -j 2` on the layout of commit a38566d (SIGNOFF PASS) |
+
+![Drawn TDC core](doc/plots/tdc_core_layout.png)
 
 The power figure is the supply of every transistor block in lock; it leaves out the logic, which
 runs in d_cosim, until the OpenROAD flow gives its power. `make crossings` runs each block's shortest bench at the
