@@ -16,3 +16,8 @@ The deck now saves only the nodes that its control block reads (CMPEN,
 CALFAIL, the RAT code, the line nodes D0 and D4, the tap outputs, the
 flip-flop outputs and their sum, and the five clock branches). The plain run at
 tt gives the same figures as before (code 1001, cell 69.2 ps).
+Two mismatch samples through ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 2 -j 2``
+then stayed near 1.0 GB each. Sample 1 gave the figures of the whole run to the last digit (step
+8.99 ps, DNL 1.92 LSB), and sample 2, one of those killed, finished with a step of 8.99 ps and a
+DNL of 1.09 LSB (extracted core, code 1001).
+

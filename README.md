@@ -30,7 +30,7 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | dco_fine_step, kHz | ≤ 250 | 132.7 / 125.1 | 154.8 / 141.2 | 107.8 / 103.1 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
 | tdc_step, ps (extracted core) | ≤ 14 | 8.80 | 11.37 | 6.24 | tdc, after the resistor search (codes 1001, 0000, 1111) |
-| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.27 to 1.92 (five of eight samples) | | | tdc, mismatch samples at tt read by the threshold search; samples 2, 3 and 7 ran out of memory (design note "TDC samples out of memory") |
+| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.27 to 1.92 (five of eight samples) | | | tdc, mismatch samples at tt read by the threshold search; samples 2, 3 and 7 ran out of memory, and sample 2 gave 1.09 when rerun alone (design note "TDC samples out of memory") |
 | rat_range, % (-13 / +17 % spread) | ≤ 2 | 1.18 / 1.52 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
 | rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.30 | 1.79 | 0.75 | rat, 8 samples at -40 and 8 at 125 °C |
