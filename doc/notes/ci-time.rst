@@ -128,8 +128,10 @@ Drawn TDC core
 The drawn core step adds the extracted core to every bench that holds the TDC, the resistor search
 to every tdc run, the string replica of 13 copies to every deck with tdc_rat, and its own
 configuration signoff/tdc_core.toml. A whole ``.ci/run`` on a clean clone of commit 2468dd0, with an
-empty HOME, started at 23:47 UTC; at 02:06 its compare and inlock runs at ff were still going, so it
-took more than 139 minutes on this machine. The costs in that run:
+empty HOME, started at 23:47 UTC. Its compare and inlock runs at ff were stopped by their time-outs
+of 120 and 90 minutes, and its sign-off of the specification rows took 9277 s (155 minutes), so
+that run had no clean verdict here. The two time-outs are now 180 and 150 minutes. The costs in that
+run:
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +149,10 @@ took more than 139 minutes on this machine. The costs in that run:
      - 0.55 (30 CPU minutes for the 54 runs of the string replica note)
      - 0.4
    * - compare
-     - 53.0 at tt, 46.6 at ss, over 88 at ff (not finished at 02:06)
+     - 53.0 at tt, 46.6 at ss, over 104 at ff (stopped by the time-out)
      - 57.6, 51.3, 70.9
    * - inlock
-     - 42.3 at tt, 31.8 at ss, over 55 at ff (not finished at 02:06)
+     - 42.3 at tt, 31.8 at ss, over 70 at ff (stopped by the time-out)
      - 45.1, 34.4, 41.5
    * - loop
      - 31.0 at tt, 29.7 at ss, 36.0 at ff

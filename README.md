@@ -42,11 +42,11 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | ramp_lol | 0 | 0 | 0 | 0 | model |
 | ramp_phase_error, ps | ≤ 25 | 13.0 | 11.6 | 1.8 | model |
 | ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |
-| model_agreement, % | ≤ 20 | 2.29 | 6.89 | not finished (see below) | compare |
+| model_agreement, % | ≤ 20 | 2.29 | 6.89 | timed out (see below) | compare |
 | lock_typical | 1 | 1 (lock at 0.74 us) | | | loop |
 | lock_corners | 1 | 1 | 1 (0.72 us) | 1 (0.74 us) | loop |
-| inlock_count | 32 | 32 | 32 | not finished (see below) | inlock |
-| inlock_sign | 1 | 1 | 1 | not finished (see below) | inlock |
+| inlock_count | 32 | 32 | 32 | timed out (see below) | inlock |
+| inlock_sign | 1 | 1 | 1 | timed out (see below) | inlock |
 | power, mW | ≤ 90 | 21.5 | | | inlock |
 | ref_spur, dBc (stretch) | ≤ -45 | -85.2 | | | inlock |
 | logic_bench, failures | 0 | 0 | | | logic |
@@ -66,9 +66,11 @@ of the tuned TDC at whole resistor spreads (extracted core):
 | tdc_step_spread, ps (-13 / +17 %) | ≤ 14 | 8.43 / 9.12 | | | tdc, codes 1111 and 0010 |
 | tdc_spread_no_flag (-13 / +17 %) | 0 | 0 / 0 | | | tdc |
 
-At ff the compare and inlock runs on the extracted core had not finished when this table was
-written: their whole-deck runs had taken over 88 and 55 CPU minutes, against 70.9 and 41.5 for the
-whole benches on the schematic core. The figures of the rest of that run are given above.
+At ff the compare and inlock runs on the extracted core were stopped by their time-outs of 120 and
+90 minutes, with over 104 and 70 CPU minutes spent, against 70.9 and 41.5 for the whole benches on
+the schematic core, so that run ended without a verdict on model_agreement, inlock_count and
+inlock_sign at ff. The two time-outs are now 180 and 150 minutes. The figures of the rest of that
+run are given above.
 
 The drawn TDC core has its own configuration, signoff/tdc_core.toml (kind analog): drc, lvs and
 pex of the layout that `make layout` draws (layout/tdc_core.py), and the row core_step, the mean
