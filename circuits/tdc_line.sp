@@ -4,9 +4,8 @@
 * and the second charges its node slowly, so each D edge lasts about two cells
 * and the interpolator sees overlapping ramps.
 * A launch stage and a leading cell come before D0, and two trailing cells follow
-* D4, each with a copy of the interpolator string and its legs at the same code,
-* so D0 and D4 are loaded and driven like the inner nodes. Keep the dummy strings
-* equal to tdc_interp.
+* D4, each with the interpolator's own string cell at the same code, so D0 and
+* D4 are loaded and driven like the inner nodes.
 
 * LAUNCH STAGE
 XNL1 NL START VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=6 mult=6     $ three cells wide, DM has no string pulling it up
@@ -53,73 +52,13 @@ XNB6 DQ M6 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 
 XPB6 DQ M6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 m=8 mult=8       $ ramp
 
 * DUMMY STRING DM TO D0
-XRM_0 DM TM1 VSS sky130_fd_pr__res_high_po w=32.63 l=0.51                     $ as in tdc_interp
-XRM_1 TM1 TM2 VSS sky130_fd_pr__res_high_po w=32.05 l=0.51                    $ as in tdc_interp
-XRM_2 TM2 TM3 VSS sky130_fd_pr__res_high_po w=28.83 l=0.51                    $ as in tdc_interp
-XRM_3 TM3 TM4 VSS sky130_fd_pr__res_high_po w=24.16 l=0.51                    $ as in tdc_interp
-XRM_4 TM4 TM5 VSS sky130_fd_pr__res_high_po w=19.73 l=0.51                    $ as in tdc_interp
-XRM_5 TM5 TM6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ as in tdc_interp
-XRM_6 TM6 TM7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
-XRM_7 TM7 D0 VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
-
-XLM_0 DM LM0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
-XNM_0 D0 RATB0 LM0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
-XPM_0 D0 RAT0 LM0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLM_1 DM LM1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
-XNM_1 D0 RATB1 LM1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
-XPM_1 D0 RAT1 LM1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLM_2 DM LM2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
-XNM_2 D0 RATB2 LM2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
-XPM_2 D0 RAT2 LM2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLM_3 DM LM3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
-XNM_3 D0 RATB3 LM3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
-XPM_3 D0 RAT3 LM3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
+XSM DM D0 TM1 TM2 TM3 TM4 TM5 TM6 TM7 RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 VDD VSS tdc_segment
 
 * DUMMY STRING D4 TO DP
-XRP_0 D4 TP1 VSS sky130_fd_pr__res_high_po w=32.63 l=0.51                     $ as in tdc_interp
-XRP_1 TP1 TP2 VSS sky130_fd_pr__res_high_po w=32.05 l=0.51                    $ as in tdc_interp
-XRP_2 TP2 TP3 VSS sky130_fd_pr__res_high_po w=28.83 l=0.51                    $ as in tdc_interp
-XRP_3 TP3 TP4 VSS sky130_fd_pr__res_high_po w=24.16 l=0.51                    $ as in tdc_interp
-XRP_4 TP4 TP5 VSS sky130_fd_pr__res_high_po w=19.73 l=0.51                    $ as in tdc_interp
-XRP_5 TP5 TP6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ as in tdc_interp
-XRP_6 TP6 TP7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
-XRP_7 TP7 DP VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
-
-XLP_0 D4 LP0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
-XNP_0 DP RATB0 LP0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
-XPP_0 DP RAT0 LP0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLP_1 D4 LP1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
-XNP_1 DP RATB1 LP1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
-XPP_1 DP RAT1 LP1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLP_2 D4 LP2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
-XNP_2 DP RATB2 LP2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
-XPP_2 DP RAT2 LP2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLP_3 D4 LP3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
-XNP_3 DP RATB3 LP3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
-XPP_3 DP RAT3 LP3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
+XSP D4 DP TP1 TP2 TP3 TP4 TP5 TP6 TP7 RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 VDD VSS tdc_segment
 
 * DUMMY STRING DP TO DQ
-XRQ_0 DP TQ1 VSS sky130_fd_pr__res_high_po w=32.63 l=0.51                     $ as in tdc_interp
-XRQ_1 TQ1 TQ2 VSS sky130_fd_pr__res_high_po w=32.05 l=0.51                    $ as in tdc_interp
-XRQ_2 TQ2 TQ3 VSS sky130_fd_pr__res_high_po w=28.83 l=0.51                    $ as in tdc_interp
-XRQ_3 TQ3 TQ4 VSS sky130_fd_pr__res_high_po w=24.16 l=0.51                    $ as in tdc_interp
-XRQ_4 TQ4 TQ5 VSS sky130_fd_pr__res_high_po w=19.73 l=0.51                    $ as in tdc_interp
-XRQ_5 TQ5 TQ6 VSS sky130_fd_pr__res_high_po w=16.51 l=0.51                    $ as in tdc_interp
-XRQ_6 TQ6 TQ7 VSS sky130_fd_pr__res_high_po w=14.93 l=0.51                    $ as in tdc_interp
-XRQ_7 TQ7 DQ VSS sky130_fd_pr__res_high_po w=14.47 l=0.51                     $ as in tdc_interp
-
-XLQ_0 DP LQ0 VSS sky130_fd_pr__res_high_po w=0.72 l=11.27                     $ leg 0, 2.5 % of 1/R_t with its switch
-XNQ_0 DQ RATB0 LQ0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit a weight, lvt for the mid-supply gap
-XPQ_0 DQ RAT0 LQ0 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the nfet, the end sits below 0.9 V
-XLQ_1 DP LQ1 VSS sky130_fd_pr__res_high_po w=0.72 l=5.07                      $ leg 1, 5 %
-XNQ_1 DQ RATB1 LQ1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2 $ binary with the leg
-XPQ_1 DQ RAT1 LQ1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2 $ binary with the leg
-XLQ_2 DP LQ2 VSS sky130_fd_pr__res_high_po w=1.44 l=4.99                      $ leg 2, 10 %, wide for matching
-XNQ_2 DQ RATB2 LQ2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ binary with the leg
-XPQ_2 DQ RAT2 LQ2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4 $ binary with the leg
-XLQ_3 DP LQ3 VSS sky130_fd_pr__res_high_po w=2.88 l=4.94                      $ leg 3, 20 %, wide for matching
-XNQ_3 DQ RATB3 LQ3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8 $ binary with the leg
-XPQ_3 DQ RAT3 LQ3 VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8 $ binary with the leg
+XSQ DP DQ TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 VDD VSS tdc_segment
 
 * DUMMY TAP LOADS
 * The sampler's own tap buffer, unloaded.

@@ -17,20 +17,20 @@ XISB SEARCH VSS VSS VDD VDD SEARCHB sky130_fd_sc_hd__inv_1    $ static level, sm
 * Thirteen copies of the tuned string in series carry 63/16 of the REXT
 * current. The target sits between code 0000 at ss and 125 C and code 1111
 * with the search leg at ff and -40 C, the two ends of the kit's spread.
-* Each copy has its pass gates at its lower end.
-XS0 IREF C1 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS1 C1 C2 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS2 C2 C3 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS3 C3 C4 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS4 C4 C5 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS5 C5 C6 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS6 C6 C7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS7 C7 C8 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS8 C8 C9 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS9 C9 C10 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS10 C10 C11 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS11 C11 C12 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
-XS12 C12 BOTTOM R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+* Each copy has its pass gates at its lower end, and its taps are left open.
+XS0 IREF C1 T0_1 T0_2 T0_3 T0_4 T0_5 T0_6 T0_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS1 C1 C2 T1_1 T1_2 T1_3 T1_4 T1_5 T1_6 T1_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS2 C2 C3 T2_1 T2_2 T2_3 T2_4 T2_5 T2_6 T2_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS3 C3 C4 T3_1 T3_2 T3_3 T3_4 T3_5 T3_6 T3_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS4 C4 C5 T4_1 T4_2 T4_3 T4_4 T4_5 T4_6 T4_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS5 C5 C6 T5_1 T5_2 T5_3 T5_4 T5_5 T5_6 T5_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS6 C6 C7 T6_1 T6_2 T6_3 T6_4 T6_5 T6_6 T6_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS7 C7 C8 T7_1 T7_2 T7_3 T7_4 T7_5 T7_6 T7_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS8 C8 C9 T8_1 T8_2 T8_3 T8_4 T8_5 T8_6 T8_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS9 C9 C10 T9_1 T9_2 T9_3 T9_4 T9_5 T9_6 T9_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS10 C10 C11 T10_1 T10_2 T10_3 T10_4 T10_5 T10_6 T10_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS11 C11 C12 T11_1 T11_2 T11_3 T11_4 T11_5 T11_6 T11_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
+XS12 C12 BOTTOM T12_1 T12_2 T12_3 T12_4 T12_5 T12_6 T12_7 R0 R1 R2 R3 RB0 RB1 RB2 RB3 VDD VSS tdc_segment
 
 * TARGET TRIM
 * Four copies of eighth 0 in parallel (0.18 % of the replica) stay below the

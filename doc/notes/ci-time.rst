@@ -130,7 +130,8 @@ to every tdc run, the string replica of 13 copies to every deck with tdc_rat, an
 configuration signoff/tdc_core.toml. A whole ``.ci/run`` on a clean clone of commit 2468dd0, with an
 empty HOME, started at 23:47 UTC. Its compare and inlock runs at ff were stopped by their time-outs
 of 120 and 90 minutes, and its sign-off of the specification rows took 9277 s (155 minutes), so
-that run had no clean verdict here. The two time-outs are now 180 and 150 minutes. The costs in that
+that run had no clean verdict here. The time-outs stay at 120 and 90 minutes: raising them would
+only hide a cost that CI's own 120 minutes cannot carry. The costs in that
 run:
 
 .. list-table::

@@ -5,9 +5,10 @@ Design
 ------
 
 The replica in tdc_rat is 13 copies in series of one interpolator string.
-Each copy (tdc_segment) holds the eight tapped res_high_po of a string with
-the widths and the 0.51 um length of tdc_interp, in parallel with the four
-binary legs and their lvt pass gates, and its taps are left open. The copies
+Each copy is the string cell tdc_segment itself, the same cell that
+tdc_interp and the dummy strings of tdc_line instantiate: the eight tapped
+res_high_po in parallel with the four binary legs and their lvt pass gates.
+The replica's copies leave their taps open. The copies
 take the replica's own code (REPLICA0 to REPLICA3), so the in-lock rerun can
 walk it without touching the interpolator. A leg is on when its bit is 0, as
 in the strings. Every copy has its pass gates at its lower end, so the gates

@@ -20,5 +20,5 @@ and of 1 kohm gave the same).
 We therefore keep every switch off the tapped string. The taps sit on plain
 res_high_po, and the code switches four untapped legs that join the string
 only at the line nodes, where the line drives them (note "A string that the RAT
-can hold"). tdc_segment stays as it was and is no longer part of the
-interpolator.
+can hold"). The name tdc_segment now belongs to that string cell, which the
+interpolator, the line's dummy strings and the replica share.

@@ -69,7 +69,8 @@ of the tuned TDC at whole resistor spreads (extracted core):
 At ff the compare and inlock runs on the extracted core were stopped by their time-outs of 120 and
 90 minutes, with over 104 and 70 CPU minutes spent, against 70.9 and 41.5 for the whole benches on
 the schematic core, so that run ended without a verdict on model_agreement, inlock_count and
-inlock_sign at ff. The two time-outs are now 180 and 150 minutes. The figures of the rest of that
+inlock_sign at ff. The time-outs stay at 120 and 90 minutes: a run that long cannot fit CI's 120
+minutes anyway, so the cost itself is what must fall. The figures of the rest of that
 run are given above.
 
 The drawn TDC core has its own configuration, signoff/tdc_core.toml (kind analog): drc, lvs and
