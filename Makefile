@@ -43,8 +43,21 @@ test-rtl:
 	done; exit $$status
 
 # SIGN-OFF
+# The drawn core's own configuration takes one core beside the whole design's sign-off, whose
+# last runs leave cores idle, and its log is printed after that sign-off ends.
+MAIN_CONFIG := signoff/pufloc.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run $$config -j 1 > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	signoff run $(MAIN_CONFIG) -j $$(nproc) || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat $${entry#*:}; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
