@@ -21,7 +21,8 @@ PUFLOC in lock on transistors
 * A conductance of 1 nS from every node to ground. At ff and -40 C with the extracted TDC core,
 * gmin and source stepping both failed, and the transient operating point that ngspice then
 * tried had not ended after 100 minutes. With 1 nS the first gmin stepping ends. It leaks under
-* 2 nA a node, against the microamperes of the weakest bias branch.
+* 2 nA a node, against the microamperes of the weakest bias branch. The held oscillator run
+* (held.sp) carries the same shunt, because it sets the dividers' state at the operating point.
 .option rshunt=1e9
 
 * SUPPLIES
