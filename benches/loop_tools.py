@@ -306,6 +306,21 @@ RELEASE_EDGES = 16     # after RSTN: the writes, CONTROL and LOAD, with three to
 FIRST_TRACKED = 4      # index of the DIV edge whose sample the filter uses first
 
 
+# At ff and -40 C the whole deck's operating point fails without a shunt of 1 nS from every node to
+# ground, and ngspice's transient operating point never ends while the tank runs. At ss the same
+# shunt moved the held oscillator's first DIV edge from 1.8 to 14.7 ns and its frequency at the
+# same codes by 28 MHz, so it is set only where the operating point needs it, and the held run and
+# the whole deck always carry the same (design note "Whole deck at ff: no operating point").
+SHUNT_CORNERS = ("ff",)
+
+
+def shunt_option(corner):
+    """The .option line of the node shunt, or a comment where the corner needs none."""
+    if corner in SHUNT_CORNERS:
+        return ".option rshunt=1e9"
+    return "* no node shunt at this corner"
+
+
 def prepare(env):
     """Kit cells and a logic wrapper with its library path filled in, in the run folder."""
     folder = env["folder"]
@@ -317,7 +332,7 @@ def prepare(env):
     if not library.exists():
         raise BenchError(f"{library} is missing; run make cosim")
     return {"HEADER": env["header"], "NETLIST": env["netlist"], "KITCELLS": folder / "kitcells.spice",
-            "ROOT": ROOT}
+            "ROOT": ROOT, "SHUNT": shunt_option(env["corner"])}
 
 
 def reference(first_edge):

@@ -16,10 +16,10 @@ PUFLOC oscillator and divider held at the preset codes
 * buffers' res_xhigh_po far out of its range and print an error, although gmin stepping then
 * finds the same point.
 .option noopiter
-* The same 1 nS from every node to ground as the whole deck. The dividers' dynamic nodes have
-* little more than leakage at DC, so the shunt sets their state at the operating point, and the
-* whole deck's first DIV edges follow this run only when both decks carry it.
-.option rshunt=1e9
+* The same node shunt as the whole deck, where the corner needs one (loop_tools.shunt_option). The
+* dividers' dynamic nodes have little more than leakage at DC, so a shunt sets their state at the
+* operating point, and the whole deck's first DIV edges follow this run only when both decks agree.
+$SHUNT
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

@@ -18,12 +18,11 @@ PUFLOC in lock on transistors
 * buffers' res_xhigh_po far out of its range and print an error, although gmin stepping then
 * finds the same point.
 .option noopiter
-* A conductance of 1 nS from every node to ground. At ff and -40 C with the extracted TDC core,
-* gmin and source stepping both failed, and the transient operating point that ngspice then
-* tried had not ended after 100 minutes. With 1 nS the first gmin stepping ends. It leaks under
-* 2 nA a node, against the microamperes of the weakest bias branch. The held oscillator run
-* (held.sp) carries the same shunt, because it sets the dividers' state at the operating point.
-.option rshunt=1e9
+* A conductance of 1 nS from every node to ground at ff only (loop_tools.shunt_option). At ff and
+* -40 C with the extracted TDC core, gmin and source stepping both failed, and the transient
+* operating point that ngspice then tried had not ended after 100 minutes. The held oscillator run
+* (held.sp) carries the same line, because the shunt sets the dividers' state at the operating point.
+$SHUNT
 
 * SUPPLIES
 * The IP runs from VDD alone, so its current is the supply power; the reference driver has its own.

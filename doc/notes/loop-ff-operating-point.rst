@@ -47,8 +47,8 @@ different states, which a reset makes no matter for the run.
 Fix
 ---
 
-The whole deck (benches/loop_decks/inlock.sp, used by the inlock and compare benches) sets
-``.option rshunt=1e9``, 1 nS from every node to ground. It leaks under 2 nA a node at 1.89 V,
+The first fix gave the whole deck (benches/loop_decks/inlock.sp, used by the inlock and compare
+benches) ``.option rshunt=1e9`` at every corner, 1 nS from every node to ground. It leaks under 2 nA a node at 1.89 V,
 against the microamperes of the weakest bias branch. A node that holds its charge for a
 nanosecond or so, such as the comparator's precharged nodes, moves by about 0.2 mV (2 nA for 1 ns
 on 10 fF). With it the compare bench at ff passed its operating point with the first (dynamic)
@@ -69,5 +69,18 @@ internal nodes from 0.0 to 0.40 V to near a rail or about 1.2 V). Those are dyna
 only leakage holds at DC. The shunt is larger than that leakage, so it sets the
 state.
 
-The held deck now carries the same shunt, so both decks start their dividers alike. The runs that
-show it are named in the README's results table.
+The held deck then got the same shunt (commit 2e3d456). In ``signoff sim signoff/pufloc.toml
+compare inlock --corner tt,ss,ff`` after it, tt and ff were met (model_agreement 5.28 and 5.66 %,
+inlock_sign 1), but ss failed (model_agreement 408 %, inlock_sign -1). There the shunt changed
+the oscillator itself: at band 53 and FINE 306 the held run's first DIV edge came at 14.7 ns
+instead of 1.8 ns, the next DIV period was 8.9 ns, and CLK_OUT over the last 8 ns ran at
+3.973 GHz against 4.001 GHz without it. The model bench, which has no shunt, put 4 GHz at
+FINE 306 and the held runs at 377, so the model and the whole deck no longer held the same DCO.
+
+So the shunt is not a harmless solver aid: at 125 C it changes how the oscillator and dividers
+start. It is now set only at ff, where the operating point fails without it and where the held
+run's lock codes and frequency matched the runs without it (FINE 280 against the model's 284,
+as before the shunt), and the held and whole decks take the same line from
+``loop_tools.shunt_option``. The better fix is in the circuits: a divider whose dynamic nodes
+have a DC state and an output buffer whose bias node converges without help; that has not been
+built.
