@@ -219,3 +219,58 @@ Trials not kept
 - A coarse spacing of 2, 8 or 16 points. Replayed on the eight stored curves
   it needs 118 to 127, 94 to 105 and 95 to 106 readings, against 97 to 108 at
   4 points, and 8 or 16 points add a pass each.
+
+Largest step of 1 ns on the extracted core
+------------------------------------------
+
+To cut the cost of a sample we tried a largest step of 1 ns in place of 100 ps on the extracted
+core. Samples 1 and 2 at tt ran with both settings in ``signoff sim signoff/pufloc.toml tdc
+--corner tt --samples 2``, five to seven other simulations sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Largest step
+     - Readings
+     - Timepoints
+     - CPU time, s
+     - step_ps
+     - dnl_max_lsb (code)
+   * - 1
+     - 100 ps
+     - 118
+     - 60522
+     - 1518
+     - 8.992
+     - 1.919 (22)
+   * - 1
+     - 1 ns
+     - 108
+     - 48916
+     - 1291
+     - 8.911
+     - 1.805 (22)
+   * - 2
+     - 100 ps
+     - 120
+     - 61716
+     - 1601
+     - 8.992
+     - 1.000 (24)
+   * - 2
+     - 1 ns
+     - 126
+     - 56502
+     - 1561
+     - 8.790
+     - 1.560 (15)
+
+The search before the first edge took 27 % fewer timepoints, but the readings, whose timepoints
+are set by the edges and not by the largest step, took only 10 to 20 % fewer. The decisions moved
+far more than in the schematic trials above. In sample 1 the flip-flops' thresholds moved by -6.5
+to +3.5 ps. In sample 2, 12 of the 32 flip-flops read 1, then 0, then 1 again as the delay grew
+(none with the 100 ps step), the thresholds of flip-flops 3 and 4 moved by some 17 ps, and the
+sample's largest DNL rose from 1.00 to 1.56 LSB. The step of 100 ps stays. A figure of tdc_dnl is
+therefore good to a few tenths of an LSB only, which does not change its verdict against the
+0.5 LSB of the stretch row.
