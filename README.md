@@ -11,6 +11,8 @@ PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-r
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the pins, the registers, the operating conditions, every row with its figure at each corner and the power by block. The tables below keep the figures of the last whole run in short.
+
 The figures below come from the whole `signoff run` of `.ci/run` on a clean clone of commit
 2468dd0. The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
 holds it; the other blocks are schematic (kit devices with junction areas and estimated wire
@@ -137,4 +139,4 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 | model/ | the sampled loop model in Python and its twin of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests; cases/ holds inputs written here, faults/ the planted test bugs |
-| doc/ | design review, logic interface, design notes |
+| doc/ | datasheet and its results generator, design review, logic interface, design notes |

@@ -1,0 +1,9 @@
+# Case
+
+Text before.
+
+<!-- results: begin -->
+old results
+<!-- results: end -->
+
+Text after.
