@@ -22,7 +22,7 @@ The pins that a user of PUFLOC connects:
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V ±5 % |
-| REF | input | 125 MHz reference, CMOS levels; the TDC line starts on its rising edge and resets while it is low |
+| REF | input | 125 MHz reference at CMOS levels. The TDC line starts on its rising edge and resets while it is low |
 | REXT | analog | off-chip 10 kΩ 0.1 % resistor to VSS |
 | RSTN | input | reset, asserted low asynchronously, released through two flops in each clock domain |
 | CLK_OUT | output | 4.000 GHz into 200 fF |
@@ -80,11 +80,11 @@ GAIN, BAND, FINE and the two steps reach the DIV domain only while its datapath 
 
 The TDC line resets only while REF is low. At ss it needs more than 2 ns of REF low. The schematic line reset within 4 ns of REF low at ss but not within 2 ns, and the reset time of the drawn line has not been measured on its own (TDC design note, "Conditions of use"). A 125 MHz reference near 50 % duty gives about 4 ns.
 
-The benches feed REF from a 200 Ω source with 50 ps edges through kit inverters, and load CLK_OUT with 200 fF.
+The benches feed REF from a pulse source with 50 ps edges behind 100 or 200 Ω into kit inverters, and load CLK_OUT with 200 fF.
 
 ## Results
 
-The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The DCO and RAT rows are also run at -40 and 125 °C at each corner. The From column says what each bench simulates:
+The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). The DCO rows, rat_corners and rat_in_range are also run at -40 and 125 °C at each corner. The From column says what each bench simulates:
 
 - "schematic" is kit devices with junction areas and estimated wire loads.
 - "extracted core" is the drawn TDC core (line, strings and tap buffers) as extracted from its layout, with the rest schematic.
