@@ -8,19 +8,28 @@
 * LOGIC
 * Only one instance can run in a deck, because the Verilator shim keeps its
 * output history in static storage shared by every instance of the library.
+* The third word carries the duty trim, which the DCC bench wires itself, so
+* here its inputs are held low and its outputs go nowhere.
 a_logic [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10
 + d_q11 d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19 d_q20 d_q21 d_q22 d_q23 d_q24 d_q25
 + d_q26 d_q27 d_q28 d_q29 d_q30 d_q31 d_mode d_preset_band0 d_preset_band1 d_preset_band2
 + d_preset_band3 d_preset_band4 d_preset_band5 d_preset_fine0 d_preset_fine1 d_preset_fine2
 + d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7 d_preset_fine8
 + d_preset_gain0 d_preset_gain1 d_preset_gain2 d_preset_gain3 d_preset_gain4 d_preset_gain5
-+ d_preset_gain6 d_preset_gain7 d_preset_rat0 d_preset_rat1 d_preset_rat2 d_preset_rat3 ]
++ d_preset_gain6 d_preset_gain7 d_preset_rat0 d_preset_rat1 d_preset_rat2 d_preset_rat3
++ d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
++ d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
++ d_low d_low ]
 + [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_ft0 d_ft1 d_ft2 d_ft3 d_ft4 d_ft5
 + d_ft6 d_ft7 d_ft8 d_ft9 d_ft10 d_ft11 d_ft12 d_ft13 d_ft14 d_ft15 d_ft16 d_ft17 d_ft18
 + d_ft19 d_ft20 d_ft21 d_ft22 d_ft23 d_ft24 d_ft25 d_ft26 d_ft27 d_ft28 d_ft29 d_ft30 d_fb0
 + d_fb1 d_fb2 d_fb3 d_rat0 d_rat1 d_rat2 d_rat3 d_replica0 d_replica1 d_replica2 d_replica3
 + d_search d_cmpen d_lock d_lol d_calfail d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5
-+ d_fine6 d_fine7 d_fine8 d_released ] pufloc_logic
++ d_fine6 d_fine7 d_fine8 d_released
++ d_dcc0 d_dcc1 d_dcc2 d_dcc3 d_dcc4 d_dcc_cmp_en d_spare70 d_spare71 d_spare72 d_spare73
++ d_spare74 d_spare75 d_spare76 d_spare77 d_spare78 d_spare79 d_spare80 d_spare81 d_spare82
++ d_spare83 d_spare84 d_spare85 d_spare86 d_spare87 d_spare88 d_spare89 d_spare90 d_spare91
++ d_spare92 d_spare93 d_spare94 d_spare95 ] pufloc_logic
 .model pufloc_logic d_cosim simulation="$ROOT/build/cosim/pufloc_cosim.so" delay=100p
 
 * INPUT BRIDGES
@@ -30,6 +39,8 @@ a_inputs [ REF DIV RSTN CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q1
 + d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19 d_q20 d_q21 d_q22 d_q23 d_q24 d_q25 d_q26
 + d_q27 d_q28 d_q29 d_q30 d_q31 ] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+a_low [ VSS ] [ d_low ] logic_level
 
 * PIN LOADS
 cref REF VSS 10f  $ clock tree root and its wire

@@ -19,6 +19,8 @@ asserted asynchronously and released through two flops in each domain.
      - start-up sequence and the periodic tuning rerun, REF domain
    * - ``rat_ctrl``
      - tuning search on the replica code, copied to the interpolator code at the end
+   * - ``dcc_trim``
+     - duty trim: successive approximation of DCC[4:0], then one-step tracking, REF domain
    * - ``band_ctrl``
      - band search by counting DIV edges in REF windows (REF), band register, hops and
        band-step learning (DIV)
@@ -57,6 +59,9 @@ Ports
    * - ``cmp``
      - in
      - replica comparator, 1 when the replica is above the REXT pin
+   * - ``dcc_cmp``
+     - in
+     - duty comparator, 1 when the output clock's mean is above half the supply
    * - ``q[31:0]``
      - in
      - sampler outputs, captured on the previous DIV edge
@@ -84,6 +89,12 @@ Ports
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - status, REF flops
+   * - ``dcc[4:0]``
+     - out
+     - skew stage code, REF flops, 16 at reset
+   * - ``dcc_cmp_en``
+     - out
+     - duty comparator clock enable, high from the start of a trim while it searches or tracks
    * - ``running``
      - out
      - probe, the DIV datapath is released
@@ -368,9 +379,22 @@ Less the delays of the code drivers and the clock gate, the replica has about 27
 settle. In ``tb_rat_ctrl`` every search keeps the right code with the replica 27.5 ns
 late, and 83 of 101 keep a wrong one at 28.5 ns.
 
-The comparator will also serve the duty-cycle trim. CMPEN will then be the busy flag of
-the tuning or of the trim, and an input selection will choose what the comparator
-sees. Both come with the trim.
+Duty trim
+---------
+
+The duty detector has its own instance of the tuning's comparator cell, with its own
+clock gate (NOT REF AND ``dcc_cmp_en``), so that a tuning rerun in lock and the
+tracking trim never wait for each other and no analog selector sits on either input.
+
+The sequencer starts the trim once, on the first entry into LOCKED after a restart, and
+TRIM in the DCC register starts it again at any time. The search begins at code 16 and
+sets one bit each SETTLE = 10 REF cycles, from bit 4 down. A high decision clears the
+bit under test, because a higher code gives a longer high time. After bit 0 the trim
+tracks: every 10 cycles the code moves one step against the decision, and it stops at 0
+and 31. The decision is read through two flops, so it was taken at least 2.5 cycles
+earlier, which leaves 60 ns (three time constants of the detector) for the filter to
+follow a code change. STOP holds the code and turns the comparator clock off. A code
+written while the trim is idle goes straight to DCC.
 
 Registers
 ---------
@@ -437,9 +461,15 @@ wins.
      - 5:0 band in use
      - read
      - 32
-   * - 0xA to 0xF
+   * - 0xA
+     - DCC
+     - write: 7 TRIM, 6 STOP, or 4:0 a code while the trim is idle; read: 7 BUSY
+       (searching), 6 DONE (tracking), 4:0 code
+     - read, write
+     - 0x10
+   * - 0xB to 0xF
      - free
-     - kept for the duty-cycle trim
+     -
      -
      -
 

@@ -64,6 +64,7 @@ class ClosedLoop:
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
         dut.cmp.value = 0
+        dut.dcc_cmp.value = 0
         dut.q.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -89,6 +90,10 @@ class ClosedLoop:
             # The comparator is clocked by the inverted reference and holds while cmp_en is low.
             if _value(dut.cmp_en):
                 dut.cmp.value = self.replica.compare(_value(dut.replica), _value(dut.search))
+
+            # Output duty of 48.3 % at the mid code and 0.5 % a code, so the trim settles on 19 and 20.
+            if _value(dut.dcc_cmp_en):
+                dut.dcc_cmp.value = int(48.3 + 0.5 * (_value(dut.dcc) - 16) > 50.0)
             k += 1
 
     async def _divider(self):

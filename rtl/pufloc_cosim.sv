@@ -2,8 +2,10 @@
 module pufloc_cosim (
   input  logic [31:0] in_word0,
   input  logic [31:0] in_word1,
+  input  logic [31:0] in_word2,
   output logic [31:0] out_word0,
-  output logic [31:0] out_word1
+  output logic [31:0] out_word1,
+  output logic [31:0] out_word2
 );
 
   // PIN ORDER
@@ -13,15 +15,15 @@ module pufloc_cosim (
   // in declaration order, and these names also sort alphabetically in that
   // order.
   /* verilator lint_off ASCRANGE */
-  logic [0:63] pin_in;
-  logic [0:63] pin_out;
+  logic [0:95] pin_in;
+  logic [0:95] pin_out;
   /* verilator lint_on ASCRANGE */
 
-  assign pin_in = {in_word0, in_word1};
-  assign {out_word0, out_word1} = pin_out;
+  assign pin_in = {in_word0, in_word1, in_word2};
+  assign {out_word0, out_word1, out_word2} = pin_out;
 
   // INPUTS
-  logic        ref_clk, rst_n, mode;
+  logic        ref_clk, rst_n, mode, dcc_mode;
   logic [31:0] q;
   logic [5:0]  band_preset;
   logic [8:0]  fine_preset;
@@ -31,6 +33,10 @@ module pufloc_cosim (
   assign ref_clk = pin_in[0];
   assign rst_n   = pin_in[2];
   assign mode    = pin_in[36];
+
+  // Elements 64 and 65 are the duty comparator and the trim request. The
+  // rest of the third word has no use yet.
+  assign dcc_mode = pin_in[65];
 
   always_comb begin
     for (int k = 0; k < 32; k++) q[k]           = pin_in[4 + k];
@@ -43,7 +49,8 @@ module pufloc_cosim (
   // BUS MASTER
   // In forced mode the presets are written on the third to eighth REF rising
   // edges after RSTN rises, the first edges on which the register block is
-  // out of reset.
+  // out of reset. A trim request writes TRIM to the DCC register on the third
+  // edge, or on the ninth in forced mode.
   logic [3:0] step;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
@@ -61,7 +68,7 @@ module pufloc_cosim (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       step <= '0;
-    else if (step != 4'd8)
+    else if (step != 4'd9)
       step <= step + 1'b1;
   end
 
@@ -69,7 +76,11 @@ module pufloc_cosim (
     reg_we    = mode && step >= 4'd2 && step <= 4'd7;
     reg_addr  = 4'h0;
     reg_wdata = 8'h00;
-    case (step)
+    if (dcc_mode && step == (mode ? 4'd8 : 4'd2)) begin
+      reg_we    = 1'b1;
+      reg_addr  = 4'hA;
+      reg_wdata = 8'h80;
+    end else case (step)
       4'd2: begin reg_addr = 4'h3; reg_wdata = {2'b00, band_preset}; end
       4'd3: begin reg_addr = 4'h4; reg_wdata = fine_low; end
       4'd4: begin reg_addr = 4'h5; reg_wdata = {7'b0000000, fine_high}; end
@@ -86,12 +97,15 @@ module pufloc_cosim (
   logic [30:0] ft;
   logic [3:0]  fb, rat, replica;
   logic        search, cmp_en, lock, lol, cal_fail, running;
+  logic [4:0]  dcc;
+  logic        dcc_cmp_en;
 
   pufloc_logic u_logic (
     .ref_clk   (ref_clk),
     .div_clk   (pin_in[1]),
     .rst_n     (rst_n),
     .cmp       (pin_in[3]),
+    .dcc_cmp   (pin_in[64]),
     .q         (q),
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
@@ -108,6 +122,8 @@ module pufloc_cosim (
     .lock      (lock),
     .lol       (lol),
     .cal_fail  (cal_fail),
+    .dcc       (dcc),
+    .dcc_cmp_en(dcc_cmp_en),
     .running   (running)
   );
 
@@ -156,6 +172,8 @@ module pufloc_cosim (
     pin_out[53] = cal_fail;
     for (int k = 0; k < 9; k++)  pin_out[54 + k] = fine_pin[k];
     pin_out[63] = released;
+    for (int k = 0; k < 5; k++)  pin_out[64 + k] = dcc[k];
+    pin_out[69] = dcc_cmp_en;
   end
 
 endmodule

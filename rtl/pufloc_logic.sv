@@ -6,6 +6,7 @@ module pufloc_logic #(
   input  logic        div_clk,
   input  logic        rst_n,        // asynchronous assert, released per domain
   input  logic        cmp,
+  input  logic        dcc_cmp,      // duty detector comparator, 1 above 50 %
   input  logic [31:0] q,
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
@@ -22,6 +23,8 @@ module pufloc_logic #(
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
+  output logic [4:0]  dcc,
+  output logic        dcc_cmp_en,
   output logic        running       // probe: the DIV datapath is released
 );
 
@@ -45,6 +48,7 @@ module pufloc_logic #(
   logic       band_update, gain_update, step_update;
   logic       lock_ref, lol_ref, measure_done_ref, learn_done_ref;
   logic [7:0] div_gain, div_step_up, div_step_down;
+  logic       dcc_write, dcc_command, dcc_start, dcc_stop, dcc_busy, dcc_done;
 
   regs u_regs (
     .clk             (ref_clk),
@@ -79,7 +83,13 @@ module pufloc_logic #(
     .step_up         (step_up_reg),
     .step_down       (step_down_reg),
     .rat_write       (rat_write),
-    .lol_clear       (lol_clear)
+    .lol_clear       (lol_clear),
+    .dcc             (dcc),
+    .dcc_busy        (dcc_busy),
+    .dcc_done        (dcc_done),
+    .dcc_write       (dcc_write),
+    .dcc_start       (dcc_command),
+    .dcc_stop        (dcc_stop)
   );
 
   sequencer u_sequencer (
@@ -111,7 +121,8 @@ module pufloc_logic #(
     .band_update   (band_update),
     .gain_update   (gain_update),
     .step_update   (step_update),
-    .no_div_flag   (no_div_flag)
+    .no_div_flag   (no_div_flag),
+    .dcc_start     (dcc_start)
   );
 
   rat_ctrl u_rat_ctrl (
@@ -132,6 +143,21 @@ module pufloc_logic #(
   );
 
   assign cmp_en = rat_busy;
+
+  // DUTY TRIM
+  dcc_trim u_dcc_trim (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .start      (dcc_start || dcc_command),
+    .stop       (dcc_stop),
+    .cmp        (dcc_cmp),
+    .write      (dcc_write),
+    .write_code (reg_wdata[4:0]),
+    .code       (dcc),
+    .cmp_en     (dcc_cmp_en),
+    .busy       (dcc_busy),
+    .done       (dcc_done)
+  );
 
   // LOAD WORDS
   // The DIV domain copies these on every edge while it is held. They change

@@ -16,6 +16,9 @@ module regs (
   input  logic [3:0] rat,
   input  logic [3:0] replica,
   input  logic [5:0] band_live,
+  input  logic [4:0] dcc,
+  input  logic       dcc_busy,
+  input  logic       dcc_done,
 
   // UPDATES FROM THE SEQUENCE
   input  logic       band_update,
@@ -38,7 +41,10 @@ module regs (
   output logic [7:0] step_up,
   output logic [7:0] step_down,
   output logic       rat_write,
-  output logic       lol_clear
+  output logic       lol_clear,
+  output logic       dcc_write,
+  output logic       dcc_start,
+  output logic       dcc_stop
 );
 
   // ADDRESSES
@@ -52,6 +58,7 @@ module regs (
   localparam logic [3:0] STEP_UP   = 4'h7;
   localparam logic [3:0] STEP_DOWN = 4'h8;
   localparam logic [3:0] BAND_LIVE = 4'h9;
+  localparam logic [3:0] DCC       = 4'hA;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -95,6 +102,13 @@ module regs (
   assign rat_write = we && addr == RAT;
   assign lol_clear = we && addr == STATUS && wdata[1];
 
+  // DCC commands
+  // TRIM (bit 7) restarts the search and STOP (bit 6) holds the code. A write
+  // with neither sets the code, which takes effect only while the trim is idle.
+  assign dcc_start = we && addr == DCC && wdata[7];
+  assign dcc_stop  = we && addr == DCC && wdata[6] && !wdata[7];
+  assign dcc_write = we && addr == DCC && !wdata[7] && !wdata[6];
+
   // READS
   logic [7:0] fine_low;
   logic       fine_high;
@@ -113,6 +127,7 @@ module regs (
       STEP_UP:   rdata = step_up;
       STEP_DOWN: rdata = step_down;
       BAND_LIVE: rdata = {2'b00, band_live};
+      DCC:       rdata = {dcc_busy, dcc_done, 1'b0, dcc};
       default:   rdata = 8'h00;
     endcase
   end

@@ -36,7 +36,8 @@ module sequencer #(
   output logic       band_update,
   output logic       gain_update,
   output logic       step_update,
-  output logic       no_div_flag
+  output logic       no_div_flag,
+  output logic       dcc_start      // first lock after a restart
 );
 
   // STATES
@@ -60,6 +61,7 @@ module sequencer #(
   logic [10:0]           elapsed;
   logic [RERUN_BITS-1:0] rerun_count;
   logic                  run_seen, forced_seen, restart, rerun_due;
+  logic                  dcc_started;
 
   assign restart   = run && (!run_seen || (forced && !forced_seen));
   assign rerun_due = (state == TRACK || state == LOCKED) && &rerun_count;
@@ -121,6 +123,8 @@ module sequencer #(
       gain_update   <= 1'b0;
       step_update   <= 1'b0;
       no_div_flag   <= 1'b0;
+      dcc_started   <= 1'b0;
+      dcc_start     <= 1'b0;
     end else begin
       state       <= next;
       run_seen    <= run;
@@ -153,6 +157,13 @@ module sequencer #(
       band_update <= state == BAND && next == RELEASE;
       gain_update <= state == MEASURE && next == LEARN_AWAY;
       step_update <= state == LEARN_END && next == TRACK;
+
+      // Duty trim once the loop first locks
+      dcc_start <= next == LOCKED && state != LOCKED && !dcc_started && !restart;
+      if (restart)
+        dcc_started <= 1'b0;
+      else if (next == LOCKED)
+        dcc_started <= 1'b1;
 
       if (restart)
         no_div_flag <= 1'b0;

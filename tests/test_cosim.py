@@ -15,8 +15,8 @@ WRAPPER = ROOT / "benches" / "logic_cosim.sp"
 DECK = ROOT / "tests" / "cases" / "logic_cosim_check.sp"
 
 # GENERATED PORT ORDER
-INPUT_HEADER = ["VL_DATA(,in_word0,31,0)", "VL_DATA(,in_word1,31,0)"]
-OUTPUT_HEADER = ["VL_DATA(,out_word0,31,0)", "VL_DATA(,out_word1,31,0)"]
+INPUT_HEADER = ["VL_DATA(,in_word0,31,0)", "VL_DATA(,in_word1,31,0)", "VL_DATA(,in_word2,31,0)"]
+OUTPUT_HEADER = ["VL_DATA(,out_word0,31,0)", "VL_DATA(,out_word1,31,0)", "VL_DATA(,out_word2,31,0)"]
 
 # DECK TIMING
 VDD = 1.8

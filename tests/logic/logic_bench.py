@@ -285,7 +285,7 @@ async def reset_test(dut, x_inputs):
     await Timer(1, "ps")
     dut.rst_n.value = 1
     dut.q.value = LogicArray(unknown * 16 + ("X" if x_inputs else "1") * 16)
-    for name, width in (("cmp", 1), ("reg_addr", 4), ("reg_wdata", 8), ("reg_we", 1)):
+    for name, width in (("cmp", 1), ("dcc_cmp", 1), ("reg_addr", 4), ("reg_wdata", 8), ("reg_we", 1)):
         getattr(dut, name).value = LogicArray(unknown * width)
 
     # Three cycles with no reset, then reset with clocks running, then the closed loop from its release.
@@ -645,7 +645,8 @@ async def restart(loop, case):
 DEPTH = {BIAS: 60, RAT_SEARCH: 8, BAND_SEARCH: 500, RELEASE: 1, ACQUIRE: 180, MEASURE: 30, LEARN_AWAY: 90,
          LEARN_BACK: 90, LEARN_END: 2, TRACK: 20, LOCKED: 100, LOAD: 1, HALT: 30}
 RESET_LEVELS = {"band": 32, "fine": 256, "ft": (1 << 16) - 1, "fb": 0, "rat": 8, "replica": 8, "search": 0,
-                "cmp_en": 0, "lock": 0, "lol": 0, "cal_fail": 0, "running": 0, "reg_rdata": 0x19}
+                "cmp_en": 0, "lock": 0, "lol": 0, "cal_fail": 0, "dcc": 16, "dcc_cmp_en": 0, "running": 0,
+                "reg_rdata": 0x19}
 
 
 async def reset_now(loop, case):

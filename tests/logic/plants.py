@@ -8,7 +8,7 @@ from model.plant import Dco, ModelError, Replica, Tdc
 
 # PORTS
 OUTPUTS = ["reg_rdata", "band", "fine", "ft", "fb", "rat", "replica", "search", "cmp_en", "lock", "lol",
-           "cal_fail", "running"]
+           "cal_fail", "dcc", "dcc_cmp_en", "running"]
 
 # CORNERS
 # The model bench's figures at each corner (Loop model note, Results): mean fine step and band

@@ -78,6 +78,7 @@ async def twin_follows_rtl(dut):
     generator = random.Random(17)
     dut.rst_n.value = 1
     dut.cmp.value = 0
+    dut.dcc_cmp.value = 0
     dut.q.value = word(16)
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0

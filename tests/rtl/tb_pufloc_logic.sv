@@ -6,6 +6,7 @@ module tb_pufloc_logic;
   logic        div_clk = 0;
   logic        rst_n = 1;
   logic        cmp = 0;
+  logic        dcc_cmp = 0;
   logic [31:0] q = 32'h0000ffff;
   logic [3:0]  reg_addr = '0;
   logic [7:0]  reg_wdata = '0;
@@ -16,6 +17,8 @@ module tb_pufloc_logic;
   logic [30:0] ft;
   logic [3:0]  fb, rat, replica;
   logic        search, cmp_en, lock, lol, cal_fail, running;
+  logic [4:0]  dcc;
+  logic        dcc_cmp_en;
 
   int errors = 0;
 
@@ -128,7 +131,8 @@ module tb_pufloc_logic;
   always @(negedge ref_clk) begin
     if ($isunknown(band) || $isunknown(fine) || $isunknown(ft) || $isunknown(fb) ||
         $isunknown(rat) || $isunknown(replica) || $isunknown(search) || $isunknown(cmp_en) ||
-        $isunknown(lock) || $isunknown(lol) || $isunknown(cal_fail) || $isunknown(reg_rdata)) begin
+        $isunknown(lock) || $isunknown(lol) || $isunknown(cal_fail) || $isunknown(reg_rdata) ||
+        $isunknown(dcc) || $isunknown(dcc_cmp_en)) begin
       if (unknown < 5)
         $display("FAIL unknown output at %0t: band=%b fine=%b rat=%b replica=%b", $time, band, fine, rat, replica);
       unknown++;

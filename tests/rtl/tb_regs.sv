@@ -19,6 +19,9 @@ module tb_regs;
   logic [5:0] band;
   logic [8:0] fine;
   logic       rat_write, lol_clear;
+  logic [4:0] dcc = 5'd19;
+  logic       dcc_busy = 0, dcc_done = 1;
+  logic       dcc_write, dcc_start, dcc_stop;
 
   int errors = 0;
 
@@ -46,11 +49,14 @@ module tb_regs;
   endtask
 
   // Strobes last exactly the write cycle.
-  int rat_writes = 0, lol_clears = 0;
+  int rat_writes = 0, lol_clears = 0, dcc_writes = 0, dcc_starts = 0, dcc_stops = 0;
 
   always @(posedge clk) begin
     if (rat_write) rat_writes++;
     if (lol_clear) lol_clears++;
+    if (dcc_write) dcc_writes++;
+    if (dcc_start) dcc_starts++;
+    if (dcc_stop) dcc_stops++;
   end
 
   initial begin
@@ -68,7 +74,8 @@ module tb_regs;
     expect_read(4'h7, 8'd96, "STEP_UP after reset");
     expect_read(4'h8, 8'd96, "STEP_DOWN after reset");
     expect_read(4'h9, 8'd41, "BAND_LIVE");
-    for (int k = 10; k < 16; k++)
+    expect_read(4'ha, 8'h53, "DCC");
+    for (int k = 11; k < 16; k++)
       expect_read(4'(k), 8'h00, "free address");
     if (!run || hold || forced || !rerun || !hop || fine !== 9'd256) begin
       $display("FAIL reset fields");
@@ -110,10 +117,24 @@ module tb_regs;
 
     // READ-ONLY AND FREE ADDRESSES
     write_reg(4'h9, 8'h00);
-    write_reg(4'ha, 8'hff);
+    write_reg(4'hb, 8'hff);
     write_reg(4'hf, 8'hff);
     expect_read(4'h9, 8'd41, "BAND_LIVE after a write");
-    expect_read(4'ha, 8'h00, "free address after a write");
+    expect_read(4'hb, 8'h00, "free address after a write");
+
+    // DCC
+    expect_read(4'ha, 8'h53, "DCC code and DONE");
+    dcc_busy = 1;
+    dcc_done = 0;
+    expect_read(4'ha, 8'h93, "DCC code and BUSY");
+    write_reg(4'ha, 8'h80);
+    write_reg(4'ha, 8'hc0);
+    write_reg(4'ha, 8'h40);
+    write_reg(4'ha, 8'h0b);
+    if (dcc_starts != 2 || dcc_stops != 1 || dcc_writes != 1) begin
+      $display("FAIL DCC commands: %0d starts, %0d stops, %0d writes", dcc_starts, dcc_stops, dcc_writes);
+      errors++;
+    end
 
     // STATUS
     lock = 1;

@@ -13,6 +13,7 @@ module tb_sequencer;
   logic [1:0] learn;
   logic       rat_enable, rat_start, rat_rerun, search_enable, search_start;
   logic       band_update, gain_update, step_update, no_div_flag;
+  logic       dcc_start;
 
   int errors = 0;
 
@@ -72,7 +73,7 @@ module tb_sequencer;
 
   // LEVELS BY STATE
   int entered [16];
-  int strobes_band = 0, strobes_gain = 0, strobes_step = 0, rat_starts = 0, reruns = 0;
+  int strobes_band = 0, strobes_gain = 0, strobes_step = 0, rat_starts = 0, reruns = 0, dcc_starts = 0;
   logic [1:0] learn_seen = 2'b00;
 
   always @(negedge clk) begin
@@ -95,6 +96,10 @@ module tb_sequencer;
 
   always @(posedge clk) begin
     if (band_update) strobes_band++;
+    if (dcc_start) begin
+      dcc_starts++;
+      check(state == LOCKED, "duty trim starts in LOCKED");
+    end
     if (gain_update) strobes_gain++;
     if (step_update) strobes_step++;
     if (rat_start) begin
@@ -151,6 +156,11 @@ module tb_sequencer;
     @(negedge clk);
     @(negedge clk);
     check(state == TRACK, "TRACK when lock falls");
+    locked = 1;
+    repeat (4) @(negedge clk);
+    locked = 0;
+    repeat (4) @(negedge clk);
+    check(dcc_starts == 1, $sformatf("one duty trim at the first lock only, %0d", dcc_starts));
 
     // NO_DIV
     no_div = 1;
