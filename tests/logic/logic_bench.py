@@ -19,7 +19,7 @@ RESULT = Path(os.environ.get("LOGIC_RESULT", "logic_result.json"))
 CURVES = sorted(Path(os.environ.get("LOGIC_CURVES", "tests/cases")).glob("tdc_mismatch_*.txt"))
 
 # REGISTERS AND STATES
-CONTROL, GAIN, STATUS, BAND, FINE_LOW, FINE_HIGH, RAT, STEP_UP, STEP_DOWN, BAND_LIVE = range(10)
+CONTROL, GAIN, STATUS, BAND, FINE_LOW, FINE_HIGH, RAT, STEP_UP, STEP_DOWN, BAND_LIVE, DCC = range(11)
 IDLE, BIAS, RAT_SEARCH, BAND_SEARCH, RELEASE, ACQUIRE, MEASURE = range(7)
 LEARN_AWAY, LEARN_BACK, LEARN_END, TRACK, LOCKED, LOAD, HALT = range(7, 14)
 STATE_NAMES = ["IDLE", "BIAS", "RAT", "BAND", "RELEASE", "ACQUIRE", "MEASURE", "LEARN_AWAY", "LEARN_BACK",
@@ -702,12 +702,12 @@ async def reset_in_every_phase(dut):
 # REGISTER BUS, FORCED BRING-UP AND LOSS OF LOCK
 
 REGISTER_RESET = {CONTROL: 0x19, GAIN: 64, BAND: 32, FINE_LOW: 0, FINE_HIGH: 1, RAT: 0x88, STEP_UP: 96,
-                  STEP_DOWN: 96, BAND_LIVE: 32, **{address: 0 for address in range(0xA, 0x10)}}
+                  STEP_DOWN: 96, BAND_LIVE: 32, DCC: 0x10, **{address: 0 for address in range(0xB, 0x10)}}
 # address: (written, read back)
 WRITES = [(GAIN, 0xA5, 0xA5), (GAIN, 0x5A, 0x5A), (BAND, 0xEA, 0x2A), (BAND, 0x15, 0x15), (FINE_LOW, 0xC3, 0xC3),
           (FINE_LOW, 0x3C, 0x3C), (FINE_HIGH, 0xFE, 0x00), (FINE_HIGH, 0x01, 0x01), (STEP_UP, 0x69, 0x69),
           (STEP_DOWN, 0x96, 0x96), (RAT, 0xF3, 0x33), (RAT, 0x0C, 0xCC), (BAND_LIVE, 0x3F, 0x15),
-          (0xA, 0xFF, 0x00), (0xF, 0x5A, 0x00), (CONTROL, 0x0A, 0x0A), (STATUS, 0xFD, 0x00)]
+          (DCC, 0x2B, 0x0B), (0xB, 0xFF, 0x00), (0xF, 0x5A, 0x00), (CONTROL, 0x0A, 0x0A), (STATUS, 0xFD, 0x00)]
 
 
 @timed
@@ -770,6 +770,12 @@ async def register_bus(dut):
     await loop.cycles(20)
     results.check(case, "a BAND write in lock waits for a restart", level(dut.band) == band and level(dut.lock) == 1,
                   f"BAND {level(dut.band)}")
+
+    # The plant's duty crosses 50 % between DCC codes 19 and 20.
+    await loop.cycles(120)
+    trim = await loop.read(DCC)
+    results.check(case, "duty trim after the first lock ends tracking on code 19 or 20",
+                  trim in (0x40 | 19, 0x40 | 20), f"DCC 0x{trim:02x}")
 
     # LOSS OF LOCK
     # A 2 ns step holds the TDC at its end for far longer than 16 cycles.
