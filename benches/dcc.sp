@@ -14,8 +14,8 @@ VDD VDD 0 {vdd}
 * A lopsided trapezoid through 100 ohm stands in for the tank and feeds the
 * output buffer, which then gives the corrector its own edge rates. The buffer
 * is AC-coupled and slices at the mean, so a plain change of high time barely
-* reaches its output. A 100 ps ramp, 55 ps top and 20 ps fall gives about
-* 46 % at the buffer, and the same shape upside down about 54 %.
+* reaches its output. A 100 ps ramp, 55 ps top and 20 ps fall gives 45 to 46 %
+* at the buffer, and the same shape upside down 55 to 57.5 %.
 VCLK clksource 0 pulse(0 {vdd} 0 100p 20p 55p 250p)
 RCLK clksource tank 100
 CTANK tank 0 20f                       $ tank node and its wire
@@ -103,8 +103,8 @@ else
 end
 
 * TRIM
-* The search starts at 28 ns and decides every 80 ns; the run ends after two
-* tracking steps, at 508 and 588 ns, so the last two codes get 80 and 32 ns.
+* The search starts at 28 ns and decides every 80 ns. The run ends after two
+* tracking steps (508 and 588 ns), so the last two codes hold for 80 and 32 ns.
 tran 1p 620n 0 5p
 wrdata dcc.txt v(clk) v(bout) v(VDD) v(dcc0) v(dcc1) v(dcc2) v(dcc3) v(dcc4) v(outp) v(outn)
 .endc

@@ -10,7 +10,8 @@ not at mid-supply, and a change of high time hardly reaches its output. A
 tt and ss).
 
 An error that survives slicing at the mean needs an asymmetric shape. The
-source is now a 100 ps ramp, a 55 ps top and a 20 ps fall, which gives 46.1 %
-at the load at tt and mid code, and the same shape turned over, which gives
-55.2 %. At ss they give 43.8 and 57.0 %, and at ff 46.3 and 53.8 %, so every
-corner starts at least 3.7 % away from 50 % in either direction.
+source is now a 100 ps ramp, a 55 ps top and a 20 ps fall, and the same shape
+turned over for the other sign. In the dcc runs with mismatch the load starts
+at 45.1 to 45.7 % or 55.1 to 57.4 % at tt and ff, and at 39.6 to 42.2 % or
+59.2 to 61.1 % at ss (mid code), so every run starts at least 4.3 % away from
+50 %.
