@@ -70,9 +70,9 @@ slowdown of a whole run. Core-minutes are runs times CPU minutes.
      - hop at the three corners, design note "Band hop"
    * - dcc, mismatch samples
      - 24
-     - 2.1 to 2.5
-     - 55
-     - dcc at tt (one plain run, 2.4) and two samples each at ss and ff, design note "Duty-cycle corrector"
+     - 2.0 to 2.5
+     - 54
+     - dcc, eight samples at each of tt, ss and ff, design note "Duty-cycle corrector"
    * - div
      - 3
      - 0.9
