@@ -24,10 +24,10 @@ the code by successive approximation and then tracks it one step at a time.
   on R or C, so their spread and mismatch only move the ripple (about 6 mV
   peak to peak) and the settling. The design note on the detector without a
   complement inverter gives the reason for the half-supply reference.
-- Comparator. A separate instance of the tuning's comparator (preamplifier and
-  StrongARM, circuits/comparator.sp), clocked by a kit nor2b_2 as NOT REF AND
+- Comparator. A separate instance of the tuning's comparator cell (preamplifier
+  and StrongARM), clocked by a kit nor2b_2 as NOT REF AND
   DCC_CMP_EN, so it decides on every falling REF edge while the trim runs and
-  rests in reset otherwise. One per cent of duty is 36 mV at the comparator,
+  rests in reset otherwise. One per cent of duty is 18 mV at the comparator,
   far above its offset.
 - Trim. The logic note gives the sequence and the DCC register.
 
@@ -168,6 +168,18 @@ The detector error is the clock's mean less its duty at the crossings. It comes
 from the shape of the load's edges, which changes with the code, and stays
 between -0.72 and +0.14 % in these runs, inside the 0.5 % budget at tt and up
 to 0.22 % over it at ss and ff.
+
+Power
+~~~~~
+
+A short plain ngspice deck at tt (50 % source, code 16, 20 ns) gives 6.4 mW for
+the output buffer when it drives the skew stage and 6.2 mW for the corrector
+(skew stage, its driver into 200 fF, detector and the idle comparator), against
+6.8 mW for the buffer alone into 200 fF. The corrector therefore adds 5.8 mW,
+over its 3 mW budget, because the load is now driven by a second stage of the
+buffer's last-stage size while the buffer's own last stage still switches. The
+whole design stays far below the 90 mW limit. Driving the skew stage from the
+buffer's third stage (D) would save most of the difference.
 
 Not done
 --------
