@@ -286,7 +286,7 @@ def cpu_seconds():
 # BENCH PIECES
 
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_4",
-                  "sky130_fd_sc_hd__nor2b_2", "sky130_fd_sc_hd__buf_1")
+                  "sky130_fd_sc_hd__nor2b_2")
 POINT = 24e-9        # length of each oscillator run at fixed codes
 MEASURE = 8e-9       # frequency window at the end of it
 

@@ -367,7 +367,7 @@ def tdc_run(env, fields, timer, rat_code, replica_code):
 
 def prepare(env):
     circuits = [ROOT / "circuits" / name for name in ("dco.sp", "dco_fine.sp", "pufloc.sp",
-                                                      "tdc_rat.sp", "dcc_skew.sp")]
+                                                      "tdc_rat.sp")]
     names = sorted(set(spice.kit_cell_names(circuits)) | {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"})
     kit = env["folder"] / "kitcells.spice"
     kit.write_text(tools.kit_cells(names, env["netlist"].read_text()))

@@ -3,10 +3,9 @@
 + BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16
 + FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 RAT0
 + RAT1 RAT2 RAT3 REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
-+ DCC0 DCC1 DCC2 DCC3 DCC4 DCCCMP DCCCMPEN
 
 * OSCILLATOR AND DIVIDER
-XOSC VDD VSS IBIAS BUFOUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6
+XOSC VDD VSS IBIAS CLK_OUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6
 + FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25
 + FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 pufloc_osc
 
@@ -18,25 +17,9 @@ XTDC VDD VSS REF IREF REXT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
 * BIAS
 XBIAS REXT IREF VREF IBIAS VDD VSS bias
 
-* DUTY-CYCLE CORRECTOR
-* The comparator decides on each falling REF edge while the trim holds DCCCMPEN high.
-XDCCSKEW BUFOUT CLK_OUT DCC0 DCC1 DCC2 DCC3 DCC4 VDD VSS dcc_skew
-XDCCDET CLK_OUT DCCP DCCN VDD VSS dcc_detector
-XDCCCK REF DCCCMPEN VSS VSS VDD VDD DCCCK sky130_fd_sc_hd__nor2b_2  $ NOT REF AND DCCCMPEN
-XDCCCMP DCCP DCCN DCCCK DCCCMP VDD VSS comparator
-
 * WIRING
 CWIBIAS IBIAS VSS 20f   $ bias block to the DCO
 CWDIV DIV VSS 20f       $ divider to the 32 samplers and the logic
-CWBUFOUT BUFOUT VSS 5f  $ output buffer to the skew stage
-CWDCCCK DCCCK VSS 5f    $ clock gate to the duty comparator
-CWDCCCMP DCCCMP VSS 10f $ duty comparator to the logic
-CWDCC0 DCC0 VSS 10f     $ logic to the skew stage
-CWDCC1 DCC1 VSS 10f     $ logic to the skew stage
-CWDCC2 DCC2 VSS 10f     $ logic to the skew stage
-CWDCC3 DCC3 VSS 10f     $ logic to the skew stage
-CWDCC4 DCC4 VSS 10f     $ logic to the skew stage
-CWDCCCMPEN DCCCMPEN VSS 5f  $ logic to the clock gate
 .ends pufloc
 
 .subckt pufloc_osc VDD VSS IBIAS CLK_OUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3

@@ -42,21 +42,8 @@ XPLL vdd 0 ref rext clk_out div cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q1
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 band0 band1 band2 band3 band4
 + band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18
 + ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2
-+ rat3 replica0 replica1 replica2 replica3 search cmpen dcc0 dcc1 dcc2 dcc3 dcc4 dcccmp dcccmpen
-+ pufloc
++ rat3 replica0 replica1 replica2 replica3 search cmpen pufloc
 CLOAD clk_out 0 200f             $ output load
-
-* DUTY TRIM
-* The trim needs some 60 reference cycles, far more than this run, so the code is held at its
-* reset value 16 and the comparator's clock is off. The dcc bench judges the trim itself.
-VDCCHIGH dcchigh 0 {vdd}
-RDCC0 0 dcc0 500                 $ flop output, low
-RDCC1 0 dcc1 500                 $ flop output, low
-RDCC2 0 dcc2 500                 $ flop output, low
-RDCC3 0 dcc3 500                 $ flop output, low
-RDCC4 dcchigh dcc4 500           $ flop output, high
-RDCCCMPEN 0 dcccmpen 500         $ flop output, low
-CDCCCMP dcccmp 0 3f              $ flop pin
 
 * LOGIC
 XLOGIC ref div rstn cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19

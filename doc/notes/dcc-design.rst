@@ -184,14 +184,6 @@ buffer's third stage (D) would save most of the difference.
 Not done
 --------
 
-- The corrector is joined into pufloc.sp (CLK_OUT now comes from the skew
-  stage, and the buffer's output is the inner net BUFOUT), and the inlock deck
-  holds DCC at 16 with DCCCMPEN low, because a trim takes some 60 reference
-  cycles and the inlock run ten. The inlock bench has not been run with the
-  corrector, so its power (21.5 mW at tt without it) does not yet include the
-  skew stage and its second driver of the buffer's last-stage size.
-- The loop, model and compare benches include pufloc.sp and list the two new
-  cells, but none of them was rerun. The hop bench at tt, which includes
-  pufloc.sp, was rerun after the join and gave the same figures as before, and
-  a plain ngspice load of the whole deck's pufloc with every schematic cell
-  expanded the corrector without an error.
+- The corrector is not yet joined into pufloc.sp, so the whole deck's power and
+  its 200 fF load still leave it out. It adds the skew stage and a second
+  driver of the buffer's last-stage size at 4 GHz.

@@ -1,6 +1,6 @@
 # PUFLOC
 
-PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. Each string carries four binary legs beside its tapped resistors, and the resistor tuning (RAT) sets them: it searches the code of a replica built of thirteen copies of the same string against an off-chip resistor and hands that code to the strings. The line, the strings and the tap buffers are one drawn cell, tdc_core, which every bench that holds the TDC simulates as its extracted layout. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer moves the duty cycle by a 5-bit skew stage, compares the clock's mean with half the supply through an RC filter and a clocked comparator, and is trimmed by the logic after lock. It sits after the output buffer in pufloc.sp, and the inlock deck holds its code at 16 with the comparator's clock off. The inlock bench has not been rerun since the corrector joined the whole deck, so the power figure below leaves it out.
+PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. Each string carries four binary legs beside its tapped resistors, and the resistor tuning (RAT) sets them: it searches the code of a replica built of thirteen copies of the same string against an off-chip resistor and hands that code to the strings. The line, the strings and the tap buffers are one drawn cell, tdc_core, which every bench that holds the TDC simulates as its extracted layout. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer moves the duty cycle by a 5-bit skew stage, compares the clock's mean with half the supply through an RC filter and a clocked comparator, and is trimmed by the logic after lock. It is simulated in its own bench and not yet joined into the whole deck.
 
 ```
  REF ──► TDC: line, RAT interpolator, 32 samplers ──Q[31:0]──► LOGIC ──BAND, FINE──► DCO ──► BUF ──► CLK_OUT
