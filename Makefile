@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout test test-python test-rtl signoff pending check loop logic crossings clean
+.PHONY: all cosim layout test test-python test-rtl signoff pending check loop logic flow crossings clean
 
 all: cosim layout
 
@@ -71,6 +71,10 @@ loop: cosim layout
 # LOGIC AROUND THE MODEL
 logic:
 	signoff sim signoff/pufloc.toml logic
+
+# LOGIC THROUGH OPENROAD
+flow:
+	signoff sim signoff/pufloc.toml flow
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges that the sign-off corners leave

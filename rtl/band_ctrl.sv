@@ -208,6 +208,7 @@ module band_ctrl #(
       pending     <= 1'b0;
       pending_up  <= 1'b0;
       boost_count <= '0;
+      boost       <= 1'b0;
       learn_seen  <= 2'b00;
       learn_up    <= 1'b0;
       learn_base  <= '0;
@@ -219,6 +220,7 @@ module band_ctrl #(
       step_down   <= load_step_down;
       pending     <= 1'b0;
       boost_count <= '0;
+      boost       <= 1'b0;
       learn_seen  <= learn;
       learn_done  <= 1'b0;
     end else begin
@@ -226,11 +228,15 @@ module band_ctrl #(
       pending    <= hop_allowed;
       pending_up <= hop_up;
 
+      // BOOST is kept in its own flop, equal to a nonzero count, because it
+      // selects the filter's gains ahead of the Q path.
       if (hop_allowed) begin
         band        <= hop_up ? band + 1'b1 : band - 1'b1;
         boost_count <= 9'(BOOST_CYCLES);
+        boost       <= 1'b1;
       end else if (boost_count != 0) begin
         boost_count <= boost_count - 1'b1;
+        boost       <= boost_count != 9'd1;
       end
 
       if (learn_event) begin
@@ -258,6 +264,5 @@ module band_ctrl #(
 
   assign shift_en = pending;
   assign shift    = pending_up ? -$signed({1'b0, step_up}) : $signed({1'b0, step_down});
-  assign boost    = boost_count != 0;
 
 endmodule

@@ -227,7 +227,7 @@ module pufloc_logic #(
   pi_filter u_pi_filter (
     .clk        (div_clk),
     .rst_n      (div_rst_n),
-    .error      (error),
+    .q          (q),
     .gain       (div_gain),
     .acquire    (div_acquire || boost),
     .freeze     (div_freeze),

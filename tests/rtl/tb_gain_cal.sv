@@ -12,7 +12,7 @@ module tb_gain_cal;
   logic signed [5:0] offset;
   logic        [7:0] gain;
   logic              done;
-  logic signed [6:0] error;
+  logic       [31:0] q;
   logic        [8:0] fine, integ_code;
   logic        [8:0] preset = 9'd300;
 
@@ -23,7 +23,7 @@ module tb_gain_cal;
   pi_filter u_filter (
     .clk        (clk),
     .rst_n      (rst_n),
-    .error      (error),
+    .q          (q),
     .gain       (gain),
     .acquire    (1'b0),
     .freeze     (1'b0),
@@ -37,7 +37,7 @@ module tb_gain_cal;
     .integ_code (integ_code)
   );
 
-  assign error = 7'(2 * ones - 33);
+  assign q = 32'hffffffff >> (32 - ones);  // thermometer word
 
   always #4 clk = ~clk;
 

@@ -3,7 +3,8 @@ module tb_pi_filter;
 
   logic              clk = 0;
   logic              rst_n = 1;
-  logic signed [6:0] error = '0;
+  logic signed [6:0] error = -7'sd1;  // 2*ones - 33, always odd
+  logic       [31:0] q = 32'h0000ffff;
   logic        [7:0] gain = 8'd64;
   logic              acquire = 0;
   logic              freeze = 0;
@@ -56,9 +57,32 @@ module tb_pi_filter;
     ki0 = 28.0 * gain / 262144.0;
   endtask
 
+  // A word with the ones of the error at random places.
+  function automatic logic [31:0] word_for(input logic signed [6:0] value);
+    logic [31:0] word = '0;
+    int count = 0;
+    while (count < (value + 33) / 2) begin
+      int place = {$random(seed)} % 32;
+      if (!word[place]) begin
+        word[place] = 1'b1;
+        count++;
+      end
+    end
+    return word;
+  endfunction
+
+  task automatic set_error(input logic signed [6:0] value);
+    if (value % 2 == 0) begin
+      $display("FAIL even error %0d has no TDC word", value);
+      errors++;
+    end
+    error = value;
+    q     = word_for(value);
+  endtask
+
   task automatic step(input logic signed [6:0] value);
     int expected;
-    error = value;
+    set_error(value);
     @(negedge clk);
     model_edge(expected);
     if (fine_next !== 9'(expected)) begin
@@ -75,7 +99,7 @@ module tb_pi_filter;
   endtask
 
   function automatic logic signed [6:0] random_error();
-    return 7'({$random(seed)} % 65 - 33);
+    return 7'(2 * ({$random(seed)} % 33) - 33);
   endfunction
 
   // ONE CYCLE OF ERROR
@@ -88,20 +112,20 @@ module tb_pi_filter;
     gain = word;
     acquire = 0;
     preset = 9'd200;
-    error = '0;
+    set_error(-7'sd1);
     repeat (2) @(posedge clk);
     @(negedge clk);
     load = 0;
     acquire = boost;
-    error = 7'sd7;
+    set_error(7'sd7);
     #1;
     integ_before = dut.integ;
-    proportional = dut.kp_term;
+    proportional = longint'(dut.fine_sum) - longint'(dut.integ) - (longint'(1) << 17);
     @(posedge clk);
     #1;
     integ_step = longint'(dut.integ) - integ_before;
     acquire = 0;
-    error = '0;
+    set_error(-7'sd1);
   endtask
 
   longint step64, step128, step_acquire, p64, p128, p_acquire;
@@ -117,7 +141,7 @@ module tb_pi_filter;
     #10 rst_n = 1;
     kp0 = 43.0 * 64 / 4096.0;
     ki0 = 28.0 * 64 / 262144.0;
-    repeat (3) step(7'sd0);
+    repeat (3) step(-7'sd1);
 
     // GAINS SCALED ALIKE
     // Doubling the gain word doubles both the integrator step and the
@@ -140,7 +164,7 @@ module tb_pi_filter;
     load = 1;
     gain = 8'd64;
     preset = 9'd256;
-    repeat (2) step(7'sd0);
+    repeat (2) step(-7'sd1);
     load = 0;
     repeat (40) step(7'sd7);
     repeat (40) step(-7'sd7);
@@ -169,7 +193,7 @@ module tb_pi_filter;
     acquire = 0;
     gain = 8'd255;
     preset = 9'd400;
-    repeat (2) step(7'sd0);
+    repeat (2) step(-7'sd1);
     load = 0;
     repeat (100) step(7'sd31);
     if (fine !== 9'd511) begin
@@ -190,7 +214,7 @@ module tb_pi_filter;
     // RAMP OFFSETS AT THE RAILS
     ramp = 1;
     offset = -6'sd8;
-    repeat (2) step(7'sd0);
+    repeat (2) step(-7'sd1);
     if (fine !== 9'd0) begin
       $display("FAIL ramp below 0 not clamped, %0d", fine);
       errors++;
@@ -203,7 +227,7 @@ module tb_pi_filter;
     load = 1;
     gain = 8'd2;
     preset = 9'd100;
-    repeat (2) step(7'sd0);
+    repeat (2) step(-7'sd1);
     load = 0;
     repeat (400) step(7'sd31);
     if (integ_code !== 9'd103) begin

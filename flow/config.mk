@@ -1,0 +1,35 @@
+export DESIGN_NAME     = pufloc_logic
+export DESIGN_NICKNAME = pufloc_logic
+export PLATFORM        = sky130hd
+
+export PUFLOC_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export SYNTH_HDL_FRONTEND = slang
+
+# The kit's full-adder cells take about 1 ns a stage at the slow corner, and
+# once mapped ahead of ABC they fix the carry-save tree's structure. Leave the
+# adders to ABC, as the flow's own gcd example does.
+export ADDER_MAP_FILE :=
+export VERILOG_FILES      = $(sort $(wildcard $(PUFLOC_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(PUFLOC_ROOT)/flow/pufloc_logic.sdc
+
+# CORNERS
+# Synthesis maps at typical. Placement, the tree and routing repair both
+# corners at once.
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export TYP_LIB_FILE   = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# The reports that follow the flow read the extracted parasitics; the flow's own
+# IR drop analysis is left out to save time.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
