@@ -78,6 +78,11 @@ slowdown of a whole run. Core-minutes are runs times CPU minutes.
      - 1.8
      - 2
      - logic, design note "Logic bench around the model"
+   * - flow
+     - 1
+     - 19.3 on the original RTL; over 40 on the present one, unfinished
+     - over 40
+     - flow, design note "OpenROAD flow of the logic"
    * - tdc, plain runs
      - 3
      - 0.3

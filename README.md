@@ -99,8 +99,9 @@ list.
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 Each plot is made by the script beside it in doc/plots/ from the run that its design note names.
-The rows of the duty-cycle corrector and of the logic's OpenROAD flow are not built yet. They stand in signoff/pending with every row
-that is missed, and CI prints that list.
+The rows of the duty-cycle corrector are not built yet. They stand in signoff/pending with every row
+that is missed, and CI prints that list. The logic goes through the stock OpenROAD flow (`make flow`, design note "OpenROAD flow
+of the logic"), and its Q-to-FINE path still misses the slow corner (design note "Q to FINE in one reference cycle").
 
 A nanosecond of the whole transistor deck costs about 9.6 s of one core at tt, so the loop is shown
 in the benches above rather than in one settling run (design note "CPU cost of the transistor
@@ -113,10 +114,11 @@ The project's tests, then the drawn TDC core (`make layout`, which writes build/
     make check
 
 The loop at typical (behavioural oscillator and dividers, every other block as transistors, the
-logic through d_cosim), the logic bench around the model, and the crossings of the ranges:
+logic through d_cosim), the logic bench around the model, the logic's OpenROAD flow, and the crossings of the ranges:
 
     make loop
     make logic
+    make flow
     make crossings
 
 CI runs `.ci/run`, which installs the Debian and Python packages that the project uses, checks the
@@ -124,7 +126,7 @@ tools and calls `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, numba, cocotb, matplotlib and gdstk, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, numba, cocotb, matplotlib and gdstk, the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. The logic's flow needs OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys built with its slang front end. Sign-off runs `signoff run` on each configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
 
 ## Layout of the project
 
@@ -132,6 +134,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 |---|---|
 | circuits/ | one subcircuit a file, kit devices only |
 | rtl/ | synthesisable SystemVerilog, one module a file |
+| flow/ | the logic's OpenROAD flow: its script, design config, SDC and report |
 | layout/ | the gdstk script that draws the TDC core into build/gds/, and its plot |
 | benches/ | ngspice decks and the measurement scripts that read them |
 | model/ | the sampled loop model in Python and its twin of the logic |
