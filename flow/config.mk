@@ -26,7 +26,7 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
 # The reports that follow the flow read the extracted parasitics; the flow's own

@@ -80,7 +80,7 @@ slowdown of a whole run. Core-minutes are runs times CPU minutes.
      - logic, design note "Logic bench around the model"
    * - flow
      - 1
-     - 19.3 on the original RTL; over 40 on the present one, unfinished
+     - 19.3 on the original RTL; over 40 wall on the present one, unfinished
      - over 40
      - flow, design note "OpenROAD flow of the logic"
    * - tdc, plain runs

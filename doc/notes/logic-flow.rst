@@ -66,8 +66,8 @@ Results
 
 The first complete run was on the logic before the filter's rewrite (design note "Q to
 FINE in one reference cycle"), a ``flow/run_flow.sh`` of this step with the same config
-except that the kit's full-adder cells were still mapped. Its figures come from the routed
-block with extracted parasitics.
+except that the kit's full-adder cells were still mapped and the core utilization was
+40 %. Its figures come from the routed block with extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,9 @@ block with extracted parasitics.
      - 8,779
 
 The present RTL was run as the ``flow`` bench through ``signoff sim`` on commit ef69417.
-Its detailed routing had not finished when the run was stopped (design note "Detailed
-routing of the carry-save filter"), so its column comes from the global-routed block in a
+Its detailed routing had not finished when the bench's 40-minute limit stopped it, at
+40 % and at 30 % core utilization (design note "Detailed routing of the carry-save
+filter"), so its column comes from the global-routed block in a
 separate OpenSTA session of the same SDC, with global-route parasitics. Setup at the slow
 corner is the open timing row (design note "Q to FINE in one reference cycle"). The Q
 inputs hold with 0.74 ns to spare at the fast corner. The flow put delay cells on them,
@@ -135,5 +136,6 @@ Run time
 The whole run of the original RTL took 19.6 minutes of wall time and 19.3 minutes of CPU on
 one core, of which detailed routing took about 8 and the routing resource and timing repair
 after global routing about 7. On the present RTL the steps up to global routing take about
-20 minutes, and detailed routing did not end within another 20. The bench's ``minutes`` is
-set to 40 for now, and a flow that routes will set it from its measured time.
+20 minutes, and detailed routing at 30 % reached no violation about 20 minutes later, when
+the 40-minute limit stopped the bench. The bench's ``minutes`` is 60 until a whole run
+measures it.
