@@ -83,10 +83,10 @@ slowdown of a whole run. Core-minutes are runs times CPU minutes.
      - 1.8
      - 2
      - logic, design note "Logic bench around the model"
-   * - flow
-     - 1
+   * - flow (``make flow``, not in the whole run yet)
+     - none
      - 19.3 on the original RTL; over 40 wall on the present one, unfinished
-     - over 40
+     - none
      - flow, design note "OpenROAD flow of the logic"
    * - tdc, plain runs
      - 3
