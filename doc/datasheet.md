@@ -2,7 +2,7 @@
 
 PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line of four cells is interpolated eight ways by res_high_po strings. The resistor tuning (RAT) holds those strings against an off-chip resistor. The logic runs the start-up sequence, a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector.
 
-The output buffer drives CLK_OUT directly for now. The duty-cycle corrector (DCC), which will sit after the buffer, is not built yet, so no duty-cycle figure is given here.
+The duty-cycle corrector (DCC) after the output buffer moves the duty cycle with a 5-bit skew stage. An RC detector of kit resistors and MIM capacitors compares the clock's mean with half the supply through the clocked comparator that the resistor tuning also uses, and the logic trims the code by successive approximation after the first lock and then tracks it one step at a time. The corrector is simulated in its own bench (dcc), with the output buffer ahead of it and the 200 fF load. It is not yet joined into the whole-design deck, so the whole-design runs below drive CLK_OUT from the buffer.
 
 ## Block diagram
 
@@ -59,10 +59,10 @@ The register block (rtl/regs.sv) holds 16 registers of 8 bits on a synchronous b
 | 0x7 | STEP_UP | 7:0 fine codes a hop up takes off FINE, learnt | read, write | 96 |
 | 0x8 | STEP_DOWN | 7:0 fine codes a hop down adds to FINE, learnt | read, write | 96 |
 | 0x9 | BAND_LIVE | 5:0 band in use | read | 32 |
-| planned | DCC | 4:0 DCC trim code of the skew stage, set by successive approximation and then tracked one step at a time | planned | planned |
-| 0xA to 0xF | free | none | read 0 | 0 |
+| 0xA | DCC | 4:0 trim code, 6 DONE, 7 BUSY; a write with 7 set restarts the trim, with 6 set holds the code, with neither sets the code while the trim is idle | read, write | 16 |
+| 0xB to 0xF | free | none | read 0 | 0 |
 
-The DCC row gives the register as the PUFLOC architecture plans it (section "Logic"). The RTL does not hold it yet and its address is not assigned. It will take one of the free addresses 0xA to 0xF when the trim loop is built.
+The trim starts by itself at the first lock after a restart.
 
 GAIN, BAND, FINE and the two steps reach the DIV domain only while its datapath is held, so a write during tracking takes effect at the next restart. FORCE is for bring-up: the loop then starts in tracking from the written words. The sequence and the bus are described in the logic document (sections "Sequence" and "Registers").
 
@@ -191,7 +191,7 @@ Power at tt by block. The budget is that of the PUFLOC architecture (section "Bu
 | Samplers, RAT replica and comparator | not measured on their own | | |
 | Bias | not measured on its own | 1 | |
 | Logic | not yet measured | 2 | will come from the OpenROAD flow's power report |
-| DCC | not built | 3 | |
+| DCC | 5.8 | 3 | a plain ngspice deck of buffer, skew stage, detector and comparator into 200 fF at tt, against the buffer alone (DCC design note) |
 | Whole design in lock, logic left out | 21.5 | | inlock bench, transistors with the extracted core, whole run of commit 2468dd0 |
 
 The dco runs at tt with the segmented coarse bank gave 2.75 mA at -40 °C and 2.96 mA at 125 °C, against 2.76 and 2.97 mA before, so the bank change left the DCO current as it was. The buffers and their load are 2.8 mW over their budget.
