@@ -9,7 +9,10 @@ of the changed design (logic, registers and top netlist) before it was built, ea
 who had no part in it and ran no simulation. Row 25 was found in the band hop runs. Rows 26 to 33 come from a reading of the changed TDC
 (strings held by the tuning, a replica built of the strings, the drawn core) before it was built, by
 one reviewer who had no part in it and ran small scratch decks on the kit, and rows 34 to 36 were
-found while drawing and running it. Each serious
+found while drawing and running it. Rows 37 to 42 come from a reading of the duty-cycle corrector as
+built, by one reviewer who had no part in it, read only the requirements and the corrector's design,
+and ran the dcc bench and small decks at the slow and cold crossing on the schematic, without
+mismatch there. Each serious
 finding has a test or a run that covers it, or names the step that will.
 
 .. list-table::
@@ -352,3 +355,50 @@ finding has a test or a run that covers it, or names the step that will.
      - The tap buffer is sized for mismatch (first stage 2/0.3 and 1/0.3 um); the kit's larger
        flip-flops share the same latches, so the stretch row tdc_dnl stays unmet.
      - Row tdc_dnl (eight mismatch samples on the extracted core); pending row tdc_dnl_mismatch
+   * - 37
+     - At ss, 1.71 V, -40 C with res and cap high the trimmed duty cycle reaches 51.58 %. The
+       detector reads the clock's mean 0.93 to 0.99 % below its duty there, and the step is 0.65
+       to 0.77 %, so a tracking cycle visits a code past the limit. The sign-off corners run ss
+       only hot, and the crossings left the dcc bench out.
+     - serious
+     - Not built in this step. A sixth trim bit of half the unit, or a detector that removes the
+       overshoot of the clock's top, would be the mend; the dcc bench is to join the crossings.
+     - dcc bench at the slow and cold crossing (review runs, 1260 ns, no mismatch); pending row
+       dcc_slow_cold
+   * - 38
+     - The bench judges only the last two codes that the tracking holds, so a run whose tracking
+       cycles through three codes, one of them past the limit, passes; some runs end while the
+       code still moves one way.
+     - serious
+     - Not built in this step. The run is to hold at least eight tracking steps, judge every code
+       of the last full cycle and fail while the code still moves, at some 4.5 CPU minutes a run.
+     - Pending row dcc_bench_codes
+   * - 39
+     - The detector settles with 27 ns at tt and 34 ns at ss, not 20 ns, and the comparator's input
+       adds about 0.5 pF, so a decision taken 60 ns after a code change still misses 11 to 17 %
+       of the step and the search can end two or three codes from where the trim settles.
+     - serious
+     - Not built in this step. A longer settle count (about 150 ns) or half the detector's
+       resistance.
+     - Fits to the dcc runs at tt, ss, ff and the slow and cold crossing; pending row
+       dcc_detector
+   * - 40
+     - Tracking never stops, so the code toggles every 80 ns and moves the rising edge by 0.7 to
+       1.1 ps, some -41 to -45 dBc sidebands at 6.25 MHz and 0.3 to 0.5 ps rms within 10 kHz to
+       40 MHz by arithmetic; neither the jitter nor the spur figure holds the corrector.
+     - minor
+     - Not built in this step. Freezing the code after the search and trimming again at the
+       resistor tuning's rerun interval would remove it.
+     - Pending row dcc_tracking_spur
+   * - 41
+     - No flag tells software that the trim ran out of range; at ff a trim that starts low holds
+       code 31 at 48.74 to 49.55 % with the comparator still reading low.
+     - minor
+     - Not built in this step; bit 5 of the DCC register is free for it.
+     - Pending row dcc_range_flag
+   * - 42
+     - A code written or held by hand does not survive the next lock, because the sequencer
+       starts the trim at the first lock and the start sets the code to 16.
+     - minor
+     - Not built in this step; a sticky manual bit would block the sequencer's start.
+     - Pending row dcc_manual_code
