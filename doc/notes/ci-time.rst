@@ -208,3 +208,38 @@ corner. The inlock bench spends some 20 of its minutes on oscillator points and 
 place the lock point, and the tdc samples are over 100 readings of a full transistor TDC each.
 Because sign-off starts compare, loop and inlock only after every tdc and rat run has started,
 those three benches form the tail of the run.
+
+Corrector and datasheet step
+----------------------------
+
+CI's own record of the landing of commit d7fe073 gives 6120 s (102 minutes) for the whole
+``.ci/run``, within CI's 120 minutes but not within the 70, 75 and 80 minutes that the three steps
+aim at. A whole ``.ci/run`` on a clean clone of commit ecacbe8 here, with an empty HOME, took
+136.6 minutes and ended with SIGNOFF OPEN (only the six flow rows open, faults 3 of 3 caught in
+605 s), signoff/tdc_core.toml passing beside it. The flow bench is not in that run. Some of its
+time was shared with two niced whole-deck runs and an OpenROAD run outside it. Start and length of
+its runs, in minutes from the start of ``.ci/run`` (file times of the run folders):
+
+==================  =========  ==========
+Runs                Start      Wall time
+==================  =========  ==========
+dco (6)             3.5        10.4 to 11.7
+tdc plain (3)       3.5 to 11  7.8 to 13.4
+tdc samples (8)     13.9 to 25 33.5 to 39.8
+model (3)           57.5       3.5 to 4.6
+compare (3)         58         53.2, 47.2, 66.0
+loop (3)            58 to 61   31.5, 29.7, 46.5
+inlock (3)          62 to 88   41.3, 33.0, about 38 (ff)
+dcc (24)            89.5 to 110  1.9 to 2.7
+==================  =========  ==========
+
+The CPU prints of the command benches: compare 3069, 2722 and 3840 s (whole deck 2322, 2025 and
+3027 s), inlock 2387, 1902 and 2261 s, loop 1818, 1718 and 2685 s, model 203 to 266 s. The
+corrector's 24 runs fill cores that the whole-deck benches leave idle and added no length to the
+run. The run's length is still set by the eight tdc samples, which hold the machine from 14 to 58
+minutes before the whole-deck benches may start, and by compare at ff, which ends at 124 minutes.
+
+A largest step of 1 ns in the tdc deck cut a sample by 15 % but moved its decisions (design note
+"TDC code density by threshold search"), so it was not kept. The next cuts are a cheaper sample
+(each reading is some 310 timepoints of a full transistor TDC at about 25 ms each) and a shorter
+compare at ff.

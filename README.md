@@ -14,7 +14,7 @@ PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-r
 The [datasheet](doc/datasheet.md) gives the pins, the registers, the operating conditions, every row with its figure at each corner and the power by block. The tables below keep the figures of the last whole run in short.
 
 The figures below come from the whole `signoff run` of `.ci/run` on a clean clone of commit
-2468dd0. The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
+ecacbe8 (136.6 minutes on this machine, SIGNOFF OPEN with only the six flow rows open, faults 3 of 3 caught). The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
 holds it; the other blocks are schematic (kit devices with junction areas and estimated wire
 loads). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at a time.
 Model rows are figures of the loop model, whose blocks the model bench measures at the same
@@ -32,7 +32,7 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | dco_fine_step, kHz | ≤ 250 | 132.7 / 125.1 | 154.8 / 141.2 | 107.8 / 103.1 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
 | tdc_step, ps (extracted core) | ≤ 14 | 8.80 | 11.37 | 6.24 | tdc, after the resistor search (codes 1001, 0000, 1111) |
-| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.27 to 1.92 (five of eight samples) | | | tdc, mismatch samples at tt read by the threshold search; samples 2, 3 and 7 ran out of memory, and sample 2 gave 1.09 when rerun alone (design note "TDC samples out of memory") |
+| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.00 to 1.92 (eight samples) | | | tdc, mismatch samples at tt read by the threshold search |
 | rat_range, % (-13 / +17 % spread) | ≤ 2 | 1.18 / 1.52 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
 | rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.30 | 1.79 | 0.75 | rat, 8 samples at -40 and 8 at 125 °C |
@@ -44,13 +44,14 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | ramp_lol | 0 | 0 | 0 | 0 | model |
 | ramp_phase_error, ps | ≤ 25 | 13.0 | 11.6 | 1.8 | model |
 | ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |
-| model_agreement, % | ≤ 20 | 2.29 | 6.89 | timed out (see below) | compare |
+| model_agreement, % | ≤ 20 | 2.27 | 6.89 | 5.66 | compare |
 | lock_typical | 1 | 1 (lock at 0.74 us) | | | loop |
 | lock_corners | 1 | 1 | 1 (0.72 us) | 1 (0.74 us) | loop |
-| inlock_count | 32 | 32 | 32 | timed out (see below) | inlock |
-| inlock_sign | 1 | 1 | 1 | timed out (see below) | inlock |
-| power, mW | ≤ 90 | 21.5 | | | inlock |
-| ref_spur, dBc (stretch) | ≤ -45 | -85.2 | | | inlock |
+| inlock_count | 32 | 32 | 32 | 32 | inlock |
+| inlock_sign | 1 | 1 | 1 | 1 | inlock |
+| power, mW | ≤ 90 | 21.5 (19.3 at ss, 23.4 at ff, not judged there) | | | inlock |
+| ref_spur, dBc (stretch) | ≤ -45 | -78.3 | | | inlock |
+| duty_cycle, % (24 mismatch runs) | 48.5 to 51.5 | 49.98 to 50.97 | 49.31 to 51.40 | 48.74 to 50.80 | dcc, corrector with the buffer ahead of it, schematic |
 | logic_bench, failures | 0 | 0 | | | logic |
 | logic_calfail | 1 | 1 | | | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | logic |
@@ -67,13 +68,6 @@ of the tuned TDC at whole resistor spreads (extracted core):
 | hop_jump, ps | ≤ 15 | 5.66 | 7.29 | 5.51 | hop |
 | tdc_step_spread, ps (-13 / +17 %) | ≤ 14 | 8.43 / 9.12 | | | tdc, codes 1111 and 0010 |
 | tdc_spread_no_flag (-13 / +17 %) | 0 | 0 / 0 | | | tdc |
-
-At ff the compare and inlock runs on the extracted core were stopped by their time-outs of 120 and
-90 minutes, with over 104 and 70 CPU minutes spent, against 70.9 and 41.5 for the whole benches on
-the schematic core, so that run ended without a verdict on model_agreement, inlock_count and
-inlock_sign at ff. The time-outs stay at 120 and 90 minutes: a run that long cannot fit CI's 120
-minutes anyway, so the cost itself is what must fall. The figures of the rest of that
-run are given above.
 
 The drawn TDC core has its own configuration, signoff/tdc_core.toml (kind analog): drc, lvs and
 pex of the layout that `make layout` draws (layout/tdc_core.py), and the row core_step, the mean
@@ -101,8 +95,8 @@ list.
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 Each plot is made by the script beside it in doc/plots/ from the run that its design note names.
-The duty-cycle corrector's figures come from its own bench (design note "Duty-cycle corrector"),
-outside the whole run above. The logic goes through the stock OpenROAD flow by `make flow` (design
+The duty-cycle corrector's figures come from its own bench in the same run (design note
+"Duty-cycle corrector"); the corrector is not yet joined into the whole-design deck. The logic goes through the stock OpenROAD flow by `make flow` (design
 note "OpenROAD flow of the logic"). Its detailed routing takes over 40 minutes of one core, so the
 flow is not yet a bench of the whole run, and its Q-to-FINE path still misses the slow corner
 (design note "Q to FINE in one reference cycle"). These rows stand in signoff/pending with every
