@@ -220,18 +220,18 @@ aim at. A whole ``.ci/run`` on a clean clone of commit ecacbe8 here, with an emp
 time was shared with two niced whole-deck runs and an OpenROAD run outside it. Start and length of
 its runs, in minutes from the start of ``.ci/run`` (file times of the run folders):
 
-==================  =========  ==========
-Runs                Start      Wall time
-==================  =========  ==========
-dco (6)             3.5        10.4 to 11.7
-tdc plain (3)       3.5 to 11  7.8 to 13.4
-tdc samples (8)     13.9 to 25 33.5 to 39.8
-model (3)           57.5       3.5 to 4.6
-compare (3)         58         53.2, 47.2, 66.0
-loop (3)            58 to 61   31.5, 29.7, 46.5
-inlock (3)          62 to 88   41.3, 33.0, about 38 (ff)
-dcc (24)            89.5 to 110  1.9 to 2.7
-==================  =========  ==========
+===============  ===========  =========================
+Runs             Start        Wall time
+===============  ===========  =========================
+dco (6)          3.5          10.4 to 11.7
+tdc plain (3)    3.5 to 11    7.8 to 13.4
+tdc samples (8)  13.9 to 25   33.5 to 39.8
+model (3)        57.5         3.5 to 4.6
+compare (3)      58           53.2, 47.2, 66.0
+loop (3)         58 to 61     31.5, 29.7, 46.5
+inlock (3)       62 to 88     41.3, 33.0, about 38 (ff)
+dcc (24)         89.5 to 110  1.9 to 2.7
+===============  ===========  =========================
 
 The CPU prints of the command benches: compare 3069, 2722 and 3840 s (whole deck 2322, 2025 and
 3027 s), inlock 2387, 1902 and 2261 s, loop 1818, 1718 and 2685 s, model 203 to 266 s. The
