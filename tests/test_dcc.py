@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tempfile
@@ -47,7 +48,7 @@ def write_run(path, stretches, input_duty=0.535):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
                           capture_output=True, text=True)
     values = {}
     for line in done.stdout.splitlines():
