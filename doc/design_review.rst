@@ -394,11 +394,13 @@ finding has a test or a run that covers it, or names the step that will.
      - No flag tells software that the trim ran out of range; at ff a trim that starts low holds
        code 31 at 48.74 to 49.55 % with the comparator still reading low.
      - minor
-     - Not built in this step; bit 5 of the DCC register is free for it.
-     - Pending row dcc_range_flag
+     - Bit 5 of the DCC register (RANGE) is set by a decision that asks past code 0 or 31 and
+       cleared by the next start.
+     - tests/rtl/tb_dcc_trim.sv (rails), tests/rtl/tb_regs.sv
    * - 42
      - A code written or held by hand does not survive the next lock, because the sequencer
        starts the trim at the first lock and the start sets the code to 16.
      - minor
-     - Not built in this step; a sticky manual bit would block the sequencer's start.
-     - Pending row dcc_manual_code
+     - A STOP or a written code sets a manual mark in dcc_trim that blocks the sequencer's start
+       until the next TRIM command.
+     - tests/rtl/tb_dcc_trim.sv (manual code through a lock)

@@ -391,10 +391,15 @@ TRIM in the DCC register starts it again at any time. The search begins at code 
 sets one bit each SETTLE = 10 REF cycles, from bit 4 down. A high decision clears the
 bit under test, because a higher code gives a longer high time. After bit 0 the trim
 tracks: every 10 cycles the code moves one step against the decision, and it stops at 0
-and 31. The decision is read through two flops, so it was taken at least 2.5 cycles
+and 31. A decision that asks for a step past either end sets RANGE, which stays set until
+the next start. The decision is read through two flops, so it was taken at least 2.5 cycles
 earlier, which leaves 60 ns (three time constants of the detector) for the filter to
 follow a code change. STOP holds the code and turns the comparator clock off. A code
 written while the trim is idle goes straight to DCC.
+
+A STOP or a written code marks the code as manual. The sequencer's start at the next lock
+then leaves it alone, so a bring-up code survives a loss of lock and the relock. Only TRIM
+clears the mark.
 
 Registers
 ---------
@@ -464,7 +469,7 @@ wins.
    * - 0xA
      - DCC
      - write: 7 TRIM, 6 STOP, or 4:0 a code while the trim is idle; read: 7 BUSY
-       (searching), 6 DONE (tracking), 4:0 code
+       (searching), 6 DONE (tracking), 5 RANGE (a decision asked past code 0 or 31), 4:0 code
      - read, write
      - 0x10
    * - 0xB to 0xF

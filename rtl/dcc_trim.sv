@@ -4,7 +4,8 @@ module dcc_trim #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       start,
+  input  logic       start,       // trim command from the register
+  input  logic       lock_start,  // first lock, ignored while a manual code is held
   input  logic       stop,
   input  logic       cmp,         // 1 when the output duty is above 50 %
   input  logic       write,
@@ -12,7 +13,8 @@ module dcc_trim #(
   output logic [4:0] code,
   output logic       cmp_en,
   output logic       busy,        // successive approximation running
-  output logic       done         // search over, tracking
+  output logic       done,        // search over, tracking
+  output logic       range_hit    // a decision asked past code 0 or 31 since the last start
 );
 
   typedef enum logic [1:0] {IDLE, SEARCH, TRACK} state_t;
@@ -22,6 +24,7 @@ module dcc_trim #(
   logic [2:0] position;
   logic [3:0] timer;
   logic [4:0] guess;
+  logic       manual;
 
   bit_sync u_cmp_sync (.clk(clk), .rst_n(rst_n), .d(cmp), .q(cmp_sync));
 
@@ -37,6 +40,8 @@ module dcc_trim #(
   // SEARCH AND TRACKING
   // CMP passes two flops, so a decision read here was taken at least two
   // cycles back. SETTLE counts from the code change and covers that age too.
+  // A stop or a written code marks the code as manual, and the next lock then
+  // leaves it alone. Only the register's trim command clears that.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
@@ -46,11 +51,14 @@ module dcc_trim #(
       cmp_en   <= 1'b0;
       busy     <= 1'b0;
       done     <= 1'b0;
+      range_hit <= 1'b0;
+      manual   <= 1'b0;
     end else if (stop) begin
       state  <= IDLE;
       cmp_en <= 1'b0;
       busy   <= 1'b0;
-    end else if (start) begin
+      manual <= 1'b1;
+    end else if (start || (lock_start && !manual)) begin
       state    <= SEARCH;
       code     <= 5'd16;
       position <= 3'd4;
@@ -58,9 +66,13 @@ module dcc_trim #(
       cmp_en   <= 1'b1;
       busy     <= 1'b1;
       done     <= 1'b0;
+      range_hit <= 1'b0;
+      manual   <= 1'b0;
     end else if (state == IDLE) begin
-      if (write)
-        code <= write_code;
+      if (write) begin
+        code   <= write_code;
+        manual <= 1'b1;
+      end
     end else if (timer != 0) begin
       timer <= timer - 1'b1;
     end else if (state == SEARCH) begin
@@ -79,6 +91,8 @@ module dcc_trim #(
         code <= code - 1'b1;
       else if (!cmp_sync && code != 5'd31)
         code <= code + 1'b1;
+      else
+        range_hit <= 1'b1;
     end
   end
 

@@ -48,7 +48,7 @@ module pufloc_logic #(
   logic       band_update, gain_update, step_update;
   logic       lock_ref, lol_ref, measure_done_ref, learn_done_ref;
   logic [7:0] div_gain, div_step_up, div_step_down;
-  logic       dcc_write, dcc_command, dcc_start, dcc_stop, dcc_busy, dcc_done;
+  logic       dcc_write, dcc_command, dcc_start, dcc_stop, dcc_busy, dcc_done, dcc_range;
 
   regs u_regs (
     .clk             (ref_clk),
@@ -87,6 +87,7 @@ module pufloc_logic #(
     .dcc             (dcc),
     .dcc_busy        (dcc_busy),
     .dcc_done        (dcc_done),
+    .dcc_range       (dcc_range),
     .dcc_write       (dcc_write),
     .dcc_start       (dcc_command),
     .dcc_stop        (dcc_stop)
@@ -148,7 +149,8 @@ module pufloc_logic #(
   dcc_trim u_dcc_trim (
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
-    .start      (dcc_start || dcc_command),
+    .start      (dcc_command),
+    .lock_start (dcc_start),
     .stop       (dcc_stop),
     .cmp        (dcc_cmp),
     .write      (dcc_write),
@@ -156,7 +158,8 @@ module pufloc_logic #(
     .code       (dcc),
     .cmp_en     (dcc_cmp_en),
     .busy       (dcc_busy),
-    .done       (dcc_done)
+    .done       (dcc_done),
+    .range_hit  (dcc_range)
   );
 
   // LOAD WORDS

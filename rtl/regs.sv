@@ -19,6 +19,7 @@ module regs (
   input  logic [4:0] dcc,
   input  logic       dcc_busy,
   input  logic       dcc_done,
+  input  logic       dcc_range,
 
   // UPDATES FROM THE SEQUENCE
   input  logic       band_update,
@@ -127,7 +128,7 @@ module regs (
       STEP_UP:   rdata = step_up;
       STEP_DOWN: rdata = step_down;
       BAND_LIVE: rdata = {2'b00, band_live};
-      DCC:       rdata = {dcc_busy, dcc_done, 1'b0, dcc};
+      DCC:       rdata = {dcc_busy, dcc_done, dcc_range, dcc};
       default:   rdata = 8'h00;
     endcase
   end

@@ -5,12 +5,13 @@ module tb_dcc_trim;
   logic       clk = 0;
   logic       rst_n = 1;
   logic       start = 0;
+  logic       lock_start = 0;
   logic       stop = 0;
   logic       cmp = 0;
   logic       write = 0;
   logic [4:0] write_code = '0;
   logic [4:0] code;
-  logic       cmp_en, busy, done;
+  logic       cmp_en, busy, done, range_hit;
 
   int errors = 0;
 
@@ -68,6 +69,7 @@ module tb_dcc_trim;
     check(seen_low >= best_low - 1 && seen_high <= best_low + 2 && seen_high - seen_low <= 2,
           "tracking stays on the codes around 50 %");
     check(!busy && done && cmp_en, "tracking keeps the comparator on");
+    check(!range_hit, "no range flag inside the range");
   endtask
 
   initial begin
@@ -89,10 +91,14 @@ module tb_dcc_trim;
     // RAILS
     offset = 12.0;
     repeat (400) @(posedge clk);
-    check(code == 5'd0, "tracking stops at code 0");
+    check(code == 5'd0 && range_hit, "tracking stops at code 0 with the range flag");
+    @(posedge clk) lock_start <= 1;
+    @(posedge clk) lock_start <= 0;
+    #1 check(busy && !range_hit, "a lock restarts the trim and clears the range flag");
     offset = -12.0;
-    repeat (800) @(posedge clk);
-    check(code == 5'd31, "tracking stops at code 31");
+    wait (done);
+    repeat (200) @(posedge clk);
+    check(code == 5'd31 && range_hit, "tracking stops at code 31 with the range flag");
 
     // STOP AND WRITE
     @(posedge clk) stop <= 1;
@@ -105,6 +111,21 @@ module tb_dcc_trim;
     offset = 5.0;
     repeat (50) @(posedge clk);
     check(code == 5'd7, "the code holds while idle");
+
+    // MANUAL CODE THROUGH A LOCK
+    @(posedge clk) lock_start <= 1;
+    @(posedge clk) lock_start <= 0;
+    repeat (50) @(posedge clk);
+    check(code == 5'd7 && !busy && !cmp_en, "a written code survives the next lock");
+    @(posedge clk) start <= 1;
+    @(posedge clk) start <= 0;
+    #1 check(busy && code == 5'd16, "the trim command restarts the search");
+    wait (done);
+    @(posedge clk) stop <= 1;
+    @(posedge clk) stop <= 0;
+    @(posedge clk) lock_start <= 1;
+    @(posedge clk) lock_start <= 0;
+    #1 check(!busy && !cmp_en, "a held code survives the next lock");
 
     // RESET DURING A SEARCH
     @(posedge clk) start <= 1;

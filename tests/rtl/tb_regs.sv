@@ -20,7 +20,7 @@ module tb_regs;
   logic [8:0] fine;
   logic       rat_write, lol_clear;
   logic [4:0] dcc = 5'd19;
-  logic       dcc_busy = 0, dcc_done = 1;
+  logic       dcc_busy = 0, dcc_done = 1, dcc_range = 0;
   logic       dcc_write, dcc_start, dcc_stop;
 
   int errors = 0;
@@ -127,6 +127,8 @@ module tb_regs;
     dcc_busy = 1;
     dcc_done = 0;
     expect_read(4'ha, 8'h93, "DCC code and BUSY");
+    dcc_range = 1;
+    expect_read(4'ha, 8'hb3, "DCC range flag");
     write_reg(4'ha, 8'h80);
     write_reg(4'ha, 8'hc0);
     write_reg(4'ha, 8'h40);
