@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout test test-python test-rtl signoff pending check loop logic flow crossings clean
+.PHONY: all cosim layout test test-python test-rtl signoff signoff-run pending check loop logic flow crossings clean
 
 all: cosim layout
 
@@ -49,6 +49,9 @@ MAIN_CONFIG := signoff/pufloc.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: cosim layout
+	@$(MAKE) --no-print-directory signoff-run
+
+signoff-run:
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
 	  log=build/logs/$$(basename $$config .toml).log; \
@@ -62,7 +65,14 @@ signoff: cosim layout
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
-check: cosim test signoff pending
+# The own tests take a few minutes of one core, so they run beside the sign-off and their log
+# is printed once it ends.
+check: cosim layout
+	@mkdir -p build/logs; \
+	$(MAKE) --no-print-directory test > build/logs/test.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff-run || status=1; \
+	wait $$tests || { status=1; echo "own tests: FAIL"; }; \
+	cat build/logs/test.log; $(MAKE) --no-print-directory pending; exit $$status
 
 # LOOP AT TYPICAL
 loop: cosim layout
