@@ -44,11 +44,6 @@ XDIV ck q qb vddd 0 div2
 * START-UP KICK
 IKICK lp 0 pulse(0 100u 0.1n 10p 10p 50p 1)
 
-* TEMPERATURE SENSE
-* Reads the corner temperature into the control block (tc1 of 1e-3 from 27 C).
-VTEMP tsense 0 1
-RTEMP tsense 0 1k tc1=1m
-
 * CODE LINES
 * Each line is a stepped source behind 10 kohm and its wire, as a flop would drive it. BAND5..3
 * reach the bank as seven segment lines, as the retiming flip-flops give them.
@@ -189,18 +184,6 @@ RFB3 fbsource3 fb3 10k
 CFB3 fb3 0 5f
 
 .control
-* TEMPERATURE
-op
-let tcorner = 27 + (1/(1000*abs(i(vtemp))) - 1)*1000
-let tshift = 5
-if tcorner gt 100
-  let tshift = -5
-end
-set tfirst = $&tcorner
-let tsecond = tcorner + tshift
-set tsecond = $&tsecond
-set tdelta = $&tshift
-
 * START-UP
 * The first stop also fixes the tran plot that holds every vector below.
 save v(vdd) v(lp) v(ln) v(clkout) v(q) i(vdd) i(vddb) i(vibias) l.xcoil.l1#branch
@@ -211,16 +194,13 @@ let tnow = time[length(time)-1]
 
 * PHASE A EVENTS
 * Every band at both fine ends, bands in Gray order so that one bit moves at a
-* time, each band's settling set by the bit that moved (ns). After the first,
-* each window is 2.3 periods of the event before, which still holds two periods
-* when bit 4 closes (7 % lower).
+* time, each band's settling set by the bit that moved (ns), then one period.
 compose gray values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16 48 49 51 50 54 55 53 52 60 61 63 62 58 59 57 56 40 41 43 42 46 47 45 44 36 37 39 38 34 35 33 32
 compose bandsettle values 0 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 4 1 1.5 1.2 2 1 1.5 1.2 2.5 1 1.5 1.2 2 1 1.5 1.2 6 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 3 1 1.5 1.2 2 1 1.5 1.2 2.5 1 1.5 1.2 2 1 1.5 1.2
 let events = 128
 let evband = vector(events)
 let evfine = vector(events)
 let evsettle = vector(events)
-let evwindow = vector(events)
 let evperiods = vector(events)
 let j = 0
 while j lt events
@@ -232,7 +212,6 @@ while j lt events
   if j eq 2*i
     let evsettle[j] = bandsettle[i]*1e-9
   end
-  let evwindow[j] = 0.7e-9
   let evperiods[j] = 1
   let j = j + 1
 end
@@ -279,26 +258,45 @@ while phase le 4
       alter vfb$&k dc = $&level
       let k = k + 1
     end
-    let window = evwindow[j]
-    if phase eq 1 and j gt 0
-      let window = 2.3/fmeas[j-1]
-    end
     let tnow = tnow + evsettle[j]
     let tstart = tnow
-    let tnow = tnow + window
     delete all
     stop when time > $&tnow
     resume
+
+* WINDOW END
+* The last rising crossing and the one before it place the crossings to come, so
+* the run stops 20 ps past the last crossing that the window needs. The guess only
+* has to be within a third of a period.
+    let coil = l.xcoil.l1#branch
+    let periodguess = 0.25e-9
+    if j gt 0
+      let periodguess = 1/fmeas[j-1]
+    end
+    meas tran lastrise when coil=0 rise=last
+    let back = lastrise - 1.5*periodguess
+    meas tran beforelast when coil=0 rise=1 td=$&back
+    let period = lastrise - beforelast
+    let ahead = evperiods[j] + 1
+    if lastrise + period lt tstart + 0.05*period
+      let ahead = ahead + 1
+    end
+    let tnow = lastrise + ahead*period*1.02 + 20e-12
+    delete all
+    stop when time > $&tnow
+    resume
+
     let coil = l.xcoil.l1#branch
     let last = length(time) - 1
     let edges = vector(2)
     let e = 0
     while e lt 2
       let rise = 1 + e*evperiods[j]
+      let crossing = 0
       meas tran crossing when coil=0 rise=$&rise td=$&tstart
       let i = floor(mean(time le crossing)*length(time) + 0.5) - 1
-      if i lt 1 or i gt last - 2
-        echo "Error: crossing $&rise of event $&j has no points on both sides"
+      if crossing le tstart or i lt 1 or i gt last - 2
+        echo "Error: crossing $&rise of event $&j does not lie inside its window"
         quit 1
       end
       let x = coil[i-1, i+2]
@@ -392,15 +390,14 @@ while phase le 4
 * PHASE B EVENTS
 * Every thermometer boundary and the binary carries, in the highest band, with
 * the step from 15 to 16 taken four times for the noise floor. The band change
-* before them opens several bits, which creep for about 15 ns at ss.
+* before them opens several bits, which creep to within 2 kHz in 16 ns at ss.
     compose codes values 0 1 2 3 4 7 8 15 16 15 16 15 16 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127 128 143 144 159 160 175 176 191 192 207 208 223 224 239 240 255 256 271 272 287 288 303 304 319 320 335 336 351 352 367 368 383 384 399 400 415 416 431 432 447 448 463 464 479 480 495 496
     let n = length(codes)
     let evband = vector(n)*0 + bandtop
     let evfine = codes
     let evsettle = vector(n)*0 + 1.5e-9
-    let evsettle[0] = 20e-9
-    let evwindow = vector(n)*0 + 6.3/flow[bandtop]
-    let evperiods = vector(n)*0 + 5
+    let evsettle[0] = 16e-9
+    let evperiods = vector(n)*0 + 3
   end
 
   if phase eq 2
@@ -460,7 +457,6 @@ while phase le 4
     let evfine[1] = codelow + 64
     let evsettle = vector(2)*0 + 1e-9
     let evsettle[0] = 12e-9
-    let evwindow = vector(2)*0 + 3.5e-9
     let evperiods = vector(2)*0 + 12
   end
 
@@ -484,7 +480,6 @@ while phase le 4
     let evfine = vector(2)*0 + code4g
     let evsettle = vector(2)*0
     let evsettle[0] = 1e-9
-    let evwindow = vector(2)*0 + 3.5e-9
     let evperiods = vector(2)*0 + 12
   end
 
@@ -493,15 +488,18 @@ while phase le 4
 * OPERATING POINT AT 4 GHZ
     let f4g = fmeas[1]/1e9
     echo "f_4g_ghz = $&f4g"
-    meas tran current avg i(vdd) from=$&tstart to=$&tnow
-    meas tran buffers avg i(vddb) from=$&tstart to=$&tnow
-    meas tran bias avg i(vibias) from=$&tstart to=$&tnow
+* Averages over the 12 whole periods of the last window.
+    let wfrom = edges[0]
+    let wto = edges[1]
+    meas tran current avg i(vdd) from=$&wfrom to=$&wto
+    meas tran buffers avg i(vddb) from=$&wfrom to=$&wto
+    meas tran bias avg i(vibias) from=$&wfrom to=$&wto
     let diff = v(lp) - v(ln)
-    meas tran swing max diff from=$&tstart to=$&tnow
+    meas tran swing max diff from=$&wfrom to=$&wto
     let common = (v(lp) + v(ln))/2
-    meas tran level avg common from=$&tstart to=$&tnow
-    meas tran clocklow min v(clkout) from=$&tstart to=$&tnow
-    meas tran clockhigh max v(clkout) from=$&tstart to=$&tnow
+    meas tran level avg common from=$&wfrom to=$&wto
+    meas tran clocklow min v(clkout) from=$&wfrom to=$&wto
+    meas tran clockhigh max v(clkout) from=$&wfrom to=$&wto
     let currentma = -current*1e3
     let buffersma = -buffers*1e3
     let biasua = bias*1e6
@@ -516,18 +514,5 @@ while phase le 4
   let phase = phase + 1
 end
 
-* TEMPERATURE DRIFT
-* Two fresh runs at the 4 GHz code, a few degrees apart, with equal timing.
-option temp = $tfirst
-tran 5p 9n 0 5p
-let diff = v(lp) - v(ln)
-meas tran periodfirst trig diff val=0 rise=1 td=5n targ diff val=0 rise=15 td=5n
-set periodfirst = $&periodfirst
-option temp = $tsecond
-tran 5p 9n 0 5p
-let diff = v(lp) - v(ln)
-meas tran periodsecond trig diff val=0 rise=1 td=5n targ diff val=0 rise=15 td=5n
-let drift = ($periodfirst/periodsecond - 1)/$tdelta*1e6
-echo "drift_ppm_per_c = $&drift"
 .endc
 .end

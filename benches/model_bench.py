@@ -34,6 +34,8 @@ TEMPERATURE_START = 4e-9
 TEMPERATURE_WINDOW = 1.0e-9
 HOP_HOLD = 8.5e-9      # an opened bit creeps for several ns
 HOP_SPAN = 1.5e-9
+HOP_CHECK = 0.5e-9     # DIV is looked at this often after the hop down
+HOP_END = 0.3e-9       # beyond the hold, for the last edge's interpolation points
 HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
 KICKS = 16
 KICK_CHARGE = 2e-15
@@ -210,9 +212,13 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
         periods = BIT_PERIODS if code < c.UNIT_CODES else FINE_PERIODS
         windows.append((moment + settle, moment + settle + (periods + 0.05) * longest))
         moment += settle + (periods + 0.1) * longest
-    schedule.append((moment, band, 256))
-    moment += HOP_SPAN + FINE_SETTLE
-    settled = moment
+    # Without kicks the run ends just past the last window, with points for its last crossing.
+    if with_kicks:
+        schedule.append((moment, band, 256))
+        moment += HOP_SPAN + FINE_SETTLE
+        settled = moment
+    else:
+        moment += 0.1e-9
 
     # KICKS
     kick_times = []
@@ -246,20 +252,57 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
     return result
 
 
+def hop_stop(name, stop, temperature, hop_down, level):
+    """The hop's transient, stopped HOP_END after the DIV edge that retimed the hop down."""
+    return "\n".join([
+        f"option temp = {temperature}",
+        f"stop when time > {hop_down + HOP_CHECK:.6e}",
+        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        "let finished = 0",
+        f"repeat {int(np.ceil((stop - hop_down) / HOP_CHECK))}",
+        f"  meas tran lastdiv when v(div)={level:.4f} rise=last",
+        f"  if lastdiv gt {hop_down:.6e}",
+        "    break",
+        "  end",
+        f"  let checkat = time[length(time)-1] + {HOP_CHECK:.3e}",
+        f"  if checkat ge {stop:.6e}",
+        "    let finished = 1",
+        "    delete all",
+        "    resume",
+        "    break",
+        "  end",
+        "  delete all",
+        "  stop when time > $&checkat",
+        "  resume",
+        "end",
+        "if finished eq 0",
+        f"  let hopend = lastdiv + {HOP_HOLD + HOP_END:.6e}",
+        "  delete all",
+        f"  if hopend lt {stop:.6e}",
+        "    stop when time > $&hopend",
+        "  end",
+        "  resume",
+        "end",
+        f"wrdata {name}.txt v(xosc.lp,xosc.ln) v(xosc.lp) v(xosc.ln) v(div)"])
+
+
 def hop_run(env, fields, timer, band, temperature):
     """A hop up and back at FINE 256 through the retiming flip-flops."""
     # The flip-flops take a band change at the next DIV edge, up to a reference cycle later, so
     # each band is held for that cycle and HOP_HOLD more. The first DIV edge must come early
-    # enough to leave the bank HOP_HOLD to settle before the hop.
+    # enough to leave the bank HOP_HOLD to settle before the hop. The run ends HOP_END after the
+    # hop down's hold, which ngspice finds from DIV, so the rest of its last reference cycle is
+    # not simulated.
     retimed_by = START + 1.5e-9
     hop_up = retimed_by + HOP_HOLD
     hop_down = hop_up + c.T_REF + HOP_HOLD
-    settled = hop_down + c.T_REF + HOP_HOLD
+    latest = hop_down + c.T_REF + HOP_HOLD
     schedule = [(0.0, band, 256), (hop_up, band + 1, 256), (hop_down, band, 256)]
     deck = oscillator_deck(env, fields, "hop", oscillator_instance(), schedule,
-                           transient("hop", settled, temperature, "xosc.lp", "xosc.ln"))
+                           hop_stop("hop", latest, temperature, hop_down, EDGE_LEVEL * env["vdd"]))
     timer.run("hop", deck)
     time_axis, tank, _, _, divider = read_oscillator(env["folder"], "hop")
+    settled = time_axis[-1]
     edges = spice.rising_crossings(time_axis, tank)
     divider_edges = spice.rising_crossings(time_axis, divider, EDGE_LEVEL * env["vdd"])
     if not len(divider_edges) or divider_edges[0] >= retimed_by:

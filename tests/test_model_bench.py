@@ -7,8 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import loop_tools as tools  # noqa: E402
 import model_bench  # noqa: E402
 from model import constants as c  # noqa: E402
+from model import spice  # noqa: E402
 from model.plant import ModelError  # noqa: E402
 
 
@@ -99,6 +101,42 @@ class HopRun(unittest.TestCase):
     def test_late_first_divider_edge_fails(self):
         with self.assertRaises(ModelError):
             self.run_hop(SyntheticHop(3.99e9, 4.005e9, 0.0, model_bench.START + 2e-9))
+
+
+class HopStop(unittest.TestCase):
+    """The hop's transient on a stand-in deck: a DIV pulse train and a sine on the tank nets."""
+
+    HOP_DOWN = 31.5e-9
+    LATEST = 48e-9
+
+    def last_time(self, div_period):
+        runs = model_bench.hop_stop("hop", self.LATEST, 27.0, self.HOP_DOWN, 0.9)
+        deck = "\n".join([
+            "hop stop",
+            f"VDIV div 0 pulse(0 1.8 1.5n 50p 50p {div_period / 2:.3e} {div_period:.3e})",
+            "RDIV div 0 1k",
+            "VP xosc.lp 0 sin(0.7 0.5 4e9)",
+            "RP xosc.lp 0 1k",
+            "VN xosc.ln 0 sin(0.7 -0.5 4e9)",
+            "RN xosc.ln 0 1k",
+            ".control", "set wr_singlescale", "set wr_vecnames", runs, ".endc", ".end", ""])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "hop.sp"
+            path.write_text(deck)
+            tools.run_ngspice(path)
+            time_axis, _ = spice.read_columns(Path(folder) / "hop.txt", 4)
+        return time_axis[-1]
+
+    def test_stops_after_the_hold_from_the_retiming_edge(self):
+        edge = 1.5e-9 + 4 * 8e-9 + 25e-12
+        end = edge + model_bench.HOP_HOLD + model_bench.HOP_END
+        self.assertAlmostEqual(self.last_time(8e-9) * 1e9, end * 1e9, delta=0.01)
+
+    def test_runs_to_the_latest_end_without_an_edge(self):
+        self.assertAlmostEqual(self.last_time(60e-9) * 1e9, self.LATEST * 1e9, delta=0.001)
+
+    def test_edge_too_late_for_the_hold_runs_to_the_latest_end(self):
+        self.assertAlmostEqual(self.last_time(20e-9) * 1e9, self.LATEST * 1e9, delta=0.001)
 
 
 if __name__ == "__main__":
