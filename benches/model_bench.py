@@ -34,8 +34,8 @@ TEMPERATURE_START = 4e-9
 TEMPERATURE_WINDOW = 1.0e-9
 HOP_HOLD = 8.5e-9      # an opened bit creeps for several ns
 HOP_SPAN = 1.5e-9
-HOP_CHECK = 0.5e-9     # DIV is looked at this often after the hop down
 HOP_END = 0.3e-9       # beyond the hold, for the last edge's interpolation points
+HOP_LOOK = 2.2e-9      # DIV is read this long after the earliest end of the hop down
 HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
 KICKS = 16
 KICK_CHARGE = 2e-15
@@ -253,30 +253,19 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
 
 
 def hop_stop(name, stop, temperature, hop_down, level):
-    """The hop's transient, stopped HOP_END after the DIV edge that retimed the hop down."""
+    """The hop's transient, stopped HOP_END after the hold that follows the DIV edge that retimed
+    the hop down."""
+    # ngspice restarts its step control at a stop, which moves later edges by some femtoseconds,
+    # so the run stops once, past the hop down's windows whenever that DIV edge came early, and at
+    # most once more.
+    look = hop_down + HOP_HOLD + HOP_END + HOP_LOOK
     return "\n".join([
         f"option temp = {temperature}",
-        f"stop when time > {hop_down + HOP_CHECK:.6e}",
+        f"stop when time > {look:.6e}",
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-        "let finished = 0",
-        f"repeat {int(np.ceil((stop - hop_down) / HOP_CHECK))}",
-        f"  meas tran lastdiv when v(div)={level:.4f} rise=last",
-        f"  if lastdiv gt {hop_down:.6e}",
-        "    break",
-        "  end",
-        f"  let checkat = time[length(time)-1] + {HOP_CHECK:.3e}",
-        f"  if checkat ge {stop:.6e}",
-        "    let finished = 1",
-        "    delete all",
-        "    resume",
-        "    break",
-        "  end",
-        "  delete all",
-        "  stop when time > $&checkat",
-        "  resume",
-        "end",
-        "if finished eq 0",
-        f"  let hopend = lastdiv + {HOP_HOLD + HOP_END:.6e}",
+        f"meas tran retimed when v(div)={level:.4f} rise=1 td={hop_down:.6e}",
+        f"let hopend = retimed + {HOP_HOLD + HOP_END:.6e}",
+        "if hopend gt time[length(time)-1]",
         "  delete all",
         f"  if hopend lt {stop:.6e}",
         "    stop when time > $&hopend",

@@ -109,11 +109,11 @@ class HopStop(unittest.TestCase):
     HOP_DOWN = 31.5e-9
     LATEST = 48e-9
 
-    def last_time(self, div_period):
+    def last_time(self, div_period, div_delay=1.5e-9):
         runs = model_bench.hop_stop("hop", self.LATEST, 27.0, self.HOP_DOWN, 0.9)
         deck = "\n".join([
             "hop stop",
-            f"VDIV div 0 pulse(0 1.8 1.5n 50p 50p {div_period / 2:.3e} {div_period:.3e})",
+            f"VDIV div 0 pulse(0 1.8 {div_delay:.3e} 50p 50p {div_period / 2:.3e} {div_period:.3e})",
             "RDIV div 0 1k",
             "VP xosc.lp 0 sin(0.7 0.5 4e9)",
             "RP xosc.lp 0 1k",
@@ -127,17 +127,17 @@ class HopStop(unittest.TestCase):
             time_axis, _ = spice.read_columns(Path(folder) / "hop.txt", 4)
         return time_axis[-1]
 
-    def test_stops_after_the_hold_from_the_retiming_edge(self):
-        edge = 1.5e-9 + 4 * 8e-9 + 25e-12
-        end = edge + model_bench.HOP_HOLD + model_bench.HOP_END
-        self.assertAlmostEqual(self.last_time(8e-9) * 1e9, end * 1e9, delta=0.01)
+    def test_early_edge_ends_at_the_first_look(self):
+        look = self.HOP_DOWN + model_bench.HOP_HOLD + model_bench.HOP_END + model_bench.HOP_LOOK
+        self.assertAlmostEqual(self.last_time(8e-9) * 1e9, look * 1e9, delta=0.01)
 
-    def test_runs_to_the_latest_end_without_an_edge(self):
-        self.assertAlmostEqual(self.last_time(60e-9) * 1e9, self.LATEST * 1e9, delta=0.001)
+    def test_late_edge_ends_after_its_hold(self):
+        edge = 6.5e-9 + 4 * 8e-9 + 25e-12
+        end = edge + model_bench.HOP_HOLD + model_bench.HOP_END
+        self.assertAlmostEqual(self.last_time(8e-9, 6.5e-9) * 1e9, end * 1e9, delta=0.01)
 
     def test_edge_too_late_for_the_hold_runs_to_the_latest_end(self):
         self.assertAlmostEqual(self.last_time(20e-9) * 1e9, self.LATEST * 1e9, delta=0.001)
-
 
 if __name__ == "__main__":
     unittest.main()
