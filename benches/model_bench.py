@@ -34,8 +34,7 @@ TEMPERATURE_START = 4e-9
 TEMPERATURE_WINDOW = 1.0e-9
 HOP_HOLD = 8.5e-9      # an opened bit creeps for several ns
 HOP_SPAN = 1.5e-9
-HOP_END = 0.3e-9       # beyond the hold, for the last edge's interpolation points
-HOP_LOOK = 2.2e-9      # DIV is read this long after the earliest end of the hop down
+HOP_END = 0.5e-9       # beyond the hold, for the predicted edge's error and the last interpolation points
 HOP_WEIGHT = 30.0      # the hop's two bands, measured at 4 GHz, outweigh the far bands of the band run
 KICKS = 16
 KICK_CHARGE = 2e-15
@@ -255,23 +254,26 @@ def fine_run(env, fields, timer, band, band_frequency, temperature, with_kicks):
 def hop_stop(name, stop, temperature, hop_down, level):
     """The hop's transient, stopped HOP_END after the hold that follows the DIV edge that retimed
     the hop down."""
-    # ngspice restarts its step control at a stop, which moves later edges by some femtoseconds,
-    # so the run stops once, past the hop down's windows whenever that DIV edge came early, and at
-    # most once more.
-    look = hop_down + HOP_HOLD + HOP_END + HOP_LOOK
+    # ngspice restarts its step control at a stop, which moves every later edge by some
+    # femtoseconds, but not at a breakpoint of the sources. So the run pauses only at the hop
+    # down's code change, predicts the retiming edge a DIV period after the last one, and stops
+    # at its end.
     return "\n".join([
         f"option temp = {temperature}",
-        f"stop when time > {look:.6e}",
+        f"stop when time > {hop_down:.6e}",
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-        f"meas tran retimed when v(div)={level:.4f} rise=1 td={hop_down:.6e}",
-        f"let hopend = retimed + {HOP_HOLD + HOP_END:.6e}",
-        "if hopend gt time[length(time)-1]",
-        "  delete all",
-        f"  if hopend lt {stop:.6e}",
-        "    stop when time > $&hopend",
-        "  end",
-        "  resume",
+        f"meas tran divlast when v(div)={level:.4f} rise=last",
+        f"let back = divlast - {1.5 * c.T_REF:.6e}",
+        f"meas tran divbefore when v(div)={level:.4f} rise=1 td=$&back",
+        f"let hopend = 2*divlast - divbefore + {HOP_HOLD + HOP_END:.6e}",
+        f"if divlast - divbefore lt {0.5 * c.T_REF:.6e}",
+        f"  let hopend = {stop:.6e}",
         "end",
+        "delete all",
+        f"if hopend lt {stop:.6e}",
+        "  stop when time > $&hopend",
+        "end",
+        "resume",
         f"wrdata {name}.txt v(xosc.lp,xosc.ln) v(xosc.lp) v(xosc.ln) v(div)"])
 
 

@@ -127,16 +127,17 @@ class HopStop(unittest.TestCase):
             time_axis, _ = spice.read_columns(Path(folder) / "hop.txt", 4)
         return time_axis[-1]
 
-    def test_early_edge_ends_at_the_first_look(self):
-        look = self.HOP_DOWN + model_bench.HOP_HOLD + model_bench.HOP_END + model_bench.HOP_LOOK
-        self.assertAlmostEqual(self.last_time(8e-9) * 1e9, look * 1e9, delta=0.01)
+    def test_ends_after_the_hold_from_the_predicted_edge(self):
+        edge = 1.5e-9 + 4 * 8e-9 + 25e-12
+        end = edge + model_bench.HOP_HOLD + model_bench.HOP_END
+        self.assertAlmostEqual(self.last_time(8e-9) * 1e9, end * 1e9, delta=0.01)
 
     def test_late_edge_ends_after_its_hold(self):
         edge = 6.5e-9 + 4 * 8e-9 + 25e-12
         end = edge + model_bench.HOP_HOLD + model_bench.HOP_END
         self.assertAlmostEqual(self.last_time(8e-9, 6.5e-9) * 1e9, end * 1e9, delta=0.01)
 
-    def test_edge_too_late_for_the_hold_runs_to_the_latest_end(self):
+    def test_no_divider_period_runs_to_the_latest_end(self):
         self.assertAlmostEqual(self.last_time(20e-9) * 1e9, self.LATEST * 1e9, delta=0.001)
 
 if __name__ == "__main__":
