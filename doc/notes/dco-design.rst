@@ -72,25 +72,31 @@ The relaxed trtol keeps every step at 5 ps, because steps cut at the buffer
 edges made the tank period scatter (see the note on the fine-step scatter).
 
 The DCO takes its bias from the bias block on its own supply, with REXT of
-10 kohm and 2 pF to VSS. IREF is loaded by 10 kohm of res_high_po and 1 pF in
-place of the RAT replica, since the search tunes the replica to 10 kohm and the
-DCO sees IREF only through the bias mirror.
+10 kohm and 2 pF to VSS. IREF is loaded by 2.54 kohm of res_high_po and 0.25 pF
+in place of the RAT replica, since the search tunes the replica stack to
+2.54 kohm and the DCO sees IREF only through the bias mirror.
 
 Every frequency is a whole number of periods over the time between two rising
 zero crossings of the coil current. Each crossing is placed by inverse cubic
-interpolation through the four points around it.
+interpolation through the four points around it. After a code's settling time
+the run stops once, takes the last two rising crossings to predict those to
+come, and resumes to 20 ps past the last crossing that the window needs, so no
+window runs longer than its periods.
 
 - Phase A visits the 64 bands in Gray order at both fine ends, with a settling
-  time set by the bit that moved (1 to 6 ns) and a window of one period.
+  time set by the bit that moved (1 to 6 ns), and times one period.
 - Phase B steps FINE through 0 to 4, 7 to 8 and every boundary 16k-1 to 16k in
   the highest band that reaches 3.90 to 4.10 GHz, where the steps are largest.
-  Each code waits 1.5 ns and is timed over five periods. The step from 15 to 16
-  is read four times, and the sample deviation of those readings is printed as
-  step_noise_khz.
+  The band change ahead of it waits 16 ns. Each code waits 1.5 ns and is timed
+  over three periods. The step from 15 to 16 is read four times, and the sample
+  deviation of those readings is printed as step_noise_khz.
 - Phase C times two codes 64 apart near 4.000 GHz in the band that holds
   4.000 GHz nearest the middle of its fine range, and then the chosen code,
-  over 12 periods each.
-- Two fresh runs of 9 ns at that code, 5 C apart, give the drift.
+  over 12 periods each. The currents and levels are averaged over the last
+  12 periods.
+
+The bench no longer measures the drift. The model bench measures it in the lock
+band from -40 to 125 C (drift_ppm_per_k), and no row reads the DCO bench's own.
 
 Bias start-up
 -------------
@@ -181,3 +187,66 @@ drift_ppm_per_c     -161    -96
 current_ma          2.75    2.96
 swing_v             1.09    1.00
 ==================  ======  ======  =====
+
+Bench cost
+----------
+
+The bench was cut for the CPU time of the whole sign-off, in which its six runs start first. The
+method is in the Bench section above. Against the bench of the whole run of commit ecacbe8 it
+differs in three ways:
+
+- Each window ends 20 ps after the last crossing it needs, in place of a fixed 2.3 periods
+  (phase A), 6.3 periods (phase B) or 3.5 ns (phases C and D).
+- Phase B times three periods a code in place of five, and its first code waits 16 ns in place
+  of 20 ns.
+- The two 9 ns drift runs are gone.
+
+The other waits are left as they were, because they hold the figures (see the
+note on shorter settling in the DCO bench). The transient falls from 471 to 481 ns (and 18 ns of
+drift runs) to 403 to 413 ns.
+
+We timed single points with ``/usr/bin/time signoff sim signoff/pufloc.toml dco --corner C --at
+temp=T -j 1`` (user and system time, runs out_b_C-T and out_base_tt-40 under /work/runs/dcom). The
+two runs at tt and -40 C ran side by side, the earlier bench from a clone of commit b00b2cb. The
+other points ran beside other simulations, and their CPU time varies by 20 % or more with the load.
+
+======  ====  ============  =============
+Corner  Temp  CPU seconds   Earlier bench
+======  ====  ============  =============
+tt      -40   265           314
+tt      125   254
+ss      -40   282
+ss      125   295
+ff      -40   317           FFBASE
+ff      125   362
+======  ====  ============  =============
+
+At tt and -40 C a run costs 84 % of the earlier one. The CPU time falls less than the simulated
+time. A 20 ns start-up of the same deck without code changes took about 0.5 CPU seconds a
+nanosecond, and the whole bench 0.65, so the steps after the code changes, which the cut keeps,
+cost more than the steady cycles that it removes.
+
+The figures of the shortened bench against the whole run of commit ecacbe8, both on the
+schematic:
+
+==================  =================  =================  =================  =================  =================  =================
+Figure              tt -40             tt 125             ss -40             ss 125             ff -40             ff 125
+==================  =================  =================  =================  =================  =================  =================
+f_low_ghz           3.524 (3.524)      3.466 (3.466)      3.299 (3.299)      3.246 (3.246)      3.746 (3.746)      3.693 (3.693)
+f_high_ghz          4.5311 (4.5324)    4.4080 (4.4083)    4.3435 (4.3435)    4.2280 (4.2281)    4.7184 (4.7189)    4.6028 (4.6035)
+overlap_min_pct     71.7 (70.5)        70.7 (70.8)        72.8 (72.1)        67.8 (69.3)        67.9 (67.6)        69.4 (69.1)
+band_step_mhz       15.30 (15.31)      15.04 (15.02)      18.37 (18.38)      18.32 (18.35)      12.65 (12.63)      12.52 (12.52)
+band_top            44 (44)            49 (49)            55 (55)            60 (60)            29 (29)            35 (35)
+fine_step_max_khz   131.2 (132.7)      124.7 (125.1)      153.9 (154.8)      140.4 (141.2)      108.9 (107.8)      102.7 (103.1)
+fine_step_min_khz   114.0 (122.3)      114.5 (117.0)      146.1 (146.3)      134.8 (136.1)      86.4 (92.7)        92.7 (96.0)
+step_noise_khz      2.4 (1.2)          1.4 (0.7)          1.0 (0.8)          1.6 (0.6)          1.3 (4.5)          1.5 (1.1)
+kfine_khz           114.5 (114.5)      110.9 (110.9)      138.0 (138.0)      127.7 (127.7)      93.0 (92.9)        90.1 (90.0)
+band_4g, fine_4g    36, 228 (same)     42, 192 (same)     48, 301 (same)     53, 296 (same)     20, 291 (same)     26, 212 (same)
+current_ma          2.752 (2.752)      2.959 (2.958)      2.367 (2.368)      2.568 (2.567)      3.115 (3.112)      3.342 (3.341)
+==================  =================  =================  =================  =================  =================  =================
+
+Every row keeps its verdict. The largest fine step moves by 0.4 to 1.5 kHz, and the codes for
+4.000 GHz stay as they were. The smallest step moves by up to 8 kHz and the noise floor by up to
+3 kHz, because three periods scatter more than five and each code change now falls at another
+phase of the tank. For the same reason the band readings move by up to 1.3 MHz and the least
+overlap by up to 1.5 points.

@@ -245,7 +245,7 @@ netlist took 15 s to expand against 3.6 s.
 The fine run used to carry the fine codes, the hop and the kicks through pufloc_osc in one run of
 112 ns. The band stays put during the fine codes and the kicks, so they now run on the directly
 driven bank (79 ns), like the band, temperature and noise runs. The hop has its own run through
-pufloc_osc (48 ns): FINE 256 from the start, the hop up at 15 ns and back at 31.5 ns, each band
+pufloc_osc (up to 48 ns): FINE 256 from the start, the hop up at 15 ns and back at 31.5 ns, each band
 held a reference cycle and 8.5 ns. The codes, windows, settling times, kicks and noise points are
 as before.
 
@@ -304,6 +304,49 @@ The runs shared the machine with other simulations, so a run's CPU time varies b
 (the band run took 45 to 64 s). The hop run is now the largest part. Of its 48 ns, 15 ns go to
 start-up and settling before the hop, 16 ns to the reference cycle kept for each retiming edge and
 17 ns to the creep after each switch.
+
+The hop run now ends 0.5 ns after the hold that follows the DIV edge that retimed the hop down.
+ngspice pauses once, at the hop down's code change, and takes that edge a DIV period after the
+last one. The pause falls on a breakpoint of the code sources, where it leaves the time grid as
+it is, so the waveform matches the uninterrupted run point for point (see the note on the hop run
+moved by its own stops). Without kicks (ss, ff and every compare run) the fine run ends 0.1 ns
+after its last window in place of 2 ns. Every other run is as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Simulated time (ns)
+     - tt
+     - ss
+     - ff
+   * - hop, before
+     - 48.0
+     - 48.0
+     - 48.0
+   * - hop, now
+     - 42.6
+     - 47.8
+     - 41.6
+   * - fine, before
+     - 79.3
+     - 63.2
+     - 61.8
+   * - fine, now
+     - 79.3
+     - 61.3
+     - 59.9
+
+Every figure of the runs at tt, ss and ff (``signoff sim signoff/pufloc.toml model --corner C
+-j 1``, runs out_model3_tt, out_model3_ss and out_model3_ff under /work/runs/dcom) equals the
+whole run of commit ecacbe8 to the last printed digit, the ramp's peak error included. Those runs
+exit with status 1 at ss and ff only because the jitter row, which sign-off runs at tt alone, is
+not measured there. Their CPU time (cpu_total_s 236, 230 and 294 s, cpu_hop_s 73, 106 and
+165 s) came on a machine busier than the whole run's, so it does not show the cut. Side by side
+at tt with the bench of commit b00b2cb (runs out_model4_tt and out_model_base_tt, each under
+``/usr/bin/time``), the hop run took 117.5 against 136.3 CPU seconds and the whole bench 288
+against 308 (-7 %). The compare bench measures the blocks the same way at every corner without
+kicks, and the fault fault_circuit_model reruns this bench at every corner, so the cut counts nine
+times in a whole sign-off. The other runs are unchanged.
 
 Figures
 -------
