@@ -206,25 +206,26 @@ note on shorter settling in the DCO bench). The transient falls from 471 to 481 
 drift runs) to 403 to 413 ns.
 
 We timed single points with ``/usr/bin/time signoff sim signoff/pufloc.toml dco --corner C --at
-temp=T -j 1`` (user and system time, runs out_b_C-T and out_base_tt-40 under /work/runs/dcom). The
-two runs at tt and -40 C ran side by side, the earlier bench from a clone of commit b00b2cb. The
-other points ran beside other simulations, and their CPU time varies by 20 % or more with the load.
+temp=T -j 1`` (user and system time, runs out_b_tt-40, out_b_tt125 and so on under
+/work/runs/dcom). At tt and ff, -40 C, the earlier bench ran beside the new one from a clone of
+commit b00b2cb (out_base_tt-40 and out_base_ff-40 beside out_b_tt-40 and out_b2_ff-40). The other
+points ran beside other simulations, and their CPU time varies by 20 % or more with the load.
 
-======  ====  ============  =============
-Corner  Temp  CPU seconds   Earlier bench
-======  ====  ============  =============
+======  ====  ============  ======================
+Corner  Temp  CPU seconds   Earlier bench, beside
+======  ====  ============  ======================
 tt      -40   265           314
 tt      125   254
 ss      -40   282
 ss      125   295
-ff      -40   317           FFBASE
+ff      -40   340 (317)     450
 ff      125   362
-======  ====  ============  =============
+======  ====  ============  ======================
 
-At tt and -40 C a run costs 84 % of the earlier one. The CPU time falls less than the simulated
-time. A 20 ns start-up of the same deck without code changes took about 0.5 CPU seconds a
-nanosecond, and the whole bench 0.65, so the steps after the code changes, which the cut keeps,
-cost more than the steady cycles that it removes.
+Side by side a run costs 84 % of the earlier one at tt and 76 % at ff. The CPU time falls less
+than the simulated time. A 20 ns start-up of the same deck without code changes (scratch/one.sp
+there) took about 0.5 CPU seconds a nanosecond, and the whole bench 0.65, so the steps after the
+code changes, which the cut keeps, cost more than the steady cycles that it removes.
 
 The figures of the shortened bench against the whole run of commit ecacbe8, both on the
 schematic:
