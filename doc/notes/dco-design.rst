@@ -209,7 +209,8 @@ We timed single points with ``/usr/bin/time signoff sim signoff/pufloc.toml dco 
 temp=T -j 1`` (user and system time, runs out_b_tt-40, out_b_tt125 and so on under
 /work/runs/dcom). At tt and ff, -40 C, the earlier bench ran beside the new one from a clone of
 commit b00b2cb (out_base_tt-40 and out_base_ff-40 beside out_b_tt-40 and out_b2_ff-40). The other
-points ran beside other simulations, and their CPU time varies by 20 % or more with the load.
+points ran beside other simulations, and their CPU time varies by 20 % or more with the load: at
+ff and -40 C the new bench took 317 s in one run (out_b_ff-40) and 340 s in the other.
 
 ======  ====  ============  ======================
 Corner  Temp  CPU seconds   Earlier bench, beside
