@@ -81,6 +81,7 @@ def main():
                         ("gain", gain), ("tdc_step_ps", taps["step"] * 1e12), ("lock_interval_ps", threshold * 1e12),
                         ("model_lock_interval_ps", blocks["tdc"].lock_delay * 1e12), ("step_ps", step * 1e12)):
         tools.print_figure(name, value)
+    tools.print_figure("cpu_preparation_s", tools.cpu_seconds())
 
     # STEP ON TRANSISTORS
     # Started in lock: DIV meets the lock point and FINE holds the preset. REF moves later by the step

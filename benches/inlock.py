@@ -64,6 +64,7 @@ def main():
                         ("rat_failed", rat["failed"]), ("gain", gain), ("preset_ghz", fit["frequency"] * 1e-9),
                         ("tdc_step_ps", taps["step"] * 1e12), ("lock_interval_ps", threshold * 1e12)):
         tools.print_figure(name, value)
+    tools.print_figure("cpu_preparation_s", tools.cpu_seconds())
 
     # OPEN LOOP
     # The run at the preset codes has the oscillator, divider and replica with the logic in reset

@@ -62,6 +62,7 @@ def main():
                         ("rat_code", rat["code"]), ("calfail", rat["failed"]), ("tdc_step_ps", taps["step"] * 1e12),
                         ("lock_interval_ps", threshold * 1e12), ("gain", gain)):
         tools.print_figure(name, value)
+    tools.print_figure("cpu_preparation_s", tools.cpu_seconds())
 
     # SETTLING
     # A failed resistor search leaves the TDC untuned, so no lock is reported after one.

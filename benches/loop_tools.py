@@ -500,7 +500,10 @@ def divider_shape(table, vdd, start):
 
 
 class OscillatorPoints:
-    """Frequency at fixed codes, each from its own run with the codes driven as in the whole deck."""
+    """Frequency at fixed codes, each from its own run with the codes driven as in the whole deck.
+
+    A run shorter than POINT serves only to choose codes. Its table is kept apart, so that the
+    open loop and the divider edge always come from a run of full length."""
 
     def __init__(self, env, fields, rat, iref):
         self.env = env
@@ -510,23 +513,36 @@ class OscillatorPoints:
         self.found = {}
         self.tables = {}
 
-    def __call__(self, band, fine):
-        if (band, fine) not in self.found:
-            name = f"oscillator_{band}_{fine}"
-            table = held_run(self.env, self.fields, name, band, fine, POINT, self.rat, self.iref)
-            self.found[(band, fine)] = window_frequency(table, self.env["vdd"], POINT - MEASURE)
-            self.tables[(band, fine)] = table
-        return self.found[(band, fine)]
+    def __call__(self, band, fine, stop=POINT, window=MEASURE):
+        key = (band, fine) if stop == POINT else (band, fine, stop)
+        if key not in self.found:
+            name = f"oscillator_{band}_{fine}" + ("" if stop == POINT else f"_{stop * 1e9:.0f}ns")
+            table = held_run(self.env, self.fields, name, band, fine, stop, self.rat, self.iref)
+            self.found[key] = window_frequency(table, self.env["vdd"], stop - window)
+            self.tables[key] = table
+        return self.found[key]
 
 
-def secant_code(frequency, band, code, slope, tries=2):
+# Runs that only choose the band or the first code are cut short. The band runs of 14 ns read
+# within 0.9 MHz of a full run at ss and 0.15 MHz at tt and ff, a twentieth of a band. The line
+# runs of 20 ns read within 21 kHz at every corner, which left the code and the gain of the
+# oscillator fit unchanged at tt, ss and ff (design note "CPU cost of the transistor loop").
+SURVEY_POINT = 14e-9
+LINE_POINT = 20e-9
+SHORT_WINDOW = 4e-9
+
+
+def secant_code(frequency, band, code, slope, tries=2, first=POINT):
     """Moves code along slope until the run at it is within half a code of 4 GHz, at most tries times.
 
-    The run at the returned code is always made, since its table is the open loop of the benches."""
+    The first run may be short (first), when it only corrects a model's code. The run at the
+    returned code is always a full one, since its table is the open loop of the benches."""
     code = int(np.clip(round(code), 0, 511))
     for attempt in range(tries):
-        error = (F_TARGET - frequency(band, code)) / slope
-        if abs(error) < 0.5:
+        stop = first if attempt == 0 else POINT
+        window = MEASURE if stop == POINT else SHORT_WINDOW
+        error = (F_TARGET - frequency(band, code, stop, window)) / slope
+        if abs(error) < 0.5 and stop == POINT:
             break
         code = int(np.clip(round(code + error), 0, 511))
     frequency(band, code)
@@ -537,15 +553,18 @@ def oscillator_fit(env, fields, rat, iref, band=32, tries=3, exact=True):
     """Band and fine code nearest 4 GHz at this corner and step, with the local steps.
 
     Without exact, the code and its frequency come from the line through FINE 256 and 384 and no
-    run is made at the code itself."""
+    run is made at the code itself. Only then do the line runs take the full length, because the
+    line is the preset."""
     frequency = OscillatorPoints(env, fields, rat, iref)
-    band_step = (frequency(band + 8, 256) - frequency(band, 256)) / 8.0
+    survey = {"stop": SURVEY_POINT, "window": SHORT_WINDOW}
+    line = {"stop": LINE_POINT, "window": SHORT_WINDOW} if exact else {}
+    band_step = (frequency(band + 8, 256, **survey) - frequency(band, 256, **survey)) / 8.0
     if band_step <= 0:
         raise BenchError(f"frequency does not rise with BAND ({band_step:.3g} Hz a band)")
-    band = int(np.clip(band + round((F_TARGET - frequency(band, 256)) / band_step), 0, 63))
+    band = int(np.clip(band + round((F_TARGET - frequency(band, 256, **survey)) / band_step), 0, 63))
 
     for attempt in range(tries):
-        fine, slope = lock_code([256, 384], [frequency(band, 256), frequency(band, 384)])
+        fine, slope = lock_code([256, 384], [frequency(band, 256, **line), frequency(band, 384, **line)])
         if 32 <= fine <= 480:
             break
         shift = int(round((fine - 256) * slope / band_step)) or (1 if fine > 480 else -1)
@@ -589,7 +608,7 @@ def model_preset(dco, temperature=None, low=32, high=480):
 def oscillator_near(env, fields, rat, iref, band, code, slope, tries=2):
     """Preset at a code that a model puts near 4 GHz, checked and corrected on runs of this deck."""
     frequency = OscillatorPoints(env, fields, rat, iref)
-    code = secant_code(frequency, band, code, slope, tries)
+    code = secant_code(frequency, band, code, slope, tries, first=LINE_POINT)
     table = frequency.tables[(band, code)]
     return {"band": band, "fine": code, "frequency": frequency(band, code), "fine_step": slope,
             "divider_edge": divider_edge(table, env["vdd"], POINT - MEASURE), "table": table}
@@ -636,41 +655,47 @@ def tdc_taps(env, fields, rat_code, first_edge=1e-9):
             "lock_interval": first_edge + delays[16] - pin[0]}
 
 
-# The sweeps keep the loop's own 8 ns REF and DIV cycles. With REF every 3 ns the line had not
-# come back to rest before the next edge, and the threshold came out 9 ps early.
+# Every reading is a run of its own from the operating point, where the line is at rest. In one run
+# with REF every 3 ns the line had not come back to rest before the next edge, and the threshold
+# came out 9 ps early, so a run of readings needed the loop's 8 ns cycle, most of it idle at the
+# 5 ps step. A reading needs 2.5 ns of run.
 COARSE_OFFSETS = (-10.25, -6.5, -2.75)   # TDC steps from P16 at the interpolator
 FINE_SAMPLES = 6
-FINE_SPAN = 1.5                          # TDC steps across the fine sweep
+FINE_SPAN = 1.5                          # TDC steps across the fine grid
+READING_EDGE = 0.5e-9                    # REF source edge after the operating point
+READING_DELAY = 1.5e-9                   # word and Q16 read this long after DIV
 
 
-def vernier(env, fields, name, rat_code, shape, pin_delay, intervals, first_edge=1e-9):
-    """REF and DIV at 125 MHz, each DIV edge of the divider's own shape at the given interval after
-    its REF edge at the pin; returns the measured intervals and the word and Q16 after each DIV edge."""
-    period = 1 / F_REF
-    rises = [first_edge + k * period for k in range(len(intervals))]
-    highs = [0.5 * period - 50e-12] * len(rises)
+def reading(env, fields, name, rat_code, shape, pin_delay, interval):
+    """REF and then DIV, of the divider's own shape, at the given interval after REF at the pin;
+    returns the measured interval and the word and Q16 after the DIV edge."""
     times, levels = shape
     vdd = env["vdd"]
-    points = [(0.0, 0.0)]
-    for rise, interval in zip(rises, intervals):
-        centre = rise + pin_delay + interval
-        points += [(centre + t, v) for t, v in zip(times, levels)]
-        points += [(centre + 0.5 * period, vdd), (centre + 0.5 * period + 50e-12, 0.0)]
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise BenchError("DIV edges overlap in the sweep")
+    centre = READING_EDGE + pin_delay + interval
+    points = [(0.0, 0.0)] + [(centre + t, v) for t, v in zip(times, levels)]
+    if points[1][0] <= 0.0:
+        raise BenchError(f"{name}: DIV would rise before the run starts")
     pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
     # The source replays the divider's own edge, so its resistance stands for the route only.
     divider = f"VDIV divsource 0 pwl({pwl})\nRDIV divsource div 20"
-    stop = rises[-1] + pin_delay + max(intervals) + 2e-9
-    table = tdc_run(env, fields, name, rises, highs, rat_code, divider, stop)
+    stop = centre + READING_DELAY + 0.1e-9
+    table = tdc_run(env, fields, name, [READING_EDGE], [0.5 / F_REF - 50e-12], rat_code, divider, stop)
     time = table["time"]
     refs = crossings(time, table["ref"], vdd / 2)
     divs = crossings(time, table["div"], vdd / 2)
-    if len(divs) != len(rises):
-        raise BenchError(f"{name}: {len(divs)} DIV edges for {len(rises)} REF edges")
-    measured = div_to_ref(divs, refs)
-    ones = sample(time, table["ones"], divs + 1.5e-9)
-    q16 = sample(time, table["q16"], divs + 1.5e-9) > vdd / 2
+    if len(divs) != 1 or len(refs) == 0:
+        raise BenchError(f"{name}: {len(divs)} DIV edges and {len(refs)} REF edges, not one of each")
+    measured = div_to_ref(divs, refs)[0]
+    ones = sample(time, table["ones"], divs + READING_DELAY)[0]
+    q16 = sample(time, table["q16"], divs + READING_DELAY)[0] > vdd / 2
+    return measured, ones, q16
+
+
+def vernier(env, fields, name, rat_code, shape, pin_delay, intervals):
+    """Readings at each interval; returns the measured intervals, words and Q16 bits."""
+    found = [reading(env, fields, f"{name}{k}", rat_code, shape, pin_delay, interval)
+             for k, interval in enumerate(intervals)]
+    measured, ones, q16 = (np.array(column) for column in zip(*found))
     return measured, ones, q16
 
 
@@ -703,7 +728,7 @@ def sampler_threshold(env, fields, rat_code, taps, shape, fine=True):
 
     The taps' crossings at the interpolator miss the samplers' own input stages and clock tree,
     which moved this point by about seven steps at tt, so it is found with the samplers. Without
-    fine, the words of the coarse sweep alone give it to about half a step."""
+    fine, the words of the coarse readings alone give it to about half a step."""
     step = taps["step"]
     coarse = [taps["lock_interval"] + k * step for k in COARSE_OFFSETS]
     intervals, ones, _ = vernier(env, fields, "vernier_coarse", rat_code, shape, taps["pin_delay"], coarse)
@@ -711,19 +736,37 @@ def sampler_threshold(env, fields, rat_code, taps, shape, fine=True):
     if not fine:
         return {"threshold": estimate, "estimate": estimate, "resolution": step}
 
-    # The fine sweep moves by its own span and runs again when the threshold lies outside it.
+    # FINE GRID
+    # Sampler 16 turns once along the grid, so a bisection reads the two neighbouring points of the
+    # turn in three readings of the six. The grid moves by its own span when the turn lies outside it.
     centre = estimate
     for attempt in range(3):
-        fine = centre + (np.arange(FINE_SAMPLES) / (FINE_SAMPLES - 1) - 0.5) * FINE_SPAN * step
-        intervals, _, q16 = vernier(env, fields, f"vernier_fine{attempt}", rat_code, shape, taps["pin_delay"], fine)
-        if q16.all():
+        grid = centre + (np.arange(FINE_SAMPLES) / (FINE_SAMPLES - 1) - 0.5) * FINE_SPAN * step
+        found = {}
+
+        def high(k):
+            if k not in found:
+                found[k] = reading(env, fields, f"vernier_fine{attempt}_{k}", rat_code, shape, taps["pin_delay"],
+                                   grid[k])
+            return found[k][2]
+
+        low, top = 0, FINE_SAMPLES
+        while low < top:
+            middle = (low + top) // 2
+            if high(middle):
+                top = middle
+            else:
+                low = middle + 1
+        if low == 0:
             centre -= FINE_SPAN * step
-        elif not q16.any():
+        elif low == FINE_SAMPLES:
             centre += FINE_SPAN * step
         else:
-            return {"threshold": bit_threshold(intervals, q16), "estimate": estimate,
-                    "resolution": FINE_SPAN * step / (FINE_SAMPLES - 1)}
-    raise BenchError("the sampler's threshold lies outside three fine sweeps")
+            read = sorted(found)
+            return {"threshold": bit_threshold([found[k][0] for k in read], [found[k][2] for k in read]),
+                    "estimate": estimate, "resolution": FINE_SPAN * step / (FINE_SAMPLES - 1),
+                    "readings": len(found)}
+    raise BenchError("the sampler's threshold lies outside three fine grids")
 
 
 RAT_FAST_EDGES = 124    # REF edges every 2 ns for the sequencer's bias count

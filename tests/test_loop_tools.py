@@ -569,6 +569,20 @@ class OscillatorFit(unittest.TestCase):
         frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
         self.assertAlmostEqual(frequency / law(fit["band"], fit["fine"]), 1.0, places=6)
 
+    def test_band_runs_are_short(self):
+        stops = []
+
+        def held_run(env, fields, name, band, fine, stop, rat, iref):
+            stops.append(stop)
+            return law_table(3.5e9 + 16e6 * band + 120e3 * fine, stop)
+
+        with mock.patch.object(tools, "held_run", held_run):
+            fit = tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9)
+        self.assertEqual(stops[:2], [tools.SURVEY_POINT] * 2)
+        self.assertEqual(stops[2:4], [tools.LINE_POINT] * 2)
+        self.assertEqual(stops[-1], tools.POINT)
+        self.assertEqual(len(fit["table"]["time"]), len(law_table(4e9, tools.POINT)["time"]))
+
     def test_line_alone_without_exact(self):
         law = lambda band, fine: 3.5e9 + 16e6 * band + 120e3 * fine + 500 * (fine - 256) ** 2
         fit, runs = runs_of_law(law, lambda: tools.oscillator_fit({"vdd": 1.8}, {}, 8, 0.9, exact=False))
@@ -613,8 +627,9 @@ class ModelPreset(unittest.TestCase):
         self.assertLessEqual(len(runs), 3)
         frequency = tools.window_frequency(fit["table"], 1.8, tools.POINT - tools.MEASURE)
         self.assertAlmostEqual(frequency / law(38, 277), 1.0, places=6)
+        # the first run is a short one, so a model code that is right already is run again in full
         fit, runs = self.near(law, 277, 113e3)
-        self.assertEqual((fit["fine"], runs), (277, [(38, 277)]))
+        self.assertEqual((fit["fine"], runs), (277, [(38, 277), (38, 277)]))
 
 
 class TdcTaps(unittest.TestCase):
@@ -736,7 +751,7 @@ class SamplerThreshold(unittest.TestCase):
             found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape, fine=False)
         finally:
             tools.tdc_run = saved
-        self.assertEqual(runs, ["vernier_coarse"])
+        self.assertEqual(runs, ["vernier_coarse0", "vernier_coarse1", "vernier_coarse2"])
         self.assertLess(abs(found["threshold"] - self.LOCK), 0.5 * self.STEP)
 
     def test_fine_sweep_follows_a_threshold_outside_it(self):
@@ -753,6 +768,30 @@ class SamplerThreshold(unittest.TestCase):
                 tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
         finally:
             tools.tdc_run = saved
+
+    def test_fine_grid_read_by_bisection(self):
+        # three readings of the six give the midpoint that the whole grid gives
+        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
+        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+        fake = self.fake_tdc_run(taps["pin_delay"])
+        runs = []
+
+        def tdc_run(env, fields, name, *args, **kwargs):
+            runs.append(name)
+            return fake(env, fields, name, *args, **kwargs)
+
+        saved = tools.tdc_run
+        tools.tdc_run = tdc_run
+        try:
+            found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
+            grid = found["estimate"] + (np.arange(6) / 5 - 0.5) * tools.FINE_SPAN * self.STEP
+            whole = tools.vernier({"vdd": 1.8}, {}, "grid", 8, shape, taps["pin_delay"], grid)
+        finally:
+            tools.tdc_run = saved
+        fine = [name for name in runs if name.startswith("vernier_fine")]
+        self.assertLessEqual(len(fine), 3)
+        self.assertEqual(found["readings"], len(fine))
+        self.assertAlmostEqual(found["threshold"], tools.bit_threshold(whole[0], whole[2]), places=15)
 
 
 class RatSearch(unittest.TestCase):
