@@ -524,8 +524,8 @@ class OscillatorPoints:
 
 
 # Runs that only choose the band or the first code are cut short. The band runs of 14 ns read
-# within 0.9 MHz of a full run at ss and 0.15 MHz at tt and ff, a twentieth of a band. The line
-# runs of 20 ns read within 21 kHz at every corner, which left the code and the gain of the
+# within 0.9 MHz of a full run at ss and 0.15 MHz at tt and ff, under a sixteenth of a band. The
+# line runs of 20 ns read within 21 kHz at every corner, which left the code and the gain of the
 # oscillator fit unchanged at tt, ss and ff (design note "CPU cost of the transistor loop").
 SURVEY_POINT = 14e-9
 LINE_POINT = 20e-9
@@ -658,7 +658,7 @@ def tdc_taps(env, fields, rat_code, first_edge=1e-9):
 # Every reading is a run of its own from the operating point, where the line is at rest. In one run
 # with REF every 3 ns the line had not come back to rest before the next edge, and the threshold
 # came out 9 ps early, so a run of readings needed the loop's 8 ns cycle, most of it idle at the
-# 5 ps step. A reading needs 2.5 ns of run.
+# 5 ps step. A reading needs about 2.6 ns of run.
 COARSE_OFFSETS = (-10.25, -6.5, -2.75)   # TDC steps from P16 at the interpolator
 FINE_SAMPLES = 6
 FINE_SPAN = 1.5                          # TDC steps across the fine grid

@@ -57,8 +57,8 @@ brat ratcode 0 v = (v(rat0) + 2*v(rat1) + 4*v(rat2) + 8*v(rat3))/{vdd}
 
 * END OF THE SEARCH
 * OPENED climbs 1 V a nanosecond while CMPEN is high and then holds, and CLOSED climbs 1 V a
-* nanosecond once CMPEN has fallen after that. The run stops 20 ns after the search, where the bench
-* reads the code 16 ns after it, because the search ends 0.4 to 0.8 us into the 1.2 us.
+* nanosecond once CMPEN has fallen after that. The search ends 0.4 to 0.8 us into the 1.2 us, so
+* the run stops 20 ns after it, and the bench reads the code 16 ns after it.
 bopened 0 opened i = v(cmpen) > {vdd/2} ? 1e-9 : -1e-12*v(opened)
 copened opened 0 1e-18
 bclosed 0 closed i = (v(opened) > 1 && v(cmpen) < {vdd/2}) ? 1e-9 : -1e-6*v(closed)

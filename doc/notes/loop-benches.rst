@@ -48,23 +48,27 @@ Every run where the tank runs uses trapezoidal integration with a 5 ps step.
   (``mode=0``) give the code that the search keeps and CALFAIL. The sequencer's bias count runs
   on a 2 ns REF. The compare bench uses the code at which the model's TDC was measured instead.
 - Replica level. An operating point of the bias and the replica at that code gives IREF.
-- Oscillator. Every point is its own 24 ns run of ``pufloc_osc`` with the bias, the replica,
-  the 200 fF output load, a stand-in for the samplers' clock load and the logic held in reset
-  showing the codes under test, so the codes reach the banks as in the whole deck. The frequency
-  is fitted to the CLK_OUT edges of the last 8 ns. BAND 32 and 40 at FINE 256 give the band step,
-  FINE 256 and 384 give the fine step and a first lock code, and up to two more runs at the code
-  itself bring it within half a code of 4 GHz. The loop bench stops at the line, because its DCO
-  is a model anchored on the line (see below). The compare bench takes its first code and the fine
+- Oscillator. Every point is its own run of ``pufloc_osc`` with the bias, the replica, the
+  200 fF output load, a stand-in for the samplers' clock load and the logic held in reset showing
+  the codes under test, so the codes reach the banks as in the whole deck. A run at a code that
+  the bench keeps is 24 ns long, and its frequency is fitted to the CLK_OUT edges of the last
+  8 ns. BAND 32 and 40 at FINE 256 give the band step from runs of 14 ns, FINE 256 and 384 give
+  the fine step and a first lock code from runs of 20 ns, and up to two more runs at the code
+  itself bring it within half a code of 4 GHz. The short runs are fitted over their last 4 ns.
+  The loop bench stops at the line, because its DCO is a model anchored on the line (see below),
+  so its two line runs take the full 24 ns. The compare bench takes its first code and the fine
   step from the model's DCO instead of the four survey runs, and checks and corrects the code
-  with the same runs at the code itself.
+  with a run of 20 ns at the model's code and the full runs at the code itself.
 - TDC. ``pufloc_tdc`` with RAT and REPLICA at the code and the logic held in reset gives the
   delay of every tap P0 to P31 from the reference source edge, the mean step (slope of a line
   through them) and the delay from the source edge to the REF pin.
-- Lock point. Two sweeps of REF and DIV pairs at 125 MHz on the same deck give the DIV-to-REF
+- Lock point. Readings of single REF and DIV pairs on the same deck give the DIV-to-REF
   interval, pin to pin, at which sampler 16 turns from 0 to 1 (design note "Lock point of the
-  samplers"). DIV replays the divider's own edge from the oscillator run at the preset code. The
-  loop bench uses the coarse sweep alone, which gives the point to about half a step, because its
-  start error of seven steps needs no more.
+  samplers"). Each reading is its own run from the operating point. DIV replays the divider's own
+  edge from the oscillator run at the preset code. Three coarse readings give the point from
+  the words, and a grid of six fine points across 1.5 steps is read by bisection. The loop bench
+  uses the coarse readings alone, which give the point to about half a step, because its start
+  error of seven steps needs no more.
 - Gain. The ``gain`` preset is 64 x (150 kHz / K_fine) x (step / 7 ps), so that Kp*G stays at its
   value for 150 kHz and 7 ps.
 
@@ -109,7 +113,7 @@ logic) runs to 0.6 cycles past the tenth DIV edge after it. At tt, where the spu
 same run first holds the loop in lock for the spur and then gives it the phase error as a REF step:
 
 - REF is placed half a step early, so that the words read 16 and 17 ones from the first tracked
-  sample on. The whole deck reads about a step later than the lock point of the sweeps, and a
+  sample on. The whole deck reads about a step later than the lock point of the readings, and a
   placement half a step late read 18 ones for four cycles.
 - The spur window spans 40 ns, five reference cycles, the shortest that keeps the sidebands five
   bins from a carrier that fills whole bins. It opens 1 ns before the filter's first update and
@@ -191,7 +195,9 @@ compare.step_error_pct   6.37   failed      not run
 
 In the in-lock run at tt the words of the spur window all read 16 ones. The first tracked sample
 read 17 with DIV 3.8 ps ahead of the lock point of the sweeps, which is the offset of about a step
-between the whole deck and the sweeps that the half-step early placement allows for.
+between the whole deck and the sweeps that the half-step early placement allows for. The sweeps
+have since become single readings with the same lock point (design note "CPU cost of the
+transistor loop").
 
 The compare bench failed at ss in the model measurement, before any transistor run of its own.
 The fine run of the model bench in that run timed three DCO periods in each window sized for

@@ -36,7 +36,9 @@ Fix
   run at the preset code. The loop bench, whose start error is seven steps, stops after the
   coarse sweep.
 - A sweep with REF every 3 ns put the threshold 9 ps early, because the line had not come back
-  to rest before the next edge, so the sweeps keep the 8 ns cycle.
+  to rest before the next edge, so the sweeps kept the 8 ns cycle. Each reading is now a run of
+  its own from the operating point, where the line is at rest, and the fine sweep is read by
+  bisection (design note "CPU cost of the transistor loop").
 - REF is placed from that interval and from the source-to-pin delay of the same deck.
 
 The lock point at tt was 369.2 ps in that run and 366.5 ps in later runs with the resistor

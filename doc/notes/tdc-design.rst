@@ -136,7 +136,11 @@ Conditions of use
 
 The line resets only while REF is low. At ss it needs more than 2 ns of REF low:
 on the earlier schematic line it reset within 4 ns but not within 2 ns. The
-drawn line is slower, and its reset time at ss has not been measured on its own.
+drawn line is slower. In one REF cycle of the loop benches' TDC deck at ss (drawn
+core, RAT code 0), tap 31 fell 3.94 ns after REF fell at the pin and the dummy
+taps past D4 4.5 ns after, against 2.85 and 3.3 ns at tt (design note "CPU cost
+of the transistor loop", section Settling run of the loop bench). With REF at
+125 MHz the last tap is then reset 0.1 ns before the next REF edge.
 The datasheet will state the condition of use.
 
 Resistor spread
