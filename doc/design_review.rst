@@ -12,7 +12,7 @@ one reviewer who had no part in it and ran small scratch decks on the kit, and r
 found while drawing and running it. Rows 37 to 42 come from a reading of the duty-cycle corrector as
 built, by one reviewer who had no part in it, read only the requirements and the corrector's design,
 and ran the dcc bench and small decks at the slow and cold crossing on the schematic, without
-mismatch there. Each serious
+mismatch there. Row 43 was found while shortening the loop benches' preparation runs. Each serious
 finding has a test or a run that covers it, or names the step that will.
 
 .. list-table::
@@ -404,3 +404,14 @@ finding has a test or a run that covers it, or names the step that will.
      - A STOP or a written code sets a manual mark in dcc_trim that blocks the sequencer's start
        until the next TRIM command.
      - tests/rtl/tb_dcc_trim.sv (manual code through a lock)
+   * - 43
+     - The drawn line resets serially when REF falls, at some 54 ps a tap against 8.7 ps for the
+       rising edge. At ss tap 31 is low 3.94 ns after REF falls and the dummy taps past D4 4.51
+       ns after, while the next REF edge arrives 4.05 ns after, so at 125 MHz and half duty the
+       line has 0.1 ns of margin at ss and none known at the slow and cold crossing.
+     - serious
+     - Not built in this step. A reset device on every cell, driven from REF in parallel, would
+       clear the line within one gate delay; it changes the drawn core and its extraction.
+     - One REF cycle of the loop benches' reading deck at tt and ss with every node kept (design
+       note "CPU cost of the transistor loop", section Settling run of the loop bench); pending
+       row tdc_line_reset
