@@ -73,12 +73,12 @@ GAIN, BAND, FINE and the two steps reach the DIV domain only while its datapath 
 | Supply VDD | 1.8 V ±5 % (1.71 to 1.89 V) |
 | Junction temperature | -40 to 125 °C |
 | Reference REF | 125 MHz, CMOS levels |
-| REF low time | at least 4.5 ns at ss (see below) |
+| REF low time | at least 4 ns at ss (see below) |
 | REXT | 10 kΩ, 0.1 %, to VSS |
 | Load on CLK_OUT | 200 fF |
 | Output | 4.000 GHz, integer ratio 32 |
 
-The TDC line resets only while REF is low, one tap after the other. On the drawn line at ss the last tap falls 3.94 ns and the dummy taps 4.51 ns after REF falls at the pin (one REF cycle of the loop benches' reading deck with every node kept, extracted core; TDC design note, "Conditions of use"), so REF must stay low for at least 4.5 ns there. A 125 MHz reference at 50 % duty gives 4 ns, which leaves the last tap 0.1 ns of margin at ss. The slow and cold crossing has not been measured, and a parallel reset of the line is on the pending list (tdc_line_reset).
+The TDC line resets only while REF is low, one tap after the other. On the drawn line at ss tap 31 falls 3.94 ns and the dummy taps past it 4.51 ns after REF falls at the pin, against 4.05 ns for the next REF edge to reach the pin and about 0.3 ns more for it to reach the dummy taps (one REF cycle of the loop benches' reading deck with every node kept, extracted core; TDC design note, "Conditions of use"). A 125 MHz reference at 50 % duty therefore leaves the last tap only 0.1 ns of margin at ss, and REF must not be low for less than 4 ns. The slow and cold crossing has not been measured, and a parallel reset of the line is on the pending list (tdc_line_reset).
 
 The benches feed REF from a pulse source with 50 ps edges behind 100 or 200 Ω into kit inverters, and load CLK_OUT with 200 fF.
 
