@@ -26,8 +26,29 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
+# Cells spread evenly over the core with a free site on each side, where the
+# carry-save rows otherwise leave the detailed router short of met1. The margin
+# keeps the pins clear of the supply strap that the grid adds at the core's
+# edge, where two Q pins once stayed shorted through every pass.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
+export CORE_MARGIN      = 4
+export PLACE_DENSITY    = 0.42
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ROUTING
+export FASTROUTE_TCL = $(PUFLOC_ROOT)/flow/fastroute.tcl
+
+# The global route step runs the pin access analysis and keeps it in the
+# database, so detailed routing skips its own, which takes as long.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export POST_GLOBAL_ROUTE_TCL        = $(PUFLOC_ROOT)/flow/post_grt.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(PUFLOC_ROOT)/flow/post_route.tcl
+
+# Timing repair works on the worst 5 % of the failing endpoints. The Q path
+# misses the slow corner by far more than repair can recover, and a full
+# sweep of every endpoint took minutes for nothing.
+export TNS_END_PERCENT = 5
 
 # The reports that follow the flow read the extracted parasitics; the flow's own
 # IR drop analysis is left out to save time.

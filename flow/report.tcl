@@ -32,8 +32,10 @@ set antennas [check_antennas -report_file $::env(REPORTS_DIR)/pufloc_antennas.lo
 puts "flow.antenna_violations = $antennas"
 
 # POWER AT TYPICAL
-# Default activities: clocks at 125 MHz, every other input toggling on a tenth
-# of its clock's edges, propagated through the netlist.
+# Both clocks run at 125 MHz from the SDC, and OpenSTA takes no activity on a
+# clock port. Every other input toggles on a tenth of its clock's cycles, and
+# the activities are propagated through the netlist.
+set_power_activity -input -activity 0.1 -duty 0.5
 report_power -corner typical > $::env(REPORTS_DIR)/pufloc_power_typical.rpt
 set total [lindex [sta::design_power [sta::find_scene typical]] 3]
 puts [format "flow.logic_power_mw = %.4f" [expr {$total * 1e3}]]
