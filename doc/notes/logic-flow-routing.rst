@@ -3,24 +3,106 @@ Detailed routing of the carry-save filter
 
 The original logic (3,906 cells after synthesis) went through the flow's detailed router in
 about 8 minutes with no violation left. After the filter's rewrite into carry-save rows
-(design note "Q to FINE in one reference cycle") the logic holds 8,779 cells, and detailed
-routing of the same floorplan slowed down sharply. In the flow bench run of commit ef69417
-the router left 6,123 violations after its first pass, 3,557 after the second and 3,509
-after the third, each pass taking 4 to 5 minutes on one core. A second run at 30 % core
-utilization instead of 40 % (the same bench in a second clone) left 5,539, 3,186, 3,129,
-484, 3 and then 0 after its sixth pass, just before its 40-minute limit stopped it. Neither
-run got past detailed routing, so the route and antenna rows of the present RTL have no
-figure yet. The flow's config now asks for 30 %, and the bench's limit is 60 minutes.
+(design note "Q to FINE in one reference cycle") the logic holds 8,779 cells, and the whole
+flow took 49.4 minutes of one core (a ``flow/run_flow.sh`` of commit 7f72d0d at 30 % core
+utilization and 0.60 placement density). It routed with no violation, but three things made
+it slow:
 
-After the third pass 2,607 of the 3,509 were shorts and 572 spacing errors on met1, most
-of the rest on met2, and met3 carried only 14 mm of the 320 mm of wire against 141 mm on
-met1 and 143 mm on met2. The router is short of room on met1, most likely where the carry-save filter's
-row selects, three-input XOR and majority cells put many pins close together: eleven rows
-of up to 25 bits for each of the two terms, with each Q bit spread to both sums and to the
-count of ones.
+- Detailed routing needed six passes (5,539, 3,186, 3,129, 484, 3 and 0 violations) and
+  21 minutes. Most of the violations were shorts and spacing errors on met1, while met3
+  carried only 4 % of the global router's demand against 35 % on met1 and 40 % on met2.
+- The detailed router's pin access analysis ran three times at 4 to 5 minutes each: in the
+  global route step, again at the start of detailed routing, and once more when the repair
+  of five antennas after routing rerouted the block.
+- Timing repair after the clock tree and after global routing took 3.1 and 4.6 minutes,
+  nearly all of it on the 164 endpoints that the Q path leaves failing at the slow corner.
 
-- At 30 % the router converges. To make the run shorter, the next steps are to lower the global router's met1 capacity in the
-  flow's FastRoute settings so that more wire goes up to met2 and met3, to spread the
-  filter's cells with cell padding, and to trim each row to the bits that can be nonzero.
-- The rows stay on the pending list with the figures of the original RTL beside the
-  global-routing figures of the present one until a whole run at 30 % gives them.
+Changes
+-------
+
+- ``PLACE_DENSITY`` of 0.42 instead of 0.60, so the cells spread evenly over the 30 % core
+  instead of leaving a third of it empty.
+- One free site on each side of every cell in detailed placement
+  (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``). The pin access analysis then took 104 to
+  121 s instead of 277 s, and the first routing pass left about a quarter fewer violations.
+- The global router derates met1 by 50 % and met2 by 35 % (``flow/fastroute.tcl``), so
+  more wire goes to met3 and met4.
+- Detailed routing reuses the pin access of the global route step, which the database
+  keeps (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``). A test on the global-routed block
+  of commit 7f72d0d gave the same 5,539 violations after the first pass with and without
+  it.
+- Timing repair works on the worst 5 % of the failing endpoints (``TNS_END_PERCENT``). The
+  worst setup slack after global routing came out at -6.19 ns against -6.64 ns with the full
+  sweep.
+- A core margin of 4 um and antenna repair with a margin, below.
+
+Attempts
+--------
+
+Each attempt is a run of the flow's ``make finish`` on one core from synthesis, with the
+config of the previous row plus the change named. CPU minutes are the sum over the flow's
+own step logs. Runs that stalled were stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU min to global route
+     - Violations after each routing pass
+     - Detailed routing CPU min
+     - Outcome
+   * - commit 7f72d0d, 30 % core, density 0.60
+     - 14.6
+     - 5,539, 3,186, 3,129, 484, 3, 0
+     - 33.4
+     - routed, 49.4 CPU minutes in all
+   * - density 0.42, met1 and met2 derated, repair on 5 %
+     - 10.1
+     - 3,559, 1,633, 1,345, 110, 25, 5, then 2 for ten passes
+     - 20.4, stopped
+     - two Q pins stuck
+   * - padding of one site, pin access reused
+     - 7.5
+     - 2,687, 951, 711, 64, then 2 for four passes
+     - 9.3, stopped
+     - the same two Q pins stuck
+   * - core margin of 4 um
+     - 8.0
+     - 2,813, 943, 826, 50, 0
+     - 9.2
+     - routed, then the antenna reroute failed
+   * - padding of two sites
+     - 7.8
+     - 2,688, 962, 820, 47, 11, 11
+     - stopped
+     - no better than one site
+   * - one site, antenna repair with a 30 % margin (commit b78a35c)
+     - 9.4
+     - 2,924, 926, 833, 71, 0
+     - 10.2
+     - 4 antennas after routing, stopped in the reroute
+
+Q pins against the supply grid
+------------------------------
+
+With the default core margin of 1 um, the grid adds a met4 strap at the core's right edge
+(x = 489.1 to 490.7 um), and its via stacks put a met3 pad on every rail. Two Q inputs
+(``q[19]`` and ``q[24]``) were placed on met3 at the die edge exactly at the height of such
+a pad, 1.2 um away, and the router could not leave either pin without a met3 spacing error.
+It kept the two errors through every pass. A core margin of 4 um leaves room for the route
+to step down to met2 ahead of the strap.
+
+Antenna repair after routing
+----------------------------
+
+Reusing the pin access of the global route step is safe for every cell that the flow
+places up to then, including the diodes of its own antenna repair. The flow's repair after
+detailed routing, however, placed five new diodes and rerouted with the same arguments, and
+the router stopped with DRT-0218 because the diodes had no access points. The config now
+turns that repair off (``SKIP_ANTENNA_REPAIR_POST_DRT``) and does two things in its place:
+
+- After global routing, ``flow/post_grt.tcl`` repairs antennas once more against a ratio
+  30 % tighter than the rule, so the routed wires rarely need a diode.
+- After detailed routing, ``flow/post_route.tcl`` repeats the flow's loop of repair and
+  reroute, without ``-no_pin_access``, so a new diode gets its access points. It costs a
+  pin access analysis only when a violation is left.
