@@ -79,7 +79,7 @@ detailed routing (design note "Detailed routing of the carry-save filter").
    * - as above, late ACQUIRE and BOOST in a flop
      - -5.87
      - -6.46
-     - not finished (routing)
+     - -5.86 / +3.39 (commit b78a35c, design note "Detailed routing of the carry-save filter")
      - 8,779
 
 Cell counts are Yosys's, after synthesis. The carry-save form roughly doubles the

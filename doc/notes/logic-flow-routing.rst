@@ -81,6 +81,16 @@ own step logs. Runs that stalled were stopped.
      - 2,924, 926, 833, 71, 0
      - 10.2
      - 4 antennas after routing, stopped in the reroute
+   * - the same, a ``flow/run_flow.sh`` to the end
+     - 9.4
+     - 2,924, 926, 833, 71, 0, and 26, 19, 18, 0 in the reroute
+     - 14.6 with the reroute
+     - routed, 0 antennas, 25.2 CPU minutes in all
+   * - no timing repair after the clock tree
+     - 7.9
+     - 3,061, 949, 775, 64, 0, and 81, 47, 47, 0 in the reroute
+     - not finished
+     - 7 antennas after routing, 1 after the first reroute
 
 Q pins against the supply grid
 ------------------------------
@@ -106,3 +116,15 @@ turns that repair off (``SKIP_ANTENNA_REPAIR_POST_DRT``) and does two things in 
 - After detailed routing, ``flow/post_route.tcl`` repeats the flow's loop of repair and
   reroute, without ``-no_pin_access``, so a new diode gets its access points. It costs a
   pin access analysis only when a violation is left.
+
+What is left
+------------
+
+The run of commit b78a35c took 25.2 CPU minutes against the 20 that the whole sign-off can
+give the flow, so the flow bench stays out of ``signoff/pufloc.toml``. The reroute for the
+antennas left by detailed routing costs 4.1 minutes, half of it a second pin access
+analysis, and the 30 % margin before routing did not remove them (4 against 5 without
+it). Skipping timing repair after the clock tree saved 1.5 minutes up to global routing, but
+its routed block left more antennas and needed a second reroute. The next steps are an
+antenna repair after routing that gives the new diodes access points without a full
+analysis, and fewer routing passes on the filter's rows.

@@ -30,7 +30,7 @@ missing.
    * - ``flow.setup_slack_fast_ns``, ``flow.hold_slack_fast_ns``
      - worst slack at ff, -40 C, 1.95 V with the SDC's derates
    * - ``flow.logic_power_mw``
-     - total power at tt, 25 C, 1.80 V, vectorless (see below)
+     - total power at tt, 25 C, 1.80 V with the stated activity (see below)
 
 Corners
 -------
@@ -68,7 +68,9 @@ Results
 The first complete run was on the logic before the filter's rewrite (design note "Q to
 FINE in one reference cycle"), a ``flow/run_flow.sh`` of this step with the same config
 except that the kit's full-adder cells were still mapped and the core utilization was
-40 %. Its figures come from the routed block with extracted parasitics.
+40 %. The present RTL's column is a ``flow/run_flow.sh`` of commit b78a35c on one core,
+with the floorplan and routing settings of the design note "Detailed routing of the
+carry-save filter". Both come from the routed block with extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -80,67 +82,82 @@ except that the kit's full-adder cells were still mapped and the core utilizatio
    * - route violations
      - 0
      - 0
-     - 3,509 left after the third pass, stopped
+     - 0
    * - antenna violations
      - 0
      - 0
-     - not reached
+     - 0
    * - setup slack, slow (ns)
      - >= 0
      - -20.28
-     - -6.46 after global routing
+     - -5.86
    * - hold slack, slow (ns)
      - >= 0
      - 0.26
-     - +0.12 after global routing
+     - +0.20
    * - setup slack, fast (ns)
      - >= 0
      - -0.70
-     - +3.22 after global routing
+     - +3.39
    * - hold slack, fast (ns)
      - >= 0
      - 0.13
-     - +0.12 after global routing
+     - +0.11
    * - cells after synthesis
      -
      - 3,906
      - 8,779
 
-The present RTL was run as the ``flow`` bench through ``signoff sim`` on commit ef69417.
-Its detailed routing had not finished when the bench's 40-minute limit stopped it, at
-40 % and at 30 % core utilization (design note "Detailed routing of the carry-save
-filter"), so its column comes from the global-routed block in a
-separate OpenSTA session of the same SDC, with global-route parasitics. Setup at the slow
-corner is the open timing row (design note "Q to FINE in one reference cycle"). The Q
-inputs hold with 0.74 ns to spare at the fast corner. The flow put delay cells on them,
-because its DIV tree reaches the flops up to 0.7 ns after the pin at the fast corner and
-1.5 ns at the slow one, while Q may move 0.3 ns after the pin.
+Setup at the slow corner is the open timing row (design note "Q to FINE in one reference
+cycle"). The flow puts delay cells on the Q inputs, because its DIV tree reaches the flops
+up to 0.7 ns after the pin at the fast corner and 1.5 ns at the slow one, while Q may move
+0.3 ns after the pin.
 
 Power
 -----
 
-The flow's power report at typical (``reports/.../pufloc_power_typical.rpt`` in the work
-folder) uses OpenSTA's vectorless activities: clocks at 125 MHz and every input toggling
-on a tenth of its clock's edges, propagated through the netlist. The propagation treats
-the inputs of every gate as independent, so the XOR trees of the count of ones and of the
-filter's carry-save sum multiply the activity at each level. On the routed original RTL
-the default activities gave 147 mW. With Q toggling on 5 % of the edges and every other
-input held, it still gave 56 mW, of which 51 mW is combinational while the flops
-themselves switch a few microwatts. The figure is therefore an upper bound that no
-workload of this chip reaches. A gate-level simulation of the logic bench would give the
-real activity and has not been run, so ``flow.logic_power_mw`` is printed but is not yet a
-datasheet figure.
+``flow/report.tcl`` sets the activity before the power report at typical: both clocks run
+at 125 MHz from the SDC, and every other input toggles on a tenth of its clock's cycles
+(``set_power_activity -input -activity 0.1``). OpenSTA propagates these through the
+netlist and treats the inputs of every gate as independent, so the XOR trees of the
+filter's carry-save sum multiply the activity at each level. The routed block of the run
+above gives 92 mW (92 % of it combinational). On the routed original RTL the same
+activities gave 147 mW, and with Q toggling on 5 % of the edges and every other input held
+it still gave 56 mW. The figure is therefore an upper bound that no workload of this chip
+reaches. A gate-level simulation of the logic bench would give the real activity and has
+not been run.
 
 Run time
 --------
 
-The whole run of the original RTL took 19.6 minutes of wall time and 19.3 minutes of CPU on
-one core, of which detailed routing took about 8 and the routing resource and timing repair
-after global routing about 7. On the present RTL the steps up to global routing take about
-20 minutes, and detailed routing at 30 % reached no violation about 20 minutes later, when
-the 40-minute limit stopped the bench. In the whole sign-off run a bench of the flow would
-start only after the whole-deck benches and the dcc samples, which sign-off starts before it. Placing
-the runs of the last whole run here (design note "CI time") in that order on eight cores puts its
-start near 110 minutes, so a flow of 45 minutes or more would take the run past CI's 120 minutes. The flow
-therefore stays out of ``signoff/pufloc.toml``, and its six rows stay on the pending list, until
-its run is shorter.
+The whole run of the original RTL took 19.3 minutes of CPU on one core. On the present RTL
+the flow of commit 7f72d0d took 49.4, and the settings of the routing note bring the run
+of commit b78a35c to 25.2 minutes. Its steps took the following CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU minutes
+   * - Synthesis
+     - 0.6
+   * - Floorplan and placement
+     - 1.7
+   * - Clock tree and its timing repair
+     - 1.7
+   * - Global routing with pin access, timing and antenna repair
+     - 5.3
+   * - Detailed routing
+     - 10.5
+   * - Antenna repair and reroute after routing
+     - 4.1
+   * - Fill, final extraction and reports
+     - 0.5
+   * - Figures of flow/report.tcl
+     - 0.6
+
+The detailed router's pin access analysis now runs twice, in the global route step and
+again when the antennas that detailed routing leaves are repaired and the block is
+rerouted. A run of 25.2 minutes is still over the 20 minutes that the whole
+sign-off can give it, so the flow stays out of ``signoff/pufloc.toml`` and its rows stay on
+the pending list. ``make flow`` runs the same script.
