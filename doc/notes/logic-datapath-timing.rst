@@ -49,9 +49,9 @@ Attempts
 Worst setup slack from the flow's own reports at the slow corner, and from the routed
 block with extracted parasitics where the run finished. Each run was a ``flow/run_flow.sh``
 of this step on one core. The second and third were stopped in detailed routing to free a
-core, so their last figure is after global routing. The fourth was stopped too, and the ``flow`` bench
-run through ``signoff sim`` on the same RTL and config (commit ef69417) did not finish
-detailed routing (design note "Detailed routing of the carry-save filter").
+core, so their last figure is after global routing. The fourth was stopped too. Its RTL was routed
+later with the floorplan and routing settings of commit b78a35c (design note "Detailed
+routing of the carry-save filter"), which gave the routed figures of its row.
 
 .. list-table::
    :header-rows: 1
