@@ -23,11 +23,14 @@ PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vern
 .save v(xsampler.ck0) v(xsampler.ck1) v(xsampler.ck2) v(xsampler.ck3) v(xsampler.ck4)
 
 * VERNIER
-* REF keeps its 125 MHz period because the line needs more than 2 ns of REF low
-* to reset at ss. With a 4 ns period the next edge found the last cells still
-* high and the codes below 3 vanished. REF and DIV start once the control block
-* sets their sources.
-.param period=8n
+* REF is high for 1.5 ns, long enough for the last tap at ss and every DIV edge
+* of the grid, and low for 4 ns. At tt the last cell falls 2.9 ns after REF,
+* and at ss it needs more than 2 ns, where a 4 ns period with REF high for
+* half of it found the last cells still high and lost the codes below 3. Only
+* the samples at tt take more than one edge. REF and DIV start once the
+* control block sets their sources.
+.param period=5.5n
+.param refhigh=1.5n
 .csparam supply={vdd}
 
 * MISMATCH
@@ -39,7 +42,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * REF AND DIV DRIVERS
-VREF REFS 0 pulse(0 {vdd} 1 50p 50p {period/2-50p} {period})
+VREF REFS 0 pulse(0 {vdd} 1 50p 50p {refhigh-50p} {period})
 RREF REFS REFR 200
 XREF1 REFR VSS VSS VDD VDD REFB sky130_fd_sc_hd__inv_2
 XREF2 REFB VSS VSS VDD VDD REF sky130_fd_sc_hd__inv_4
@@ -90,8 +93,9 @@ BQSUM qsum 0 v = (v(Q0) + v(Q1) + v(Q2) + v(Q3) + v(Q4) + v(Q5) + v(Q6) + v(Q7) 
 + + v(Q30) + v(Q31)) / {vdd}
 
 .control
-* Keep period equal to the .param line.
-let period = 8e-9
+* Keep period and refhigh equal to the .param lines.
+let period = 5.5e-9
+let refhigh = 1.5e-9
 let step = 1.25e-12
 let trail = 90e-12
 let half = supply / 2
@@ -108,10 +112,9 @@ if tune_res_known = 0
 end
 
 * ONE EDGE
-* REF starts on the 8 ns grid three cycles in, with the core at rest at its
-* code. The edge gives the delay from the REF source to the D input of every
-* flip-flop and from the DIV source to its clock, from which dnl.py takes the
-* mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
+* REF starts three cycles in, with the core at rest at its code. The edge
+* gives the delay from the REF source to the D input of every flip-flop and
+* from the DIV source to its clock, from which dnl.py takes the mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
 * input crosses. Without mismatch that lag is the same at every tap, but
 * mismatch moved it by up to 10 ps at tt, so the code density needs the vernier.
 let tstart = 3 * period
@@ -121,7 +124,7 @@ let refwave[1] = supply
 let refwave[2] = tstart
 let refwave[3] = 50e-12
 let refwave[4] = 50e-12
-let refwave[5] = period / 2 - 50e-12
+let refwave[5] = refhigh - 50e-12
 let refwave[6] = period
 alter @vref[pulse] = refwave
 let divwave = vector(10) * 0
@@ -187,11 +190,11 @@ echo "# point delay_ps ones q0 to q31" > tdc_decisions.txt
 * every flip-flop at one. Each later pass halves the spacing and reads the
 * middle of every interval whose two ends read different words, so every
 * decision that changes is pinned to two adjacent points. A pass starts on the
-* second REF cycle after the run stopped.
+* first REF cycle after the run stopped.
 while count > 0
 
   * DIV EDGES
-  let base = tstart + period * (floor((now - tstart) / period) + 2)
+  let base = tstart + period * (floor((now - tstart) / period) + 1)
   let corners = vector(2 + 8 * count) * 0
   let m = 0
   while m < count

@@ -194,29 +194,34 @@ not included).
 Bench
 -----
 
-benches/tdc.sp first runs the resistor search through benches/tdc_tuning.sp,
-which holds the bias, the replica, the comparator and the logic in d_cosim on a
-REF of its own, and leaves the code on RAT0 to RAT3 and RATB0 to RATB3. The
-TDC's REF and DIV start on the 8 ns grid at least 40 ns after CMPEN falls. The
-bench then runs one edge and writes the time at which each flip-flop's D input
-and clock cross half supply to tdc_taps.txt, and prints rat_code, tune_fail and tune_ns
-(the end of the search). The clock of each flip-flop is read on its own
-branch of the sampler's clock tree, from a vector in the deck that must match
-tdc_sampler (taps 0 to 3 on CK0, 4 to 11 on CK1, 12 to 19 on CK2, 20 to 27 on
-CK3 and 28 to 31 on CK4), and tests/test_dnl.py fails when the two disagree. benches/dnl.py takes each flip-flop's code edge as its
-data time less its clock time and prints step_ps, the mean width of codes 1 to
-31, and tap_dnl_lsb. A plain run ends there.
+The tdc bench is a command bench (benches/tdc.py) that runs two ngspice decks
+in its run folder.
 
-The whole bench is one transient, stopped and resumed at each step, because
+- benches/tdc_search.sp runs the resistor search through benches/tdc_tuning.sp,
+  which holds the bias, the replica, the comparator and the logic in d_cosim
+  on a REF of its own. It prints rat_code, tune_fail and tune_ns (the end of
+  the search), with the code read on the 8 ns grid at least 40 ns after CMPEN
+  falls.
+- benches/tdc.sp holds only the REF and DIV drivers, the core and the
+  samplers, with the searched code on RAT0 to RAT3 through 500 ohm and kit
+  inverters for RATB0 to RATB3. The core's REF and DIV start 24 ns in.
+
+The second deck runs one edge and writes the time at which each flip-flop's D
+input and clock cross half supply to tdc_taps.txt. The clock of each flip-flop
+is read on its own branch of the sampler's clock tree, from a vector in the
+deck that must match tdc_sampler (taps 0 to 3 on CK0, 4 to 11 on CK1, 12 to 19
+on CK2, 20 to 27 on CK3 and 28 to 31 on CK4), and tests/test_dnl.py fails when
+the two disagree. benches/dnl.py takes each flip-flop's code edge as its data
+time less its clock time and prints step_ps, the mean width of codes 1 to 31,
+and tap_dnl_lsb. A plain run ends there.
+
+The search deck is one transient, stopped and resumed at each step, because
 the logic's d_cosim library runs only once a deck (note "The logic runs in one
-transient a deck"). With rat_hold = 1 the interpolator stays at 1000 while the
-search still runs, and rspread sets a whole resistor spread, as in the rat
-bench.
-
-The search costs most of a plain run, because the idle core is in every time
-step of the 466 to 850 ns before the TDC starts. On the extracted core a plain
-run took 4.1 CPU minutes at tt, 6.4 at ss and 5.9 at ff, and a whole-spread run
-at tt 5.4 to 6.0 minutes.
+transient a deck"). The core plays no part in the search, so it is left out of
+that deck. The whole resistor spread (rspread) is set in
+benches/resistor_spread.sp, which both decks include, so the core's strings
+see the same spread as the replica. With rat_hold = 1 the interpolator stays
+at 1000 while the search still runs, as in the rat bench.
 
 A mismatch sample then reads the code density on a grid of DIV delays
 1.25 ps apart, which starts a tenth of a line cell after the first D input
