@@ -34,7 +34,7 @@ PUFLOC TDC core, tap times from one edge and code density from a REF to DIV vern
 .csparam supply={vdd}
 
 * MISMATCH
-* The kit's mismatch sections set MC_MM_SWITCH, which the search waits for.
+* The kit's mismatch sections set MC_MM_SWITCH, and only then do the passes run.
 .csparam mismatch={MC_MM_SWITCH}
 
 * SUPPLY
@@ -114,9 +114,10 @@ end
 * ONE EDGE
 * REF starts three cycles in, with the core at rest at its code. The edge
 * gives the delay from the REF source to the D input of every flip-flop and
-* from the DIV source to its clock, from which dnl.py takes the mean step. A flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D
-* input crosses. Without mismatch that lag is the same at every tap, but
-* mismatch moved it by up to 10 ps at tt, so the code density needs the vernier.
+* from the DIV source to its clock, from which dnl.py takes the mean step. A
+* flip-flop reads 1 only 20 ps (ff) to 45 ps (ss) after its D input crosses.
+* Without mismatch that lag is the same at every tap, but mismatch moved it by
+* up to 10 ps at tt, so the code density needs the vernier.
 let tstart = 3 * period
 let refwave = vector(7)
 let refwave[0] = 0

@@ -14,3 +14,8 @@ the TDC's own REF and DIV sources while the run is stopped, and resumes. A
 scratch deck confirmed that a PWL altered while stopped takes effect after
 ``resume``, once the old stop condition is deleted. The maximum time step is
 then the same for the search, the single edge and the passes (100 ps).
+
+The core's edge and readings have since moved to a second deck without the
+logic (design note "TDC code density by threshold search", section Search and
+readings in two decks). The search deck keeps the one transient, and the
+second deck, which has no d_cosim, is free of this limit.

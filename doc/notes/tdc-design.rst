@@ -204,7 +204,8 @@ in its run folder.
   falls.
 - benches/tdc.sp holds only the REF and DIV drivers, the core and the
   samplers, with the searched code on RAT0 to RAT3 through 500 ohm and kit
-  inverters for RATB0 to RATB3. The core's REF and DIV start 24 ns in.
+  inverters for RATB0 to RATB3. Its REF runs at 5.5 ns, high for 1.5 ns, and
+  starts 16.5 ns in, with the core at rest at the code.
 
 The second deck runs one edge and writes the time at which each flip-flop's D
 input and clock cross half supply to tdc_taps.txt. The clock of each flip-flop
@@ -223,12 +224,20 @@ benches/resistor_spread.sp, which both decks include, so the core's strings
 see the same spread as the replica. With rat_hold = 1 the interpolator stays
 at 1000 while the search still runs, as in the rat bench.
 
+A plain run at tt on the extracted core takes 0.5 CPU minutes, 0.3 of them
+in the search deck (the plain run at tt of ``signoff sim
+signoff/pufloc.toml tdc --corner tt --samples 8 -j 2``), against 4.1 minutes when the idle core sat in every time step
+of the search. The rspread runs take the same. The edge now starts from the
+operating point rather than after some 500 ns of search, and the code, step
+and cell delay agree with the single deck to within the time-step noise of the
+edge (design note "TDC code density by threshold search").
+
 A mismatch sample then reads the code density on a grid of DIV delays
 1.25 ps apart, which starts a tenth of a line cell after the first D input
-crosses. REF stays at 125 MHz, and every REF cycle takes one reading, with its
-DIV edge placed at a chosen point of the grid. The 32 decisions are read 2 ns
+crosses. Every REF cycle of 5.5 ns takes one reading, with its DIV edge
+placed at a chosen point of the grid. The 32 decisions are read 2 ns
 after the DIV edge. The readings are taken in passes, and each pass starts on
-the second REF cycle after the run stopped:
+the first REF cycle after the run stopped:
 
 - The coarse pass reads every fourth point and stops at the first edge that
   finds every flip-flop at one.

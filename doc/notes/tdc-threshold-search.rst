@@ -274,3 +274,111 @@ to +3.5 ps. In sample 2, 12 of the 32 flip-flops read 1, then 0, then 1 again as
 sample's largest DNL rose from 1.00 to 1.56 LSB. The step of 100 ps stays. A figure of tdc_dnl is
 therefore good to a few tenths of an LSB only, which does not change its verdict against the
 0.5 LSB of the stretch row.
+
+Search and readings in two decks
+--------------------------------
+
+In the single deck, the replica, the bias, the comparator and the logic in d_cosim stayed in every
+time step of the readings, although they do nothing after the search, and the tuning's own REF kept
+clocking the logic. The tdc bench is now a command bench (benches/tdc.py) with two decks:
+
+- benches/tdc_search.sp holds only the tuning circuits. It runs the resistor search and prints
+  rat_code, tune_fail and tune_ns.
+- benches/tdc.sp holds the REF and DIV drivers, the extracted core and the samplers, with the
+  searched code held on RAT0 to RAT3 through the flop output's 500 ohm. It runs the one edge and, in
+  a mismatch sample, the three passes as before.
+
+Both decks include benches/resistor_spread.sp, so the core's strings see the spread that the
+search saw. The grid, trtol=1, the largest step of 100 ps and the passes are unchanged. The draws
+of a sample now differ from those of the single deck, since the decks hold other devices, so the
+samples are compared by their spread and not one by one.
+
+The search alone takes 16 to 24 CPU seconds, and a plain run at tt 30 to 32 s in all against 4.1
+minutes.
+The code, step and cell delay of the plain runs, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - rat_code
+     - step_ps
+     - cell_ps
+   * - tt, single deck (last whole run)
+     - 1001
+     - 8.803
+     - 69.175
+   * - tt, two decks
+     - 1001
+     - 8.795
+     - 68.980
+   * - tt, rspread = -13, single deck
+     - 1111
+     - 8.439
+     - 66.350
+   * - tt, rspread = -13, two decks
+     - 1111
+     - 8.438
+     - 66.370
+   * - tt, rspread = 17, single deck
+     - 0010
+     - 9.113
+     - 71.450
+   * - tt, rspread = 17, two decks
+     - 0010
+     - 9.115
+     - 71.448
+
+At tt every tap of the two-deck edge comes 0.06 to 0.87 ps later and every clock 1.07 ps later
+than in the single deck. The same edge with a largest step of 5 ps in place of 100 ps gave a cell
+of 68.86 ps, and with REF starting at 512 ns in place of 24 ns 68.975 ps. The cell of the single
+deck was therefore 0.3 ps off through the time steps that the tuning's REF and logic forced near
+the edge, and not through the longer run ahead of it.
+
+Removing the tuning circuits cut a reading by much less than the search. Samples 1 and 2 of the two
+decks with the 8 ns REF of the single deck took 1069 and 1085 CPU seconds (17.8 and 18.1 minutes,
+119 and 118 readings, ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 2 -j 2`` with
+five other simulations on the machine). In the last whole run a sample of the single deck took
+33.5 to 39.8 minutes of wall time, with eight samples and more at once (design note "CI time"). The
+core and the samplers, which stay, hold most of the transistors.
+
+Shorter REF cycle
+-----------------
+
+Within a reading most time points fall in the line's reset, not in the idle part. With 16
+readings at fixed DIV delays on the plain tt core and the 5.5 ns cycle below, a cycle took 268
+accepted points: 92 in the first nanosecond after REF rises (line, DIV and flip-flops), 165 in the
+3.5 ns from REF's fall, while the line resets, and only about 11 in the quiet parts. The last tap
+(S31) falls 2.86 ns after the REF source and S0 1.20 ns after it at tt on the extracted core, with
+either cycle. The readings now run with REF high
+for 1.5 ns of a 5.5 ns cycle, which leaves 4 ns low, 1.1 ns more than the reset needs at tt. The
+last tap rises 0.90 ns after REF at ss, so the single edge of a plain run at ss still fits. Each
+pass also starts on the next REF cycle rather than the second.
+
+The two cycles side by side in plain ngspice, on decks with the plain tt header, 16 readings and two
+cycles ahead of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - REF cycle
+     - Points (accepted)
+     - Analysis time, s
+     - Readings that agree
+   * - 8 ns, high 4 ns
+     - 6775 (5185)
+     - 127.4
+     - 16 of 16
+   * - 5.5 ns, high 1.5 ns
+     - 6257 (4651)
+     - 115.6
+     - 16 of 16
+
+The shorter cycle saves 9 % of a reading, since the reset it cannot shorten holds most of the
+points.
+
+Sample 1 ran with both cycles on the same draws. With the 5.5 ns cycle it read 117 points against
+119, and 11 of the 32 thresholds moved by one point (10 later, one earlier), none by more. Its
+step (8.629 ps) and its largest DNL (0.883 LSB at code 15) did not move. Its CPU time fell only
+from 1069 to 1057 s, because the load of the machine, with five to seven other simulations, moved
+a run by more than the shorter cycle saves.
