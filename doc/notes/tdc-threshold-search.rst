@@ -382,3 +382,54 @@ Sample 1 ran with both cycles on the same draws. With the 5.5 ns cycle it read 1
 step (8.629 ps) and its largest DNL (0.883 LSB at code 15) did not move. Its CPU time fell only
 from 1069 to 1057 s, because the load of the machine, with five to seven other simulations, moved
 a run by more than the shorter cycle saves.
+
+Samples of the two decks
+------------------------
+
+Samples 1 to 6 of ``signoff sim signoff/pufloc.toml tdc --corner tt --samples 8 -j 2`` with the
+5.5 ns cycle, on the extracted core, five to seven other simulations sharing the machine. Samples 7
+and 8 were stopped for time. Every sample's search picked 1001.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Readings
+     - step_ps
+     - dnl_max_lsb (code)
+     - CPU time, s
+   * - 1
+     - 117
+     - 8.629
+     - 0.883 (15)
+     - 1057
+   * - 2
+     - 121
+     - 8.750
+     - 1.429 (12)
+     - 1030
+   * - 3
+     - 121
+     - 8.669
+     - 1.307 (4)
+     - 1087
+   * - 4
+     - 115
+     - 8.669
+     - 1.595 (21)
+     - 1112
+   * - 5
+     - 121
+     - 8.992
+     - 1.502 (14)
+     - 1158
+   * - 6
+     - 113
+     - 8.952
+     - 1.514 (19)
+     - 1043
+
+A sample now takes 17.2 to 19.3 CPU minutes, of which the search takes 17 to 24 s. The largest
+DNL spans 0.88 to 1.60 LSB over these six draws, against 1.00 to 1.92 LSB over the eight draws of
+the single deck in the last whole run, and the step 8.63 to 8.99 ps. The readings, some 118 cycles
+of the full transistor core and samplers, hold nearly all of a sample's cost.
