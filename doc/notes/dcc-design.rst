@@ -186,4 +186,6 @@ Not done
 
 - The corrector is not yet joined into pufloc.sp, so the whole deck's power and
   its 200 fF load still leave it out. It adds the skew stage and a second
-  driver of the buffer's last-stage size at 4 GHz.
+  driver of the buffer's last-stage size at 4 GHz. A join was run through the
+  inlock bench and lost the lock point at tt (design note "Corrector in the
+  whole deck").

@@ -97,9 +97,10 @@ list.
 Each plot is made by the script beside it in doc/plots/ from the run that its design note names.
 The duty-cycle corrector's figures come from its own bench in the same run (design note
 "Duty-cycle corrector"); the corrector is not yet joined into the whole-design deck. The logic goes through the stock OpenROAD flow by `make flow` (design
-note "OpenROAD flow of the logic"). Its detailed routing takes over 40 minutes of one core, so the
-flow is not yet a bench of the whole run, and its Q-to-FINE path still misses the slow corner
-(design note "Q to FINE in one reference cycle"). These rows stand in signoff/pending with every
+note "OpenROAD flow of the logic"). A whole flow of the present RTL routes with no violation and
+no antenna in 25.2 minutes of one core, which would start late in the whole run and lengthen it,
+so the flow is not yet a bench of the whole run, and its Q-to-FINE path still misses the slow
+corner by 5.86 ns (design note "Q to FINE in one reference cycle"). These rows stand in signoff/pending with every
 row that is missed, and CI prints that list.
 
 A nanosecond of the whole transistor deck costs about 9.6 s of one core at tt, so the loop is shown
