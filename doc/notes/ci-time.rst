@@ -243,3 +243,46 @@ A largest step of 1 ns in the tdc deck cut a sample by 15 % but moved its decisi
 "TDC code density by threshold search"), so it was not kept. The next cuts are a cheaper sample
 (each reading is some 310 timepoints of a full transistor TDC at about 25 ms each) and a shorter
 compare at ff.
+
+Cuts for the landing
+--------------------
+
+CI's record of the submission of commit b00b2cb ended at its limit of 7200 s, so that commit did
+not land. The cuts below change how benches measure, never what a row judges or how many samples
+it has. Each figure comes from the runs of the design note it names, taken with six to eight other
+simulations on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cut
+     - CPU before and after
+     - Design note
+   * - tdc
+     - The resistor search runs in a deck of its own (replica, bias, comparator and logic), and the
+       one edge and the readings in a second deck of drivers, core and samplers with the searched
+       code held on RAT. The readings' REF is high 1.5 ns of a 5.5 ns cycle.
+     - sample about 27 to 17.2 to 19.3 minutes; plain run 4.1 to 6.4 to 0.5 to 0.8 minutes
+     - TDC code density by threshold search
+   * - compare, loop, inlock
+     - Each lock-point reading is a short run from the operating point, the fine grid is read by
+       bisection, the runs that only choose codes are shorter, and the resistor search stops after
+       the search.
+     - preparation 116 to 74 core-minutes over the nine runs (inlock at tt 921 to 402 s, compare
+       at ff 835 to 582 s)
+     - CPU cost of the transistor loop
+   * - dco
+     - Each window ends at its last crossing, three periods a fine code, and the two drift runs
+       that no row read are left out.
+     - 84 % at tt and 76 % at ff of the earlier run, side by side
+     - DCO design
+   * - model
+     - The hop run stops once past its last hold, on a source breakpoint, and the fine run
+       without kicks ends after its last window.
+     - 93 % at tt, every figure the same
+     - Loop model
+   * - own tests
+     - ``make check`` runs them beside the sign-off, not before it.
+     - about 2.7 minutes of one core off the run's length
+     -
