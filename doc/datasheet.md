@@ -189,7 +189,7 @@ Power at tt by block. The budget is that of the PUFLOC architecture (section "Bu
 | TDC core (line, strings, tap buffers) | 3.44 extracted, 2.90 schematic | 3 | a plain ngspice deck outside the project, one REF cycle at tt with the code at 1001 (TDC design note, "Power") |
 | Samplers, RAT replica and comparator | not measured on their own | | |
 | Bias | not measured on its own | 1 | |
-| Logic | not yet measured | 2 | will come from the OpenROAD flow's power report |
+| Logic | 92.2 at most, an upper bound | 2 | the OpenROAD flow's power report at tt with an activity of 0.1 on every input and the clocks at 125 MHz (flow/run_flow.sh on the flow files of commit b78a35c, routed and extracted); the vectorless activity grows at each level of the filter's XOR trees, so the figure is far above what the logic draws, and one from the logic bench's own waveforms is pending (logic_power) |
 | DCC | 5.8 | 3 | a plain ngspice deck of buffer, skew stage, detector and comparator into 200 fF at tt, against the buffer alone (DCC design note) |
 | Whole design in lock, logic left out | 21.5 | | inlock bench, transistors with the extracted core, whole run of commit 2468dd0 |
 
