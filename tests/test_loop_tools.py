@@ -735,18 +735,24 @@ class SamplerThreshold(unittest.TestCase):
         self.assertLess(abs(found["threshold"] - self.LOCK), found["resolution"])
         self.assertLess(abs(found["estimate"] - self.LOCK), 0.5 * self.STEP)
 
-    def test_coarse_sweep_alone(self):
+    def divider_and_taps(self):
         shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
-        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
-        runs = []
-        fake = self.fake_tdc_run(taps["pin_delay"])
+        return shape, {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+
+    def recording_tdc_run(self, pin_delay, runs):
+        fake = self.fake_tdc_run(pin_delay)
 
         def tdc_run(env, fields, name, *args, **kwargs):
             runs.append(name)
             return fake(env, fields, name, *args, **kwargs)
 
+        return tdc_run
+
+    def test_coarse_sweep_alone(self):
+        shape, taps = self.divider_and_taps()
+        runs = []
         saved = tools.tdc_run
-        tools.tdc_run = tdc_run
+        tools.tdc_run = self.recording_tdc_run(taps["pin_delay"], runs)
         try:
             found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape, fine=False)
         finally:
@@ -755,8 +761,7 @@ class SamplerThreshold(unittest.TestCase):
         self.assertLess(abs(found["threshold"] - self.LOCK), 0.5 * self.STEP)
 
     def test_fine_sweep_follows_a_threshold_outside_it(self):
-        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
-        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
+        shape, taps = self.divider_and_taps()
         saved = tools.tdc_run
         try:
             for shift in (1.3 * self.STEP, -1.3 * self.STEP):
@@ -771,17 +776,10 @@ class SamplerThreshold(unittest.TestCase):
 
     def test_fine_grid_read_by_bisection(self):
         # three readings of the six give the midpoint that the whole grid gives
-        shape = (np.array([-30e-12, 0.0, 30e-12]), np.array([0.0, 0.9, 1.8]))
-        taps = {"step": self.STEP, "lock_interval": self.LOCK + 5 * self.STEP, "pin_delay": 90e-12}
-        fake = self.fake_tdc_run(taps["pin_delay"])
+        shape, taps = self.divider_and_taps()
         runs = []
-
-        def tdc_run(env, fields, name, *args, **kwargs):
-            runs.append(name)
-            return fake(env, fields, name, *args, **kwargs)
-
         saved = tools.tdc_run
-        tools.tdc_run = tdc_run
+        tools.tdc_run = self.recording_tdc_run(taps["pin_delay"], runs)
         try:
             found = tools.sampler_threshold({"vdd": 1.8}, {}, 8, taps, shape)
             grid = found["estimate"] + (np.arange(6) / 5 - 0.5) * tools.FINE_SPAN * self.STEP
