@@ -19,14 +19,15 @@ fi
 python3 - "$logs/5_2_route.json" <<'PY'
 import json, sys
 metrics = json.load(open(sys.argv[1]))
-print("flow.route_violations =", int(metrics["detailedroute__route__drc_errors"]))
+print("route_violations =", int(metrics["detailedroute__route__drc_errors"]))
 PY
 
 # TIMING, ANTENNAS AND POWER
 "${orfs[@]}" run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=pufloc_report \
   > "$work/report.log" 2>&1 || { tail -40 "$work/report.log"; echo "flow: the report failed" >&2; exit 1; }
 
-# A missing or non-numeric figure fails the run.
+# A missing or non-numeric figure fails the run. Sign-off reads the figures without the
+# bench's name.
 status=0
 for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns \
             antenna_violations logic_power_mw; do
@@ -35,7 +36,7 @@ for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slac
     echo "flow: no figure flow.$name" >&2
     status=1
   else
-    echo "$line"
+    echo "${line#flow.}"
   fi
 done
 exit $status
