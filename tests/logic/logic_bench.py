@@ -771,10 +771,16 @@ async def register_bus(dut):
     results.check(case, "a BAND write in lock waits for a restart", level(dut.band) == band and level(dut.lock) == 1,
                   f"BAND {level(dut.band)}")
 
-    # The plant's duty crosses 50 % between DCC codes 19 and 20.
+    # The register test wrote code 11, which the first lock keeps. The plant's duty crosses 50 %
+    # between DCC codes 19 and 20.
+    await loop.cycles(120)
+    held = await loop.read(DCC)
+    results.check(case, "a written duty code is kept through the first lock", held == 0x0B,
+                  f"DCC 0x{held:02x}")
+    await loop.write(DCC, 0x80)
     await loop.cycles(120)
     trim = await loop.read(DCC)
-    results.check(case, "duty trim after the first lock ends tracking on code 19 or 20",
+    results.check(case, "the trim command ends tracking on code 19 or 20",
                   trim in (0x40 | 19, 0x40 | 20), f"DCC 0x{trim:02x}")
 
     # LOSS OF LOCK
