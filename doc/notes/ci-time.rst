@@ -286,3 +286,13 @@ simulations on this machine.
      - ``make check`` runs them beside the sign-off, not before it.
      - about 2.7 minutes of one core off the run's length
      -
+
+A whole ``.ci/run`` on a clean clone of commit 1c57b15 here, with an empty HOME, took 98.1
+minutes (00:33:46 to 02:11:54 UTC), against 136.6 for ecacbe8. The sign-off of the specification
+rows took 5496 s and the three faults 366 s, all caught. It ended SIGNOFF FAIL on one row,
+logic_bench, whose bench case still expected a trim after a written duty code (design note
+"Logic bench and the kept duty code"), since corrected and rerun alone. The eight tdc samples ran
+from 2 to 9 minutes in to about 30, compare started 33.5 minutes in, and compare and inlock at ff
+ended near 95 minutes. CPU prints: compare 2753, 2433 and 3410 s, inlock 1950, 1457 and 1768 s,
+loop 1659 and 1537 s at tt and ss. The run is still over the 70, 75 and 80 minutes aimed at
+(pending row ci_time).
