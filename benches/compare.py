@@ -57,7 +57,7 @@ def main():
     # The model bench's own measurement, in a folder of its own so that no deck is overwritten.
     model_env = dict(env, folder=env["folder"] / "model")
     model_env["folder"].mkdir(exist_ok=True)
-    blocks = model_bench.measure_blocks(model_env, with_noise=False)
+    blocks = model_bench.measure_blocks(model_env, with_noise=False, with_ends=False)
     parameters = dict(parameters_of(blocks["dco"], blocks["tdc"], blocks["replica"]),
                       temperature=blocks["temperature"])
     measured = tools.cpu_seconds()

@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 import loop_tools as tools  # noqa: E402
 from model import constants as c  # noqa: E402
 from model import cocotb_run, measure, noise, runs, spice  # noqa: E402
-from model.plant import Dco, ModelError, Replica, Tdc, parameters_of  # noqa: E402
+from model.plant import Dco, ModelError, Replica, Tdc, parameters_of, tdc_part  # noqa: E402
 
 DECKS = HERE / "model_decks"
 ROOT = HERE.parent
@@ -44,8 +44,11 @@ NOISE_POINTS = 16
 EDGE_LEVEL = 0.5
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
+TDC_CLEAR_WINDOW = 7e-9   # after REF falls; the drawn line clears in under 4 ns at ss and 125 C
 RAMP_START = -40.0
 START_PHASES = (0.1, 0.35, 0.6, 0.85)   # DIV's first edge, in reference cycles after REF's
+RELEASE_AFTER_FALL = 1.9e-9             # DIV at the release, while the line still clears
+RELEASE_FAST = 4e-4                     # DCO error at the search's band and FINE 208
 LOCK_LIMIT = 40e-6
 HOLD = 2e-6                             # held in lock before the registers are read
 FINE_CODES_MEASURED = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 32)] + [511]
@@ -343,6 +346,23 @@ def sampler_branches():
     return [found[str(k)].lower() for k in range(c.TAPS)]
 
 
+def ref_sampler():
+    """Clock branch of the flip-flop that samples REF in tdc_sampler, and the net of pufloc_tdc that
+    it samples; None where the samplers take the taps alone."""
+    text = (ROOT / "circuits" / "tdc_sampler.sp").read_text()
+    found = re.findall(r"^XFF\w*\s+(\S+)\s+REF\s", text, re.M | re.I)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ModelError("tdc_sampler samples REF more than once")
+    ports = spice.subckt_ports(ROOT / "circuits" / "tdc_sampler.sp", "tdc_sampler")
+    block = re.search(r"^\.subckt\s+pufloc_tdc\b.*?^\.ends", PUFLOC.read_text(), re.M | re.S | re.I).group(0)
+    line = re.search(r"^XSAMPLER\s(.*?)(?=^[^+])", block, re.M | re.S).group(1).replace("\n+", " ").split()
+    if len(line) != len(ports) + 1:
+        raise ModelError("pufloc_tdc's XSAMPLER does not match tdc_sampler's ports")
+    return found[0].lower(), line[[port.upper() for port in ports].index("REF")].lower()
+
+
 def replica_run(env, fields, timer):
     ports = spice.subckt_ports(ROOT / "circuits" / "tdc_rat.sp", "tdc_rat")
     nets = {"iref": "iref", "vref": "vref", "rext": "rext", "search": "search", "ck": "ck", "cmp": "cmp",
@@ -368,12 +388,16 @@ def replica_run(env, fields, timer):
     return Replica(ratio_out, ratio_in)
 
 
-def tdc_run(env, fields, timer, rat_code, replica_code):
+def tdc_run(env, fields, timer, rat_code, replica_code, temperature):
+    """Taps and samplers over one REF pulse of half a cycle at this temperature."""
     first_edge = 1e-9
     branches = sampler_branches()
     clocks = sorted(set(branches))
+    reference = ref_sampler()
     probes = ["v(ref)", "v(div)"] + [f"v(xtdc.s{k})" for k in range(c.TAPS)] \
         + [f"v(xtdc.xsampler.{name})" for name in clocks]
+    if reference is not None:
+        probes += [f"v(xtdc.xsampler.{reference[0]})", f"v(xtdc.{reference[1]})"]
     divider = "\n".join([
         f"VDIVSOURCE divsource 0 pulse({{vdd}} 0 {first_edge + 1.2e-9:.6e} 50p 50p 2n 8n)",
         "RDIVSOURCE divsource divdrive 100",
@@ -381,20 +405,32 @@ def tdc_run(env, fields, timer, rat_code, replica_code):
     ])
     levels = dict(tools.bits("rat", 4, rat_code), **tools.bits("replica", 4, replica_code), search=0, cmpen=0)
     ports = spice.subckt_ports(PUFLOC, "pufloc_tdc")
-    values = dict(fields, REFERENCE=tools.reference(first_edge), DIVIDER=divider,
+    name = f"tdc_{temperature:g}".replace("-", "m")
+    values = dict(fields, REFERENCE=tools.reference_edges([first_edge], [0.5 * c.T_REF - 50e-12]),
+                  DIVIDER=divider,
                   CODES=tools.code_sources([(0.0, {k: v for k, v in levels.items()
                                                    if k in {p.lower() for p in ports}})]),
-                  TDC=spice.instance("XTDC", "pufloc_tdc", ports, tdc_nets()),
-                  STOP=f"{first_edge + 1.8e-9:.6e}", PROBES=" ".join(probes))
-    deck = tools.write_deck(DECKS / "tdc.sp", env["folder"] / "tdc.sp", values)
-    timer.run("tdc", deck)
-    time_axis, columns = spice.read_columns(env["folder"] / "tdc.txt", len(probes))
+                  TDC=spice.instance("XTDC", "pufloc_tdc", ports, tdc_nets()), NAME=name, TEMPERATURE=temperature,
+                  STOP=f"{first_edge + 0.5 * c.T_REF + TDC_CLEAR_WINDOW:.6e}", PROBES=" ".join(probes))
+    deck = tools.write_deck(DECKS / "tdc.sp", env["folder"] / f"{name}.sp", values)
+    timer.run(name, deck)
+    time_axis, columns = spice.read_columns(env["folder"] / f"{name}.txt", len(probes))
     level = EDGE_LEVEL * env["vdd"]
-    traces = dict(zip(["ref", "div"] + [f"s{k}" for k in range(c.TAPS)] + clocks, columns))
-    thresholds = measure.tdc_thresholds(time_axis, traces["ref"], [traces[f"s{k}"] for k in range(c.TAPS)],
-                                        traces["div"], {name: traces[name] for name in clocks}, branches,
+    names = ["ref", "div"] + [f"s{k}" for k in range(c.TAPS)] + clocks
+    if reference is not None:
+        names += ["ref_clock", "ref_data"]
+    traces = dict(zip(names, columns))
+    taps = [traces[f"s{k}"] for k in range(c.TAPS)]
+    clock_traces = {name: traces[name] for name in clocks}
+    thresholds = measure.tdc_thresholds(time_axis, traces["ref"], taps, traces["div"], clock_traces, branches,
                                         first_edge, level)
-    return Tdc(thresholds)
+    clears = measure.tdc_clears(time_axis, traces["ref"], taps, traces["div"], clock_traces, branches,
+                                first_edge, level)
+    window = None
+    if reference is not None:
+        window = measure.ref_window(time_axis, traces["ref"], traces["ref_data"], traces["div"],
+                                   traces["ref_clock"], first_edge, level)
+    return Tdc(thresholds, clears, window)
 
 
 # MEASUREMENT AT THE CORNER
@@ -408,14 +444,16 @@ def prepare(env):
     return {"HEADER": env["header"], "NETLIST": env["netlist"], "KITCELLS": kit, "ROOT": ROOT}
 
 
-def measure_blocks(env, with_noise):
+def measure_blocks(env, with_noise, with_ends=True):
     fields = prepare(env)
     timer = Timer()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
     replica = replica_run(env, fields, timer)
     rat_code = replica.kept_code()
-    tdc = tdc_run(env, fields, timer, rat_code, rat_code)
+    tdc = tdc_run(env, fields, timer, rat_code, rat_code, temperature)
+    end_tdcs = {end: tdc_run(env, fields, timer, rat_code, rat_code, end)
+                for end in TEMPERATURE_ENDS if with_ends and end != temperature}
 
     band_points = band_run(env, fields, timer, temperature)
     coarse = measure.band_frequencies(band_points)
@@ -435,9 +473,8 @@ def measure_blocks(env, with_noise):
     weights = [1.0] * len(band_points) + [HOP_WEIGHT] * 2 + [1.0] * len(fine["points"])
     dco = Dco.from_points(points, temperatures, factors, temperature, weights=weights,
                           hop_delay_up=fine["hop_delay_up"], hop_delay_down=fine["hop_delay_down"])
-    result = {"dco": dco, "tdc": tdc, "replica": replica, "rat_code": rat_code, "hop_band": hop_band,
-              "fine_points": fine["points"],
-              "lock_band": lock_band, "timer": timer, "temperature": temperature}
+    result = {"dco": dco, "tdc": tdc, "end_tdcs": end_tdcs, "replica": replica, "rat_code": rat_code,
+              "hop_band": hop_band, "fine_points": fine["points"], "lock_band": lock_band, "timer": timer, "temperature": temperature}
     if with_noise:
         # The tank is symmetric, so the second half of the cycle repeats the first with LP and LN swapped.
         half = NOISE_POINTS // 2
@@ -449,17 +486,21 @@ def measure_blocks(env, with_noise):
     return result
 
 
-def lock_runs(env, parameters, temperature):
-    """Reset to lock through the RTL at the corner over four start phases, and once at -40 C."""
-    cases = [{"temperature": temperature, "div_phase": phase, "limit": LOCK_LIMIT, "hold": HOLD}
-             for phase in START_PHASES]
-    if temperature != RAMP_START:
-        cases.append({"temperature": RAMP_START, "div_phase": START_PHASES[0], "limit": LOCK_LIMIT,
-                      "hold": HOLD})
-    results, seconds = cocotb_run.run_lock(parameters, cases, env["folder"] / "lock")
-    corner = results[:len(START_PHASES)]
-    cold = results[-1] if temperature != RAMP_START else results[0]
-    return corner, cold, seconds
+def lock_runs(env, parameters, temperature, end_tdcs):
+    """Reset to lock through the RTL over four start phases at the corner and at each other
+    temperature end, with the TDC measured there, and the placed release at each of them."""
+    temperatures = [(temperature, None)] + [(end, tdc_part(tdc)) for end, tdc in end_tdcs.items()]
+    cases, releases = [], []
+    for case_temperature, tdc in temperatures:
+        own = {"tdc": tdc} if tdc else {}
+        cases += [dict(own, temperature=case_temperature, div_phase=phase, limit=LOCK_LIMIT, hold=HOLD)
+                  for phase in START_PHASES]
+        releases.append(dict(own, temperature=case_temperature, div_phase=START_PHASES[0], limit=LOCK_LIMIT,
+                             release=[RELEASE_AFTER_FALL, RELEASE_FAST]))
+    results, seconds = cocotb_run.run_lock(parameters, cases + releases, env["folder"] / "lock")
+    count = len(START_PHASES)
+    ends = {end: results[count * (k + 1):count * (k + 2)] for k, end in enumerate(end_tdcs)}
+    return results[:count], ends, results[len(cases):], seconds
 
 
 def locked_state(result):
@@ -473,6 +514,8 @@ def main():
     dco, tdc, temperature = blocks["dco"], blocks["tdc"], blocks["temperature"]
     parameters = dict(parameters_of(dco, tdc, blocks["replica"]), temperature=temperature)
     (env["folder"] / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    (env["folder"] / "end_tdcs.json").write_text(json.dumps({f"{end:g}": tdc_part(end_tdc)
+                                                             for end, end_tdc in blocks["end_tdcs"].items()}))
 
     # BLOCK FIGURES
     figure("tdc_step_ps", tdc.step * 1e12)
@@ -486,12 +529,30 @@ def main():
     figure("hop_delay_down_ps", dco.hop_delay_down * 1e12)
     figure("fine_fit_residual_khz", np.max(np.abs(dco.fit_residual[-len(blocks["fine_points"]):])) * 1e-3)
 
+    for end, end_tdc in blocks["end_tdcs"].items():
+        label = f"{end:g}".replace("-", "m")
+        figure(f"tdc_step_{label}_ps", end_tdc.step * 1e12)
+        figure(f"tdc_clear_last_{label}_ns", end_tdc.clears.max() * 1e9)
+    figure("tdc_clear_first_ns", tdc.clears.min() * 1e9)
+    figure("tdc_clear_last_ns", tdc.clears.max() * 1e9)
+
     # LOCK FROM RESET
-    corner, cold, lock_seconds = lock_runs(env, parameters, temperature)
+    corner, ends, releases, lock_seconds = lock_runs(env, parameters, temperature, blocks["end_tdcs"])
+    for end, results in ends.items():
+        label = f"{end:g}".replace("-", "m")
+        times = [result["lock_time"] * 1e6 if result["locked"] else LOCK_LIMIT * 1e6 for result in results]
+        figure(f"lock_time_{label}_us", max(times))
+    end_times = [result["lock_time"] if result["locked"] else LOCK_LIMIT for results in ends.values()
+                 for result in results]
+    figure("lock_time_ends_us", max(end_times) * 1e6)
+    figure("release_after_fall_ns", max(result["release_after_fall"] for result in releases) * 1e9)
+    figure("release_locked", min(int(result["locked"]) for result in releases))
+    figure("release_lock_us", max(result["lock_time"] if result["locked"] else LOCK_LIMIT
+                                  for result in releases) * 1e6)
     failed = [k for k, result in enumerate(corner) if not result["locked"]]
-    if failed or not cold["locked"]:
+    if failed:
         figure("lock_time_us", LOCK_LIMIT * 1e6)
-        raise ModelError(f"no lock within {LOCK_LIMIT * 1e6:.0f} us in cases {failed or ['-40 C']}")
+        raise ModelError(f"no lock within {LOCK_LIMIT * 1e6:.0f} us in cases {failed}")
     figure("lock_time_us", max(result["lock_time"] for result in corner) * 1e6)
     state = locked_state(corner[0])
     figure("gain_word", state["gain"])
@@ -523,7 +584,11 @@ def main():
             "cycle_density": list(blocks["noise"]["density"])}))
 
     # TEMPERATURE RAMP
-    ramp = runs.ramp(parameters, state=locked_state(cold))
+    # The ramp starts locked at the cold end. Where no run locked there, it starts from the codes
+    # nearest 4 GHz.
+    cold = corner if temperature == RAMP_START else ends.get(RAMP_START, [])
+    cold = [result for result in cold if result["locked"]]
+    ramp = runs.ramp(parameters, state=locked_state(cold[0]) if cold else None)
     figure("ramp_lol_count", ramp["lol_count"])
     figure("ramp_peak_error_ps", ramp["peak_error_ps"])
     figure("ramp_band_hops", ramp["hops"])

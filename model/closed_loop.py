@@ -4,7 +4,9 @@ import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from .constants import RATIO, T_REF
+from .constants import F_TARGET, RATIO, T_REF
+
+SEARCH_FINE = 208     # FINE during the band search, pufloc_logic's SEARCH_FINE
 
 FEMTO = 1e-15
 
@@ -24,10 +26,14 @@ class ClosedLoop:
     at the frequency of the band held by the retiming flops and the FINE that the logic drives just
     after that edge. The samplers' word reaches q clock_to_q after the DIV edge, and the comparator
     decides at each falling REF edge while cmp_en is high.
+
+    release, when given as (delay, share), moves the first DIV edge after the datapath's release
+    to delay after a falling REF edge and makes the DCO that share fast at the band it then holds
+    and FINE 208, the code of the band search.
     """
 
     def __init__(self, dut, dco, tdc, replica, temperature=27.0, ref_start=2e-9, div_start=None,
-                 clock_to_q=150e-12, band_at_start=None):
+                 clock_to_q=150e-12, band_at_start=None, release=None):
         self.dut = dut
         self.dco = dco
         self.tdc = tdc
@@ -38,10 +44,22 @@ class ClosedLoop:
         self.clock_to_q = float(clock_to_q)
         self.bank_band = band_at_start
         self.divider_running = True
+        self.release = release
+        self.frequency_scale = 1.0
+        self.released_at = None
+        self.ref_pin = self._pin("q_ref")
+        if tdc.ref_window is not None and self.ref_pin is None:
+            raise ValueError("the TDC has a REF sampler but the logic has no q_ref input")
         self.records = {"time": [], "ones": [], "band": [], "fine": [], "lock": [], "lol": []}
         self.ref_edges = 0
         self.reset_release = None
         self._tasks = []
+
+    def _pin(self, name):
+        try:
+            return getattr(self.dut, name)
+        except AttributeError:
+            return None
 
     # TIME
 
@@ -66,6 +84,8 @@ class ClosedLoop:
         dut.cmp.value = 0
         dut.dcc_cmp.value = 0
         dut.q.value = 0
+        if self.ref_pin is not None:
+            self.ref_pin.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
@@ -110,21 +130,38 @@ class ClosedLoop:
             previous_band = logic_band if self.bank_band is None else self.bank_band
             self.bank_band = logic_band
             dut.div_clk.value = 1
-            ones = self.tdc.ones(edge - self.last_ref_edge(edge))
+            lateness = edge - self.last_ref_edge(edge)
+            word = self.tdc.word(lateness)
+            ref_high = self.tdc.ref_high(lateness)
 
             await self.wait_until(edge + self.clock_to_q)
-            dut.q.value = (1 << ones) - 1
+            dut.q.value = word
+            if self.ref_pin is not None:
+                self.ref_pin.value = int(ref_high)
             await ReadOnly()
             fine = _value(dut.fine)
-            self._record(edge, ones, fine)
+            self._record(edge, self.tdc.ones(lateness), fine)
 
-            period = RATIO / self.dco.frequency(self.bank_band, fine, self.temperature(edge))
+            period = RATIO / (self.frequency_scale * self.dco.frequency(self.bank_band, fine, self.temperature(edge)))
+            if self.release is not None and self.released_at is None and _value(dut.running):
+                period = self._place_release(edge)
             jump = 0.0
             if self.bank_band - previous_band in (1, -1):
                 jump = self.dco.hop_delay(self.bank_band - previous_band)
             await self.wait_until(edge + 0.5 * period)
             dut.div_clk.value = 0
             edge += period + jump
+
+    def _place_release(self, edge):
+        """Period that puts the next DIV edge at the release's delay after a falling REF edge."""
+        delay, share = self.release
+        temperature = self.temperature(edge)
+        self.frequency_scale = (1.0 + share) * F_TARGET / self.dco.frequency(self.bank_band, SEARCH_FINE, temperature)
+        fall = self.last_ref_edge(edge) + 0.5 * T_REF
+        while fall + delay <= edge + 0.5 * T_REF:
+            fall += T_REF
+        self.released_at = fall + delay
+        return self.released_at - edge
 
     def _record(self, edge, ones, fine):
         dut = self.dut

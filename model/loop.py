@@ -59,14 +59,24 @@ class PlantArrays:
         self.hop_up = dco.hop_delay_up
         self.hop_down = dco.hop_delay_down
         self.thresholds = np.ascontiguousarray(tdc.thresholds, dtype=np.float64)
+        self.clears = np.ascontiguousarray(tdc.clears, dtype=np.float64)
+        # A TDC without a REF sampler reads as one whose sampler is always high.
+        window = (0.0, T_REF) if tdc.ref_window is None else tdc.ref_window
+        self.ref_window = np.array(window, dtype=np.float64)
 
 
 @njit(cache=False)
-def tdc_ones(thresholds, lateness):
+def tdc_ones(thresholds, clears, ref_window, lateness):
+    """Ones that the decoder counts, as Tdc.ones gives them."""
     lateness = lateness % T_REF
-    if lateness >= 0.5 * T_REF:
+    if lateness < ref_window[0] or lateness >= 0.5 * T_REF + ref_window[1]:
         return 0
-    return np.searchsorted(thresholds, lateness)
+    ones = 0
+    for k in range(len(thresholds)):
+        clear_at = 0.5 * T_REF + clears[k]
+        if (thresholds[k] <= lateness < clear_at) or lateness + T_REF < clear_at:
+            ones += 1
+    return ones
 
 
 @njit(cache=False)
@@ -87,8 +97,8 @@ def temperature_factor(temperatures, factors, temperature):
 
 @njit(cache=False)
 def twin_loop(state, base, band_u, fine_u, temperatures, factors, hop_up, hop_down, thresholds,
-              lateness, cycles, temperature, rate, walk_sigma, seed, substeps, step_cycle, step_size,
-              x_out, fine_out, band_out, flags_out, phase_out):
+              clears, ref_window, lateness, cycles, temperature, rate, walk_sigma, seed, substeps, step_cycle,
+              step_size, x_out, fine_out, band_out, flags_out, phase_out):
     """Runs cycles DIV edges from lateness x (s). The logic takes the word captured one edge earlier,
     and the bank takes the logic's BAND one edge after it changes.
 
@@ -97,7 +107,7 @@ def twin_loop(state, base, band_u, fine_u, temperatures, factors, hop_up, hop_do
     error at substeps points a cycle when substeps > 0.
     """
     np.random.seed(seed)
-    pins = tdc_ones(thresholds, lateness)
+    pins = tdc_ones(thresholds, clears, ref_window, lateness)
     bank_band = state[twin.BAND]
     peak = 0.0
     hops = 0
@@ -107,7 +117,7 @@ def twin_loop(state, base, band_u, fine_u, temperatures, factors, hop_up, hop_do
     for n in range(cycles):
         if n == step_cycle:
             lateness -= step_size
-        captured = tdc_ones(thresholds, lateness)
+        captured = tdc_ones(thresholds, clears, ref_window, lateness)
         band_before = state[twin.BAND]
         twin.div_cycle(state, pins)
         pins = captured
@@ -156,9 +166,9 @@ def run_twin(plant, state, lateness, cycles, temperature=27.0, rate=0.0, walk_si
     phase_out = np.empty(cycles * substeps if substeps > 0 else 1)
     lateness, peak, hops, lol_cycle = twin_loop(
         state, plant.base, plant.band_u, plant.fine_u, plant.temperatures, plant.factors, plant.hop_up,
-        plant.hop_down, plant.thresholds, float(lateness), int(cycles), float(temperature), float(rate),
-        float(walk_sigma), int(seed), int(substeps), int(step_cycle), float(step_size), x_out, fine_out,
-        band_out, flags_out, phase_out)
+        plant.hop_down, plant.thresholds, plant.clears, plant.ref_window, float(lateness), int(cycles),
+        float(temperature), float(rate), float(walk_sigma), int(seed), int(substeps), int(step_cycle),
+        float(step_size), x_out, fine_out, band_out, flags_out, phase_out)
     return {"lateness": x_out, "fine": fine_out, "band": band_out, "lock": flags_out & 1,
             "lol": (flags_out >> 1) & 1, "acquire": (flags_out >> 2) & 1, "phase": phase_out,
             "peak": peak, "hops": hops, "lol_cycle": lol_cycle, "end": lateness}

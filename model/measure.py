@@ -148,12 +148,38 @@ def tdc_thresholds(time, ref, taps, div, clocks, branch_of_tap, first_edge, leve
     return thresholds
 
 
-def _first_rise(time, value, level, after):
+def tdc_clears(time, ref, taps, div, clocks, branch_of_tap, first_edge, level):
+    """Time after REF's fall at which each sampler would read its tap low again, as the line resets."""
+    ref_rise = _first_rise(time, ref, level, first_edge)
+    ref_fall = _first_fall(time, ref, level, ref_rise)
+    div_edge = _first_rise(time, div, level, first_edge)
+    clock_delay = {name: _first_rise(time, trace, level, div_edge) - div_edge for name, trace in clocks.items()}
+    return np.array([_first_fall(time, taps[k], level, ref_fall) - ref_fall - clock_delay[branch_of_tap[k]]
+                     for k in range(TAPS)])
+
+
+def ref_window(time, ref, data, div, clock, first_edge, level):
+    """Lateness after REF's rise at which a sampler of REF turns to 1, and time after REF's fall at
+    which it turns to 0."""
+    ref_rise = _first_rise(time, ref, level, first_edge)
+    ref_fall = _first_fall(time, ref, level, ref_rise)
+    div_edge = _first_rise(time, div, level, first_edge)
+    clock_delay = _first_rise(time, clock, level, div_edge) - div_edge
+    rise = _first_rise(time, data, level, first_edge) - ref_rise - clock_delay
+    fall = _first_fall(time, data, level, ref_fall) - ref_fall - clock_delay
+    return rise, fall
+
+
+def _first_fall(time, value, level, after):
+    return _first_rise(time, -np.asarray(value), -level, after, "fell")
+
+
+def _first_rise(time, value, level, after, verb="rose"):
     below = value[:-1] < level
     above = value[1:] >= level
     index = np.nonzero(below & above & (time[1:] > after))[0]
     if len(index) == 0:
-        raise ModelError("a trace never rose")
+        raise ModelError(f"a trace never {verb}")
     i = index[0]
     return time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
 

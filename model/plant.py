@@ -150,13 +150,17 @@ class Dco:
 # TDC
 
 class Tdc:
-    """Line started by REF and sampled by DIV. ones counts the thresholds that DIV's lateness passed.
+    """Line started by REF and sampled by DIV, with the lateness of DIV after REF's rise.
 
-    thresholds[k] is the lateness at which the word turns from k to k+1 ones. The line resets while
-    REF is low, so DIV in the second half of the reference cycle reads no ones.
+    thresholds[k] is the lateness at which sampler k turns to 1. The line resets cell by cell once
+    REF falls, and clears[k] is the time after REF's fall at which sampler k turns back to 0, so a
+    line that is still clearing holds ones in its upper taps. The decoder counts ones, not the
+    thermometer's edge. ref_window, where a sampler also takes REF, is the lateness after REF's rise
+    at which it turns to 1 and the time after REF's fall at which it turns to 0, and the decoder
+    reads no ones while it holds 0. REF is high for half of each cycle.
     """
 
-    def __init__(self, thresholds):
+    def __init__(self, thresholds, clears=None, ref_window=None):
         self.thresholds = _finite("TDC thresholds", thresholds)
         if len(self.thresholds) != TAPS:
             raise ModelError(f"the TDC needs {TAPS} thresholds, got {len(self.thresholds)}")
@@ -164,6 +168,17 @@ class Tdc:
             raise ModelError("TDC thresholds must be positive and rise tap by tap")
         if self.thresholds[-1] >= T_REF / 2:
             raise ModelError("the TDC range reaches past the reference's high half")
+        self.clears = np.zeros(TAPS) if clears is None else _finite("TDC clear times", clears)
+        if len(self.clears) != TAPS or np.any(self.clears < 0):
+            raise ModelError(f"the TDC needs {TAPS} clear times, none before REF falls")
+        if np.any(self.clears >= T_REF / 2 + self.thresholds):
+            raise ModelError("a tap clears only after it has risen again")
+        self.ref_window = None
+        if ref_window is not None:
+            self.ref_window = tuple(float(value) for value in _finite("REF sampler window", ref_window))
+            if len(self.ref_window) != 2 or not 0 <= self.ref_window[0] < T_REF / 2 \
+                    or not 0 <= self.ref_window[1] < T_REF / 2:
+                raise ModelError("the REF sampler's window needs a rise and a fall within half a cycle")
         self.step = float(np.polyfit(np.arange(TAPS), self.thresholds, 1)[0])
         self.lock_delay = float(self.thresholds[LOCK_TAP])
 
@@ -171,14 +186,26 @@ class Tdc:
     def uniform(cls, step, lock_delay):
         return cls(lock_delay + (np.arange(TAPS) - LOCK_TAP) * float(step))
 
-    def ones(self, lateness):
+    def taps(self, lateness):
+        """Sampler decisions: risen in this cycle and not yet cleared, or still high from the last."""
         lateness = float(lateness) % T_REF
-        if lateness >= T_REF / 2:
-            return 0
-        return int(np.searchsorted(self.thresholds, lateness, side="left"))
+        clear_at = T_REF / 2 + self.clears
+        return ((self.thresholds <= lateness) & (lateness < clear_at)) | (lateness + T_REF < clear_at)
+
+    def ref_high(self, lateness):
+        if self.ref_window is None:
+            return True
+        lateness = float(lateness) % T_REF
+        return self.ref_window[0] <= lateness < T_REF / 2 + self.ref_window[1]
 
     def word(self, lateness):
-        return (1 << self.ones(lateness)) - 1
+        return int(sum(1 << k for k, high in enumerate(self.taps(lateness)) if high))
+
+    def ones(self, lateness):
+        """Ones that the decoder counts."""
+        if not self.ref_high(lateness):
+            return 0
+        return int(np.count_nonzero(self.taps(lateness)))
 
     def local_step(self, tap=LOCK_TAP, span=2):
         """Mean threshold spacing over span taps each side of tap."""
@@ -233,7 +260,7 @@ def plant_from_parameters(parameters):
         dco = Dco(dco_part["base"], dco_part["band_weights"], dco_part["unit_weights"], dco_part["bit_weights"],
                   dco_part["temperatures"], dco_part["factors"], dco_part["reference_temperature"],
                   dco_part.get("hop_delay_up", 0.0), dco_part.get("hop_delay_down", 0.0))
-        tdc = Tdc(parameters["tdc"]["thresholds"])
+        tdc = tdc_from_part(parameters["tdc"])
         replica_part = parameters["replica"]
         replica = Replica(replica_part["ratio_out"], replica_part["ratio_in"], replica_part.get("spread", 0.0))
     except KeyError as missing:
@@ -243,13 +270,22 @@ def plant_from_parameters(parameters):
     return dco, tdc, replica
 
 
+def tdc_from_part(part):
+    return Tdc(part["thresholds"], part.get("clears"), part.get("ref_window"))
+
+
+def tdc_part(tdc):
+    return {"thresholds": list(tdc.thresholds), "clears": list(tdc.clears),
+            "ref_window": None if tdc.ref_window is None else list(tdc.ref_window)}
+
+
 def parameters_of(dco, tdc, replica):
     return {
         "dco": {"base": dco.base, "band_weights": list(dco.band_weights), "unit_weights": list(dco.unit_weights),
                 "bit_weights": list(dco.bit_weights), "temperatures": list(dco.temperatures),
                 "factors": list(dco.factors), "reference_temperature": dco.reference_temperature,
                 "hop_delay_up": dco.hop_delay_up, "hop_delay_down": dco.hop_delay_down},
-        "tdc": {"thresholds": list(tdc.thresholds)},
+        "tdc": tdc_part(tdc),
         "replica": {"ratio_out": list(replica.ratio_out), "ratio_in": list(replica.ratio_in),
                     "spread": replica.spread},
     }

@@ -3,7 +3,7 @@ import unittest
 import numpy as np
 
 from model import constants as c
-from model import loop, noise
+from model import loop, noise, plant
 
 
 class ClosedForm(unittest.TestCase):
@@ -117,3 +117,16 @@ class DeadZone(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CompiledTdc(unittest.TestCase):
+    def test_twin_counts_the_ones_that_the_plant_gives(self):
+        thresholds = 300e-12 + (np.arange(32) - 16) * 7e-12
+        clears = 1.0e-9 + 55e-12 * np.arange(32)
+        for window in (None, (90e-12, 60e-12)):
+            tdc = plant.Tdc(thresholds, clears, window)
+            dco, _, _ = plant.nominal_plant()
+            arrays = loop.PlantArrays(dco, tdc)
+            for lateness in np.linspace(-3e-9, 11e-9, 2801):
+                self.assertEqual(loop.tdc_ones(arrays.thresholds, arrays.clears, arrays.ref_window, lateness),
+                                 tdc.ones(lateness), msg=f"window {window}, lateness {lateness * 1e9:.3f} ns")

@@ -77,6 +77,42 @@ class Quantiser(unittest.TestCase):
         self.assertEqual(tdc.ones(thresholds[16] - 1e-13), 16)
         self.assertEqual(tdc.ones(thresholds[16] + 1e-13), 17)
 
+    def test_line_still_clearing_reads_late(self):
+        clears = 1.0e-9 + 55e-12 * np.arange(32)
+        tdc = plant.Tdc(300e-12 + (np.arange(32) - 16) * 7e-12, clears)
+        self.assertEqual(tdc.ones(4e-9 + 0.9e-9), 32)
+        self.assertEqual(tdc.ones(4e-9 + 1.9e-9), 15)            # taps 17 to 31 still high
+        self.assertEqual(tdc.word(4e-9 + 1.9e-9), ((1 << 32) - 1) ^ ((1 << 17) - 1))
+        self.assertEqual(tdc.ones(4e-9 + 2.8e-9), 0)
+        self.assertEqual(tdc.ones(300e-12 + 1e-15), 17)
+
+    def test_ref_sampler_reads_no_ones_while_ref_is_low(self):
+        clears = 1.0e-9 + 55e-12 * np.arange(32)
+        tdc = plant.Tdc(300e-12 + (np.arange(32) - 16) * 7e-12, clears, (90e-12, 60e-12))
+        self.assertEqual(tdc.ones(4e-9 + 1.9e-9), 0)
+        self.assertEqual(tdc.ones(4e-9 + 50e-12), 32)              # REF low, not yet seen by the sampler
+        self.assertEqual(tdc.ones(4e-9 + 70e-12), 0)
+        self.assertEqual(tdc.ones(300e-12 + 1e-15), 17)
+        self.assertEqual(tdc.ones(80e-12), 0)
+        self.assertTrue(tdc.ref_high(100e-12))
+        self.assertFalse(tdc.ref_high(80e-12))
+
+    def test_line_not_cleared_by_the_next_edge_holds_its_taps(self):
+        clears = 3.9e-9 + 10e-12 * np.arange(32)                   # tap 31 clears 4.21 ns after REF falls
+        tdc = plant.Tdc(300e-12 + (np.arange(32) - 16) * 7e-12, clears)
+        self.assertEqual(tdc.ones(100e-12), 11)                    # taps 21 to 31 from the last cycle
+
+    def test_garbled_clears_fail(self):
+        thresholds = 300e-12 + (np.arange(32) - 16) * 7e-12
+        with self.assertRaises(plant.ModelError):
+            plant.Tdc(thresholds, np.full(31, 1e-9))
+        with self.assertRaises(plant.ModelError):
+            plant.Tdc(thresholds, np.full(32, -1e-12))
+        with self.assertRaises(plant.ModelError):
+            plant.Tdc(thresholds, np.full(32, 4.5e-9))               # clears after it rises again
+        with self.assertRaises(plant.ModelError):
+            plant.Tdc(thresholds, None, (5e-9, 0.0))
+
     def test_garbled_thresholds_fail(self):
         with self.assertRaises(plant.ModelError):
             plant.Tdc(np.arange(31) * 7e-12 + 1e-12)
@@ -110,6 +146,12 @@ class Parameters(unittest.TestCase):
         parameters = json.loads(json.dumps(plant.parameters_of(dco, tdc, replica)))
         again, _, _ = plant.plant_from_parameters(parameters)
         self.assertAlmostEqual(again.frequency(38, 256, 27.0), dco.frequency(38, 256, 27.0), delta=1.0)
+        clears = 1.0e-9 + 55e-12 * np.arange(32)
+        measured = plant.Tdc(tdc.thresholds, clears, (90e-12, 60e-12))
+        again = json.loads(json.dumps(plant.parameters_of(dco, measured, replica)))
+        _, tdc_again, _ = plant.plant_from_parameters(again)
+        self.assertEqual(tdc_again.ref_window, (90e-12, 60e-12))
+        self.assertEqual(tdc_again.ones(4e-9 + 1.9e-9), 0)
         del parameters["tdc"]
         with self.assertRaises(plant.ModelError):
             plant.plant_from_parameters(parameters)
@@ -218,6 +260,24 @@ class Waveforms(unittest.TestCase):
         self.assertLess(np.max(np.abs(thresholds * 1e12 - expected)), 0.05)
         self.assertAlmostEqual(thresholds[0] * 1e12, 150.0, delta=0.1)
         self.assertAlmostEqual(thresholds[16] * 1e12, 260.0, delta=0.1)
+
+
+    def test_tdc_clears_and_ref_window_from_ramps(self):
+        time = np.arange(0.0, 12e-9, 1e-12)
+        ramp = lambda start: np.clip((time - start) / 40e-12, 0.0, 1.0) * 1.8
+        pulse = lambda rise, fall: ramp(rise) - ramp(fall)
+        taps = [pulse(1.3e-9 + k * 7e-12, 6.0e-9 + k * 50e-12) for k in range(32)]
+        clocks = {"ck0": ramp(2.35e-9), "ck1": ramp(2.352e-9)}
+        branches = ["ck0"] * 16 + ["ck1"] * 16
+        ref = pulse(1.0e-9, 5.0e-9)
+        clears = measure.tdc_clears(time, ref, taps, ramp(2.2e-9), clocks, branches, 0.5e-9, 0.9)
+        expected = 1000.0 - 150.0 + 50.0 * np.arange(32) - 2.0 * (np.arange(32) >= 16)
+        self.assertLess(np.max(np.abs(clears * 1e12 - expected)), 0.05)
+        rise, fall = measure.ref_window(time, ref, pulse(1.1e-9, 5.08e-9), ramp(2.2e-9), ramp(2.3e-9), 0.5e-9, 0.9)
+        self.assertAlmostEqual(rise * 1e12, 100.0 - 100.0, delta=0.05)
+        self.assertAlmostEqual(fall * 1e12, 80.0 - 100.0, delta=0.05)
+        with self.assertRaises(plant.ModelError):
+            measure.tdc_clears(time, ref, taps[:31] + [ramp(1.5e-9)], ramp(2.2e-9), clocks, branches, 0.5e-9, 0.9)
 
 
 class Noise(unittest.TestCase):

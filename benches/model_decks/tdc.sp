@@ -1,4 +1,4 @@
-PUFLOC model bench: TDC taps after one reference edge
+PUFLOC model bench: TDC taps over one reference pulse
 
 .include $HEADER
 .include $NETLIST
@@ -19,7 +19,8 @@ XBIAS rext iref vref ibias vdd 0 bias
 XDIODE ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * REFERENCE AND DIVIDER
-* DIV rises once every tap has risen, to time the samplers' clock tree.
+* REF is high for half a cycle and then stays low until every tap has cleared. DIV rises once
+* every tap has risen, to time the samplers' clock tree.
 $REFERENCE
 $DIVIDER
 
@@ -28,13 +29,12 @@ $CODES
 
 $TDC
 
-.tran 5p $STOP 0 5p
-
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata tdc.txt $PROBES
+option temp = $TEMPERATURE
+tran 5p $STOP 0 5p
+wrdata $NAME.txt $PROBES
 .endc
 
 .end
