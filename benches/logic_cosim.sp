@@ -1,6 +1,6 @@
 .subckt logic_cosim REF DIV RSTN CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 BAND0 BAND1 BAND2 BAND3
-+ BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16
++ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF BAND0 BAND1 BAND2
++ BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16
 + FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 RAT0
 + RAT1 RAT2 RAT3 REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN LOCK LOL CALFAIL VDD VSS
 + mode=0 band=32 fine=256 gain=64 rat=8
@@ -9,7 +9,7 @@
 * Only one instance can run in a deck, because the Verilator shim keeps its
 * output history in static storage shared by every instance of the library.
 * The third word carries the duty trim, which the DCC bench wires itself, so
-* here its inputs are held low and its outputs go nowhere.
+* here its inputs are held low and its outputs go nowhere. Element 66 is QREF.
 a_logic [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10
 + d_q11 d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19 d_q20 d_q21 d_q22 d_q23 d_q24 d_q25
 + d_q26 d_q27 d_q28 d_q29 d_q30 d_q31 d_mode d_preset_band0 d_preset_band1 d_preset_band2
@@ -17,7 +17,7 @@ a_logic [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 
 + d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7 d_preset_fine8
 + d_preset_gain0 d_preset_gain1 d_preset_gain2 d_preset_gain3 d_preset_gain4 d_preset_gain5
 + d_preset_gain6 d_preset_gain7 d_preset_rat0 d_preset_rat1 d_preset_rat2 d_preset_rat3
-+ d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
++ d_low d_low d_qref d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 + d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 + d_low d_low ]
 + [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_ft0 d_ft1 d_ft2 d_ft3 d_ft4 d_ft5
@@ -34,10 +34,10 @@ a_logic [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 
 
 * INPUT BRIDGES
 a_inputs [ REF DIV RSTN CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
-+ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 ]
++ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF ]
 + [ d_ref d_div d_rstn d_cmp d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11
 + d_q12 d_q13 d_q14 d_q15 d_q16 d_q17 d_q18 d_q19 d_q20 d_q21 d_q22 d_q23 d_q24 d_q25 d_q26
-+ d_q27 d_q28 d_q29 d_q30 d_q31 ] logic_in
++ d_q27 d_q28 d_q29 d_q30 d_q31 d_qref ] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 a_low [ VSS ] [ d_low ] logic_level
@@ -79,6 +79,7 @@ cq28 Q28 VSS 3f  $ flop pin and short wire
 cq29 Q29 VSS 3f  $ flop pin and short wire
 cq30 Q30 VSS 3f  $ flop pin and short wire
 cq31 Q31 VSS 3f  $ flop pin and short wire
+cqref QREF VSS 3f  $ flop pin and short wire
 
 * PRESET LEVELS
 v_mode lv_mode VSS {mode}

@@ -333,6 +333,7 @@ def tdc_nets():
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "iref": "iref", "vref": "vref", "rext": "rext", "div": "div",
             "cmp": "cmp", "search": "search", "cmpen": "cmpen"}
     nets.update(spice.bus("q", 32))
+    nets["qref"] = "qref"
     nets.update(spice.bus("rat", 4))
     nets.update(spice.bus("replica", 4))
     return nets
@@ -533,6 +534,9 @@ def main():
         label = f"{end:g}".replace("-", "m")
         figure(f"tdc_step_{label}_ps", end_tdc.step * 1e12)
         figure(f"tdc_clear_last_{label}_ns", end_tdc.clears.max() * 1e9)
+    if tdc.ref_window is not None:
+        figure("ref_sample_rise_ps", tdc.ref_window[0] * 1e12)
+        figure("ref_sample_fall_ps", tdc.ref_window[1] * 1e12)
     figure("tdc_clear_first_ns", tdc.clears.min() * 1e9)
     figure("tdc_clear_last_ns", tdc.clears.max() * 1e9)
 

@@ -54,7 +54,7 @@ RRSTN rstnsource rstn 100
 VDIV div 0 0
 
 * LOGIC
-XLOGIC ref div rstn cmp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+XLOGIC ref div rstn cmp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12
 + ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30
 + fb0 fb1 fb2 fb3 rat0 rat1 rat2 rat3 replicalogic0 replicalogic1 replicalogic2 replicalogic3

@@ -1,5 +1,5 @@
 .subckt pufloc VDD VSS REF REXT CLK_OUT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
-+ Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 BAND0 BAND1 BAND2
++ Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF BAND0 BAND1 BAND2
 + BAND3 BAND4 BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16
 + FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 RAT0
 + RAT1 RAT2 RAT3 REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
@@ -11,7 +11,7 @@ XOSC VDD VSS IBIAS CLK_OUT DIV BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FT0 FT1 FT2 F
 
 * TDC AND TUNING
 XTDC VDD VSS REF IREF REXT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17
-+ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 RAT0 RAT1 RAT2 RAT3 REPLICA0 REPLICA1
++ Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF RAT0 RAT1 RAT2 RAT3 REPLICA0 REPLICA1
 + REPLICA2 REPLICA3 SEARCH CMPEN pufloc_tdc
 
 * BIAS
@@ -97,7 +97,7 @@ CWFB3 FB3 VSS 10f       $ logic to the fine bank
 .ends pufloc_osc
 
 .subckt pufloc_tdc VDD VSS REF IREF REXT DIV CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13
-+ Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 RAT0 RAT1 RAT2 RAT3
++ Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF RAT0 RAT1 RAT2 RAT3
 + REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN
 
 * TDC
@@ -105,8 +105,8 @@ XSTART REF VSS VSS VDD VDD START sky130_fd_sc_hd__buf_4  $ drives the first line
 XCORE START RAT0 RAT1 RAT2 RAT3 RATB0 RATB1 RATB2 RATB3 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
 + S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 VDD VSS tdc_core
 XSAMPLER S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31
-+ DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS tdc_sampler
++ START DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF VDD VSS tdc_sampler
 
 * LEG SWITCH DRIVERS
 * A leg is on when its RAT bit is 0, so the nfet gates take the inverted bit.
@@ -175,4 +175,5 @@ CWQ28 Q28 VSS 5f        $ sampler to the logic
 CWQ29 Q29 VSS 5f        $ sampler to the logic
 CWQ30 Q30 VSS 5f        $ sampler to the logic
 CWQ31 Q31 VSS 5f        $ sampler to the logic
+CWQREF QREF VSS 5f      $ sampler to the logic
 .ends pufloc_tdc

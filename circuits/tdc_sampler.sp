@@ -1,8 +1,11 @@
-.subckt tdc_sampler S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 VDD VSS
+.subckt tdc_sampler S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 REF DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF VDD VSS
 
 * Taps 15 and 16 share branch 2, so the codes around lock see no skew between
 * branches. The end branches carry four flip-flops on half-size inverters, so
 * every branch has the same load for its drive.
+* QREF samples the line's own start on the same edge. The line resets tap by
+* tap after REF falls and still holds ones for up to 4 ns, so the logic reads
+* the word as empty (early) whenever QREF is low.
 
 * CLOCK TREE
 XCK DIV VSS VSS VDD VDD CKB sky130_fd_sc_hd__inv_4        $ entry inverter, keeps the DIV load of earlier samplers
@@ -11,6 +14,7 @@ XCK1 CKB VSS VSS VDD VDD CK1 sky130_fd_sc_hd__inv_8       $ branch 1, taps 4 to 
 XCK2 CKB VSS VSS VDD VDD CK2 sky130_fd_sc_hd__inv_8       $ branch 2, taps 12 to 19
 XCK3 CKB VSS VSS VDD VDD CK3 sky130_fd_sc_hd__inv_8       $ branch 3, taps 20 to 27
 XCK4 CKB VSS VSS VDD VDD CK4 sky130_fd_sc_hd__inv_4       $ branch 4, taps 28 to 31
+XCKR CKB VSS VSS VDD VDD CKR sky130_fd_sc_hd__inv_1       $ own branch for the REF flip-flop, so no tap branch takes its load
 CWDIV DIV VSS 5f          $ input route
 CWCKB CKB VSS 12f         $ trunk along the sampler to the five branch inverters
 CWCK0 CK0 VSS 5f          $ half branch
@@ -18,6 +22,12 @@ CWCK1 CK1 VSS 10f         $ branch, same length for the three full branches
 CWCK2 CK2 VSS 10f         $ branch
 CWCK3 CK3 VSS 10f         $ branch
 CWCK4 CK4 VSS 5f          $ half branch
+CWCKR CKR VSS 3f          $ short branch to one flip-flop
+
+* REF
+XFFREF CKR REF VSS VSS VDD VDD QREF sky130_fd_sc_hd__dfxtp_1 $ REF high at the DIV edge
+CWQREF QREF VSS 5f        $ route to the logic
+CWREF REF VSS 3f          $ tap of the line's start
 
 * TAP 0
 XFF0 CK0 S0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dfxtp_1   $ samples on the DIV rising edge

@@ -23,7 +23,7 @@ module pufloc_cosim (
   assign {out_word0, out_word1, out_word2} = pin_out;
 
   // INPUTS
-  logic        ref_clk, rst_n, mode, dcc_mode;
+  logic        ref_clk, rst_n, mode, dcc_mode, q_ref;
   logic [31:0] q;
   logic [5:0]  band_preset;
   logic [8:0]  fine_preset;
@@ -34,9 +34,10 @@ module pufloc_cosim (
   assign rst_n   = pin_in[2];
   assign mode    = pin_in[36];
 
-  // Elements 64 and 65 are the duty comparator and the trim request. The
-  // rest of the third word has no use yet.
+  // Elements 64 and 65 are the duty comparator and the trim request, and 66
+  // is the REF sample. The rest of the third word has no use yet.
   assign dcc_mode = pin_in[65];
+  assign q_ref    = pin_in[66];
 
   always_comb begin
     for (int k = 0; k < 32; k++) q[k]           = pin_in[4 + k];
@@ -107,6 +108,7 @@ module pufloc_cosim (
     .cmp       (pin_in[3]),
     .dcc_cmp   (pin_in[64]),
     .q         (q),
+    .q_ref     (q_ref),
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
     .reg_we    (reg_we),

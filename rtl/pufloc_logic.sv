@@ -8,6 +8,7 @@ module pufloc_logic #(
   input  logic        cmp,
   input  logic        dcc_cmp,      // duty detector comparator, 1 above 50 %
   input  logic [31:0] q,
+  input  logic        q_ref,        // REF sampled with q, low while REF was low
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,
@@ -238,7 +239,15 @@ module pufloc_logic #(
   logic signed [8:0] shift;
   logic        [8:0] fine_next, integ_code;
 
-  tdc_decode u_tdc_decode (.q(q), .ones(ones), .error(error));
+  // TDC WORD
+  // The line clears tap by tap for up to 4 ns after REF falls, so a DIV edge
+  // while REF is low can still find ones. It is early by up to half a cycle,
+  // and the word is read as empty.
+  logic [31:0] word;
+
+  assign word = q_ref ? q : '0;
+
+  tdc_decode u_tdc_decode (.q(word), .ones(ones), .error(error));
 
   gain_cal u_gain_cal (
     .clk       (div_clk),
@@ -256,7 +265,7 @@ module pufloc_logic #(
   pi_filter u_pi_filter (
     .clk        (div_clk),
     .rst_n      (div_rst_n),
-    .q          (q),
+    .q          (word),
     .gain       (div_gain),
     .acquire    (div_acquire || boost),
     .freeze     (div_freeze),

@@ -627,10 +627,10 @@ class BadTaps(unittest.TestCase):
 
 
 def sampler_branches(text):
-    """Clock branch of flip-flops 0 to 31 from the XFF lines of tdc_sampler."""
+    """Clock branch of flip-flops 0 to 31 from the numbered XFF lines of tdc_sampler."""
     branches = {}
     for line in text.splitlines():
-        if line.upper().startswith("XFF"):
+        if re.match(r"XFF\d", line, re.IGNORECASE):
             match = re.match(r"XFF(\d+) CK(\d+) S(\d+) ", line, re.IGNORECASE)
             if not match or match.group(1) != match.group(3):
                 raise ValueError(f"unparsed flip-flop line: {line}")

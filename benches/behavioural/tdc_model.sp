@@ -1,5 +1,6 @@
-* Behavioural 32-tap TDC, not a circuit: REF delayed by offset + k*step and sampled on the rising DIV edge
-.subckt tdc_model REF DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31
+* Behavioural 32-tap TDC, not a circuit: REF delayed by offset + k*step and sampled on the rising DIV edge,
+* and REF itself sampled on the same edge
+.subckt tdc_model REF DIV Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF
 + step=7p offset=100p edge=30p
 
 * DELAYED REFERENCE
@@ -101,9 +102,10 @@ asample28 tap28 DIV NULL NULL bit28 nbit28 sampler
 asample29 tap29 DIV NULL NULL bit29 nbit29 sampler
 asample30 tap30 DIV NULL NULL bit30 nbit30 sampler
 asample31 tap31 DIV NULL NULL bit31 nbit31 sampler
+asampleref REF DIV NULL NULL bitref nbitref sampler
 .model sampler d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 data_load=1e-15 clk_load=1e-15)
 
 * OUTPUT LEVELS
-aout [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 bit20 bit21 bit22 bit23 bit24 bit25 bit26 bit27 bit28 bit29 bit30 bit31] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31] level
+aout [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12 bit13 bit14 bit15 bit16 bit17 bit18 bit19 bit20 bit21 bit22 bit23 bit24 bit25 bit26 bit27 bit28 bit29 bit30 bit31 bitref] [Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF] level
 .model level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={edge} t_fall={edge})
 .ends tdc_model

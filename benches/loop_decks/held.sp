@@ -46,8 +46,8 @@ CDIVROUTE div 0 25f              $ top-level route and the sampler's input route
 * The logic is held in reset in forced mode, so it drives the presets exactly as in the whole deck.
 $REFERENCE
 VRSTN rstn 0 0
-XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q band0
-+ band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
+XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q
++ band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
 + ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2
 + fb3 rat0 rat1 rat2 rat3 replica0 replica1 replica2 replica3 search cmpen lock lol calfail vdd 0
 + logic_cosim $LOGIC

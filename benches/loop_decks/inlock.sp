@@ -39,16 +39,16 @@ VRSTN rstn 0 pwl(0 0 $RESET 0 {$RESET + 100p} {vdd})
 
 * PLL
 XPLL vdd 0 ref rext clk_out div cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 band0 band1 band2 band3 band4
-+ band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18
++ q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 qref band0 band1 band2 band3
++ band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18
 + ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2
 + rat3 replica0 replica1 replica2 replica3 search cmpen pufloc
 CLOAD clk_out 0 200f             $ output load
 
 * LOGIC
 XLOGIC ref div rstn cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
-+ q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 band0 band1 band2 band3 band4 band5 ft0 ft1
-+ ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21
++ q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 qref band0 band1 band2 band3 band4 band5 ft0
++ ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21
 + ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 rat0 rat1 rat2 rat3 replica0
 + replica1 replica2 replica3 search cmpen lock lol calfail vdd 0 logic_cosim
 + $LOGIC

@@ -47,7 +47,7 @@ CWREPLICA3 replica3 0 10f        $ logic to the replica
 * search it stops for want of divider edges, which does not touch the tuned code.
 VDIV div 0 0
 VQ q 0 0
-XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q
+XLOGIC ref div rstn cmp q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q q
 + band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12
 + ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0
 + fb1 fb2 fb3 rat0 rat1 rat2 rat3 replica0 replica1 replica2 replica3 search cmpen lock lol

@@ -28,14 +28,14 @@ $CODES
 $DIVIDER
 
 XTDC vdd 0 ref iref rext div cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
-+ q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 rat0 rat1 rat2 rat3 replica0 replica1
++ q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 qref rat0 rat1 rat2 rat3 replica0 replica1
 + replica2 replica3 search cmpen pufloc_tdc
 
 * LOGIC
 * Held in reset, it loads REF, DIV and Q as in the whole deck. Its outputs go nowhere.
 VRSTN rstn 0 0
 XLOGIC ref div rstn cmp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
-+ q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 lb0 lb1 lb2 lb3 lb4 lb5 lt0 lt1 lt2 lt3 lt4
++ q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 qref lb0 lb1 lb2 lb3 lb4 lb5 lt0 lt1 lt2 lt3 lt4
 + lt5 lt6 lt7 lt8 lt9 lt10 lt11 lt12 lt13 lt14 lt15 lt16 lt17 lt18 lt19 lt20 lt21 lt22 lt23
 + lt24 lt25 lt26 lt27 lt28 lt29 lt30 lf0 lf1 lf2 lf3 lr0 lr1 lr2 lr3 lp0 lp1 lp2 lp3 ls lc ll
 + lo lx vdd 0 logic_cosim

@@ -13,6 +13,7 @@ vdd VDD 0 {vdd}
 vref REF 0 pulse(0 {vdd} 0.5n 50p 50p 3.95n 8n)
 vdiv DIV 0 pulse(0 {vdd} 2.5n 50p 50p 3.95n 8n)
 vrstn RSTN 0 pwl(0 0 40n 0 40.05n {vdd})
+vqref QREF 0 {vdd}                $ DIV comes while REF is high
 
 * REPLICA AND COMPARATOR
 * The replica is (0.823 + 0.025 code + 0.0127 SEARCH) of nominal times
@@ -24,8 +25,8 @@ crep repf 0 1p
 bcmp CMP 0 v={vdd}*(v(repf) > 1)
 
 xlogic REF DIV RSTN CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18
-+ Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
-+ FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19
++ Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 QREF BAND0 BAND1 BAND2 BAND3 BAND4
++ BAND5 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19
 + FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FB0 FB1 FB2 FB3 RAT0 RAT1 RAT2 RAT3
 + REPLICA0 REPLICA1 REPLICA2 REPLICA3 SEARCH CMPEN LOCK LOL CALFAIL VDD 0
 + logic_cosim mode={preset_mode} band={preset_band} fine={preset_fine} gain={preset_gain} rat={preset_rat}

@@ -285,6 +285,7 @@ async def reset_test(dut, x_inputs):
     await Timer(1, "ps")
     dut.rst_n.value = 1
     dut.q.value = LogicArray(unknown * 16 + ("X" if x_inputs else "1") * 16)
+    dut.q_ref.value = LogicArray("X" if x_inputs else "1")
     for name, width in (("cmp", 1), ("dcc_cmp", 1), ("reg_addr", 4), ("reg_wdata", 8), ("reg_we", 1)):
         getattr(dut, name).value = LogicArray(unknown * width)
 

@@ -80,6 +80,7 @@ async def twin_follows_rtl(dut):
     dut.cmp.value = 0
     dut.dcc_cmp.value = 0
     dut.q.value = word(16)
+    dut.q_ref.value = 1
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0

@@ -8,6 +8,7 @@ module tb_pufloc_logic;
   logic        cmp = 0;
   logic        dcc_cmp = 0;
   logic [31:0] q = 32'h0000ffff;
+  logic        q_ref = 1;         // the DIV edges stay in REF's high half
   logic [3:0]  reg_addr = '0;
   logic [7:0]  reg_wdata = '0;
   logic        reg_we = 0;
