@@ -4,6 +4,7 @@ import resource
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 from cocotb.utils import get_sim_time
@@ -354,6 +355,29 @@ async def corner_ss(dut):
 @timed
 async def corner_ff(dut):
     await corner(dut, "ff")
+
+
+# RELEASE WHILE THE LINE CLEARS
+
+@timed
+async def release_while_clearing(dut):
+    # The extracted core at tt and 125 C clears tap k 1.009 + 0.0564 k ns after REF falls, within
+    # 12 ps, and its REF sampler turns to 1 40 ps after REF rises and to 0 27 ps after it falls
+    # (model bench at tt). DIV 1.9 ns after the fall finds 16 ones, which QREF must cancel.
+    case = "release 1.9 ns after REF falls, 125 C"
+    die, tdc, replica = plants.corner_plant("tt")
+    clears = 1.009e-9 + 0.0564e-9 * np.arange(32)
+    line = Tdc(263e-12 + 8.35e-12 * np.arange(32), clears, (40e-12, 27e-12))
+    loop = BenchLoop(dut, die, line, replica, temperature=125.0, release=(1.9e-9, 4e-4))
+    await loop.launch()
+    await loop.reset()
+    locked = await loop.run_until(lambda: level(dut.lock) == 1, LOCK_LIMIT)
+    loop.lock_time = None if locked is None else locked - loop.reset_release
+    results.check(case, "release placed in REF's low half with 16 taps still high",
+                  loop.released_at is not None and line.ones(loop.released_at - loop.ref_start) == 0
+                  and bin(line.word(loop.released_at - loop.ref_start)).count("1") == 16)
+    results.check(case, f"lock within {LOCK_LIMIT * 1e6:.0f} us", locked is not None, lock_time_text(loop))
+    loop.stop()
 
 
 # RESISTOR OUTSIDE THE TUNING RANGE
