@@ -415,3 +415,8 @@ finding has a test or a run that covers it, or names the step that will.
      - One REF cycle of the loop benches' reading deck at tt and ss with every node kept (design
        note "CPU cost of the transistor loop", section Settling run of the loop bench); pending
        row tdc_line_reset
+   * - 44
+     - A release 1.9 ns after REF falls reads late on the clearing line; no lock at tt, 125 C.
+     - serious
+     - QREF samples REF on the DIV edge; its low empties the word.
+     - Rows lock_release_clearing, lock_time_ends; logic bench release case

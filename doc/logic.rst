@@ -65,6 +65,10 @@ Ports
    * - ``q[31:0]``
      - in
      - sampler outputs, captured on the previous DIV edge
+   * - ``q_ref``
+     - in
+     - REF sampled on the same DIV edge as ``q``. While it is low the word is read as empty
+       (``e = -33``), because the line still clears for up to 4 ns after REF falls
    * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
      - in
      - register bus, written on a REF rising edge with ``reg_we`` high
@@ -535,13 +539,13 @@ Note the following when using the wrapper:
 - All outputs are 0 for the first 100 ps of a run. Verilator applies the asynchronous
   reset on the first edge of each clock, so in ``mode=0`` the reset codes show from the
   first DIV edge on.
-- The shim reads only 32 bits of a port, so the logic is packed into two input and
-  two output words.
+- The shim reads only 32 bits of a port, so the logic is packed into three input and
+  three output words.
 
 The order of the nodes in the d_cosim line is the order below. The shim maps element
 0 to bit 31 of the first port that Verilator lists, and Verilator lists ports of
-equal width in declaration order. The port names ``in_word0``, ``in_word1``,
-``out_word0`` and ``out_word1`` also sort in that order.
+equal width in declaration order. The port names ``in_word0`` to ``in_word2`` and
+``out_word0`` to ``out_word2`` also sort in that order.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +566,10 @@ equal width in declaration order. The port names ``in_word0``, ``in_word1``,
      - gain bits 0 to 7
    * - 60 to 63
      - rat bits 0 to 3
+   * - 64, 65
+     - duty comparator and trim request, wired by the dcc bench only
+   * - 66
+     - QREF
 
 .. list-table::
    :header-rows: 1
@@ -584,6 +592,8 @@ equal width in declaration order. The port names ``in_word0``, ``in_word1``,
      - FINE bits 0 to 8 (probes)
    * - 63
      - released (probe)
+   * - 64 to 69
+     - DCC0 to DCC4, duty comparator enable
 
 Integer twin
 ------------

@@ -27,7 +27,12 @@ the DIV edge and a late DIV edge gives more ones.
   in the law. The taps on the line nodes are D0 to D3.
 - Tap buffers (tdc_tap) and samplers (tdc_sampler). Each tap drives a
   two-inverter buffer inside tdc_core, and each buffer output a kit dfxtp_1
-  clocked by DIV through a tree of kit inverters.
+  clocked by DIV through a tree of kit inverters. A 33rd dfxtp_1 on its own
+  branch of the tree samples the line's start node (QREF), and the logic reads
+  the word as empty while QREF is low. A DIV edge in REF's low half is early,
+  but the line still holds ones for up to 4 ns after REF falls, because it
+  resets one tap after the other (design note "Release while the line still
+  clears").
 - Replica (tdc_rat). Copies of the tuned string in series, fed by a multiple of
   IREF and compared with REXT (RAT design note).
 
@@ -51,8 +56,8 @@ Ports and loads
      - D0 to D4, the 28 inner taps, RAT0 to RAT3, RATB0 to RATB3, VDD, VSS
      - Leg i is on when RAT[i] is 0. RATB[i] must be its complement
    * - tdc_sampler
-     - S0 to S31, DIV, Q0 to Q31, VDD, VSS
-     - Flip-flops and the DIV clock tree
+     - S0 to S31, REF, DIV, Q0 to Q31, QREF, VDD, VSS
+     - Flip-flops and the DIV clock tree. REF takes the line's start node
 
 Results
 -------
@@ -141,7 +146,14 @@ core, RAT code 0), tap 31 fell 3.94 ns after REF fell at the pin and the dummy
 taps past D4 4.5 ns after, against 2.85 and 3.3 ns at tt (design note "CPU cost
 of the transistor loop", section Settling run of the loop bench). With REF at
 125 MHz the last tap is then reset 0.1 ns before the next REF edge.
-The datasheet will state the condition of use.
+The model bench's one REF pulse on the extracted core, with each sampler's clock
+delay taken off, gives the last tap's clear 2.69 ns after REF falls at tt,
+3.73 ns at ss and 4.05 ns at ss and -40 C, which is 0.05 ns after the next REF
+edge and still ahead of the first tap's own threshold. The datasheet states the
+condition of use.
+
+While the line clears, the REF sample makes the logic read the word as empty,
+so the reading in REF's low half does not depend on how far the reset has come.
 
 Resistor spread
 ---------------

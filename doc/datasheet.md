@@ -22,7 +22,7 @@ The pins that a user of PUFLOC connects:
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V ±5 % |
-| REF | input | 125 MHz reference at CMOS levels. The TDC line starts on its rising edge and resets while it is low |
+| REF | input | 125 MHz reference at CMOS levels. The TDC line starts on its rising edge and resets while it is low, and a DIV edge that finds it low reads early |
 | REXT | analog | off-chip 10 kΩ 0.1 % resistor to VSS |
 | RSTN | input | reset, asserted low asynchronously, released through two flops in each clock domain |
 | CLK_OUT | output | 4.000 GHz into 200 fF |
@@ -36,6 +36,7 @@ The nets between `pufloc` and `pufloc_logic`:
 |---|---|---|---|
 | DIV | dividers | logic, samplers | 125 MHz divider clock in lock |
 | Q[31:0] | samplers | logic | TDC word, captured on the DIV edge |
+| QREF | samplers | logic | REF, captured on the same DIV edge; while it is low the logic reads the word as empty (early) |
 | CMP | RAT comparator | logic | 1 when the replica resistance is above REXT |
 | BAND[5:0] | logic | coarse bank | band, retimed by flip-flops beside the bank on the next DIV edge |
 | FT[30:0], FB[3:0] | logic | fine bank | thermometer of FINE[8:4] and FINE[3:0] |
@@ -78,7 +79,9 @@ GAIN, BAND, FINE and the two steps reach the DIV domain only while its datapath 
 | Load on CLK_OUT | 200 fF |
 | Output | 4.000 GHz, integer ratio 32 |
 
-The TDC line resets only while REF is low, one tap after the other. On the drawn line at ss tap 31 falls 3.94 ns and the dummy taps past it 4.51 ns after REF falls at the pin, against 4.05 ns for the next REF edge to reach the pin and about 0.3 ns more for it to reach the dummy taps (one REF cycle of the loop benches' reading deck with every node kept, extracted core; TDC design note, "Conditions of use"). A 125 MHz reference at 50 % duty therefore leaves the last tap only 0.1 ns of margin at ss, and REF must not be low for less than 4 ns. The slow and cold crossing has not been measured, and a parallel reset of the line is on the pending list (tdc_line_reset).
+The TDC line resets only while REF is low, one tap after the other. On the drawn line at ss tap 31 falls 3.94 ns and the dummy taps past it 4.51 ns after REF falls at the pin, against 4.05 ns for the next REF edge to reach the pin and about 0.3 ns more for it to reach the dummy taps (one REF cycle of the loop benches' reading deck with every node kept, extracted core; TDC design note, "Conditions of use"). A 125 MHz reference at 50 % duty therefore leaves the last tap only 0.1 ns of margin at ss, and REF must not be low for less than 4 ns. At ss and -40 °C the model bench's single REF pulse on the extracted core puts the last tap's clear 4.05 ns after REF falls, 0.05 ns after the next REF edge and still ahead of the first tap's threshold. A parallel reset of the line is on the pending list (tdc_line_reset).
+
+A DIV edge that finds REF low is early by up to half a cycle, while the line may still hold ones. The samplers therefore also capture REF (QREF), and the logic reads the word as empty while QREF is low, so the TDC's error has the right sign over the whole reference cycle.
 
 The benches feed REF from a pulse source with 50 ps edges behind 100 or 200 Ω into kit inverters, and load CLK_OUT with 200 fF.
 
