@@ -25,8 +25,11 @@ that started the TDC.
   after edge ``n`` and the BAND that the retiming flops took at edge ``n``. The flops take the
   logic's BAND as it was before the edge, so a band reaches the bank one DIV edge after the logic
   changes it. A hop adds its measured timing shift to ``x``.
-- TDC. ``ones = #{k : thresholds[k] < x}`` while REF is high, and 0 in its low half, when the line
-  resets. The 32 thresholds are measured, so the TDC step and its transfer curve are both in.
+- TDC. Tap ``k`` reads 1 from ``thresholds[k]`` until ``T_ref/2 + clears[k]``, because the line
+  resets tap by tap after REF falls, and the decoder counts the ones. It reads 0 ones while the
+  REF sample reads low, from ``T_ref/2 + ref_fall`` to ``T_ref + ref_rise``. The thresholds, the
+  clear times and the REF sample's window are measured, so the TDC step, its transfer curve and
+  the reading while the line clears are all in.
 - Latency. The word captured at edge ``n`` reaches the filter at edge ``n+1``.
 - Filter and lock detection. ``model/logic.py``, the same integers as ``rtl/``:
   ``e = 2*ones - 33``, ``FINE = clamp(round(integ + Kp*e))``, ``integ = clamp(integ + Ki*e)``.
@@ -60,8 +63,10 @@ Measurements at the corner
      - replica voltage over VREF at all 16 codes, search leg out and in (DC); the code the search
        keeps
    * - ``tdc.sp``
-     - one REF edge through ``pufloc_tdc``, then one DIV edge: the lateness at which each
-       sampler's data edge meets its clock edge (the 32 thresholds)
+     - one REF pulse of half a cycle through ``pufloc_tdc``, then one DIV edge: the lateness at
+       which each sampler's data edge meets its clock edge (the 32 thresholds), the time after
+       REF falls at which each tap's falling edge meets it (the clear times), and the same two
+       edges for the REF sample; at the corner temperature and at each other temperature end
    * - ``oscillator.sp`` (bands)
      - the tank, buffers and divider with the coarse bank driven directly, bands 63, 62, 60, 56,
        48, 32 and 0 at FINE 256, clearing one BAND bit at a time
@@ -99,7 +104,9 @@ same tank voltages. The DCO's timing then walks with ``d<dt^2>/dt = <h^2 S>/2`` 
 which the model adds in four steps a cycle from a seeded generator. The run has both quantisers
 (TDC thresholds and integer FINE) and lasts 2^20 cycles. Its output timing is integrated from
 10 kHz to 40 MHz. The estimate leaves out flicker noise, the reference's own noise and the
-noise of the TDC and divider.
+noise of the TDC and divider. The TDC moves only by the DCO's own walk, so its quantisation is
+hardly dithered and mostly cancels, and the figure is a lower bound: the TDC step's quantisation
+taken as white noise of step²/12 a sample is not in it.
 
 The rows
 --------
@@ -112,6 +119,13 @@ The rows
    * - ``model.lock_time_us``
      - the RTL in Icarus against the plants, from reset with the resistor search and the band
        search, four start phases of DIV, the latest LOCK
+   * - ``model.lock_time_ends_us``
+     - the same at each temperature end other than the corner's (-40 and 125 C at tt, -40 C at
+       ss, 125 C at ff), with the TDC measured at that temperature
+   * - ``model.release_locked``
+     - 1 where the loop locks from reset when the first DIV edge after the datapath's release is
+       placed 1.9 ns after REF falls and the DCO is made 0.04 % fast at the kept band and FINE 208,
+       at the corner and each other temperature end
    * - ``model.bandwidth_mhz``, ``model.peaking_db``
      - closed form above with the measured G and the RTL's gain word
    * - ``model.jitter_ps``
@@ -347,6 +361,50 @@ at tt with the bench of commit b00b2cb (runs out_model4_tt and out_model_base_tt
 against 308 (-7 %). The compare bench measures the blocks the same way at every corner without
 kicks, and the fault fault_circuit_model reruns this bench at every corner, so the cut counts nine
 times in a whole sign-off. The other runs are unchanged.
+
+Lock at the temperature ends and from a clearing line
+-----------------------------------------------------
+
+The TDC run keeps REF high for half a cycle and then low until every tap has cleared, at the
+corner temperature and at each other temperature end. Figures of ``signoff sim
+signoff/pufloc.toml model --corner C -j 1`` on commit 03c8cc9, extracted core, the REF sample in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - last tap clears after REF falls, ns (corner; other ends)
+     - 2.69; 2.72 at -40 C, 2.75 at 125 C
+     - 3.73; 4.05 at -40 C
+     - 2.02; 2.24 at 125 C
+   * - REF sample turns to 1 after REF rises, ps
+     - 51
+     - 43
+     - 75
+   * - lock_time_us (corner)
+     - 17.35
+     - 16.26
+     - 17.92
+   * - lock_time_ends_us
+     - 17.51
+     - 17.67
+     - 18.30
+   * - release_lock_us (release 1.9 ns after REF falls)
+     - 17.51
+     - 17.63
+     - 18.31
+   * - cpu_total_s
+     - 164
+     - 118
+     - 130
+
+Without the REF sample (commit 7dec57b) the release did not lock within 40 us at 125 C at tt,
+where the loop hopped upward band after band, nor at either temperature at ss. It locked at 27 and
+-40 C at tt and at both temperatures at ff (design note "Release while the line still clears"). Each TDC run takes 17 to 27 CPU seconds in place of 6, because it now runs 11 ns and
+one run more at every other temperature end.
 
 Figures
 -------
