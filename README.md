@@ -18,7 +18,10 @@ ecacbe8 (136.6 minutes on this machine, SIGNOFF OPEN with only the six flow rows
 holds it; the other blocks are schematic (kit devices with junction areas and estimated wire
 loads). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at a time.
 Model rows are figures of the loop model, whose blocks the model bench measures at the same
-corner, and the jitter is an estimate. The loop bench runs the TDC, resistor tuning, bias and logic
+corner. The jitter figure is a lower bound: its model run moves the TDC only by the DCO's own
+random walk, so the TDC's quantisation is hardly dithered and mostly cancels, and the TDC step's
+quantisation taken as white noise of step²/12 a sample is not in it. REF, divider and sampler
+timing noise are not in the run either. The loop bench runs the TDC, resistor tuning, bias and logic
 as transistors and d_cosim, with a behavioural oscillator and dividers fitted at the same corner.
 The inlock and compare benches run every block as transistors. The logic bench runs the RTL in
 Icarus around the model's plants. The corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and
@@ -40,7 +43,7 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | lock_time, us | ≤ 20 | 17.35 | 16.26 | 17.92 | model |
 | loop_bandwidth, MHz | 0.6 to 3.0 | 1.50 | 1.49 | 1.49 | model |
 | loop_peaking, dB | ≤ 2 | 1.00 | 1.00 | 1.00 | model |
-| jitter, ps rms (estimate) | ≤ 1.5 | 0.21 | | | model |
+| jitter, ps rms (lower bound, see above) | ≤ 1.5 | 0.21 | | | model |
 | ramp_lol | 0 | 0 | 0 | 0 | model |
 | ramp_phase_error, ps | ≤ 25 | 13.0 | 11.6 | 1.8 | model |
 | ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |

@@ -91,7 +91,7 @@ The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 
 - "schematic" is kit devices with junction areas and estimated wire loads.
 - "extracted core" is the drawn TDC core (line, strings and tap buffers) as extracted from its layout, with the rest schematic.
-- "model" is the sampled loop model, whose block figures the model bench measures on transistors at the same corner. Jitter is an estimate from the DCO's .noise, the fine-bank step and the TDC step, since ngspice devices are silent in transient.
+- "model" is the sampled loop model, whose block figures the model bench measures on transistors at the same corner. Jitter is an estimate from the DCO's .noise, the fine-bank step and the TDC step, since ngspice devices are silent in transient. It is a lower bound: the model run moves the TDC only by the DCO's own random walk, so the TDC's quantisation is hardly dithered and mostly cancels, and the TDC step's quantisation taken as white noise of step²/12 a sample is not in it. REF, divider and sampler timing noise, which dither a real TDC, are not in the run.
 
 <!-- results: begin -->
 
