@@ -18,8 +18,8 @@ set_load 0.010 [all_outputs]
 # the edge that the logic's own tree delivers later. The hold check makes sure
 # the logic's DIV still arrives before Q moves, which keeps exactly one cycle
 # of capture latency.
-set_input_delay -clock div_clk -max 0.5 [get_ports {q[*]}]
-set_input_delay -clock div_clk -min 0.3 [get_ports {q[*]}]
+set_input_delay -clock div_clk -max 0.5 [get_ports {q[*] q_ref}]
+set_input_delay -clock div_clk -min 0.3 [get_ports {q[*] q_ref}]
 
 # REGISTER BUS AND COMPARATOR
 set_input_delay -clock ref_clk -max 2.0 [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
