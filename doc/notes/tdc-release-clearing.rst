@@ -47,3 +47,22 @@ Runs
   signoff/pufloc.toml model --corner C``).
 - The logic bench's case "release 1.9 ns after REF falls, 125 C" locks in 16.7 us with the REF
   sample and not at all without it.
+
+Review of the change
+--------------------
+
+The change was read by one reviewer who had no part in it, with the specification and the
+changed design only, and who ran scratch decks and the model's lock bench outside the project's
+benches.
+
+- q_ref had no input delay in the flow's SDC, so no path from it was timed. It now has the
+  word's delays. Through a plain mapping without repair it lies 1.3 ns behind the worst path
+  from Q at the slow corner, and the flow has not been rerun (pending row logic_datapath_timing).
+- At ff a release early in REF's low half with the DCO forced 0.34 to 0.40 % fast rails FINE at 0,
+  and the fixed 375 cycles of ACQUIRE end before the phase has settled (pending row
+  acquire_fixed_length). The band search left at most 0.343 % in a sweep of ff over temperature,
+  and every run of that sweep locked. Without the REF sample the same forced cases mostly did not
+  lock at all.
+- A REF duty above about 52 % at ss and -40 C lets the last taps still be high when REF rises
+  again, which moves the taps by 3 ps at 52 % and 18 ps at 55 %. The datasheet's REF low time of
+  at least 4 ns excludes it.
