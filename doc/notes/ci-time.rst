@@ -296,3 +296,22 @@ from 2 to 9 minutes in to about 30, compare started 33.5 minutes in, and compare
 ended near 95 minutes. CPU prints: compare 2753, 2433 and 3410 s, inlock 1950, 1457 and 1768 s,
 loop 1659 and 1537 s at tt and ss. The run is still over the 70, 75 and 80 minutes aimed at
 (pending row ci_time).
+
+REF sample step
+---------------
+
+The model bench now runs its TDC deck for 11 ns at the corner and at each other temperature end,
+and its lock runs hold four start phases at each of those temperatures and a release case at each.
+Its CPU prints in the whole run below were 190, 130 and 155 s at tt, ss and ff. The bench of
+commit 43b19cb printed 108 s at tt in ``signoff sim signoff/pufloc.toml model --corner tt`` with
+nothing else running, and that of commit 03c8cc9 164 s beside two other model runs. The compare bench measures the corner's TDC only.
+
+A whole ``.ci/run`` on a clean clone of commit 6bddca6 here, with an empty HOME, took 41.2 minutes
+(17:24:50 to 18:06:04 UTC) and ended with SIGNOFF OPEN, only the six flow rows open, faults 3 of 3
+caught in 278 s, and signoff/tdc_core.toml passing beside it. The sign-off of the specification
+rows took 2185 s. For its first quarter of an hour a review of the change ran small scratch decks
+on up to two cores beside it, and nothing else ran. CPU prints: compare 1386, 1155 and 1677 s,
+inlock 950, 680 and 952 s, loop 638, 630 and 735 s, about half of those of the run of commit
+1c57b15, which shared this machine with other work. The run is within the 70, 75 and 80 minutes
+aimed at on eight cores, so the pending row ci_time was removed. On two cores the same CPU would
+take some 150 minutes.

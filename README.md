@@ -1,6 +1,6 @@
 # PUFLOC
 
-PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. Each string carries four binary legs beside its tapped resistors, and the resistor tuning (RAT) sets them: it searches the code of a replica built of thirteen copies of the same string against an off-chip resistor and hands that code to the strings. The line, the strings and the tap buffers are one drawn cell, tdc_core, which every bench that holds the TDC simulates as its extracted layout. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer moves the duty cycle by a 5-bit skew stage, compares the clock's mean with half the supply through an RC filter and a clocked comparator, and is trimmed by the logic after lock. It is simulated in its own bench and not yet joined into the whole deck.
+PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-rate serial link on SKY130 at 1.8 V ±5 %, -40 to 125 °C. It multiplies a 125 MHz reference by 32. A complementary LC DCO is tuned by a MIM coarse bank (three binary bits and seven thermometer segments of 8 units, retimed by flip-flops beside the bank) and a switched-capacitor fine bank. A TSPC divide-by-2 and a TSPC ripple divide-by-16 feed a 32-tap TDC, whose delay line is interpolated eight ways by resistor strings. Each string carries four binary legs beside its tapped resistors, and the resistor tuning (RAT) sets them: it searches the code of a replica built of thirteen copies of the same string against an off-chip resistor and hands that code to the strings. The line, the strings and the tap buffers are one drawn cell, tdc_core, which every bench that holds the TDC simulates as its extracted layout. The line resets one tap after the other after REF falls, so a 33rd flip-flop samples REF on the same DIV edge and the logic reads the word as empty while REF is low, where DIV is early. The logic in SystemVerilog runs the start-up sequence (resistor tuning, band search, acquisition, gain measurement, band-step learning, tracking), a proportional-integral filter near 1.5 MHz, the in-lock band hop and the lock detector. A duty-cycle corrector after the output buffer moves the duty cycle by a 5-bit skew stage, compares the clock's mean with half the supply through an RC filter and a clocked comparator, and is trimmed by the logic after lock. It is simulated in its own bench and not yet joined into the whole deck.
 
 ```
  REF ──► TDC: line, RAT interpolator, 32 samplers ──Q[31:0]──► LOGIC ──BAND, FINE──► DCO ──► BUF ──► CLK_OUT
@@ -14,7 +14,7 @@ PUFLOC is a 4.000 GHz all-digital PLL for the transmit clock of an 8 Gb/s half-r
 The [datasheet](doc/datasheet.md) gives the pins, the registers, the operating conditions, every row with its figure at each corner and the power by block. The tables below keep the figures of the last whole run in short.
 
 The figures below come from the whole `signoff run` of `.ci/run` on a clean clone of commit
-ecacbe8 (136.6 minutes on this machine, SIGNOFF OPEN with only the six flow rows open, faults 3 of 3 caught). The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
+6bddca6 (41.2 minutes on this machine, SIGNOFF OPEN with only the six flow rows open, faults 3 of 3 caught). The TDC core (line, strings and tap buffers) is its extracted layout in every bench that
 holds it; the other blocks are schematic (kit devices with junction areas and estimated wire
 loads). `signoff sim signoff/pufloc.toml BENCH --corner C` runs the same benches one at a time.
 Model rows are figures of the loop model, whose blocks the model bench measures at the same
@@ -30,37 +30,39 @@ cap high) and ff (1.89 V, -40 °C, res and cap low).
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | dco_range_low, GHz | ≤ 3.90 | 3.524 / 3.466 | 3.299 / 3.246 | 3.746 / 3.693 | dco at -40 / 125 °C |
-| dco_range_high, GHz | ≥ 4.10 | 4.532 / 4.408 | 4.343 / 4.228 | 4.719 / 4.603 | dco at -40 / 125 °C |
-| dco_band_overlap, % | ≥ 25 | 70.5 / 70.8 | 72.1 / 69.3 | 67.6 / 69.1 | dco at -40 / 125 °C |
-| dco_fine_step, kHz | ≤ 250 | 132.7 / 125.1 | 154.8 / 141.2 | 107.8 / 103.1 | dco at -40 / 125 °C |
+| dco_range_high, GHz | ≥ 4.10 | 4.531 / 4.408 | 4.344 / 4.228 | 4.718 / 4.603 | dco at -40 / 125 °C |
+| dco_band_overlap, % | ≥ 25 | 71.7 / 70.7 | 72.8 / 67.8 | 67.9 / 69.4 | dco at -40 / 125 °C |
+| dco_fine_step, kHz | ≤ 250 | 131.2 / 124.7 | 153.9 / 140.4 | 108.9 / 102.7 | dco at -40 / 125 °C |
 | div2_toggle, GHz | ≥ 5.0 | 7.1 | 5.7 | 9.0 | div |
 | tdc_step, ps (extracted core) | ≤ 14 | 8.80 | 11.37 | 6.24 | tdc, after the resistor search (codes 1001, 0000, 1111) |
-| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 1.00 to 1.92 (eight samples) | | | tdc, mismatch samples at tt read by the threshold search |
+| tdc_dnl, LSB (stretch, extracted core) | ≤ 0.5 | 0.93 to 1.84 (eight samples) | | | tdc, mismatch samples at tt read by the threshold search |
 | rat_range, % (-13 / +17 % spread) | ≤ 2 | 1.18 / 1.52 | | | rat |
 | rat_spread_no_flag (-13 / +17 % spread) | 1 | 1 / 1 | | | rat |
 | rat_corners, % (worst of 16 mismatch samples) | ≤ 2 | 1.30 | 1.79 | 0.75 | rat, 8 samples at -40 and 8 at 125 °C |
 | rat_in_range (16 mismatch samples) | 1 | 1 | 1 | 1 | rat, 8 samples at -40 and 8 at 125 °C |
 | lock_time, us | ≤ 20 | 17.35 | 16.26 | 17.92 | model |
-| loop_bandwidth, MHz | 0.6 to 3.0 | 1.50 | 1.49 | 1.49 | model |
-| loop_peaking, dB | ≤ 2 | 1.00 | 1.00 | 1.00 | model |
+| loop_bandwidth, MHz | 0.6 to 3.0 | 1.48 | 1.48 | 1.47 | model |
+| loop_peaking, dB | ≤ 2 | 1.01 | 1.01 | 1.01 | model |
 | jitter, ps rms (lower bound, see above) | ≤ 1.5 | 0.21 | | | model |
 | ramp_lol | 0 | 0 | 0 | 0 | model |
-| ramp_phase_error, ps | ≤ 25 | 13.0 | 11.6 | 1.8 | model |
+| ramp_phase_error, ps | ≤ 25 | 12.9 | 8.2 | 2.0 | model |
 | ramp_hops (stretch) | ≥ 1 | 4 | 4 | 4 | model |
-| model_agreement, % | ≤ 20 | 2.27 | 6.89 | 5.66 | compare |
+| model_agreement, % | ≤ 20 | 2.41 | 4.58 | 4.62 | compare |
 | lock_typical | 1 | 1 (lock at 0.74 us) | | | loop |
-| lock_corners | 1 | 1 | 1 (0.72 us) | 1 (0.74 us) | loop |
+| lock_corners | 1 | 1 | 1 (0.73 us) | 1 (0.74 us) | loop |
 | inlock_count | 32 | 32 | 32 | 32 | inlock |
 | inlock_sign | 1 | 1 | 1 | 1 | inlock |
 | power, mW | ≤ 90 | 21.5 (19.3 at ss, 23.4 at ff, not judged there) | | | inlock |
-| ref_spur, dBc (stretch) | ≤ -45 | -78.3 | | | inlock |
-| duty_cycle, % (24 mismatch runs) | 48.5 to 51.5 | 49.98 to 50.97 | 49.31 to 51.40 | 48.74 to 50.80 | dcc, corrector with the buffer ahead of it, schematic |
+| ref_spur, dBc (stretch) | ≤ -45 | -78.0 | | | inlock |
+| duty_cycle, % (24 mismatch runs) | 48.5 to 51.5 | 49.98 to 50.97 | 49.31 to 51.40 in the last two codes; missed with mismatch, because the search can end below the range and the codes held after it are not all judged (pending dcc_bench_codes) | 48.74 to 50.80 | dcc, corrector with the buffer ahead of it, schematic |
 | logic_bench, failures | 0 | 0 | | | logic |
 | logic_calfail | 1 | 1 | | | logic |
 | logic_reset, unknown outputs | 0 | 0 | | | logic |
 
-The project's own rows of the band hop (31 to 32 and back on the transistor DCO, schematic) and
-of the tuned TDC at whole resistor spreads (extracted core):
+The project's own rows of the band hop (31 to 32 and back on the transistor DCO, schematic), of
+the tuned TDC at whole resistor spreads (extracted core) and of lock from reset at the temperature
+ends that the corner's own does not reach and from a release while the TDC line still clears
+(model):
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -69,7 +71,9 @@ of the tuned TDC at whole resistor spreads (extracted core):
 | hop_settle, ns | ≤ 8 | 4.63 | 5.20 | 4.03 | hop |
 | hop_divide, tank periods | 0 | 0 | 0 | 0 | hop |
 | hop_jump, ps | ≤ 15 | 5.66 | 7.29 | 5.51 | hop |
-| tdc_step_spread, ps (-13 / +17 %) | ≤ 14 | 8.43 / 9.12 | | | tdc, codes 1111 and 0010 |
+| tdc_step_spread, ps (-13 / +17 %) | ≤ 14 | 8.44 / 9.12 | | | tdc, codes 1111 and 0010 |
+| lock_time_ends, us (other temperature ends) | ≤ 20 | 17.51 | 17.67 | 18.30 | model, -40 and 125 °C at tt, -40 °C at ss, 125 °C at ff |
+| lock_release_clearing (release 1.9 ns after REF falls) | 1 | 1 | 1 | 1 | model, at the corner and each other temperature end |
 | tdc_spread_no_flag (-13 / +17 %) | 0 | 0 / 0 | | | tdc |
 
 The drawn TDC core has its own configuration, signoff/tdc_core.toml (kind analog): drc, lvs and
@@ -78,7 +82,7 @@ tap step of the core alone after the resistor search.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| core_step, ps (extracted) | ≤ 14 | 8.81 | 11.36 | 6.24 | core, in `signoff run signoff/tdc_core.toml -j 2` on the layout of commit a38566d (SIGNOFF PASS) |
+| core_step, ps (extracted) | ≤ 14 | 8.80 | 11.36 | 6.25 | core, in the same whole run of commit 6bddca6 (signoff/tdc_core.toml, SIGNOFF PASS) |
 
 ![Drawn TDC core](doc/plots/tdc_core_layout.png)
 
