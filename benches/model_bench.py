@@ -475,7 +475,8 @@ def measure_blocks(env, with_noise, with_ends=True):
     dco = Dco.from_points(points, temperatures, factors, temperature, weights=weights,
                           hop_delay_up=fine["hop_delay_up"], hop_delay_down=fine["hop_delay_down"])
     result = {"dco": dco, "tdc": tdc, "end_tdcs": end_tdcs, "replica": replica, "rat_code": rat_code,
-              "hop_band": hop_band, "fine_points": fine["points"], "lock_band": lock_band, "timer": timer, "temperature": temperature}
+              "hop_band": hop_band, "fine_points": fine["points"], "lock_band": lock_band, "timer": timer,
+              "temperature": temperature}
     if with_noise:
         # The tank is symmetric, so the second half of the cycle repeats the first with LP and LN swapped.
         half = NOISE_POINTS // 2

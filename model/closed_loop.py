@@ -4,9 +4,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from .constants import F_TARGET, RATIO, T_REF
-
-SEARCH_FINE = 208     # FINE during the band search, pufloc_logic's SEARCH_FINE
+from .constants import F_TARGET, RATIO, SEARCH_FINE, T_REF
 
 FEMTO = 1e-15
 
@@ -156,7 +154,8 @@ class ClosedLoop:
         """Period that puts the next DIV edge at the release's delay after a falling REF edge."""
         delay, share = self.release
         temperature = self.temperature(edge)
-        self.frequency_scale = (1.0 + share) * F_TARGET / self.dco.frequency(self.bank_band, SEARCH_FINE, temperature)
+        search_frequency = self.dco.frequency(self.bank_band, SEARCH_FINE, temperature)
+        self.frequency_scale = (1.0 + share) * F_TARGET / search_frequency
         fall = self.last_ref_edge(edge) + 0.5 * T_REF
         while fall + delay <= edge + 0.5 * T_REF:
             fall += T_REF

@@ -11,6 +11,7 @@ UNIT_CODES = 16          # fine codes in one thermometer unit
 UNITS = 31
 FINE_BITS = 4
 BAND_BITS = 6
+SEARCH_FINE = 208        # FINE during the band search, pufloc_logic's SEARCH_FINE
 
 # LOOP NUMBERS
 KP0 = 43                 # Kp = KP0*g/2^12 fine codes per half code

@@ -133,16 +133,18 @@ def widest_opening(low, high):
 
 # TDC
 
+def _clock_delays(time, div, clocks, first_edge, level):
+    """Delay of each clock branch after DIV's first rising edge."""
+    div_edge = _first_rise(time, div, level, first_edge)
+    return {name: _first_rise(time, trace, level, div_edge) - div_edge for name, trace in clocks.items()}
+
+
 def tdc_thresholds(time, ref, taps, div, clocks, branch_of_tap, first_edge, level):
     """Lateness of DIV after REF at which each sampler's data edge meets its clock edge."""
-    ref_edges = _first_rise(time, ref, level, first_edge)
-    div_edge = _first_rise(time, div, level, first_edge)
-    clock_delay = {name: _first_rise(time, trace, level, div_edge) - div_edge for name, trace in clocks.items()}
-    thresholds = []
-    for k in range(TAPS):
-        data_edge = _first_rise(time, taps[k], level, ref_edges)
-        thresholds.append(data_edge - ref_edges - clock_delay[branch_of_tap[k]])
-    thresholds = np.array(thresholds)
+    ref_rise = _first_rise(time, ref, level, first_edge)
+    clock_delay = _clock_delays(time, div, clocks, first_edge, level)
+    thresholds = np.array([_first_rise(time, taps[k], level, ref_rise) - ref_rise - clock_delay[branch_of_tap[k]]
+                           for k in range(TAPS)])
     if np.any(np.diff(thresholds) <= 0):
         raise ModelError("the samplers' data edges do not come in tap order")
     return thresholds
@@ -150,10 +152,8 @@ def tdc_thresholds(time, ref, taps, div, clocks, branch_of_tap, first_edge, leve
 
 def tdc_clears(time, ref, taps, div, clocks, branch_of_tap, first_edge, level):
     """Time after REF's fall at which each sampler would read its tap low again, as the line resets."""
-    ref_rise = _first_rise(time, ref, level, first_edge)
-    ref_fall = _first_fall(time, ref, level, ref_rise)
-    div_edge = _first_rise(time, div, level, first_edge)
-    clock_delay = {name: _first_rise(time, trace, level, div_edge) - div_edge for name, trace in clocks.items()}
+    ref_fall = _first_fall(time, ref, level, _first_rise(time, ref, level, first_edge))
+    clock_delay = _clock_delays(time, div, clocks, first_edge, level)
     return np.array([_first_fall(time, taps[k], level, ref_fall) - ref_fall - clock_delay[branch_of_tap[k]]
                      for k in range(TAPS)])
 
@@ -163,11 +163,9 @@ def ref_window(time, ref, data, div, clock, first_edge, level):
     which it turns to 0."""
     ref_rise = _first_rise(time, ref, level, first_edge)
     ref_fall = _first_fall(time, ref, level, ref_rise)
-    div_edge = _first_rise(time, div, level, first_edge)
-    clock_delay = _first_rise(time, clock, level, div_edge) - div_edge
-    rise = _first_rise(time, data, level, first_edge) - ref_rise - clock_delay
-    fall = _first_fall(time, data, level, ref_fall) - ref_fall - clock_delay
-    return rise, fall
+    clock_delay = _clock_delays(time, div, {"clock": clock}, first_edge, level)["clock"]
+    return (_first_rise(time, data, level, first_edge) - ref_rise - clock_delay,
+            _first_fall(time, data, level, ref_fall) - ref_fall - clock_delay)
 
 
 def _first_fall(time, value, level, after):
