@@ -24,7 +24,7 @@ Results
 -------
 
 Schematic, made by ``make crossings`` with the binary coarse bank. Every run folder is
-build/crossings/POINT/BENCH, kept in /work/runs/bands/crossings. The whole target took 51 CPU minutes,
+build/crossings/POINT/BENCH, kept outside the project. The whole target took 51 CPU minutes,
 28 minutes on two cores, the Verilated logic not counted.
 
 ===================  ==========  ============  ============  =============  ========
@@ -57,7 +57,7 @@ upper bits drive seven thermometer segments, so that a band step closes at most 
 row held at every point.
 
 The segmented bank is now in the design. We reran the hop bench at the four points with it, with
-the target's settings (runs cross_POINT_hop under /work/runs/bank). The other benches were not
+the target's settings (runs cross_POINT_hop). The other benches were not
 rerun. hop_jump now holds everywhere, and hop_divide misses only at slow_cold:
 
 =================  ==========  ============  ============  =============  ========

@@ -92,8 +92,8 @@ hop down move different gate lines. The measurement's tests are in tests/test_ho
 Results
 -------
 
-Schematic, ``signoff sim signoff/pufloc.toml hop --corner C -j 1`` with the segmented bank. The run
-folders are under /work/runs/bank. The CPU time is the user time of the whole command.
+Schematic, ``signoff sim signoff/pufloc.toml hop --corner C -j 1`` with the segmented bank, run
+folders kept outside the project. The CPU time is the user time of the whole command.
 
 ===================  ============  ============  ============  =======
 Figure               tt            ss            ff            Row
@@ -113,8 +113,7 @@ run folder           hop_tt_b      hop_ss_b      hop_ff_c
 ===================  ============  ============  ============  =======
 
 The binary bank before it read jump_ps 5.40, 8.39 and 7.57, skew_ps 41.9, 63.7 and 17.6, and
-divide_error 2, 6 and 0 at tt, ss and ff (runs hop_tt_final, hop_ss_final and hop_ff_final under
-/work/runs/bands).
+divide_error 2, 6 and 0 at tt, ss and ff (runs hop_tt_final, hop_ss_final and hop_ff_final).
 
 Divider at a carry
 ------------------
@@ -142,7 +141,7 @@ gave 17.9 against 15, settle_ns 4.34, skew_ps 25.5 and latency_edges 1. The othe
 lose no period (see the note on the crossings). The loss at slow_cold stays open.
 
 A scratch rerun of that point with the tank and the divider buffer's nodes saved
-(/work/runs/bank/scratch/slowcold_probe) shows the tank's common mode moving by only -0.05 and
+(run slowcold_probe, outside the project) shows the tank's common mode moving by only -0.05 and
 +0.02 V at the hop up, while the differential swing sags from 0.94 to 0.86 V for about half a
 nanosecond after the bank switches. The buffer's first stage keeps swinging, but its output (CKDIV)
 stays high from 20.5 to 21.25 ns. The buffer's first stage is sized for gain at ss and -40 C, where
@@ -154,7 +153,7 @@ Model
 
 The model bench with the segmented bank reads these at its own hop, which lies at the boundary of
 the ramp's bands that opens the largest coarse bit of BAND. The hop has a run of its own (runs tt_a,
-ss_a and ff_a under /work/runs/modelcost). Every model row is met at the three corners.
+ss_a and ff_a). Every model row is met at the three corners.
 
 ==================  ======  ======  ======  =====
 Figure              tt      ss      ff      Limit
@@ -178,5 +177,5 @@ patched copy reads latency_edges 0 and jump_ps 15.2, missing hop_latency and hop
 fault_retime). circuit_model_pullup makes segment 4's pull-up resistors ten times longer, so that
 segment creeps long after the hop from 39 to 40 opens it. The model bench at tt on a patched copy
 read band_step_mhz 0.99 against 15.2, step_up_codes 9 against 129 and a ramp peak error of
-132.8 ps, missing ramp_phase_error (run fault_pullup under /work/runs/bank). With the hop in its
-own run the bench still misses that row, at 130.6 ps (run fault_tt under /work/runs/modelcost).
+132.8 ps, missing ramp_phase_error (run fault_pullup). With the hop in its
+own run the bench still misses that row, at 130.6 ps (run fault_tt).

@@ -22,11 +22,11 @@ nanosecond while the pull-downs emptied the switch nodes from VDD, so the switch
 and the tank ran up to 300 MHz fast. One finger for each unit halved that plateau and brought the
 shifts under 10 ps.
 
-The scratch decks and their runs are in /work/runs/bands/scratch (runs/base_tt for the first cut,
-runs/c_tt for four fingers to eight units). The hop bench measures the present bank.
+The scratch decks and their runs were kept outside the project (runs base_tt for the first cut and
+c_tt for four fingers to eight units). The hop bench measures the present bank.
 
 The segmented bank keeps one finger for each unit (inv_8 for each segment) and puts ten dfxtp_4 in
 the retiming, each loaded to 16 fingers. At 8 fingers a rising and a falling line drifted 62 ps
-apart at ss and -40 C in scratch runs of the retiming and the bank (/work/runs/bank/scratch), and at
+apart at ss and -40 C in scratch runs of the retiming and the bank (scratch decks outside the project), and at
 16 fingers they stayed within 45 ps at every corner and crossing tried. The hop bench reads skew_ps
 1.1, 22.5 and 26.2 at tt, ss and ff (see the note on the band hop).

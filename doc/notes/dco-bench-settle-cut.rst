@@ -7,7 +7,7 @@ phase B, and 8, 20, 12 and 1 ns before the first code of phases A to D. Those wa
 271 ns of the 475 ns transient, so no cut of the windows alone can halve the bench.
 
 We reread two runs of the old bench that wrote out the coil current (tt at -40 C and ss at
-125 C, runs out_probe_tt and out_probe_ss under /work/runs/dcom) at shorter waits, taking the
+125 C, runs out_probe_tt and out_probe_ss) at shorter waits, taking the
 same crossings as the bench would:
 
 ============================================  ===============  ===============

@@ -27,5 +27,5 @@ band hop). Shorter resistors settle faster but load the tank whenever a bit is
 open. With 15 kohm the differential swing at band 63 is within 2 % of the first
 cut's.
 
-The scratch runs are /work/runs/bands/scratch/runs/base_ss40 (first cut) and
-e_ss (the resistor pull-ups on the binary bank).
+The scratch runs, kept outside the project, are base_ss40 (first cut) and e_ss
+(the resistor pull-ups on the binary bank).

@@ -168,7 +168,7 @@ the stand-in's current rose with the supply and the temperature.
 
 The first table predates the segmented bank. We reran tt at both
 temperature ends with it (``signoff sim signoff/pufloc.toml dco --corner tt
--j 1``, run dco_tt_c under /work/runs/bank, 1136 CPU seconds for both points).
+-j 1``, run dco_tt_c, 1136 CPU seconds for both points).
 Every row holds. The ss and ff corners were not rerun.
 
 ==================  ======  ======  =====
@@ -206,8 +206,7 @@ note on shorter settling in the DCO bench). The transient falls from 471 to 481 
 drift runs) to 403 to 413 ns.
 
 We timed single points with ``/usr/bin/time signoff sim signoff/pufloc.toml dco --corner C --at
-temp=T -j 1`` (user and system time, runs out_b_tt-40, out_b_tt125 and so on under
-/work/runs/dcom). At tt and ff, -40 C, the earlier bench ran beside the new one from a clone of
+temp=T -j 1`` (user and system time, runs out_b_tt-40, out_b_tt125 and so on). At tt and ff, -40 C, the earlier bench ran beside the new one from a clone of
 commit b00b2cb (out_base_tt-40 and out_base_ff-40 beside out_b_tt-40 and out_b2_ff-40). The other
 points ran beside other simulations, and their CPU time varies by 20 % or more with the load: at
 ff and -40 C the new bench took 317 s in one run (out_b_ff-40) and 340 s in the other.

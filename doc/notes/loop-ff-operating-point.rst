@@ -22,7 +22,7 @@ What was run
 ------------
 
 The compare deck of that run at ff, cut to a 20 ps transient so that only the operating point
-counts, one ngspice run each, in /work/runs/coord/s9/opff (outside the project):
+counts, one ngspice run each (run opff, outside the project):
 
 =====================================================  ==============================================
 Deck                                                   Operating point

@@ -6,7 +6,7 @@ need. To end it once the hop down has been held for 8.5 ns, the first cut let ng
 DIV every 0.5 ns from 32 ns on, with a stop and a resume at each look. At tt the run then ended
 at 42.4 ns, but hop_delay_down_ps read -6.554 against -6.541 ps in the whole run of commit
 ecacbe8. That alone moved lock_fine from 185 to 183 and ramp_peak_error_ps from 13.02 to 14.59
-ps (signoff sim at tt, run out_model_tt under /work/runs/dcom).
+ps (signoff sim at tt, run out_model_tt).
 
 ngspice does not resume a stopped transient on its old time grid. In a plain RLC deck with the
 default step control, a stop at 7.3 ns changed every time point after it. The looks at 33.5 and

@@ -139,7 +139,7 @@ Results
 
 Every figure below is from the model with blocks measured on the schematic (no extracted
 layout), made by ``signoff sim signoff/pufloc.toml model --corner C -j 1`` with the segmented
-coarse bank and the separate hop run (runs tt_a, ss_a and ff_a under /work/runs/modelcost). The CPU time is
+coarse bank and the separate hop run (runs tt_a, ss_a and ff_a). The CPU time is
 the user time of the whole command on one core, ngspice, Icarus and numba compilation included,
 on a machine shared with other runs.
 
@@ -252,7 +252,7 @@ trapezoidal rule lowers an LC tank's frequency by about (wh)^2/12, 0.13 % at 5 p
 10 ps, so a coarser step in one run would move its bands against the others.
 
 The retiming flip-flops are the costly part of pufloc_osc. In a 12 ns probe at tt
-(/work/runs/modelcost/probe) the model loads of one Newton iteration took 3.3 ms in pufloc_osc
+(run probe, outside the project) the model loads of one Newton iteration took 3.3 ms in pufloc_osc
 against 1.1 ms in the directly driven oscillator, at 3.5 iterations a step in both, and the
 netlist took 15 s to expand against 3.6 s.
 
@@ -263,7 +263,7 @@ pufloc_osc (up to 48 ns): FINE 256 from the start, the hop up at 15 ns and back 
 held a reference cycle and 8.5 ns. The codes, windows, settling times, kicks and noise points are
 as before.
 
-We compared the runs at tt before (model_tt_e under /work/runs/bank) and after (tt_a):
+We compared the runs at tt before (model_tt_e) and after (tt_a):
 
 - The 37 fine points agree within 1.3 kHz in the same windows, so the flip-flops' hold of a
   static band does not show.
@@ -280,7 +280,7 @@ We compared the runs at tt before (model_tt_e under /work/runs/bank) and after (
 At ss and ff the gain word moves by one, the bandwidth by 1 to 1.5 % and the ramp's peak error
 by at most 0.13 ps. Every row keeps its verdict. With the planted pull-up fault of segment 4 the
 bench still misses ramp_phase_error at tt, with 130.6 ps against 132.8 ps before
-(/work/runs/modelcost/fault_tt and /work/runs/bank/fault_pullup).
+(runs fault_tt and fault_pullup, outside the project).
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +351,7 @@ after its last window in place of 2 ns. Every other run is as before.
      - 59.9
 
 Every figure of the runs at tt, ss and ff (``signoff sim signoff/pufloc.toml model --corner C
--j 1``, runs out_model3_tt, out_model3_ss and out_model3_ff under /work/runs/dcom) equals the
+-j 1``, runs out_model3_tt, out_model3_ss and out_model3_ff) equals the
 whole run of commit ecacbe8 to the last printed digit, the ramp's peak error included. Those runs
 exit with status 1 at ss and ff only because the jitter row, which sign-off runs at tt alone, is
 not measured there. Their CPU time (cpu_total_s 236, 230 and 294 s, cpu_hop_s 73, 106 and

@@ -19,8 +19,8 @@ reference cycle more than before, and it stops if the band was held for less tha
 switch. Its tests are in tests/test_model_plant.py.
 
 At tt the ramp's peak phase error was 20.4 ps with the binary bank and the old reading
-(/work/runs/bands/model_tt) and 14.0 ps with the segmented bank and this reading
-(/work/runs/bank/model_tt_e). Both changed between the runs, so we do not know the share of each.
+(run model_tt, outside the project) and 14.0 ps with the segmented bank and this reading
+(run model_tt_e, outside the project). Both changed between the runs, so we do not know the share of each.
 With the hop in a run of its own the bench reads 13.9 ps (design note "Loop model", section
 Results).
 
@@ -31,7 +31,7 @@ The temperature run timed the oscillator between 4 and 5 ns at three temperature
 pufloc_osc. The retiming flip-flops start in whatever state the operating point gives them and
 take BAND only at the first DIV edge. At tt and -40 C no DIV edge came within the 5 ns of the run,
 so band 39 read 4.490 GHz against 4.007 GHz at 27 C, and the bench stopped with "the ramp would
-run from band 5 to 42" (/work/runs/bank/model_tt_c).
+run from band 5 to 42" (run model_tt_c, outside the project).
 
 The temperature run and the noise run, whose operating point has the same ambiguity, now drive the
 bank directly. The hop run keeps the retiming, and it fails if no DIV edge comes within 6.5 ns
@@ -42,6 +42,6 @@ Fine windows sized at 4 GHz
 
 The fine run timed each fine code over 3.05 periods of 4 GHz. At ss the ramp's bands put the hop at
 band 47, which runs near 3.85 GHz at 125 C, so a window could hold only two rising edges and the
-bench stopped with "2 oscillator edges between 25.500 and 26.263 ns" (/work/runs/bank/model_ss_d).
+bench stopped with "2 oscillator edges between 25.500 and 26.263 ns" (run model_ss_d, outside the project).
 The windows now take the period of the hop band from the band run, lengthened by 2 % for FINE 0.
-The rerun at ss (/work/runs/bank/model_ss_e) meets every row.
+The rerun at ss (run model_ss_e, outside the project) meets every row.

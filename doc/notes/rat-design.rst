@@ -135,7 +135,7 @@ with bypassed legs in series, from schematic runs of ``signoff sim
 signoff/pufloc.toml rat --corner tt,ss,ff -j 2`` with the locked mismatch samples, eight at each corner and temperature end.
 Each cell gives the tuned code and kit_error_pct in %. No sample raised the
 calibration failure, and interp_code equalled tuned_code in every run. Run
-folder /work/runs/rat/mm_v5.
+mm_v5, outside the project.
 
 .. list-table::
    :header-rows: 1
@@ -212,12 +212,12 @@ same run also takes the whole spreads to ss and ff, where rspread +17 at ss and
 -13 at ff lie outside the range and raise the calibration failure, as intended.
 
 The same command on the design as it stood after mult= was added, and before
-the changes below, is in /work/runs/rat/base_mm (see the note on the tuning
+the changes below, is run base_mm, outside the project (see the note on the tuning
 error set by mismatch for its figures).
 
 One rat run takes about 23 CPU-seconds. The two whole-spread runs at tt took
 45.6 CPU-seconds together (``--corner tt --samples 0 --at temp=27 -j 1``,
-/work/runs/rat/cpu_check), and the 54 runs of the command above took 21
+run cpu_check), and the 54 runs of the command above took 21
 CPU-minutes.
 
 Not covered

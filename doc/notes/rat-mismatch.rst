@@ -3,7 +3,7 @@ Tuning error set by mismatch
 
 With the kit's mismatch on, the tuning missed its rows. The rat bench with
 eight samples at tt, ss and ff and at both temperature ends (schematic,
-/work/runs/rat/base_mm, the design as it stood once every kit MOS carried
+run base_mm outside the project, the design as it stood once every kit MOS carried
 mult=) gave a tuned error above 2 % in 20 of the 48 samples, up to 5.18 % at ff
 and 125 C, and raised the calibration failure in 4 samples (ss and 125 C,
 samples 1 and 3; ff and -40 C, samples 4 and 7).
@@ -110,7 +110,7 @@ resistance of 10 kohm with 0.17 % sigma at tt and 27 C (16 seeds). Without
 mismatch it trips between -0.25 % (ff, 125 C) and +0.05 % (ss, -40 C) at the
 six corner and temperature ends.
 
-The rat bench on the new design (/work/runs/rat/mm_v5, results in the design
+The rat bench on the new design (run mm_v5, results in the design
 note) keeps every sample within 1.81 % and raises no calibration failure. The
 sample sets of the two runs are not the same draws, because the netlists
 differ.

@@ -185,10 +185,10 @@ reached +20.4 % at ss and 125 C (against +18 % before) and -16.2 % at ff and
      - All res_high_po, code 0000 still at 0.823 of nominal
      - One of eight samples at ss and 125 C raised the calibration failure with
        the segment at code 0000 within 0.01 % of the target
-       (/work/runs/rat/mm_v1)
+       (run mm_v1, outside the project)
    * - 4
      - Code 0000 at 0.811 of nominal
-     - No flag in 48 samples (/work/runs/rat/mm_v2), but plain operating
+     - No flag in 48 samples (run mm_v2, outside the project), but plain operating
        points gave code 1111 with the search leg only 0.76 % above the target
        at ff and -40 C, against 2.5 % in hand at ss and 125 C
    * - 5

@@ -20,5 +20,5 @@ the chain tripped up to 0.43 % off at ss and -40 C, and with 0.25 pF it trips
 within 0.07 % there. Those trip points come from a scratch deck with a fixed code
 and a slowly ramped trim resistor below the segment, without mismatch.
 
-Run folders: /work/runs/rat/mm_v4 (the failure) and /work/runs/rat/mm_v5
-(after the fix).
+Runs, kept outside the project: mm_v4 (the failure) and mm_v5 (after the
+fix).

@@ -93,7 +93,7 @@ Figures
 
 Schematic runs of the rat bench. The first table uses no mismatch:
 ``signoff sim signoff/pufloc.toml rat --corner tt --samples 0 -j 2`` for the
-whole spreads at tt (/work/runs/replica/trim2_tt), and the nominal points of
+whole spreads at tt (run trim2_tt, outside the project), and the nominal points of
 the mismatch run below for the kit's own spread. The error is tuned_error_pct or kit_error_pct,
 and the flag column is 1 when no calibration failure was raised.
 
@@ -148,7 +148,7 @@ and the flag column is 1 when no calibration failure was raised.
 
 With the kit's mismatch, eight samples at each corner and temperature end
 (``--corner tt,ss,ff --samples 8 --at rspread=0 --at temp=-40,125 -j 2``,
-/work/runs/replica/trim2_mm), each cell gives the tuned code and kit_error_pct
+run trim2_mm), each cell gives the tuned code and kit_error_pct
 in %, and a flag marks a calibration failure. interp_code equalled tuned_code
 in every sample.
 
@@ -247,7 +247,7 @@ The legs were resized for u = 0.023/R_t. The rat bench then read 197.6 ohm
 and 194.1 ohm (196.1 with the search leg) at the two ends. With 17 copies at
 three times the REXT current between them, both ends still raised the
 failure, in every sample at ss and 125 C and in six of eight at ff and -40 C,
-with errors up to 1.16 % (/work/runs/replica/n17_kit and n17_mm). The unit
+with errors up to 1.16 % (runs n17_kit and n17_mm, outside the project). The unit
 then moved to u = 0.025/R_t (code 0000 at 0.803 R_t). With the target of
 195.0 ohm this leaves about 0.7 % at ss and 125 C and 0.5 % at ff and -40 C
 without mismatch.
@@ -258,7 +258,7 @@ Search leg too large
 With the leg at 1.44 % of the replica, half of the largest code step, the
 search ran one code too far down at ss and -40 C (error 1.90 %), at tt and
 125 C (1.58 %) and at a whole spread of +17 % (1.71 %), in
-/work/runs/replica/u25_kit and u25_tt. A transient of the ss, -40 C deck
+runs u25_kit and u25_tt outside the project. A transient of the ss, -40 C deck
 showed the stack 1.0 mV above REXT at code 0011 with the leg in, where the
 leg's own resistance would have left it about 2 mV below. The pass gates' lift
 described above is the cause. With the leg at 1.17 %, and before the trim,
@@ -270,8 +270,8 @@ Flags at the kit's ends with mismatch
 Without the trim (target 195.4 ohm) every nominal point was in range, with a
 worst error of 1.00 %, but two of eight mismatch samples at ff and -40 C
 raised the calibration failure (errors 0.52 % and 0.66 %,
-/work/runs/replica/u25b_mm). A trim of 0.35 % moved the flag to one sample at
-ss and 125 C (error 0.31 %, /work/runs/replica/trim_mm). The comparator chain
+run u25b_mm). A trim of 0.35 % moved the flag to one sample at
+ss and 125 C (error 0.31 %, run trim_mm). The comparator chain
 and the replica's own mismatch need about 0.4 % at each end, so the trim is
 now 0.18 %, which cleared both ends in the run above.
 
@@ -282,7 +282,7 @@ On the interpolator's earlier widths, nine copies at 105/16 of the REXT
 current set the target 0.27 % above code 0000 at ss and 125 C. The search
 raised the calibration failure there, because the
 bypass switch (4 ohm, more at ss) adds to the replica in the last comparison
-(/work/runs/replica/t4). The bypass now has 128 fingers (2 ohm).
+(run t4, outside the project). The bypass now has 128 fingers (2 ohm).
 
 Not covered
 -----------
