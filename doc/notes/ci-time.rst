@@ -315,3 +315,21 @@ inlock 950, 680 and 952 s, loop 638, 630 and 735 s, about half of those of the r
 1c57b15, which shared this machine with other work. The run is within the 70, 75 and 80 minutes
 aimed at on eight cores, so the pending row ci_time was removed. On two cores the same CPU would
 take some 150 minutes.
+
+A second whole ``.ci/run`` on a clean clone of commit 137c393, with an empty HOME and nothing else
+running, took 45.0 minutes (18:35:26 to 19:20:29 UTC, 328.6 CPU minutes), ended with SIGNOFF OPEN on
+the six flow rows alone, faults 3 of 3 caught in 275 s, signoff/tdc_core.toml passing, and gave
+every figure of the run of commit 6bddca6 to the last printed digit. The specification rows took
+2417 s. CPU minutes of the command benches, from their own prints:
+
+=========  =====  =====  =====
+Bench      tt     ss     ff
+=========  =====  =====  =====
+compare    26.5   22.3   31.5
+inlock     17.4   13.0   16.4
+loop       11.9   12.3   13.7
+model      3.0    2.5    2.5
+tdc plain  0.3    0.4    0.3
+=========  =====  =====  =====
+
+The eight tdc mismatch samples took 7.5 to 9.3 CPU minutes each and the two rspread runs 0.3 to 0.4.
